@@ -1,0 +1,58 @@
+* one half stage: inverter on the rail, forced low by x, forced high by yb
+.subckt ring_half in out x yb rail vdd vss
+Npin up in rail vdd pmos_lvt l=20n nfin=6 $ sets the slew with the rail current
+Npcut out x up vdd pmos_lvt l=20n nfin=8 $ opens the pull-up while x forces low, wider so the stack stays fast
+Nnin out in dn vss nmos_lvt l=20n nfin=6 $ matches the pull-up at the rail voltage
+Nncut dn yb vss vss nmos_lvt l=20n nfin=8 $ opens the pull-down while yb forces high
+Nnforce out x vss vss nmos_lvt l=20n nfin=4 $ forces low within a few ps at full gate drive
+Npforce out yb rail vdd pmos_lvt l=20n nfin=6 $ forces high from the rail, weaker at 0.4 V gate drive
+Cload out vss {1.5f*cfactor} $ sets 0.5 ui per stage near 0.42 v rail at tt
+Cw_up up vss {wirecap*cfactor}
+Cw_dn dn vss {wirecap*cfactor}
+.ends ring_half
+
+* complementary outputs kept apart by a weak latch
+.subckt ring_stage inp inn outp outn xp ypb xn ynb rail vdd vss
+Xp inn outp xp ypb rail vdd vss ring_half
+Xn inp outn xn ynb rail vdd vss ring_half
+Nlatnp outp outn vss vss nmos_lvt l=20n nfin=3 $ half the inverter, holds the pair complementary
+Nlatpp outp outn rail vdd pmos_lvt l=20n nfin=3 $ half the inverter
+Nlatnn outn outp vss vss nmos_lvt l=20n nfin=3 $ mirror of nlatnp
+Nlatpn outn outp rail vdd pmos_lvt l=20n nfin=3 $ mirror of nlatpp
+.ends ring_stage
+
+* level shifter from the rail swing to vdd, one ratioed inverter a side
+.subckt ring_shift inp inn outp outn vdd vss
+Nna na inp vss vss nmos_lvt l=20n nfin=6 $ pulls down from a 0.4 v gate against the 1-fin pmos
+Npa na inp vdd vdd pmos_lvt l=20n nfin=1 $ weak, only partly off at a 0.4 v gate, so some static current
+Nnb nb inn vss vss nmos_lvt l=20n nfin=6 $ mirror of nna
+Npb nb inn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of npa
+Nbpn outp na vss vss nmos_lvt l=20n nfin=3 $ output buffer for clock_trim and window logic
+Nbpp outp na vdd vdd pmos_lvt l=20n nfin=4 $ output buffer
+Nbnn outn nb vss vss nmos_lvt l=20n nfin=3 $ output buffer
+Nbnp outn nb vdd vdd pmos_lvt l=20n nfin=4 $ output buffer
+Cw_na na vss {wirecap*cfactor}
+Cw_nb nb vss {wirecap*cfactor}
+.ends ring_shift
+
+.subckt ring_inv a y vdd vss n=2 p=3
+Nn y a vss vss nmos_lvt l=20n nfin={n} $ logic inverter
+Np y a vdd vdd pmos_lvt l=20n nfin={p} $ pmos wider for equal edges
+.ends ring_inv
+
+.subckt ring_nand a b y vdd vss
+Nna y a mid vss nmos_lvt l=20n nfin=4 $ stacked pull-down, twice the inverter
+Nnb mid b vss vss nmos_lvt l=20n nfin=4 $ stacked pull-down
+Npa y a vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+Npb y b vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+Cw_mid mid vss {wirecap*cfactor}
+.ends ring_nand
+
+.subckt ring_nor a b y vdd vss
+Nna y a vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down
+Nnb y b vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down
+Npa y a mid vdd pmos_lvt l=20n nfin=6 $ stacked pull-up, twice the inverter
+Npb mid b vdd vdd pmos_lvt l=20n nfin=6 $ stacked pull-up
+Cw_mid mid vss {wirecap*cfactor}
+.ends ring_nor
+
