@@ -46,15 +46,23 @@ Xl3 s3p s3n ph2 ph6 vdd vss ring_shift
 Xl4 s4p s4n ph7 ph3 vdd vss ring_shift
 
 * windows, one ui each, from the forced phases one ui before the event's own
-* the phase that closes a window is delayed two gates so neighbours overlap, and the tie rule picks one
+* the phase that closes a window is delayed four gates so neighbours overlap at every corner, and the tie rule picks one
 Xc1a ph1 c1a vdd vss ring_inv
-Xc1 c1a ph1d vdd vss ring_inv
+Xc1b c1a c1b vdd vss ring_inv
+Xc1c c1b c1c vdd vss ring_inv
+Xc1 c1c ph1d vdd vss ring_inv
 Xc3a ph3 c3a vdd vss ring_inv
-Xc3 c3a ph3d vdd vss ring_inv
+Xc3b c3a c3b vdd vss ring_inv
+Xc3c c3b c3c vdd vss ring_inv
+Xc3 c3c ph3d vdd vss ring_inv
 Xc5a ph5 c5a vdd vss ring_inv
-Xc5 c5a ph5d vdd vss ring_inv
+Xc5b c5a c5b vdd vss ring_inv
+Xc5c c5b c5c vdd vss ring_inv
+Xc5 c5c ph5d vdd vss ring_inv
 Xc7a ph7 c7a vdd vss ring_inv
-Xc7 c7a ph7d vdd vss ring_inv
+Xc7b c7a c7b vdd vss ring_inv
+Xc7c c7b c7c vdd vss ring_inv
+Xc7 c7c ph7d vdd vss ring_inv
 Xw0 ph3 ph1d w0b vdd vss ring_nand
 Xw1 ph5 ph3d w1b vdd vss ring_nand
 Xw2 ph7 ph5d w2b vdd vss ring_nand
@@ -93,9 +101,17 @@ Cw_s3n s3n vss {wirecap*cfactor}
 Cw_s4p s4p vss {wirecap*cfactor}
 Cw_s4n s4n vss {wirecap*cfactor}
 Cw_c1a c1a vss {wirecap*cfactor}
+Cw_c1b c1b vss {wirecap*cfactor}
+Cw_c1c c1c vss {wirecap*cfactor}
 Cw_c3a c3a vss {wirecap*cfactor}
+Cw_c3b c3b vss {wirecap*cfactor}
+Cw_c3c c3c vss {wirecap*cfactor}
 Cw_c5a c5a vss {wirecap*cfactor}
+Cw_c5b c5b vss {wirecap*cfactor}
+Cw_c5c c5c vss {wirecap*cfactor}
 Cw_c7a c7a vss {wirecap*cfactor}
+Cw_c7b c7b vss {wirecap*cfactor}
+Cw_c7c c7c vss {wirecap*cfactor}
 Cw_ph1d ph1d vss {wirecap*cfactor}
 Cw_ph3d ph3d vss {wirecap*cfactor}
 Cw_ph5d ph5d vss {wirecap*cfactor}

@@ -1,0 +1,66 @@
+input_stage small-signal gain and bandwidth at the vref operating point
+.include header.spice
+.include cells.spice
+
+vdd vdd 0 {vdd}
+vpad pad 0 dc {0.7*vdd} ac 1
+* vref from the ladder at code 32
+vlow low 0 0
+vhigh high 0 {vdd}
+Rlow low code_low 1k
+Rhigh high code_high 1k
+Xvref code_low code_low code_low code_low code_low code_high vref vdd 0 vref_dac
+Xdut pad vref outp outn data vdd 0 input_stage
+
+* starting guess, because the sampler stand-ins with drain tied to source stall gmin stepping
+.nodeset v(outp)=0.5 v(outn)=0.5
+
+* four samplers on each output, three nfin=4 devices per side each
+vsampler sampler_tail 0 0.3
+Nsampler1_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler2_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler3_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler4_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler5_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler6_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler7_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler8_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler9_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler10_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler11_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler12_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler1_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler2_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler3_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler4_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler5_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler6_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler7_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler8_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler9_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler10_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler11_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler12_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Cwire_p outp 0 {2f*cfactor}
+Cwire_n outn 0 {2f*cfactor}
+
+* edge detector inputs
+Ned1_p ed1 data vdd vdd pmos_lvt l=20n nfin=3
+Ned1_n ed1 data 0 0 nmos_lvt l=20n nfin=2
+Ned2_p ed2 data vdd vdd pmos_lvt l=20n nfin=3
+Ned2_n ed2 data 0 0 nmos_lvt l=20n nfin=2
+Cwire_data data 0 {0.5f*cfactor}
+
+.control
+op
+let input_stage_outcm_v = (v(outp) + v(outn))/2
+print input_stage_outcm_v
+ac dec 200 100meg 100g
+let gain = mag(v(outp) - v(outn))
+let input_stage_gain = gain[0]
+let input_stage_peaking_db = 20*log10(vecmax(gain)/gain[0])
+let below = gain lt (gain[0]/sqrt(2))
+let input_stage_bw_ghz = vecmin(real(frequency) + 1e15*(1 - below))/1e9
+print input_stage_gain input_stage_bw_ghz input_stage_peaking_db
+.endc
+.end

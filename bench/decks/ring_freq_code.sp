@@ -1,0 +1,136 @@
+ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
+.include header.spice
+.include cells.spice
+
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0 railic=0.45
+
+* supply and static code bits
+Vsupply vdd 0 {vdd}
+Vb0 bit0 0 {b0*vdd}
+Rb0 bit0 code0 1k
+Vb1 bit1 0 {b1*vdd}
+Rb1 bit1 code1 1k
+Vb2 bit2 0 {b2*vdd}
+Rb2 bit2 code2 1k
+Vb3 bit3 0 {b3*vdd}
+Rb3 bit3 code3 1k
+Vb4 bit4 0 {b4*vdd}
+Rb4 bit4 code4 1k
+Vb5 bit5 0 {b5*vdd}
+Rb5 bit5 code5 1k
+Vb6 bit6 0 {b6*vdd}
+Rb6 bit6 code6 1k
+Vb7 bit7 0 {b7*vdd}
+Rb7 bit7 code7 1k
+Vb8 bit8 0 {b8*vdd}
+Rb8 bit8 code8 1k
+Vb9 bit9 0 {b9*vdd}
+Rb9 bit9 code9 1k
+
+* gating pulse held low
+Vpulse pulse_src 0 0
+Rpulse pulse_src pulse 1k
+
+* half-supply reference for the phase crossings
+Rhalf1 vdd half 10k
+Rhalf2 half 0 10k
+
+XD code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 rail replica trim vdd 0 ring_dac
+XR rail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
+
+* clock_trim inputs on the even phases
+Cph0 ph0 0 1f
+Cph2 ph2 0 1f
+Cph4 ph4 0 1f
+Cph6 ph6 0 1f
+
+* one idle stage on each copied rail, their activity belongs to ring_dac_rails
+Xreplica_load 0 vdd rlp rln 0 vdd 0 vdd replica vdd 0 ring_stage
+Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
+
+* the ring starts away from its metastable point, the rail near its settled value
+.ic v(XR.s1p)=0 v(XR.s1n)=0.4 v(rail)={railic}
+
+.control
+* first guess for code 512, later codes step from its measured rail at the ring's 0.135 mv per code
+let guess = 0.45 + 0.1*(@rfactor[0] - 1)
+set railnext = "$&guess"
+foreach code 512 200 820 1023
+  let c = $code
+  let k = 0
+  while k < 10
+    let bit = floor(c/2^k) - 2*floor(c/2^(k+1))
+    alterparam b$&k = $&bit
+    let k = k + 1
+  end
+  alterparam railic = $railnext
+  reset
+  tran 1p 2.1n
+  meas tran t1 when v(ph0)=v(half) rise=1 td=1.05n
+  meas tran t2 when v(ph0)=v(half) rise=3 td=1.05n
+  meas tran railavg avg v(rail) from=$&t1 to=$&t2
+  let freq = 2/(t2 - t1)/1e9
+  set freq$code = "$&freq"
+  set rail$code = "$&railavg"
+  if $code = 512
+    set rail512 = "$&railavg"
+  end
+  let nextcode = 200
+  if $code = 200
+    let nextcode = 820
+  end
+  if $code = 820
+    let nextcode = 1023
+  end
+  let guess = $rail512 + 0.135e-3*(nextcode - 512)
+  set railnext = "$&guess"
+end
+
+let ring_freq_200_ghz = $freq200
+let ring_freq_512_ghz = $freq512
+let ring_freq_820_ghz = $freq820
+let ring_freq_1023_ghz = $freq1023
+print ring_freq_200_ghz ring_freq_512_ghz ring_freq_820_ghz ring_freq_1023_ghz
+
+* quadratic through the three codes around 3.5 ghz, solved by newton steps
+if ring_freq_512_ghz gt 3.5
+  let x0 = 200
+  let x1 = 512
+  let x2 = 820
+  let f0 = $freq200
+  let f1 = $freq512
+  let f2 = $freq820
+  let r0 = $rail200
+  let r1 = $rail512
+  let r2 = $rail820
+else
+  let x0 = 512
+  let x1 = 820
+  let x2 = 1023
+  let f0 = $freq512
+  let f1 = $freq820
+  let f2 = $freq1023
+  let r0 = $rail512
+  let r1 = $rail820
+  let r2 = $rail1023
+end
+let d1 = (f1 - f0)/(x1 - x0)
+let d2 = ((f2 - f1)/(x2 - x1) - d1)/(x2 - x0)
+let e1 = (r1 - r0)/(x1 - x0)
+let e2 = ((r2 - r1)/(x2 - x1) - e1)/(x2 - x0)
+let x = x0 + (3.5 - f0)/d1
+let n = 0
+while n < 8
+  let fx = f0 + d1*(x - x0) + d2*(x - x0)*(x - x1)
+  let slope = d1 + d2*(2*x - x0 - x1)
+  let x = x - (fx - 3.5)/slope
+  let n = n + 1
+end
+let slope = d1 + d2*(2*x - x0 - x1)
+let ring_code_3g5 = x
+let ring_rail_v = r0 + e1*(x - x0) + e2*(x - x0)*(x - x1)
+let ring_dac_lsb_ppm = slope/3.5*1e6
+print ring_code_3g5 ring_rail_v ring_dac_lsb_ppm
+echo "rails $rail200 $rail512 $rail820 $rail1023"
+.endc
+.end

@@ -1,0 +1,395 @@
+"""The transistor lane of the Macgate slice, its clock-path calibration and the gating-law deck."""
+
+import numpy as np
+
+from model import bits as bitlib
+from model import energy, eye, prbs
+from model.waveform import crossings, read_wrdata
+
+BIT_RATE = 14e9
+UI = 1.0 / BIT_RATE
+EDGE = 8e-12
+SOURCE_OHM = 50
+
+# lane schedule in UI
+SETTLE = 30
+GAP = 24
+TAIL = 16
+BURST_B_PHASE = 0.37
+BURST_A_BITS = 32
+
+PIN_GROUPS = {"vref_code": 6, "dac_code": 10, "trim": 4}
+PROBES = (["v(pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.rail)", "v(xrx.pulse)"]
+          + [f"v(xrx.clk{k})" for k in range(4)] + [f"v(xrx.q{k})" for k in range(4)]
+          + [f"v(rxd{k})" for k in range(8)] + ["v(clk_rx)", "i(vslice)", "i(vterm)"])
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def burst_a_payload():
+    return prbs.prbs7(seed=0x35)[:BURST_A_BITS]
+
+
+def schedule(with_burst_b=True):
+    """Source bit boundaries and levels: idle, burst A, idle gap, burst B, tail."""
+    pieces = [(0.0, [1] * SETTLE)]
+    a = prbs.burst(burst_a_payload())
+    pieces.append((SETTLE, list(a)))
+    start_b = SETTLE + len(a) + GAP + BURST_B_PHASE
+    b = prbs.burst(prbs.prbs7())
+    if with_burst_b:
+        pieces.append((SETTLE + len(a), [1] * GAP))
+        pieces.append((start_b, list(b)))
+        pieces.append((start_b + len(b), [1] * TAIL))
+        stop = start_b + len(b) + TAIL
+    else:
+        pieces.append((SETTLE + len(a), [1] * 8))
+        stop = SETTLE + len(a) + 8
+    return {"pieces": pieces, "stop": stop * UI, "burst_a": (SETTLE * UI, a), "burst_b": (start_b * UI, b)}
+
+
+def source_pwl(pieces, vdd):
+    """PWL points of the DRAM model's input, a ramp of EDGE centred on every bit boundary."""
+    points = [(0.0, vdd)]
+    level = 1
+    for start, levels in pieces:
+        for n, bit in enumerate(levels):
+            edge = (start + n) * UI
+            if bit != level:
+                points.append((edge - EDGE / 2, level * vdd))
+                points.append((edge + EDGE / 2, bit * vdd))
+                level = bit
+    return points
+
+
+def pwl_card(name, node, points):
+    body = "\n".join(f"+ {t * 1e12:.4f}p {v:.4f}" for t, v in points)
+    return f"{name} {node} 0 pwl(\n{body}\n+ )\n"
+
+
+def boundaries(start, count):
+    return start + UI * np.arange(count + 1)
+
+
+def control_cards(codes):
+    """Static control pins, each behind 1 kohm from vdd or ground."""
+    cards = ["vhigh high 0 {vdd}"]
+    for group, width in PIN_GROUPS.items():
+        for bit in range(width):
+            level = (codes[group] >> bit) & 1
+            cards.append(f"rc_{group}{bit} {group}{bit} {'high' if level else '0'} 1k")
+    for pin in ("phase_sel", "gate_en", "odt_en"):
+        cards.append(f"rc_{pin} {pin} {'high' if codes[pin] else '0'} 1k")
+    return "\n".join(cards) + "\n"
+
+
+def lane_deck(stop):
+    pins = [f"{group}{bit}" for group, width in PIN_GROUPS.items() for bit in range(width)]
+    vref = " ".join(p for p in pins if p.startswith("vref_code"))
+    dac = " ".join(p for p in pins if p.startswith("dac_code"))
+    trim = " ".join(p for p in pins if p.startswith("trim"))
+    rxd = " ".join(f"rxd{k}" for k in range(8))
+    return f"""macgate lane at 14 Gb/s
+.include header.spice
+.include cells.spice
+.include spice/macgate_rx.sp
+.include bench/models/dram_driver.sp
+.include bench/models/channel.sp
+.include pattern.spice
+.include controls.spice
+
+vslice vdd 0 {{vdd}}
+vterm vddq 0 {{vdd}}
+vdram vdram 0 {{vdd}}
+rsource src din {SOURCE_OHM}
+xdram din dpad vdram 0 dram_driver
+xchannel dpad pad 0 channel
+xrx pad vddq vdd 0 odt_en {vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
+crxd {rxd.split()[0]} 0 1f
+
+* the ring starts off its metastable point
+.ic v(xrx.xring.s1p)=0 v(xrx.xring.s1n)=0.4
+
+.tran 1p {stop * 1e12:.1f}p 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt {' '.join(PROBES)}
+.endc
+.end
+"""
+
+
+def simulate(folder, run_deck, plan, codes, vdd):
+    files = {"pattern.spice": pwl_card("vsource", "src", source_pwl(plan["pieces"], vdd)),
+             "controls.spice": control_cards(codes)}
+    run_deck(lane_deck(plan["stop"]), folder, "lane", files)
+    return read_wrdata(folder / "lane.txt")
+
+
+def slicer(wave):
+    return wave["v(xrx.outp)"] - wave["v(xrx.outn)"]
+
+
+def clocks(wave):
+    return [wave[f"v(xrx.clk{k})"] for k in range(4)]
+
+
+def burst_eye(wave, start, sent, vdd, payload_only=True):
+    bounds = boundaries(start, len(sent))
+    v = slicer(wave)
+    latency = bitlib.latency_estimate(wave.time, v, bounds, sent, bit_rate=BIT_RATE)
+    instants, samplers = eye.sampling_instants(wave.time, clocks(wave), vdd)
+    first = 8 if payload_only else 0
+    window = (bounds[first] + latency, bounds[-1] + latency)
+    report = eye.measure_eye(wave.time, v, instants, samplers, window=window, bit_rate=BIT_RATE)
+    return report, latency, bounds
+
+
+def calibrate(folder, run_deck, vdd, dac_code):
+    """Clock-path deck: burst A at trim 0, from which Vref, trim and phase_sel follow."""
+    plan = schedule(with_burst_b=False)
+    codes = {"vref_code": 32, "dac_code": dac_code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
+    wave = simulate(folder, run_deck, plan, codes, vdd)
+    start, sent = plan["burst_a"]
+    report, latency, bounds = burst_eye(wave, start, sent, vdd)
+
+    shift = (-report.overall.phase_error_ui) % 1.0
+    position = int(round(shift * 32)) % 32
+
+    # vref at the middle of the pad's levels at the bit centres of burst A's payload
+    centres = bounds[8:-1] + _pad_latency(wave, bounds, sent) + UI / 2
+    pad = np.interp(centres, wave.time, wave["v(pad)"])
+    payload = np.asarray(sent[8:])
+    middle = (np.median(pad[payload == 1]) + np.median(pad[payload == 0])) / 2
+    vref_code = int(np.clip(round((middle / vdd - 0.5) / 0.00625), 0, 63))
+    return {"position": position, "vref_code": vref_code, "latency": latency,
+            "clock_phase_error_ui": report.overall.phase_error_ui}
+
+
+def _pad_latency(wave, bounds, sent):
+    return bitlib.latency_estimate(wave.time, wave["v(pad)"] - np.median(wave["v(pad)"]), bounds, sent,
+                                   bit_rate=BIT_RATE)
+
+
+def measure(wave, plan, vdd):
+    start_b, sent_b = plan["burst_b"]
+    report, latency, bounds = burst_eye(wave, start_b, sent_b, vdd)
+
+    stream = bitlib.rxd_stream(wave.time, [wave[f"v(rxd{k})"] for k in range(8)], wave["v(clk_rx)"], vdd)
+    first_a = bitlib.align_payload(stream)
+    first_b = bitlib.align_payload(stream, start=first_a + BURST_A_BITS + 4)
+    payload = sent_b[8:]
+    result = bitlib.compare(stream[first_b:first_b + len(payload)], payload)
+
+    decided = bitlib.decisions(wave.time, clocks(wave), [wave[f"v(xrx.q{k})"] for k in range(4)], vdd,
+                               bit_rate=BIT_RATE)
+    instants = np.array([d.time for d in decided])
+    index = bitlib.bit_of_instant(instants, bounds, latency)
+    good = bitlib.first_good_bit(index, np.array([d.bit for d in decided]), sent_b)
+    if good is None:
+        raise LaneError("the last decision of burst B is wrong, so no first good bit exists")
+
+    window = (bounds[0] + latency, bounds[-1] + latency)
+    supply = np.full_like(wave.time, vdd)
+    slice_energy = energy.energy_per_bit(wave.time, supply, wave["i(vslice)"], window, BIT_RATE)
+    termination = energy.energy_per_bit(wave.time, supply, wave["i(vterm)"], window, BIT_RATE)
+    return {
+        "errors": result.errors,
+        "bits_checked": result.bits_checked,
+        "first_good_bit": good,
+        "phase_error_ui": report.worst_phase_error_ui,
+        "eye_width_ui": report.overall.width_ui,
+        "eye_left_margin_ui": report.overall.left_margin_ui,
+        "eye_right_margin_ui": report.overall.right_margin_ui,
+        "energy_pj_per_bit": slice_energy * 1e12,
+        "termination_pj_per_bit": termination * 1e12,
+    }
+
+
+def ring_code(folder, run_deck, deck_text):
+    figures = run_deck(deck_text("ring_freq_code.sp"), folder, "ring_freq_code")
+    if "ring_code_3g5" not in figures:
+        raise LaneError("the ring deck printed no ring_code_3g5")
+    code = int(round(figures["ring_code_3g5"]))
+    if not 0 <= code <= 1023:
+        raise LaneError(f"the ring reaches 3.5 GHz at no code (ring_code_3g5 = {figures['ring_code_3g5']})")
+    return code, figures
+
+
+def run(folder, run_deck, code, vdd):
+    figures = {}
+    found = calibrate(folder / "clock_path", run_deck, vdd, code)
+
+    plan = schedule()
+    codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
+             "phase_sel": found["position"] // 16, "gate_en": 1, "odt_en": 1}
+    wave = simulate(folder / "lane", run_deck, plan, codes, vdd)
+    figures.update(measure(wave, plan, vdd))
+    figures.update({"dac_code": code, "vref_code": found["vref_code"], "trim": codes["trim"],
+                    "phase_sel": codes["phase_sel"], "clock_path_phase_error_ui": found["clock_phase_error_ui"]})
+    return figures
+
+
+def edge_source(edges, stop, vdd):
+    """Data for the edge detector: one transition at each time, starting high."""
+    points = [(0.0, vdd)]
+    level = 1
+    for edge in edges:
+        points.append((edge - EDGE / 2, level * vdd))
+        level ^= 1
+        points.append((edge + EDGE / 2, level * vdd))
+    return pwl_card("vsource", "src", points)
+
+
+def ring_deck(stop, code, gate_en, probes):
+    dac = " ".join(f"dac_code{bit}" for bit in range(10))
+    controls = control_cards({"vref_code": 0, "dac_code": code, "trim": 0, "phase_sel": 0,
+                              "gate_en": gate_en, "odt_en": 0})
+    return f"""gated ring, edge detector and ring dac
+.include header.spice
+.include cells.spice
+.include pattern.spice
+
+vslice vdd 0 {{vdd}}
+{controls}
+rsource src dq {SOURCE_OHM}
+xdrive1 dq dqb vdd 0 ring_inv n=4 p=6
+xdrive2 dqb data vdd 0 ring_inv n=4 p=6
+xedge data replica gate_en pulse vdd 0 edge_detector
+xring rail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
+xdac {dac} rail replica trimrail vdd 0 ring_dac
+cdummy trimrail 0 20f
+
+* the ring starts off its metastable point
+.ic v(xring.s1p)=0 v(xring.s1n)=0.4
+
+.tran 1p {stop * 1e12:.1f}p 0 2p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt {' '.join(probes)}
+.endc
+.end
+"""
+
+
+GATING_PROBES = ["v(data)", "v(pulse)", "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)", "v(rail)"]
+
+
+def gating_edges():
+    """32 single transitions, each one ring-locked edge plus 3 UI plus an offset in 1/8 UI steps."""
+    edges = [30 * UI]
+    for n in range(32):
+        offset = (n % 8) / 8 + 1 / 16
+        edges.append(edges[-1] + (3 + offset) * UI)
+    return edges
+
+
+def gating_law(folder, run_deck, code, vdd):
+    """Correction law of the ring over one ring period of arrival phases, from one transient."""
+    edges = gating_edges()
+    stop = edges[-1] + 6 * UI
+    files = {"pattern.spice": edge_source(edges, stop, vdd)}
+    run_deck(ring_deck(stop, code, 1, GATING_PROBES), folder, "gating", files)
+    wave = read_wrdata(folder / "ring.txt")
+    return gating_figures(wave, vdd)
+
+
+def gating_figures(wave, vdd):
+    time = wave.time
+    arrivals = crossings(time, wave["v(data)"], vdd / 2)
+    if arrivals.size != 33:
+        raise LaneError(f"the gating deck's data made {arrivals.size} transitions, not 33")
+
+    rises = []
+    for k, name in enumerate(("v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)")):
+        rises += [(t, k) for t in crossings(time, wave[name], vdd / 2, "rise")]
+    rises.sort()
+    grid = np.array([t for t, _ in rises])
+    order = np.array([k for _, k in rises])
+    settled = grid > arrivals[0] + 3 * UI
+    steps = np.diff(order[settled]) % 4
+    intervals = np.diff(grid[settled]) / UI
+
+    def phase(arrival, start, stop):
+        inside = grid[(grid >= start) & (grid < stop)]
+        if inside.size == 0:
+            raise LaneError(f"no sampling phase between {start:.4g} s and {stop:.4g} s")
+        return np.median(((inside - arrival) / UI) % 1.0)
+
+    # the ring's phase just before each correction acts, and after it
+    pre, post = [], []
+    for arrival, following in zip(arrivals[1:], list(arrivals[2:]) + [time[-1]]):
+        pre.append(phase(arrival, arrival - 1.0 * UI, arrival + 1.0 * UI))
+        post.append(phase(arrival, arrival + 3.0 * UI, min(following + 2 * UI, time[-1])))
+    pre, post = np.array(pre), np.array(post)
+    lock = np.median(post)
+    residual = (post - lock + 0.5) % 1.0 - 0.5
+    correction = (post - pre + 0.5) % 1.0 - 0.5
+
+    widths = [w for name in ("v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)")
+              for w in _pulse_widths(time, wave[name], vdd, after=arrivals[0] + 3 * UI)]
+
+    # edge detector pulses, one for each transition
+    starts = crossings(time, wave["v(pulse)"], vdd / 2, "rise")
+    ends = crossings(time, wave["v(pulse)"], vdd / 2, "fall")
+    if starts.size != arrivals.size or ends.size != arrivals.size or np.any(ends < starts):
+        raise LaneError(f"{arrivals.size} transitions gave {starts.size} pulses")
+    delay = starts - arrivals
+    width = ends - starts
+    falling_data = np.arange(arrivals.size) % 2 == 0
+    return {
+        "edge_detector_width_ui": float(np.mean(width)) / UI,
+        "edge_detector_width_spread_ps": float(np.ptp(width)) * 1e12,
+        "edge_detector_delay_ps": float(np.mean(delay)) * 1e12,
+        "edge_detector_skew_ps": float(np.mean(delay[~falling_data]) - np.mean(delay[falling_data])) * 1e12,
+        "gating_edges": len(post),
+        "gating_lock_ui": lock,
+        "gating_correction_max_ui": float(np.max(np.abs(correction))),
+        "gating_residual_max_ui": float(np.max(np.abs(residual))),
+        "gating_interval_min_ui": float(intervals.min()),
+        "gating_interval_max_ui": float(intervals.max()),
+        "gating_order_ok": int(np.all(steps == 1)),
+        "gating_pulse_min_ui": float(min(widths)) / UI,
+    }
+
+
+def _pulse_widths(time, values, vdd, after=0.0):
+    """High and low times of a clock after a given time."""
+    edges = crossings(time, values, vdd / 2)
+    edges = edges[edges > after]
+    return list(np.diff(edges))
+
+
+def ring_activity(folder, run_deck, code, vdd):
+    """Ring frequency with the line idle and with PRBS7 on the edge detector, gating off."""
+    idle = (20 * UI, 60 * UI)
+    busy_start = 62 * UI
+    data = prbs.prbs7()[:60]
+    edges, level = [], 1
+    for n, bit in enumerate(data):
+        if bit != level:
+            edges.append(busy_start + n * UI)
+            level = bit
+    stop = busy_start + len(data) * UI
+    files = {"pattern.spice": edge_source(edges, stop, vdd)}
+    run_deck(ring_deck(stop, code, 0, ["v(data)", "v(ph0)", "v(rail)"]), folder, "activity", files)
+    wave = read_wrdata(folder / "ring.txt")
+    rises = crossings(wave.time, wave["v(ph0)"], vdd / 2, "rise")
+
+    def frequency(start, end):
+        inside = rises[(rises >= start) & (rises <= end)]
+        if inside.size < 4:
+            raise LaneError(f"fewer than 4 ring periods between {start:.4g} s and {end:.4g} s")
+        slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+        return 1.0 / slope
+
+    quiet = frequency(*idle)
+    active = frequency(busy_start + 4 * UI, stop)
+    return {"ring_idle_ghz": quiet / 1e9, "ring_active_ghz": active / 1e9,
+            "ring_activity_ppm": abs(active - quiet) / quiet * 1e6}

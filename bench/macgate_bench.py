@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Command bench of the Macgate slice, run by signoff at one corner.
+
+usage: macgate_bench.py blocks|lane
+
+signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER, and
+SPICE_USERINIT_DIR, whose start-up file loads the device models and finds the
+project's files by their paths from the project root. Every stage repeats the
+stages before it, because benches share no results. Figures go to stdout as
+name = value; everything else goes to the log files in SIGNOFF_DIR.
+"""
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench import lane  # noqa: E402
+
+DECKS = ROOT / "bench" / "decks"
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+FAULT = re.compile(r"(?i)^\s*(error|fatal)\b|aborted|timestep too small|unable to open|undefined (parameter|node)"
+                   r"|too (few|many) parameters|no such (vector|command)|cannot compute")
+MAY_FAIL = re.compile(r"(?im)^\*\s*may_fail:\s*(.*)$")
+
+# block decks in the order the blocks bench runs them
+BLOCK_DECKS = [
+    "pad_term_ohm.sp",
+    "vref_dac_levels.sp",
+    "input_stage_ac.sp",
+    "input_stage_step.sp",
+    "sampler_regen.sp",
+    "demux_margin.sp",
+    "ring_dac_rails.sp",
+    "ring_supply.sp",
+    "clock_trim_steps.sp",
+    "dram_edge.sp",
+]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def run_deck(text, folder, name, files=None):
+    """Run one deck in its own folder and return its figures; any ngspice fault raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for link, target in (("header.spice", os.environ["SIGNOFF_HEADER"]), ("cells.spice", os.environ["SIGNOFF_NETLIST"])):
+        path = folder / link
+        if path.is_symlink() or path.exists():
+            path.unlink()
+        path.symlink_to(target)
+    for file_name, content in (files or {}).items():
+        (folder / file_name).write_text(content)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    allowed = set(" ".join(MAY_FAIL.findall(text)).split())
+    faults = []
+    for line in log.splitlines():
+        if FAULT.search(line):
+            failed = re.search(r"measure\s+(\w+)", line)
+            if failed and failed.group(1).lower() in allowed:
+                continue
+            faults.append(line.strip())
+    if done.returncode or faults:
+        raise BenchError(f"deck {name} failed in {folder}: {(faults or [f'exit {done.returncode}'])[0]}")
+    return {key: float(value) for key, value in FIGURE.findall(done.stdout)}
+
+
+def deck_text(file_name):
+    path = DECKS / file_name
+    if not path.exists():
+        raise BenchError(f"deck {path.relative_to(ROOT)} is missing")
+    return path.read_text()
+
+
+def say(figures, names=None):
+    for key in names or figures:
+        if key not in figures:
+            raise BenchError(f"figure {key} was not measured")
+        print(f"{key} = {figures[key]:.6g}", flush=True)
+
+
+def stage_blocks(folder):
+    figures = {}
+    started = time.time()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    done = subprocess.run([sys.executable, str(ROOT / "bench/channel_check.py"), str(folder / "channel")],
+                          capture_output=True, text=True, cwd=ROOT)
+    (folder / "channel.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise BenchError(f"channel check failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+    figures.update({key: float(value) for key, value in FIGURE.findall(done.stdout)})
+
+    for file_name in BLOCK_DECKS:
+        name = file_name[:-3]
+        figures.update(run_deck(deck_text(file_name), folder / name, name))
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code, found = lane.ring_code(folder / "ring", run_deck, deck_text)
+    figures.update(found)
+    figures.update(lane.gating_law(folder / "gating", run_deck, code, vdd))
+    figures.update(lane.ring_activity(folder / "activity", run_deck, code, vdd))
+    figures["blocks_elapsed_s"] = time.time() - started
+    return figures, code
+
+
+def stage_lane(folder):
+    figures, code = stage_blocks(folder)
+    started = time.time()
+    figures.update(lane.run(folder / "lane", run_deck, code, float(os.environ["SIGNOFF_VDD"])))
+    figures["lane_elapsed_s"] = time.time() - started
+    return figures, code
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    try:
+        folder = environment()
+        figures, _ = {"blocks": stage_blocks, "lane": stage_lane}[sys.argv[1]](folder / sys.argv[1])
+    except (BenchError, lane.LaneError) as fault:
+        print(f"macgate_bench: {fault}", file=sys.stderr)
+        return 1
+    say(figures)
+    (folder / f"{sys.argv[1]}_figures.json").write_text(json.dumps(figures, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
