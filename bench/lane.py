@@ -109,8 +109,11 @@ xchannel dpad pad 0 channel
 xrx pad vddq vdd 0 odt_en {vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
 crxd {rxd.split()[0]} 0 1f
 
-* the ring starts off its metastable point
-.ic v(xrx.xring.s1p)=0 v(xrx.xring.s1n)=0.4
+* the ring starts off its metastable point, the rails near their running level
+.param railic={{0.45+0.1*(rfactor-1)}}
+.ic v(xrx.xring.s1p)=0 v(xrx.xring.s1n)={{railic}} v(xrx.xring.s2p)={{railic}} v(xrx.xring.s2n)=0
++ v(xrx.xring.s3p)=0 v(xrx.xring.s3n)={{railic}} v(xrx.xring.s4p)={{railic}} v(xrx.xring.s4n)=0
++ v(xrx.rail)={{railic}} v(xrx.replica)={{railic}} v(xrx.trimrail)={{railic}}
 
 .tran 1p {stop * 1e12:.1f}p 0 2p
 .control
@@ -259,8 +262,8 @@ vslice vdd 0 {{vdd}}
 rsource src dq {SOURCE_OHM}
 xdrive1 dq dqb vdd 0 ring_inv n=4 p=6
 xdrive2 dqb data vdd 0 ring_inv n=4 p=6
-xedge data replica gate_en pulse vdd 0 edge_detector
-xring rail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
+xedge data replica gate_en pulse late vdd 0 edge_detector
+xring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
 xdac {dac} rail replica trimrail vdd 0 ring_dac
 cdummy trimrail 0 20f
 

@@ -33,6 +33,7 @@ BLOCK_DECKS = [
     "pad_term_ohm.sp",
     "vref_dac_levels.sp",
     "input_stage_ac.sp",
+    "input_stage_skew.sp",
     "input_stage_step.sp",
     "sampler_regen.sp",
     "demux_margin.sp",

@@ -1,9 +1,31 @@
 * gated ring oscillator, four pseudo-differential current-starved stages
 .include spice/ring_cells.sp
 
-* window latch, transparent while en is high
+* window flop, captures at the rising edge of clk
+.subckt gated_ring_flop d clk clkb q qb vdd vss
+Nmn d clkb m vss nmos_lvt l=20n nfin=2 $ master input gate, open while clk is low
+Nmp d clk m vdd pmos_lvt l=20n nfin=2 $ master input gate
+Xm m mb vdd vss ring_inv n=2 p=3
+Xmk mb mk vdd vss ring_inv n=1 p=1
+Nmkn mk clk m vss nmos_lvt l=20n nfin=1 $ master keeper gate, weak so the input overrides it
+Nmkp mk clkb m vdd pmos_lvt l=20n nfin=1 $ master keeper gate
+Nsn mb clk s vss nmos_lvt l=20n nfin=2 $ slave input gate, open while clk is high
+Nsp mb clkb s vdd pmos_lvt l=20n nfin=2 $ slave input gate
+Xs s q vdd vss ring_inv n=2 p=3
+Xsk q sk vdd vss ring_inv n=1 p=1
+Nskn sk clkb s vss nmos_lvt l=20n nfin=1 $ slave keeper gate
+Nskp sk clk s vdd pmos_lvt l=20n nfin=1 $ slave keeper gate
+Xqb q qb vdd vss ring_inv n=2 p=3
+Cw_m m vss {wirecap*cfactor}
+Cw_mb mb vss {wirecap*cfactor}
+Cw_mk mk vss {wirecap*cfactor}
+Cw_s s vss {wirecap*cfactor}
+Cw_sk sk vss {wirecap*cfactor}
+.ends gated_ring_flop
+
+* selection latch, transparent while en is high
 .subckt gated_ring_latch d en enb q qb vdd vss
-Ntn d en m vss nmos_lvt l=20n nfin=2 $ input gate, small: the window signal is strong
+Ntn d en m vss nmos_lvt l=20n nfin=2 $ input gate, small: the flop output is strong
 Ntp d enb m vdd pmos_lvt l=20n nfin=2 $ input gate
 Xq m qb vdd vss ring_inv n=2 p=3
 Xk qb k vdd vss ring_inv n=1 p=1
@@ -14,7 +36,7 @@ Cw_m m vss {wirecap*cfactor}
 Cw_k k vss {wirecap*cfactor}
 .ends gated_ring_latch
 
-* event driver: a = pulse, own window and not the previous one, ab its complement
+* event driver: a = late pulse and both window bits, ab its complement
 .subckt gated_ring_event pulse sel prevb a ab vdd vss
 Nna abi pulse m1 vss nmos_lvt l=20n nfin=6 $ nand3 stack, three times the inverter
 Nnb m1 sel m2 vss nmos_lvt l=20n nfin=6 $ nand3 stack
@@ -31,7 +53,7 @@ Cw_m1 m1 vss {wirecap*cfactor}
 Cw_m2 m2 vss {wirecap*cfactor}
 .ends gated_ring_event
 
-.subckt gated_ring rail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt gated_ring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * ring, phase k at k/2 ui
 Xs1 s4p s4n s1p s1n a0 a2b a2 a0b rail vdd vss ring_stage
@@ -45,52 +67,34 @@ Xl2 s2p s2n ph5 ph1 vdd vss ring_shift
 Xl3 s3p s3n ph2 ph6 vdd vss ring_shift
 Xl4 s4p s4n ph7 ph3 vdd vss ring_shift
 
-* windows, one ui each, from the forced phases one ui before the event's own
-* the phase that closes a window is delayed four gates so neighbours overlap at every corner, and the tie rule picks one
-Xc1a ph1 c1a vdd vss ring_inv
-Xc1b c1a c1b vdd vss ring_inv
-Xc1c c1b c1c vdd vss ring_inv
-Xc1 c1c ph1d vdd vss ring_inv
-Xc3a ph3 c3a vdd vss ring_inv
-Xc3b c3a c3b vdd vss ring_inv
-Xc3c c3b c3c vdd vss ring_inv
-Xc3 c3c ph3d vdd vss ring_inv
-Xc5a ph5 c5a vdd vss ring_inv
-Xc5b c5a c5b vdd vss ring_inv
-Xc5c c5b c5c vdd vss ring_inv
-Xc5 c5c ph5d vdd vss ring_inv
-Xc7a ph7 c7a vdd vss ring_inv
-Xc7b c7a c7b vdd vss ring_inv
-Xc7c c7b c7c vdd vss ring_inv
-Xc7 c7c ph7d vdd vss ring_inv
-Xw0 ph3 ph1d w0b vdd vss ring_nand
-Xw1 ph5 ph3d w1b vdd vss ring_nand
-Xw2 ph7 ph5d w2b vdd vss ring_nand
-Xw3 ph1 ph7d w3b vdd vss ring_nand
-Xwi0 w0b w0 vdd vss ring_inv
-Xwi1 w1b w1 vdd vss ring_inv
-Xwi2 w2b w2 vdd vss ring_inv
-Xwi3 w3b w3 vdd vss ring_inv
+* the window is a gray code of two forced phases, captured at the pulse's rising edge,
+* so exactly one event is chosen even when the capture is metastable; the phases are
+* delayed four gates to centre a locked ring's transitions in their windows
+Xclkb pulse clkb vdd vss ring_inv
+Xclk clkb clk vdd vss ring_inv n=4 p=6
+Xwd1 ph1 wd1 vdd vss ring_inv
+Xwd2 wd1 wd2 vdd vss ring_inv
+Xwd5 wd2 wd5 vdd vss ring_inv
+Xwd6 wd5 wd6 vdd vss ring_inv
+Xwd3 ph3 wd3 vdd vss ring_inv
+Xwd4 wd3 wd4 vdd vss ring_inv
+Xwd7 wd4 wd7 vdd vss ring_inv
+Xwd8 wd7 wd8 vdd vss ring_inv
+Xfa wd6 clk clkb fa fab vdd vss gated_ring_flop
+Xfb wd8 clk clkb fb fbb vdd vss gated_ring_flop
 
-* late pulse for the events, latches closed from pulse start to late pulse end
-Xd1 pulse pd1 vdd vss ring_inv
-Xd2 pd1 pd2 vdd vss ring_inv
-Xd3 pd2 pd3 vdd vss ring_inv
-Xd4 pd3 pd4 vdd vss ring_inv
-Xd5 pd4 pd5 vdd vss ring_inv
-Xd6 pd5 late vdd vss ring_inv n=4 p=6
-Xen pulse late en vdd vss ring_nor
-Xenb en enb vdd vss ring_inv
-Xk0 w0 en enb sel0 sel0b vdd vss gated_ring_latch
-Xk1 w1 en enb sel1 sel1b vdd vss gated_ring_latch
-Xk2 w2 en enb sel2 sel2b vdd vss gated_ring_latch
-Xk3 w3 en enb sel3 sel3b vdd vss gated_ring_latch
+* the choice is held while the late pulse is high, so a capture for the next
+* transition, one ui later, cannot cut into the event of this one
+Xenb late enb vdd vss ring_inv
+Xen enb en vdd vss ring_inv
+Xha fa enb en wa wab vdd vss gated_ring_latch
+Xhb fb enb en wb wbb vdd vss gated_ring_latch
 
-* events: hold the due stage, force the stage before it; a tie goes to the earlier window
-Xe0 late sel0 sel3b a0 a0b vdd vss gated_ring_event
-Xe1 late sel1 sel0b a1 a1b vdd vss gated_ring_event
-Xe2 late sel2 sel1b a2 a2b vdd vss gated_ring_event
-Xe3 late sel3 sel2b a3 a3b vdd vss gated_ring_event
+* events: hold the due stage, force the stage before it
+Xe0 late wa wb a0 a0b vdd vss gated_ring_event
+Xe1 late wab wb a1 a1b vdd vss gated_ring_event
+Xe2 late wab wbb a2 a2b vdd vss gated_ring_event
+Xe3 late wa wbb a3 a3b vdd vss gated_ring_event
 
 Cw_s1p s1p vss {wirecap*cfactor}
 Cw_s1n s1n vss {wirecap*cfactor}
@@ -100,46 +104,26 @@ Cw_s3p s3p vss {wirecap*cfactor}
 Cw_s3n s3n vss {wirecap*cfactor}
 Cw_s4p s4p vss {wirecap*cfactor}
 Cw_s4n s4n vss {wirecap*cfactor}
-Cw_c1a c1a vss {wirecap*cfactor}
-Cw_c1b c1b vss {wirecap*cfactor}
-Cw_c1c c1c vss {wirecap*cfactor}
-Cw_c3a c3a vss {wirecap*cfactor}
-Cw_c3b c3b vss {wirecap*cfactor}
-Cw_c3c c3c vss {wirecap*cfactor}
-Cw_c5a c5a vss {wirecap*cfactor}
-Cw_c5b c5b vss {wirecap*cfactor}
-Cw_c5c c5c vss {wirecap*cfactor}
-Cw_c7a c7a vss {wirecap*cfactor}
-Cw_c7b c7b vss {wirecap*cfactor}
-Cw_c7c c7c vss {wirecap*cfactor}
-Cw_ph1d ph1d vss {wirecap*cfactor}
-Cw_ph3d ph3d vss {wirecap*cfactor}
-Cw_ph5d ph5d vss {wirecap*cfactor}
-Cw_ph7d ph7d vss {wirecap*cfactor}
-Cw_w0b w0b vss {wirecap*cfactor}
-Cw_w1b w1b vss {wirecap*cfactor}
-Cw_w2b w2b vss {wirecap*cfactor}
-Cw_w3b w3b vss {wirecap*cfactor}
-Cw_w0 w0 vss {wirecap*cfactor}
-Cw_w1 w1 vss {wirecap*cfactor}
-Cw_w2 w2 vss {wirecap*cfactor}
-Cw_w3 w3 vss {wirecap*cfactor}
-Cw_pd1 pd1 vss {wirecap*cfactor}
-Cw_pd2 pd2 vss {wirecap*cfactor}
-Cw_pd3 pd3 vss {wirecap*cfactor}
-Cw_pd4 pd4 vss {wirecap*cfactor}
-Cw_pd5 pd5 vss {wirecap*cfactor}
-Cw_late late vss {wirecap*cfactor}
+Cw_clk clk vss {wirecap*cfactor}
+Cw_clkb clkb vss {wirecap*cfactor}
+Cw_wd1 wd1 vss {wirecap*cfactor}
+Cw_wd2 wd2 vss {wirecap*cfactor}
+Cw_wd3 wd3 vss {wirecap*cfactor}
+Cw_wd4 wd4 vss {wirecap*cfactor}
+Cw_wd5 wd5 vss {wirecap*cfactor}
+Cw_wd6 wd6 vss {wirecap*cfactor}
+Cw_wd7 wd7 vss {wirecap*cfactor}
+Cw_wd8 wd8 vss {wirecap*cfactor}
+Cw_fa fa vss {wirecap*cfactor}
+Cw_fab fab vss {wirecap*cfactor}
+Cw_fb fb vss {wirecap*cfactor}
+Cw_fbb fbb vss {wirecap*cfactor}
 Cw_en en vss {wirecap*cfactor}
 Cw_enb enb vss {wirecap*cfactor}
-Cw_sel0 sel0 vss {wirecap*cfactor}
-Cw_sel1 sel1 vss {wirecap*cfactor}
-Cw_sel2 sel2 vss {wirecap*cfactor}
-Cw_sel3 sel3 vss {wirecap*cfactor}
-Cw_sel0b sel0b vss {wirecap*cfactor}
-Cw_sel1b sel1b vss {wirecap*cfactor}
-Cw_sel2b sel2b vss {wirecap*cfactor}
-Cw_sel3b sel3b vss {wirecap*cfactor}
+Cw_wa wa vss {wirecap*cfactor}
+Cw_wab wab vss {wirecap*cfactor}
+Cw_wb wb vss {wirecap*cfactor}
+Cw_wbb wbb vss {wirecap*cfactor}
 Cw_a0 a0 vss {wirecap*cfactor}
 Cw_a1 a1 vss {wirecap*cfactor}
 Cw_a2 a2 vss {wirecap*cfactor}

@@ -6,8 +6,8 @@ Xvref vref_code0 vref_code1 vref_code2 vref_code3 vref_code4 vref_code5 vref vdd
 Xin pad vref outp outn data vdd vss input_stage
 
 * clock recovery
-Xedge data replica gate_en pulse vdd vss edge_detector
-Xring rail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss gated_ring
+Xedge data replica gate_en pulse late vdd vss edge_detector
+Xring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss gated_ring
 Xdac dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 dac_code5 dac_code6 dac_code7 dac_code8 dac_code9 rail replica trimrail vdd vss ring_dac
 Xtrim ph0 ph2 ph4 ph6 trimrail trim0 trim1 trim2 trim3 phase_sel clk0 clk1 clk2 clk3 clkdiv vdd vss clock_trim
 
@@ -23,6 +23,7 @@ Cw_outp outp vss {wirecap*cfactor}
 Cw_outn outn vss {wirecap*cfactor}
 Cw_data data vss {wirecap*cfactor}
 Cw_pulse pulse vss {wirecap*cfactor}
+Cw_late late vss {wirecap*cfactor}
 Cw_rail rail vss {wirecap*cfactor}
 Cw_replica replica vss {wirecap*cfactor}
 Cw_trimrail trimrail vss {wirecap*cfactor}

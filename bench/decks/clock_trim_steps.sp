@@ -2,14 +2,12 @@ clock_trim phase steps, skew and power against a running ring
 .include header.spice
 .include cells.spice
 
-* rail voltage that runs the ring near 3.5 GHz at this corner, chosen by the corner's cfactor
-.param vtrim={cfactor > 1.1 ? 0.495 : (cfactor < 0.9 ? 0.388 : 0.43)}
-.csparam vtrim={vtrim}
+* rail that runs the ring near 3.5 GHz, picked by the corner's cfactor since the header names no corner
+.param vtrim={cfactor > 1.1 ? 0.502 : (cfactor < 0.9 ? 0.397 : 0.437)}
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}
 .csparam vsupply={vdd}
-.csparam rhalf={vtrim/2}
 
 * supplies
 Vring vddring 0 {vdd}
@@ -20,22 +18,23 @@ Rring railsrc ringrail {10*rfactor}
 Vsense railsrc trimsense 0
 Rtrim trimsense trim {10*rfactor}
 
-* ring with its edge input held low
+* ring with its edge inputs held low
 Vpulse pulsesrc 0 0
 Rpulse pulsesrc pulse {1k*rfactor}
-Xring ringrail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddring 0 gated_ring
+Rlate pulsesrc late {1k*rfactor}
+Xring ringrail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vddring 0 gated_ring
 .ic v(xring.s1p)=0 v(xring.s1n)={vtrim} v(xring.s2p)={vtrim} v(xring.s2n)=0 v(xring.s3p)=0 v(xring.s3n)={vtrim} v(xring.s4p)={vtrim} v(xring.s4n)=0
 
-* code counter, stepped once per ring period on ph4 after three settling periods
-* the start signal moves on ph2, while ph4 is low, so it cannot clip a ph4 pulse
-* the code changes while the trim stage of clk0 rests, and the select changes while both branches of clk0 are high
+* code counter, one step per ring period after three settling periods
+* the code steps on ph4, after the trim stage of clk0 has settled, and the select follows on ph6 while both branches are high
+* the start flops run on ph2, while ph4 is low, so the first count cannot come from a clipped pulse
 Vone onesrc 0 {vdd}
 Aadc [ph2 ph4 ph6 onesrc] [dph2 dph4 dph6 one] adcbridge
 Arun1 one dph2 null null run1 run1b flop
 Arun2 run1 dph2 null null run2 run2b flop
 Arun3 run2 dph2 null null run3 run3b flop
-Astep [dph4 run3] step andgate
-Acount0 count0b step null null count0 count0b flop
+Aadvance [dph4 run3] advance andgate
+Acount0 count0b advance null null count0 count0b flop
 Acount1 count1b count0b null null count1 count1b flop
 Acount2 count2b count1b null null count2 count2b flop
 Acount3 count3b count2b null null count3 count3b flop
@@ -54,7 +53,7 @@ Rcodesel codesel phase_sel {1k*rfactor}
 
 Xtrim ph0 ph2 ph4 ph6 trim trim0 trim1 trim2 trim3 phase_sel clk0 clk1 clk2 clk3 clkdiv vddblock 0 clock_trim
 
-* sampler clock input, four demux flop clocks and the route
+* clock loads: sampler clock input, four demux flop clocks and the route
 .subckt bench_clkload clk vdd vss
 Nsn vss clk vss vss nmos_lvt l=20n nfin=12
 Nsp vdd clk vdd vdd pmos_lvt l=20n nfin=8
@@ -100,11 +99,21 @@ while j le 34
     echo error: clock_trim edge $&j not found
     quit
   end
+  let b0 = -1
+  let b1 = -1
+  let b2 = -1
+  let b3 = -1
+  let bs = -1
   meas tran b0 find v(trim0) at=$&tph
   meas tran b1 find v(trim1) at=$&tph
   meas tran b2 find v(trim2) at=$&tph
   meas tran b3 find v(trim3) at=$&tph
   meas tran bs find v(phase_sel) at=$&tclk
+  let read = (b0 gt -0.5) * (b1 gt -0.5) * (b2 gt -0.5) * (b3 gt -0.5) * (bs gt -0.5)
+  if read lt 1
+    echo error: clock_trim code not read at edge $&j
+    quit
+  end
   let position = 16 * (bs gt vhalf) + 8 * (b3 gt vhalf) + 4 * (b2 gt vhalf) + 2 * (b1 gt vhalf) + (b0 gt vhalf)
   let delay[position] = (tclk - tph) / ui
   let seen[position] = 1
@@ -116,19 +125,19 @@ if vecmin(seen) lt 1
 end
 
 * steps on the circular axis, the last one wraps to position 0 of the next ui
-let step = vector(32) * 0
+let stride = vector(32) * 0
 let p = 0
 while p lt 31
   let q = p + 1
-  let step[p] = delay[q] - delay[p]
+  let stride[p] = delay[q] - delay[p]
   let p = q
 end
-let step[31] = delay[0] + 1 - delay[31]
-let inner = step[0,30]
+let stride[31] = delay[0] + 1 - delay[31]
+let inner = stride[0,30]
 let step_min = vecmin(inner)
 let step_max = vecmax(inner)
-let gap_max = vecmax(step)
-let dnl = abs(step * 32 - 1)
+let gap_max = vecmax(stride)
+let dnl = abs(stride * 32 - 1)
 let dnl_max = vecmax(dnl)
 let delay0 = delay[0] * ui * 1e12
 
@@ -170,6 +179,7 @@ let place[3] = tc3 - tc0 - 3 * ui
 let spacing = (vecmax(place) - vecmin(place)) / ui
 let divlag = (tdiv - tc0) * 1e12
 
+* clk0 edges at the load
 let tr10 = -1
 let tr90 = -1
 let tf90 = -1
@@ -186,10 +196,22 @@ end
 let rise = (tr90 - tr10) * 1e12
 let fall = (tf10 - tf90) * 1e12
 
+* block power over one period, with the trim rail current counted at vdd
 let tp1 = -1
 meas tran tp1 when v(ph0)=$&vhalf rise=3
+if tp1 lt tp0
+  echo error: clock_trim third ph0 edge missing
+  quit
+end
+let iblock = 1
+let itrim = 1
 meas tran iblock avg i(Vblock) from=$&tp0 to=$&tp1
 meas tran itrim avg i(Vsense) from=$&tp0 to=$&tp1
+let drawn = (abs(iblock) lt 0.1) * (abs(itrim) lt 0.1)
+if drawn lt 1
+  echo error: clock_trim supply currents not measured
+  quit
+end
 let power = (itrim - iblock) * vsupply * 1e3
 let railua = itrim * 1e6
 

@@ -12,35 +12,33 @@ Rhigh high code_high 1k
 Xvref code_low code_low code_low code_low code_low code_high vref vdd 0 vref_dac
 Xdut pad vref outp outn data vdd 0 input_stage
 
-* starting guess, because the sampler stand-ins with drain tied to source stall gmin stepping
-.nodeset v(outp)=0.5 v(outn)=0.5
-
 * four samplers on each output, three nfin=4 devices per side each
-vsampler sampler_tail 0 0.3
-Nsampler1_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler2_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler3_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler4_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler5_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler6_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler7_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler8_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler9_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler10_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler11_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler12_p sampler_tail outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler1_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler2_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler3_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler4_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler5_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler6_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler7_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler8_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler9_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler10_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler11_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler12_n sampler_tail outn sampler_tail 0 nmos_lvt l=20n nfin=4
+vsampler_tail sampler_tail 0 0.3
+vsampler_drain sampler_drain 0 0.35
+Nsampler1_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler2_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler3_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler4_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler5_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler6_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler7_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler8_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler9_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler10_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler11_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler12_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler1_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler2_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler3_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler4_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler5_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler6_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler7_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler8_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler9_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler10_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler11_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler12_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
 Cwire_p outp 0 {2f*cfactor}
 Cwire_n outn 0 {2f*cfactor}
 

@@ -2,7 +2,6 @@ pad_term termination resistance and pad capacitance
 .include header.spice
 .include cells.spice
 
-vdd vdd 0 {vdd}
 vddq vddq 0 {vdd}
 vodt_on on_src 0 {vdd}
 vodt_off off_src 0 0

@@ -2,7 +2,8 @@ ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
 .include header.spice
 .include cells.spice
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0 railic=0.45
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0
+.param railic={0.45+0.1*(rfactor-1)}
 
 * supply and static code bits
 Vsupply vdd 0 {vdd}
@@ -27,16 +28,17 @@ Rb8 bit8 code8 1k
 Vb9 bit9 0 {b9*vdd}
 Rb9 bit9 code9 1k
 
-* gating pulse held low
+* gating pulse and late pulse held low
 Vpulse pulse_src 0 0
 Rpulse pulse_src pulse 1k
+Rlate pulse_src late 1k
 
 * half-supply reference for the phase crossings
 Rhalf1 vdd half 10k
 Rhalf2 half 0 10k
 
 XD code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 rail replica trim vdd 0 ring_dac
-XR rail pulse ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
+XR rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
 
 * clock_trim inputs on the even phases
 Cph0 ph0 0 1f
@@ -48,13 +50,11 @@ Cph6 ph6 0 1f
 Xreplica_load 0 vdd rlp rln 0 vdd 0 vdd replica vdd 0 ring_stage
 Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 
-* the ring starts away from its metastable point, the rail near its settled value
-.ic v(XR.s1p)=0 v(XR.s1n)=0.4 v(rail)={railic}
+* every ring node starts on a running state, which also gives the operating point a clean start, and the rail near its settled value
+.ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
 
 .control
-* first guess for code 512, later codes step from its measured rail at the ring's 0.135 mv per code
-let guess = 0.45 + 0.1*(@rfactor[0] - 1)
-set railnext = "$&guess"
+* code 512 starts from the corner's guess, later codes from its measured rail at about 0.135 mv per code
 foreach code 512 200 820 1023
   let c = $code
   let k = 0
@@ -63,23 +63,25 @@ foreach code 512 200 820 1023
     alterparam b$&k = $&bit
     let k = k + 1
   end
-  alterparam railic = $railnext
+  if $code ne 512
+    alterparam railic = $railnext
+  end
   reset
   tran 1p 2.1n
-  meas tran t1 when v(ph0)=v(half) rise=1 td=1.05n
-  meas tran t2 when v(ph0)=v(half) rise=3 td=1.05n
+  meas tran t1 when v(ph0)=v(half) rise=1 td=0.95n
+  meas tran t2 when v(ph0)=v(half) rise=3 td=0.95n
   meas tran railavg avg v(rail) from=$&t1 to=$&t2
   let freq = 2/(t2 - t1)/1e9
   set freq$code = "$&freq"
   set rail$code = "$&railavg"
-  if $code = 512
+  if $code eq 512
     set rail512 = "$&railavg"
   end
   let nextcode = 200
-  if $code = 200
+  if $code eq 200
     let nextcode = 820
   end
-  if $code = 820
+  if $code eq 820
     let nextcode = 1023
   end
   let guess = $rail512 + 0.135e-3*(nextcode - 512)
@@ -131,6 +133,5 @@ let ring_code_3g5 = x
 let ring_rail_v = r0 + e1*(x - x0) + e2*(x - x0)*(x - x1)
 let ring_dac_lsb_ppm = slope/3.5*1e6
 print ring_code_3g5 ring_rail_v ring_dac_lsb_ppm
-echo "rails $rail200 $rail512 $rail820 $rail1023"
 .endc
 .end

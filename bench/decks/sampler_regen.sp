@@ -5,27 +5,20 @@ sampler regeneration, clock to q, power and polarity check
 .param ui=71.43p tper={4*ui} t0=150p vcm=0.5 rsrc={200*rfactor}
 .param small=10m large=100m
 
-* supplies
-Vbench vddb 0 {vdd}
-Vsmall vdds 0 {vdd}
-Vlarge vddl 0 {vdd}
-Vkick vddk 0 {vdd}
+* supplies ramp up from zero because the operating point at ss and 0 C fails to converge with them on
+Vbench vddb 0 pwl(0 0 20p {vdd})
+Vsmall vdds 0 pwl(0 0 20p {vdd})
+Vlarge vddl 0 pwl(0 0 20p {vdd})
+Vkick vddk 0 pwl(0 0 20p {vdd})
 
-* clock drivers, sized like the clock buffer output stage
-.subckt bench_clkdrv in out vdd vss
-Np1 mid in vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in vss vss nmos_lvt l=20n nfin=2
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=6
-Nn2 out mid vss vss nmos_lvt l=20n nfin=5
-Cw_mid mid vss {wirecap*cfactor}
-Cw_out out vss {1f*cfactor}
-.ends bench_clkdrv
-
-Vck cksrc 0 pulse(0 {vdd} {t0} 8p 8p {tper/2-8p} {tper})
-Rck cksrc ckin {100*rfactor}
-Xdrvs ckin clks vddb 0 bench_clkdrv
-Xdrvl ckin clkl vddb 0 bench_clkdrv
-Xdrvk ckin clkk vddb 0 bench_clkdrv
+* clocks with 8 ps 20-80% edges behind the clock buffer output resistance
+Vck cksrc 0 pulse(0 {vdd} {t0} 13p 13p {tper/2-13p} {tper})
+Rcks cksrc clks {400*rfactor}
+Rckl cksrc clkl {400*rfactor}
+Rckk cksrc clkk {400*rfactor}
+Cw_clks clks 0 {1f*cfactor}
+Cw_clkl clkl 0 {1f*cfactor}
+Cw_clkk clkk 0 {1f*cfactor}
 
 * retiming flip-flop input with its master open, and the wire, as the q load
 .subckt bench_qload d vdd vss
