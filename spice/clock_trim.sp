@@ -38,22 +38,23 @@ Cw_nb nb vss {wirecap*cfactor}
 
 * switched load of m cells in parallel
 .subckt clock_trim_unit node bit bitb vdd vss m=1 sw=1 cstep=0.3f
-Nsn node bit cap vss nmos_lvt l=20n nfin={m*sw} $ one fin per cell keeps the switch time constant equal in every bit
-Nsp node bitb cap vdd pmos_lvt l=20n nfin={m*sw} $ one fin per cell, passes the top of the swing that the nmos cannot at ss
-Nreset cap bitb vss vss nmos_lvt l=20n nfin={m} $ holds an unused cell at vss, one fin per cell
-Cstep cap vss {(cstep*m+(m-1)*wirecap)*cfactor} $ ideal share of the step, topped up by the wire load of the extra cells so bits stay binary
+Nsn node bit cap vss nmos_lvt l=20n nfin={m*sw} $ sw fins per cell, the switch is the device share of the step
+Nsp node bitb cap vdd pmos_lvt l=20n nfin={m*sw} $ as nsn, passes the top of the swing that the nmos cannot at ss
+Nreset cap bitb vss vss nmos_lvt l=20n nfin={m} $ one fin per cell holds an unused cell at vss
+Cstep cap vss {(cstep*m+(m-1)*wirecap)*cfactor} $ ideal share of the step, topped up by the wire load of the extra cells
 Cw_cap cap vss {wirecap*cfactor}
 .ends clock_trim_unit
 
-* switched load with a gate capacitor, for the two upper bits
+* switched load with a gate capacitor
 .subckt clock_trim_gated node bit bitb vdd vss m=2 sw=1 gate=1 cstep=0.3f
-Nsn node bit cap vss nmos_lvt l=20n nfin={m*sw} $ one fin per cell as in clock_trim_unit
-Nsp node bitb cap vdd pmos_lvt l=20n nfin={m*sw} $ one fin per cell as in clock_trim_unit
-Nreset cap bitb vss vss nmos_lvt l=20n nfin={m} $ one fin per cell as in clock_trim_unit
-Ngn vss cap vss vss nmos_lvt l=20n nfin={gate} $ one fin for all cells, this small gate share evens the step between ss and ff
-Ngp vdd cap vdd vdd pmos_lvt l=20n nfin={gate} $ pairs with ngn like a ring stage input
+Nsn node bit cap vss nmos_lvt l=20n nfin={m*sw} $ as in clock_trim_unit
+Nsp node bitb cap vdd pmos_lvt l=20n nfin={m*sw} $ as in clock_trim_unit
+Nreset cap bitb vss vss nmos_lvt l=20n nfin={m} $ as in clock_trim_unit
+Ngn gd cap vss vss nmos_lvt l=20n nfin={gate} $ gate fins per bit, their share lowers the step at ss and raises it at ff
+Ngp gd cap vdd vdd pmos_lvt l=20n nfin={gate} $ pairs with ngn like a ring stage input
 Cstep cap vss {(cstep*m+(m-1)*wirecap)*cfactor} $ as in clock_trim_unit
 Cw_cap cap vss {wirecap*cfactor}
+Cw_gd gd vss {wirecap*cfactor}
 .ends clock_trim_gated
 
 .subckt clock_trim_inv a y vdd vss n=2 p=3
@@ -70,35 +71,43 @@ Np a onb y vdd pmos_lvt l=20n nfin=2 $ select gate, same on both branches
 .subckt clock_trim_chain inp inn bit0 bit1 bit2 bit3 bit0b bit1b bit2b bit3b sel selb outp outn tapp tapn trim vdd vss
 
 * trim stage and binary loads
-* the ideal part of each load is set so that the full range holds 15/32 ui at tt, ss and ff
+* switch, gate and ideal shares of each bit are balanced so the steps hold 1/32 ui at tt, ss and ff
 Xtrim inp inn ap an trim vdd vss clock_trim_stage
 Xl0p ap bit0 bit0b vdd vss clock_trim_unit m=1 cstep=0.0542f
-Xl1p ap bit1 bit1b vdd vss clock_trim_gated m=1 gate=1 cstep=0.2633f
-Xl2p ap bit2 bit2b vdd vss clock_trim_gated m=2 sw=2 gate=2 cstep=0.1731f
-Xl3p ap bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.75 gate=4 cstep=0.191f
+Xl1p ap bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.180f
+Xl2p ap bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.214f
+Xl3p ap bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.25 gate=4 cstep=0.232f
 Xl0n an bit0 bit0b vdd vss clock_trim_unit m=1 cstep=0.0542f
-Xl1n an bit1 bit1b vdd vss clock_trim_gated m=1 gate=1 cstep=0.2633f
-Xl2n an bit2 bit2b vdd vss clock_trim_gated m=2 sw=2 gate=2 cstep=0.1731f
-Xl3n an bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.75 gate=4 cstep=0.191f
+Xl1n an bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.180f
+Xl2n an bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.214f
+Xl3n an bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.25 gate=4 cstep=0.232f
 
 * two stages restore ring-like edges before the split
 * the trim stage is driven at full swing and its output edges are skewed, which would make the half-ui stage run about 1 percent long
 Xr1 ap an r1p r1n trim vdd vss clock_trim_stage
-Nd1np vss r1p vss vss nmos_lvt l=20n nfin=6 $ stands in for the ring's shifter input
-Nd1pp vdd r1p vdd vdd pmos_lvt l=20n nfin=1 $ stands in for the ring's shifter input
-Nd1nn vss r1n vss vss nmos_lvt l=20n nfin=6 $ mirror of nd1np
-Nd1pn vdd r1n vdd vdd pmos_lvt l=20n nfin=1 $ mirror of nd1pp
+Nd1np d1p r1p vss vss nmos_lvt l=20n nfin=6 $ stands in for the ring's shifter input
+Nd1pp d1p r1p vdd vdd pmos_lvt l=20n nfin=1 $ stands in for the ring's shifter input
+Nd1nn d1n r1n vss vss nmos_lvt l=20n nfin=6 $ mirror of nd1np
+Nd1pn d1n r1n vdd vdd pmos_lvt l=20n nfin=1 $ mirror of nd1pp
+Cw_d1p d1p vss {wirecap*cfactor}
+Cw_d1n d1n vss {wirecap*cfactor}
 Xr2 r1p r1n r2p r2n trim vdd vss clock_trim_stage
 
 * half-ui stage with the ring's loads
 Xhalf r2p r2n hp hn trim vdd vss clock_trim_stage
 Xnext hp hn np nn trim vdd vss clock_trim_stage
-Nnextnp vss np vss vss nmos_lvt l=20n nfin=12 $ next stage and shifter inputs, as a ring node sees them
-Nnextpp trim np trim vdd pmos_lvt l=20n nfin=6 $ next stage pull-up input
-Nnextsp vdd np vdd vdd pmos_lvt l=20n nfin=1 $ shifter pull-up input
-Nnextnn vss nn vss vss nmos_lvt l=20n nfin=12 $ mirror of nnextnp
-Nnextpn trim nn trim vdd pmos_lvt l=20n nfin=6 $ mirror of nnextpp
-Nnextsn vdd nn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of nnextsp
+Nnextnp xnp np vss vss nmos_lvt l=20n nfin=6 $ next stage input, as a ring node sees it
+Nnextlp xsp np vss vss nmos_lvt l=20n nfin=6 $ shifter input
+Nnextpp xnp np trim vdd pmos_lvt l=20n nfin=6 $ next stage pull-up input
+Nnextsp xsp np vdd vdd pmos_lvt l=20n nfin=1 $ shifter pull-up input
+Nnextnn xnn nn vss vss nmos_lvt l=20n nfin=6 $ mirror of nnextnp
+Nnextln xsn nn vss vss nmos_lvt l=20n nfin=6 $ mirror of nnextlp
+Nnextpn xnn nn trim vdd pmos_lvt l=20n nfin=6 $ mirror of nnextpp
+Nnextsn xsn nn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of nnextsp
+Cw_xnp xnp vss {wirecap*cfactor}
+Cw_xsp xsp vss {wirecap*cfactor}
+Cw_xnn xnn vss {wirecap*cfactor}
+Cw_xsn xsn vss {wirecap*cfactor}
 
 * level shifters, one per branch
 Xs0 r2p r2n s0p s0n vdd vss clock_trim_shift

@@ -73,11 +73,13 @@ Ndivp vddbench clkdiv vddbench vddbench pmos_lvt l=20n nfin=2
 .control
 run
 
+* intermediate measures go to /dev/null, so only the figures below are printed
+
 * unit interval from 32 ring periods
 let first = -1
 let last = -1
-meas tran first when v(ph0)=$&vhalf rise=2
-meas tran last when v(ph0)=$&vhalf rise=34
+meas tran first when v(ph0)=$&vhalf rise=2 > /dev/null
+meas tran last when v(ph0)=$&vhalf rise=34 > /dev/null
 let ui = (last - first) / 128
 let ran = (first gt 0) * (last gt 0)
 if ran lt 1
@@ -92,8 +94,8 @@ let j = 2
 while j le 34
   let tph = -1
   let tclk = -1
-  meas tran tph when v(ph0)=$&vhalf rise=$&j
-  meas tran tclk when v(clk0)=$&vhalf rise=1 from=$&tph
+  meas tran tph when v(ph0)=$&vhalf rise=$&j > /dev/null
+  meas tran tclk when v(clk0)=$&vhalf rise=1 from=$&tph > /dev/null
   let found = (tph gt 0) * (tclk gt 0)
   if found lt 1
     echo error: clock_trim edge $&j not found
@@ -104,11 +106,11 @@ while j le 34
   let b2 = -1
   let b3 = -1
   let bs = -1
-  meas tran b0 find v(trim0) at=$&tph
-  meas tran b1 find v(trim1) at=$&tph
-  meas tran b2 find v(trim2) at=$&tph
-  meas tran b3 find v(trim3) at=$&tph
-  meas tran bs find v(phase_sel) at=$&tclk
+  meas tran b0 find v(trim0) at=$&tph > /dev/null
+  meas tran b1 find v(trim1) at=$&tph > /dev/null
+  meas tran b2 find v(trim2) at=$&tph > /dev/null
+  meas tran b3 find v(trim3) at=$&tph > /dev/null
+  meas tran bs find v(phase_sel) at=$&tclk > /dev/null
   let read = (b0 gt -0.5) * (b1 gt -0.5) * (b2 gt -0.5) * (b3 gt -0.5) * (bs gt -0.5)
   if read lt 1
     echo error: clock_trim code not read at edge $&j
@@ -151,15 +153,15 @@ let tc1 = -1
 let tc2 = -1
 let tc3 = -1
 let tdiv = -1
-meas tran tp0 when v(ph0)=$&vhalf rise=2
-meas tran tp2 when v(ph2)=$&vhalf rise=1 from=$&tp0
-meas tran tp4 when v(ph4)=$&vhalf rise=1 from=$&tp0
-meas tran tp6 when v(ph6)=$&vhalf rise=1 from=$&tp0
-meas tran tc0 when v(clk0)=$&vhalf rise=1 from=$&tp0
-meas tran tc1 when v(clk1)=$&vhalf rise=1 from=$&tp2
-meas tran tc2 when v(clk2)=$&vhalf rise=1 from=$&tp4
-meas tran tc3 when v(clk3)=$&vhalf rise=1 from=$&tp6
-meas tran tdiv when v(clkdiv)=$&vhalf rise=1 from=$&tp0
+meas tran tp0 when v(ph0)=$&vhalf rise=2 > /dev/null
+meas tran tp2 when v(ph2)=$&vhalf rise=1 from=$&tp0 > /dev/null
+meas tran tp4 when v(ph4)=$&vhalf rise=1 from=$&tp0 > /dev/null
+meas tran tp6 when v(ph6)=$&vhalf rise=1 from=$&tp0 > /dev/null
+meas tran tc0 when v(clk0)=$&vhalf rise=1 from=$&tp0 > /dev/null
+meas tran tc1 when v(clk1)=$&vhalf rise=1 from=$&tp2 > /dev/null
+meas tran tc2 when v(clk2)=$&vhalf rise=1 from=$&tp4 > /dev/null
+meas tran tc3 when v(clk3)=$&vhalf rise=1 from=$&tp6 > /dev/null
+meas tran tdiv when v(clkdiv)=$&vhalf rise=1 from=$&tp0 > /dev/null
 let found = (tp2 gt 0) * (tp4 gt 0) * (tp6 gt 0) * (tc0 gt 0) * (tc1 gt 0) * (tc2 gt 0) * (tc3 gt 0) * (tdiv gt 0)
 if found lt 1
   echo error: clock_trim clock edges missing in the second period
@@ -184,10 +186,10 @@ let tr10 = -1
 let tr90 = -1
 let tf90 = -1
 let tf10 = -1
-meas tran tr10 when v(clk0)=$&vlow rise=1 from=$&tp0
-meas tran tr90 when v(clk0)=$&vhigh rise=1 from=$&tp0
-meas tran tf90 when v(clk0)=$&vhigh fall=1 from=$&tc0
-meas tran tf10 when v(clk0)=$&vlow fall=1 from=$&tc0
+meas tran tr10 when v(clk0)=$&vlow rise=1 from=$&tp0 > /dev/null
+meas tran tr90 when v(clk0)=$&vhigh rise=1 from=$&tp0 > /dev/null
+meas tran tf90 when v(clk0)=$&vhigh fall=1 from=$&tc0 > /dev/null
+meas tran tf10 when v(clk0)=$&vlow fall=1 from=$&tc0 > /dev/null
 let edges = (tr10 gt 0) * (tr90 gt 0) * (tf90 gt 0) * (tf10 gt 0)
 if edges lt 1
   echo error: clock_trim clk0 edges incomplete
@@ -198,15 +200,15 @@ let fall = (tf10 - tf90) * 1e12
 
 * block power over one period, with the trim rail current counted at vdd
 let tp1 = -1
-meas tran tp1 when v(ph0)=$&vhalf rise=3
+meas tran tp1 when v(ph0)=$&vhalf rise=3 > /dev/null
 if tp1 lt tp0
   echo error: clock_trim third ph0 edge missing
   quit
 end
 let iblock = 1
 let itrim = 1
-meas tran iblock avg i(Vblock) from=$&tp0 to=$&tp1
-meas tran itrim avg i(Vsense) from=$&tp0 to=$&tp1
+meas tran iblock avg i(Vblock) from=$&tp0 to=$&tp1 > /dev/null
+meas tran itrim avg i(Vsense) from=$&tp0 to=$&tp1 > /dev/null
 let drawn = (abs(iblock) lt 0.1) * (abs(itrim) lt 0.1)
 if drawn lt 1
   echo error: clock_trim supply currents not measured
