@@ -103,7 +103,7 @@ def say(figures, names=None):
 def stage_blocks(folder):
     figures = {}
     started = time.time()
-    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "channel").mkdir(parents=True, exist_ok=True)
 
     done = subprocess.run([sys.executable, str(ROOT / "bench/channel_check.py"), str(folder / "channel")],
                           capture_output=True, text=True, cwd=ROOT)
