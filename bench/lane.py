@@ -163,11 +163,11 @@ def calibrate(folder, run_deck, vdd, dac_code):
     shift = (-report.overall.phase_error_ui) % 1.0
     position = int(round(shift * 32)) % 32
 
-    # vref at the middle of the pad's levels at the bit centres of burst A's payload
-    centres = bounds[8:-1] + _pad_latency(wave, bounds, sent) + UI / 2
+    # vref midway between the lowest one and the highest zero at the pad's bit centres
+    centres = bounds[10:-1] + _pad_latency(wave, bounds, sent) + UI / 2
     pad = np.interp(centres, wave.time, wave["v(pad)"])
-    payload = np.asarray(sent[8:])
-    middle = (np.median(pad[payload == 1]) + np.median(pad[payload == 0])) / 2
+    payload = np.asarray(sent[10:])
+    middle = (pad[payload == 1].min() + pad[payload == 0].max()) / 2
     vref_code = int(np.clip(round((middle / vdd - 0.5) / 0.00625), 0, 63))
     return {"position": position, "vref_code": vref_code, "latency": latency,
             "clock_phase_error_ui": report.overall.phase_error_ui}

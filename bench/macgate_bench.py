@@ -15,6 +15,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -101,26 +102,32 @@ def say(figures, names=None):
 
 
 def stage_blocks(folder):
+    """Block decks three at a time; each ngspice runs on one thread."""
     figures = {}
     started = time.time()
     (folder / "channel").mkdir(parents=True, exist_ok=True)
-
-    done = subprocess.run([sys.executable, str(ROOT / "bench/channel_check.py"), str(folder / "channel")],
-                          capture_output=True, text=True, cwd=ROOT)
-    (folder / "channel.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise BenchError(f"channel check failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
-    figures.update({key: float(value) for key, value in FIGURE.findall(done.stdout)})
-
-    for file_name in BLOCK_DECKS:
-        name = file_name[:-3]
-        figures.update(run_deck(deck_text(file_name), folder / name, name))
-
     vdd = float(os.environ["SIGNOFF_VDD"])
-    code, found = lane.ring_code(folder / "ring", run_deck, deck_text)
-    figures.update(found)
-    figures.update(lane.gating_law(folder / "gating", run_deck, code, vdd))
-    figures.update(lane.ring_activity(folder / "activity", run_deck, code, vdd))
+
+    def channel():
+        done = subprocess.run([sys.executable, str(ROOT / "bench/channel_check.py"), str(folder / "channel")],
+                              capture_output=True, text=True, cwd=ROOT)
+        (folder / "channel.log").write_text(done.stdout + done.stderr)
+        if done.returncode:
+            raise BenchError(f"channel check failed: {(done.stderr or done.stdout).strip().splitlines()[-1:]}")
+        return {key: float(value) for key, value in FIGURE.findall(done.stdout)}
+
+    def block(file_name):
+        return run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3])
+
+    with ThreadPoolExecutor(3) as pool:
+        ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
+        jobs = [pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
+        code, found = ring.result()
+        jobs.append(pool.submit(lane.gating_law, folder / "gating", run_deck, code, vdd))
+        jobs.append(pool.submit(lane.ring_activity, folder / "activity", run_deck, code, vdd))
+        figures.update(found)
+        for job in jobs:
+            figures.update(job.result())
     figures["blocks_elapsed_s"] = time.time() - started
     return figures, code
 
