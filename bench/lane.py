@@ -85,6 +85,12 @@ def control_cards(codes):
     return "\n".join(cards) + "\n"
 
 
+def transient(stop, data_file, probes):
+    """The transient and the waveforms it writes, one time column and a header of names."""
+    return (f".tran 1p {stop * 1e12:.1f}p 0 2p\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+            f"wrdata {data_file} {' '.join(probes)}\n.endc\n.end\n")
+
+
 def lane_deck(stop):
     pins = [f"{group}{bit}" for group, width in PIN_GROUPS.items() for bit in range(width)]
     vref = " ".join(p for p in pins if p.startswith("vref_code"))
@@ -115,15 +121,7 @@ crxd {rxd.split()[0]} 0 1f
 + v(xrx.xring.s3p)=0 v(xrx.xring.s3n)={{railic}} v(xrx.xring.s4p)={{railic}} v(xrx.xring.s4n)=0
 + v(xrx.rail)={{railic}} v(xrx.replica)={{railic}} v(xrx.trimrail)={{railic}}
 
-.tran 1p {stop * 1e12:.1f}p 0 2p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata lane.txt {' '.join(PROBES)}
-.endc
-.end
-"""
+{transient(stop, "lane.txt", PROBES)}"""
 
 
 def simulate(folder, run_deck, plan, codes, vdd):
@@ -270,15 +268,7 @@ cdummy trimrail 0 20f
 * the ring starts off its metastable point
 .ic v(xring.s1p)=0 v(xring.s1n)=0.4
 
-.tran 1p {stop * 1e12:.1f}p 0 2p
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata ring.txt {' '.join(probes)}
-.endc
-.end
-"""
+{transient(stop, "ring.txt", probes)}"""
 
 
 GATING_PROBES = ["v(data)", "v(pulse)", "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)", "v(rail)"]

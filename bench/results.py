@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the results table of README.md from the report of a signoff run.
 
-usage: results.py [REPORT]    (default build/signoff/macgate/report.json)
+usage: results.py [REPORT [COMMIT]]    (default build/signoff/macgate/report.json, HEAD)
 
 The table lands between the results markers of README.md and names the run that made it.
 """
@@ -13,14 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
-SOURCE = {"blocks": "transistors, block decks", "lane": "transistors, whole lane"}
 
 
 def rows(report):
     for item in report["checks"]["spec"]["items"]:
-        name = item["name"]
-        figure = item.get("figure") or ""
-        yield name, item["status"], item.get("text", "")
+        yield item["name"], item["status"], item.get("text", "")
 
 
 def table(report, commit):
@@ -41,8 +38,8 @@ def main():
     report = json.loads(path.read_text())
     if "spec" not in report.get("checks", {}):
         raise SystemExit(f"results: {path} has no spec check")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = sys.argv[2] if len(sys.argv) > 2 else subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip() or "unknown"
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:

@@ -31,9 +31,62 @@ ring was early or late.
 ## Results
 
 <!-- results begin -->
-The table is written by `bench/results.py` from the report of a `signoff run`; it has not been
-written yet in this tree.
+Made by `signoff run signoff/macgate.toml` on commit 6cc26e3, verdict FAIL; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
+
+| Row | Status | Figure and corners (signoff) |
+|---|---|---|
+| channel_loss | pass | 7.24826 dB (at least 7, at most 7.5) at tt; 3 values from 7.2483 to 7.2483 |
+| prbs7_errors_typical | fail | 67 bits (at most 0) at tt |
+| prbs7_errors | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
+| prbs7_bits_checked | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
+| first_good_bit | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
+| phase_error | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
+| energy_per_bit | pass | 0.109078 pJ/bit (at most 1) at tt |
+| prbs7_errors_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
+| phase_error_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
+| eye_width_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'eye_width_error_pct = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 242 more); see build/signoff/macgate/spec/lane/tt/command.log |
+| margin_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'margin_error_pct = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 242 more); see build/signoff/macgate/spec/lane/tt/command.log |
+| timing_margin | fail | 3 of 3 runs gave no value: at tt, no line 'margin_ui = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 227 more); see build/signoff/macgate/spec/blocks/tt/command.log |
+| cid64_sampling_error | fail | 3 of 3 runs gave no value: at tt, no line 'cid64_error_ui = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 227 more); see build/signoff/macgate/spec/blocks/tt/command.log |
+| fll_lock_time | fail | there is no [[bench]] named fll yet |
+| fll_error | fail | there is no [[bench]] named fll yet |
+| eyescan_width | fail | there is no [[bench]] named training yet |
+| eyescan_height | fail | there is no [[bench]] named training yet |
+| logic_failures | fail | there is no [[bench]] named logic yet |
+| logic_cases | fail | there is no [[bench]] named logic yet |
+| reset_unknowns | fail | there is no [[bench]] named logic yet |
+| route_violations | fail | there is no [[bench]] named flow yet |
+| setup_slack_slow | fail | there is no [[bench]] named flow yet |
+| hold_slack_slow | fail | there is no [[bench]] named flow yet |
+| setup_slack_fast | fail | there is no [[bench]] named flow yet |
+| hold_slack_fast | fail | there is no [[bench]] named flow yet |
+| trim_step_min | fail | 0.011982 UI (at least 0.028125) at ss; 3 values from 0.011982 to 0.017966, 3 outside |
+| trim_step_max | fail | 0.0366869 UI (at most 0.034375) at ff; 3 values from 0.033031 to 0.036687, 2 outside |
+| trim_gap | fail | 0.0366869 UI (at most 0.034375) at ff; 3 values from 0.033031 to 0.036687, 2 outside |
+| ring_activity | fail | 393.558 ppm (at most 300) at ss; 3 values from 36.199 to 393.56, 1 outside |
+| demux_setup | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
+| demux_hold | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
+| ring_supply | fail | 306.201 ppm/mV (at most 150) at ss; 3 values from 15.013 to 306.2, 1 outside |
+| gating_correction | pass | 0.451938 UI (at most 0.5) at ff; 3 values from 0.42119 to 0.45194 |
+| gating_acquired | fail | 0.261038 UI (at most 0.05) at ff; 3 values from 0.10323 to 0.26104, 3 outside |
+| gating_order | fail | 0 (at least 1) at ss; 3 values from 0 to 1, 1 outside |
+| gating_pulse | fail | 0.168977 UI (at least 1.5) at ss; 3 values from 0.16898 to 1.4804, 3 outside |
 <!-- results end -->
+
+Lane figures of the same run (commit 6cc26e3, transistors, schematic, burst B of 127 PRBS7 bits),
+read from each corner's bench log:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors of 127 | 67 | 66 | no value: the clock-path deck stopped at 133 ps |
+| first good bit | 111 | 116 | no value |
+| phase error, worst sampler (UI) | -0.175 | 0.039 | no value |
+| eye width, all samplers (UI) | 0.078 | 0.022 | no value |
+| energy per bit, termination apart (pJ) | 0.109 | 0.091 | no value |
+| termination energy per bit (pJ) | 0.177 | 0.137 | no value |
+| DAC code for 3.5 GHz, ring deck | 420 | 788 | 200 |
+| Vref code, trim, phase_sel from the clock-path deck | 35, 3, 0 | 37, 14, 1 | no value |
+| CPU of the lane stage alone (s) | 1169 | 1117 | no value |
 
 Until the logic exists, the lane takes its DAC code from a frequency sweep of the ring deck at the
 same corner (`ring_freq_code` deck) and its Vref, trim and phase_sel from the clock-path deck's
