@@ -39,10 +39,10 @@ def eye_plot(path, target, vdd):
     keep = (instants > bounds[8] + latency) & (instants < bounds[-1] + latency)
     v = lane.slicer(wave)
 
-    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=80)
     span = np.linspace(-1.5, 1.5, 301) * lane.UI
     for instant in instants[keep]:
-        axis.plot(span / lane.UI, np.interp(instant + span, wave.time, v) * 1e3, color="tab:blue", alpha=0.15, lw=0.8)
+        axis.plot(span / lane.UI, np.interp(instant + span, wave.time, v) * 1e3, color="tab:blue", alpha=0.1, lw=0.6, rasterized=True)
     axis.axvline(0, color="k", lw=0.8)
     axis.axvline(-report.overall.phase_error_ui, color="tab:red", lw=0.8, ls="--")
     axis.set_xlabel("time from the recovered sampling instant (UI)")
@@ -63,6 +63,7 @@ def main():
     header = (path.parent / "header.spice").read_text()
     vdd = float(next(line.split("=")[1] for line in header.splitlines() if line.startswith(".param vdd=")))
     eye_plot(path, out / "lane_eye.png", vdd)
+    (out / "channel").mkdir(exist_ok=True)
     subprocess.run([sys.executable, str(ROOT / "bench/channel_check.py"), str(out / "channel"), "--plot",
                     str(out / "channel_loss.png")], check=True, cwd=ROOT, stdout=subprocess.DEVNULL)
     print(f"wrote {out / 'lane_eye.png'} and {out / 'channel_loss.png'}")

@@ -40,10 +40,12 @@ Lane
    to 0.22 V and the ring stopped. Not fixed: the lane starts from its operating point, and the
    start-up circuit is listed in ``signoff/pending``.
 
-#. **Burst B with 67 errors at tt and 66 at ss** (run of commit 6cc26e3). The data edges at the
-   slicer move about 0.2 UI with the pattern after the 7 dB channel, since the input stage has no
-   peaking, and the gated ring moves every sampling instant with the edge that it follows. Not
-   fixed: peaking in the input stage and trained Vref are the next steps.
+#. **Burst B with 67 errors at tt and 66 at ss** (run of commit 6cc26e3). The slicer input is
+   clean, about 400 mV either side, but folded on the recovered sampling instants its transitions
+   fall at every phase (``doc/lane_eye_tt.png``), so in the whole lane the ring does not hold the
+   data's phase, although the ring and edge detector alone acquire a single transition at every
+   arrival phase. A development run showed transitions that made no edge-detector pulse. Not
+   fixed: the cause is not found yet.
 #. **Clock-path deck stopped at ff** at 133 ps with a time step too small at node vref_code0,
    which drives about 60 fF of transmission-gate gates through the bench's 1 kohm. Not fixed.
 #. **Vref from the pad's median levels** put it at code 43, above the peak of an isolated one
