@@ -44,8 +44,9 @@ Lane
    clean, about 400 mV either side, but folded on the recovered sampling instants its transitions
    fall at every phase (``doc/lane_eye_tt.png``), so in the whole lane the ring does not hold the
    data's phase, although the ring and edge detector alone acquire a single transition at every
-   arrival phase. A development run showed transitions that made no edge-detector pulse. Not
-   fixed: the cause is not found yet.
+   arrival phase. In the first 60 bits of burst B, 25 slicer transitions made 18 edge-detector
+   pulses; the transitions missed are pairs 1 UI apart, isolated bits, which the replica stages
+   swallow. Not fixed.
 #. **Clock-path deck stopped at ff** at 133 ps with a time step too small at node vref_code0,
    which drives about 60 fF of transmission-gate gates through the bench's 1 kohm. Not fixed.
 #. **Vref from the pad's median levels** put it at code 43, above the peak of an isolated one

@@ -76,7 +76,7 @@ Made by `signoff run signoff/macgate.toml` on commit 6cc26e3, verdict FAIL; sche
 Lane figures of the same run (commit 6cc26e3, transistors, schematic, burst B of 127 PRBS7 bits),
 read from each corner's bench log. The eye of burst B at tt, folded on the recovered sampling
 instants, is `doc/lane_eye_tt.png`: the slicer input is clean, but the recovered clock does not
-hold the data's phase yet.
+hold the data's phase yet, because the edge detector makes no pulse for many isolated bits.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
