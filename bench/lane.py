@@ -139,13 +139,12 @@ def clocks(wave):
     return [wave[f"v(xrx.clk{k})"] for k in range(4)]
 
 
-def burst_eye(wave, start, sent, vdd, payload_only=True):
+def burst_eye(wave, start, sent, vdd):
     bounds = boundaries(start, len(sent))
     v = slicer(wave)
     latency = bitlib.latency_estimate(wave.time, v, bounds, sent, bit_rate=BIT_RATE)
     instants, samplers = eye.sampling_instants(wave.time, clocks(wave), vdd)
-    first = 8 if payload_only else 0
-    window = (bounds[first] + latency, bounds[-1] + latency)
+    window = (bounds[8] + latency, bounds[-1] + latency)
     report = eye.measure_eye(wave.time, v, instants, samplers, window=window, bit_rate=BIT_RATE)
     return report, latency, bounds
 
@@ -235,7 +234,7 @@ def run(folder, run_deck, code, vdd):
     return figures
 
 
-def edge_source(edges, stop, vdd):
+def edge_source(edges, vdd):
     """Data for the edge detector: one transition at each time, starting high."""
     points = [(0.0, vdd)]
     level = 1
@@ -287,7 +286,7 @@ def gating_law(folder, run_deck, code, vdd):
     """Correction law of the ring over one ring period of arrival phases, from one transient."""
     edges = gating_edges()
     stop = edges[-1] + 6 * UI
-    files = {"pattern.spice": edge_source(edges, stop, vdd)}
+    files = {"pattern.spice": edge_source(edges, vdd)}
     run_deck(ring_deck(stop, code, 1, GATING_PROBES), folder, "gating", files)
     wave = read_wrdata(folder / "ring.txt")
     return gating_figures(wave, vdd)
@@ -370,7 +369,7 @@ def ring_activity(folder, run_deck, code, vdd):
             edges.append(busy_start + n * UI)
             level = bit
     stop = busy_start + len(data) * UI
-    files = {"pattern.spice": edge_source(edges, stop, vdd)}
+    files = {"pattern.spice": edge_source(edges, vdd)}
     run_deck(ring_deck(stop, code, 0, ["v(data)", "v(ph0)", "v(rail)"]), folder, "activity", files)
     wave = read_wrdata(folder / "ring.txt")
     rises = crossings(wave.time, wave["v(ph0)"], vdd / 2, "rise")

@@ -94,11 +94,9 @@ def deck_text(file_name):
     return path.read_text()
 
 
-def say(figures, names=None):
-    for key in names or figures:
-        if key not in figures:
-            raise BenchError(f"figure {key} was not measured")
-        print(f"{key} = {figures[key]:.6g}", flush=True)
+def say(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}", flush=True)
 
 
 def stage_blocks(folder):
