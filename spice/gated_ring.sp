@@ -37,13 +37,13 @@ Cw_k k vss {wirecap*cfactor}
 .ends gated_ring_latch
 
 * event driver: a = late pulse and both window bits, ab its complement
-.subckt gated_ring_event pulse sel prevb a ab vdd vss
-Nna abi pulse m1 vss nmos_lvt l=20n nfin=6 $ nand3 stack, three times the inverter
-Nnb m1 sel m2 vss nmos_lvt l=20n nfin=6 $ nand3 stack
-Nnc m2 prevb vss vss nmos_lvt l=20n nfin=6 $ nand3 stack
-Npa abi pulse vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
-Npb abi sel vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
-Npc abi prevb vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+.subckt gated_ring_event late bita bitb a ab vdd vss
+Nna abi late m1 vss nmos_lvt l=20n nfin=6 $ nand3 stack, three times the inverter
+Nnb m1 bita m2 vss nmos_lvt l=20n nfin=6 $ nand3 stack
+Nnc m2 bitb vss vss nmos_lvt l=20n nfin=6 $ nand3 stack
+Npa abi late vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+Npb abi bita vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+Npc abi bitb vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
 Xa abi a vdd vss ring_inv n=6 p=8
 Xi abi ai vdd vss ring_inv n=2 p=3
 Xb ai ab vdd vss ring_inv n=6 p=8
