@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import lane  # noqa: E402
+from bench import gating, lane  # noqa: E402
 
 DECKS = ROOT / "bench" / "decks"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
@@ -121,8 +121,8 @@ def stage_blocks(folder):
         ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
         jobs = [pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
         code, found = ring.result()
-        jobs.append(pool.submit(lane.gating_law, folder / "gating", run_deck, code, vdd))
-        jobs.append(pool.submit(lane.ring_activity, folder / "activity", run_deck, code, vdd))
+        jobs.append(pool.submit(gating.gating_law, folder / "gating", run_deck, code, vdd))
+        jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
         for job in jobs:
             figures.update(job.result())

@@ -55,6 +55,9 @@ Cw_m2 m2 vss {wirecap*cfactor}
 
 .subckt gated_ring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
+* rail decoupling
+Cdecap rail vss {1p*cfactor} $ a hold or force changes the ring's draw for part of a ui; 1 pf keeps the rail within a few mv
+
 * ring, phase k at k/2 ui
 Xs1 s4p s4n s1p s1n a0 a2b a2 a0b rail vdd vss ring_stage
 Xs2 s1n s1p s2p s2n a1 a3b a3 a1b rail vdd vss ring_stage
