@@ -91,7 +91,7 @@ def transient(stop, data_file, probes):
             f"wrdata {data_file} {' '.join(probes)}\n.endc\n.end\n")
 
 
-def lane_deck(stop):
+def lane_deck(stop, rail):
     pins = [f"{group}{bit}" for group, width in PIN_GROUPS.items() for bit in range(width)]
     vref = " ".join(p for p in pins if p.startswith("vref_code"))
     dac = " ".join(p for p in pins if p.startswith("dac_code"))
@@ -115,8 +115,9 @@ xchannel dpad pad 0 channel
 xrx pad vddq vdd 0 odt_en {vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
 crxd {rxd.split()[0]} 0 1f
 
-* the ring starts off its metastable point, the rails near their running level
-.param railic={{0.45+0.1*(rfactor-1)}}
+* the ring starts off its metastable point, the rails at the level that the ring deck measured at this code,
+* because the ring rail's decoupling takes tens of ui to settle from anywhere else
+.param railic={rail:.4f}
 .ic v(xrx.xring.s1p)=0 v(xrx.xring.s1n)={{railic}} v(xrx.xring.s2p)={{railic}} v(xrx.xring.s2n)=0
 + v(xrx.xring.s3p)=0 v(xrx.xring.s3n)={{railic}} v(xrx.xring.s4p)={{railic}} v(xrx.xring.s4n)=0
 + v(xrx.rail)={{railic}} v(xrx.replica)={{railic}} v(xrx.trimrail)={{railic}}
@@ -124,10 +125,10 @@ crxd {rxd.split()[0]} 0 1f
 {transient(stop, "lane.txt", PROBES)}"""
 
 
-def simulate(folder, run_deck, plan, codes, vdd):
+def simulate(folder, run_deck, plan, codes, vdd, rail):
     files = {"pattern.spice": pwl_card("vsource", "src", source_pwl(plan["pieces"], vdd)),
              "controls.spice": control_cards(codes)}
-    run_deck(lane_deck(plan["stop"]), folder, "lane", files)
+    run_deck(lane_deck(plan["stop"], rail), folder, "lane", files)
     return read_wrdata(folder / "lane.txt")
 
 
@@ -149,11 +150,11 @@ def burst_eye(wave, start, sent, vdd):
     return report, latency, bounds
 
 
-def calibrate(folder, run_deck, vdd, dac_code):
+def calibrate(folder, run_deck, vdd, dac_code, rail):
     """Clock-path deck: burst A at trim 0, from which Vref, trim and phase_sel follow."""
     plan = schedule(with_burst_b=False)
     codes = {"vref_code": 32, "dac_code": dac_code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
-    wave = simulate(folder, run_deck, plan, codes, vdd)
+    wave = simulate(folder, run_deck, plan, codes, vdd, rail)
     start, sent = plan["burst_a"]
     report, latency, bounds = burst_eye(wave, start, sent, vdd)
 
@@ -217,17 +218,19 @@ def ring_code(folder, run_deck, deck_text):
     code = int(round(figures["ring_code_3g5"]))
     if not 0 <= code <= 1023:
         raise LaneError(f"the ring reaches 3.5 GHz at no code (ring_code_3g5 = {figures['ring_code_3g5']})")
+    if not 0.2 < figures.get("ring_rail_v", 0) < 0.7:
+        raise LaneError(f"the ring deck printed no usable ring_rail_v ({figures.get('ring_rail_v')})")
     return code, figures
 
 
-def run(folder, run_deck, code, vdd):
+def run(folder, run_deck, code, vdd, rail):
     figures = {}
-    found = calibrate(folder / "clock_path", run_deck, vdd, code)
+    found = calibrate(folder / "clock_path", run_deck, vdd, code, rail)
 
     plan = schedule()
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
              "phase_sel": found["position"] // 16, "gate_en": 1, "odt_en": 1}
-    wave = simulate(folder / "lane", run_deck, plan, codes, vdd)
+    wave = simulate(folder / "lane", run_deck, plan, codes, vdd, rail)
     figures.update(measure(wave, plan, vdd))
     figures.update({"dac_code": code, "vref_code": found["vref_code"], "trim": codes["trim"],
                     "phase_sel": codes["phase_sel"], "clock_path_phase_error_ui": found["clock_phase_error_ui"]})

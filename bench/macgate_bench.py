@@ -5,9 +5,10 @@ usage: macgate_bench.py blocks|lane
 
 signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER, and
 SPICE_USERINIT_DIR, whose start-up file loads the device models and finds the
-project's files by their paths from the project root. Every stage repeats the
-stages before it, because benches share no results. Figures go to stdout as
-name = value; everything else goes to the log files in SIGNOFF_DIR.
+project's files by their paths from the project root. The lane runs the ring
+deck again for its DAC code and rail level, because benches share no results.
+Figures go to stdout as name = value; everything else goes to the log files in
+SIGNOFF_DIR.
 """
 import json
 import os
@@ -43,6 +44,10 @@ BLOCK_DECKS = [
     "clock_trim_steps.sp",
     "dram_edge.sp",
 ]
+
+# signoff runs the three corners of both benches at once: three lanes, each one ngspice run at a
+# time, and three block benches of BLOCK_JOBS runs fill the 8 cores
+BLOCK_JOBS = 1
 
 
 class BenchError(RuntimeError):
@@ -100,7 +105,7 @@ def say(figures):
 
 
 def stage_blocks(folder):
-    """Block decks three at a time; each ngspice runs on one thread."""
+    """Block decks, BLOCK_JOBS at a time; each ngspice runs on one thread."""
     figures = {}
     started = time.time()
     (folder / "channel").mkdir(parents=True, exist_ok=True)
@@ -117,7 +122,7 @@ def stage_blocks(folder):
     def block(file_name):
         return run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3])
 
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(BLOCK_JOBS) as pool:
         ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
         jobs = [pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
         code, found = ring.result()
@@ -127,15 +132,17 @@ def stage_blocks(folder):
         for job in jobs:
             figures.update(job.result())
     figures["blocks_elapsed_s"] = time.time() - started
-    return figures, code
+    return figures
 
 
 def stage_lane(folder):
-    figures, code = stage_blocks(folder)
+    """The ring deck for the DAC code and rail level, then the clock-path deck and the lane, in series."""
     started = time.time()
-    figures.update(lane.run(folder / "lane", run_deck, code, float(os.environ["SIGNOFF_VDD"])))
+    code, figures = lane.ring_code(folder / "ring", run_deck, deck_text)
+    figures.update(lane.run(folder / "lane", run_deck, code, float(os.environ["SIGNOFF_VDD"]),
+                            figures["ring_rail_v"]))
     figures["lane_elapsed_s"] = time.time() - started
-    return figures, code
+    return figures
 
 
 def main():
@@ -144,7 +151,7 @@ def main():
         return 2
     try:
         folder = environment()
-        figures, _ = {"blocks": stage_blocks, "lane": stage_lane}[sys.argv[1]](folder / sys.argv[1])
+        figures = {"blocks": stage_blocks, "lane": stage_lane}[sys.argv[1]](folder / sys.argv[1])
     except (BenchError, lane.LaneError) as fault:
         print(f"macgate_bench: {fault}", file=sys.stderr)
         return 1
