@@ -1,0 +1,175 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from model import eye, input_stage, lane, pad, sampler
+from model.parameters import LaneParameters
+from model.prbs import prbs7
+
+UI = 1 / 14e9
+
+
+def test_pad_divides_between_driver_and_termination_at_dc():
+    parameters = LaneParameters()
+    # 0.8 ohm of ladder resistance in series with the driver
+    assert abs(pad.transfer([0.0], parameters)[0]) == pytest.approx(60 / 100.8, rel=1e-6)
+    doubled = replace(parameters, pad_term_ohm_mid=120.0)
+    assert abs(pad.transfer([0.0], doubled)[0]) == pytest.approx(120 / 160.8, rel=1e-6)
+
+
+def test_source_ramps_across_each_boundary():
+    time = np.array([0.0, 9.5, 10.0, 10.5, 20.0]) * UI
+    volts = pad.source(time, np.array([10.0]) * UI, np.array([0]), 0.7, 0.6 * UI)
+    assert volts.tolist() == pytest.approx([0.7, 0.7, 0.35, 0.0, 0.0])
+
+
+def test_transitions_of_a_schedule():
+    edges, levels = pad.transitions([(0.0, [1, 1]), (2.0, [0, 0, 1]), (5.5, [1, 0])])
+    assert edges.tolist() == [2.0, 4.0, 6.5]
+    assert levels.tolist() == [0, 1, 0]
+
+
+def test_input_stage_bandwidth_and_limit():
+    parameters = LaneParameters()
+    response = input_stage.response([0.0, 8e9], parameters)
+    assert abs(response[0]) == pytest.approx(1.0)
+    assert abs(response[1]) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    one_pole = input_stage.response([8e9], parameters, poles=1)
+    assert abs(one_pole[0]) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+    v = input_stage.slicer(np.array([0.50, 0.48, 0.9]), 0.49, parameters)
+    assert v[0] == pytest.approx(0.4 * math.tanh(3 * 0.01 / 0.4))
+    assert v[1] == pytest.approx(-v[0])
+    assert 0.39 < v[2] < 0.4
+
+
+def test_vref_ladder():
+    assert input_stage.vref(32, 0.7) == pytest.approx(0.49)
+    assert input_stage.vref(0, 0.7) == pytest.approx(0.35)
+    assert input_stage.vref(63, 0.7) == pytest.approx(0.7 * (0.5 + 0.00625 * 63))
+    with pytest.raises(ValueError):
+        input_stage.vref(64, 0.7)
+
+
+def test_sampler_aperture_and_offset():
+    time = np.linspace(0, 100e-12, 101)
+    v = (time - 50e-12) * 1e9
+    plain = LaneParameters()
+    assert sampler.decide(time, v, [49e-12, 51e-12], [0, 1], plain).tolist() == [0, 1]
+    late = LaneParameters(sampler_aperture_ps=2.0)
+    assert sampler.decide(time, v, [49e-12, 47e-12], [0, 1], late).tolist() == [1, 0]
+    offset = LaneParameters(sampler_offset_mv=(0.0, 5.0, 0.0, 0.0))
+    assert sampler.decide(time, v, [54e-12, 54e-12], [0, 1], offset).tolist() == [1, 0]
+
+
+CLEAN = LaneParameters(input_stage_data_delay_ps=0.0, edge_detector_delay_ps=1e12 * UI / 2,
+                       edge_detector_width_ui=0.5, gating_lock_ui=0.5, gating_residual_max_ui=0.0,
+                       fll_error_ppm=0.0)
+
+
+def clean_run(nrz, place):
+    sent = [1] * 6 + prbs7()[:100].tolist() + [1] * 6
+    time, v = nrz(sent, 0.0)
+    grid = np.arange(0, time[-1], 0.25e-12)
+    v = np.interp(grid, time, v)
+    found, passed, instants, samplers, bits = lane.recover(grid, v, CLEAN, place, grid[-1] - UI)
+    return grid, v, sent, found, passed, instants, samplers, bits
+
+
+@pytest.mark.parametrize("place, phase_error", [(0, 0.0), (8, 0.25), (28, -0.125)])
+def test_clean_channel_samples_at_the_known_phase(nrz, place, phase_error):
+    grid, v, sent, found, passed, instants, samplers, bits = clean_run(nrz, place)
+    assert passed.size == found.size
+
+    after = instants > found[0] + 2 * UI
+    index = np.floor(instants[after] / UI).astype(int)
+    assert np.all(bits[after] == np.array(sent)[index])
+    offsets = (instants[after] / UI) % 1 - 0.5
+    assert np.allclose(offsets, phase_error, atol=1e-6)
+
+    report = eye.measure_eye(grid, v, instants[after], samplers[after])
+    assert report.overall.phase_error_ui == pytest.approx(phase_error, abs=1e-3)
+
+
+def test_worst_picks_in_either_order():
+    assert lane.worst([3, 7]) == 7
+    assert lane.worst([7, 3]) == 7
+    assert lane.worst([0.05, -0.09], key=abs) == -0.09
+    assert lane.worst([-0.09, 0.05], key=abs) == -0.09
+    with pytest.raises(lane.LaneModelError):
+        lane.worst([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_phase(order):
+    rows = [{"errors": 0, "bits_checked": 127, "first_good_bit": 3, "phase_error_ui": 0.04,
+             "eye_width_ui": 0.41, "swallowed": 0},
+            {"errors": 2, "bits_checked": 120, "first_good_bit": 9, "phase_error_ui": -0.07,
+             "eye_width_ui": 0.35, "swallowed": 5}][::order]
+    figures = lane.summary(rows)
+    assert figures == {"model_errors_max": 2, "model_bits_checked": 120, "model_first_good_bit_max": 9,
+                       "model_phase_error_ui": -0.07, "model_eye_width_ui": 0.35, "model_swallowed_max": 5}
+
+
+def test_arrival_phase_moves_burst_b_only():
+    early, late = lane.plan(0.0), lane.plan(0.5)
+    assert late["burst_b"][0] - early["burst_b"][0] == pytest.approx(0.5 * UI)
+    assert late["stop"] - early["stop"] == pytest.approx(0.5 * UI)
+    assert late["burst_a"][0] == early["burst_a"][0]
+    assert late["pieces"][:3] == early["pieces"][:3]
+
+
+@pytest.fixture(scope="module")
+def trained():
+    return lane.train(LaneParameters())
+
+
+def test_trained_lane_reads_burst_b_at_other_phases(trained):
+    parameters = LaneParameters()
+    assert sum(trained.places) >= 8
+    assert trained.places[trained.place]
+    for phase in (0.0, 0.8125):
+        row = lane.measure(lane.simulate(parameters, phase, trained.place, trained.vref_code))
+        assert row["errors"] == 0
+        assert row["bits_checked"] == 127
+        assert row["first_good_bit"] <= 8
+        assert abs(row["phase_error_ui"]) < 0.12
+
+    # half a UI away from the trained place sits on the eye's edge
+    opposite = lane.simulate(parameters, 0.37, (trained.place + 16) % 32, trained.vref_code)
+    assert lane.burst_b_errors(opposite).errors > 10
+
+
+def test_old_edge_detector_swallows_isolated_bits(trained):
+    old = replace(LaneParameters(), edge_detector_shortest_bit_ui=1.2)
+    row = lane.measure(lane.simulate(old, 0.37, trained.place, trained.vref_code))
+    assert row["transitions"] == 66
+    assert row["swallowed"] >= 40
+    repaired = lane.measure(lane.simulate(LaneParameters(), 0.37, trained.place, trained.vref_code))
+    assert repaired["swallowed"] == 0
+
+
+def test_command_fails_clearly(tmp_path, capsys):
+    assert lane.main(["--figures", str(tmp_path / "absent.json")]) == 1
+    assert "no such parameter file" in capsys.readouterr().err
+    assert lane.main(["--set", "ring_speed=3"]) == 1
+    assert "no scalar parameter ring_speed" in capsys.readouterr().err
+    assert lane.main(["--set", "gating_lock_ui=late"]) == 1
+    assert "not a number" in capsys.readouterr().err
+    assert lane.main(["--corner", "sf"]) == 1
+    assert "no corner-like set" in capsys.readouterr().err
+    assert lane.main(["--position", "32"]) == 1
+    assert "outside 0 to 31" in capsys.readouterr().err
+    garbled = tmp_path / "lane.txt"
+    garbled.write_text("time v(pad)\n0 0.7\n1e-12 oops\n")
+    assert lane.main(["--position", "12", "--vref-code", "33", "--table", str(tmp_path / "table.txt"),
+                      "--trace", str(tmp_path / "trace.png"), "--lane-wave", str(garbled)]) == 1
+    assert "'oops' is not a number" in capsys.readouterr().err
+
+
+def test_no_passing_setting_fails_training():
+    closed = replace(LaneParameters(), sampler_offset_mv=(1000.0,) * 4)
+    with pytest.raises(lane.clock_trim.TrainingError, match="no passing setting"):
+        lane.train(closed)
