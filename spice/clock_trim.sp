@@ -72,15 +72,17 @@ Np a onb y vdd pmos_lvt l=20n nfin=2 $ select gate, same on both branches
 
 * trim stage and binary loads
 * switch, gate and ideal shares of each bit are balanced so the steps hold 1/32 ui at tt, ss and ff
+* the fifteen steps must add up to the half-ui stage less one step within about 0.3 percent at every
+* corner, or the join of the two halves or the wrap leaves the step window
 Xtrim inp inn ap an trim vdd vss clock_trim_stage
-Xl0p ap bit0 bit0b vdd vss clock_trim_unit m=1 cstep=0.0542f
-Xl1p ap bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.180f
-Xl2p ap bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.214f
-Xl3p ap bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.25 gate=4 cstep=0.232f
-Xl0n an bit0 bit0b vdd vss clock_trim_unit m=1 cstep=0.0542f
-Xl1n an bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.180f
-Xl2n an bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.214f
-Xl3n an bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.25 gate=4 cstep=0.232f
+Xl0p ap bit0 bit0b vdd vss clock_trim_unit m=1 cstep=0.0483f
+Xl1p ap bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.1457f
+Xl2p ap bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.192f
+Xl3p ap bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.5 gate=4 cstep=0.1927f
+Xl0n an bit0 bit0b vdd vss clock_trim_unit m=1 cstep=0.0483f
+Xl1n an bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.1457f
+Xl2n an bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.192f
+Xl3n an bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.5 gate=4 cstep=0.1927f
 
 * two stages restore ring-like edges before the split
 * the trim stage is driven at full swing and its output edges are skewed, which would make the half-ui stage run about 1 percent long
