@@ -6,6 +6,14 @@ from bench.lane import EDGE, SOURCE_OHM, UI, LaneError, control_cards, pwl_card,
 from model import prbs
 from model.waveform import crossings, read_wrdata
 
+SETTLE = 20
+SAMPLING = ("v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)")
+
+# a correction moves sampling clocks from 1 UI to 3.5 UI after its transition, and the
+# next transition moves none before 2 UI after it
+ACTS_AFTER = 1.0
+SETTLED_AFTER = 3.5
+
 
 def edge_source(edges, vdd):
     """Data for the edge detector: one transition at each time, starting high."""
@@ -18,91 +26,277 @@ def edge_source(edges, vdd):
     return pwl_card("vsource", "src", points)
 
 
-def ring_deck(stop, code, gate_en, probes):
+def ring_deck(stop, code, gate_en, probes, vdd):
+    """The ring deck: a short run estimates the settled rail, and the measured run starts there.
+
+    The ring rail settles with a time constant of about 30 UI from any start value, because
+    1 pF of decoupling sits on the ring's own 2 kohm or so, and one millivolt of rail moves the
+    ring by about 4000 ppm. Each short run follows the rail over three ring periods and
+    extrapolates the settled value (Aitken); the second starts from the first one's estimate.
+    """
     dac = " ".join(f"dac_code{bit}" for bit in range(10))
     controls = control_cards({"vref_code": 0, "dac_code": code, "trim": 0, "phase_sel": 0,
                               "gate_en": gate_en, "odt_en": 0})
+    half = vdd / 2
+    card, run = transient(stop, "ring.txt", probes).split(".control\n", 1)
     return f"""gated ring, edge detector and ring dac
 .include header.spice
 .include cells.spice
 .include pattern.spice
 
+.param railstart={{0.45+0.1*(rfactor-1)}}
+* 1 tohm from every node to ground, against a singular matrix at the operating point
+.option rshunt=1e12
 vslice vdd 0 {{vdd}}
 {controls}
 rsource src dq {SOURCE_OHM}
 xdrive1 dq dqb vdd 0 ring_inv n=4 p=6
 xdrive2 dqb data vdd 0 ring_inv n=4 p=6
 xedge data replica gate_en pulse late vdd 0 edge_detector
-xring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
+xring ringrail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ringvdd 0 gated_ring
+vringrail rail ringrail 0
+vringvdd ringvdd 0 {{vdd}}
 xdac {dac} rail replica trimrail vdd 0 ring_dac
 cdummy trimrail 0 20f
 
-* the ring starts off its metastable point
-.ic v(xring.s1p)=0 v(xring.s1n)=0.4
+* every ring node starts on a running state, away from the metastable point
+.ic v(xring.s1p)=0 v(xring.s1n)={{railstart}} v(xring.s2p)={{railstart}} v(xring.s2n)=0
+.ic v(xring.s3p)=0 v(xring.s3n)={{railstart}} v(xring.s4p)={{railstart}} v(xring.s4n)=0
+.ic v(rail)={{railstart}}
 
-{transient(stop, "ring.txt", probes)}"""
+{card}.control
+* two rail settling runs
+let pass = 0
+while pass < 2
+  tran 1p 1450p 0 2p
+  meas tran p1 when v(ph0)={half:.4f} rise=1 td=150p
+  meas tran p2 when v(ph0)={half:.4f} rise=2 td=150p
+  meas tran p3 when v(ph0)={half:.4f} rise=3 td=150p
+  meas tran p4 when v(ph0)={half:.4f} rise=4 td=150p
+  meas tran rail1 avg v(rail) from=$&p1 to=$&p2
+  meas tran rail2 avg v(rail) from=$&p2 to=$&p3
+  meas tran rail3 avg v(rail) from=$&p3 to=$&p4
+  let railnext = rail3
+  let ratio = 0
+  if abs(rail2 - rail1) > 2e-5
+    let ratio = (rail3 - rail2)/(rail2 - rail1)
+  end
+  if ratio > 0.3 and ratio < 0.97
+    let railnext = rail3 - (rail3 - rail2)^2/(rail3 - 2*rail2 + rail1)
+  end
+  set railstart = "$&railnext"
+  echo rail start $railstart
+  alterparam railstart = $railstart
+  reset
+  let pass = pass + 1
+end
+
+{run}"""
 
 
-GATING_PROBES = ["v(data)", "v(pulse)", "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)", "v(rail)"]
+GATING_PROBES = ["v(data)", "v(pulse)", "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)", "v(rail)",
+                 "i(vringrail)", "i(vringvdd)"]
 
 
 def gating_edges():
     """32 single transitions, each one ring-locked edge plus 3 UI plus an offset in 1/8 UI steps."""
-    edges = [30 * UI]
+    edges = [SETTLE * UI]
     for n in range(32):
         offset = (n % 8) / 8 + 1 / 16
         edges.append(edges[-1] + (3 + offset) * UI)
     return edges
 
 
+def dense_bits():
+    """1010 for 16 UI, the 127 bits of PRBS7, then one transition every 2 UI for 24 UI."""
+    alternating = [1, 0] * 8
+    pairs = [1, 1, 0, 0] * 6
+    return alternating + list(prbs.prbs7()) + pairs
+
+
+def dense_edges(start, level=0):
+    """Transition times of the dense bits, bit n on [start + n UI, start + (n + 1) UI)."""
+    edges, pairs_start = [], None
+    bits = dense_bits()
+    for n, bit in enumerate(bits):
+        if bit != level:
+            edges.append(start + n * UI)
+            level = bit
+        if n == len(bits) - 24:
+            pairs_start = len(edges)
+    return edges, pairs_start
+
+
+def gating_plan():
+    sweep = gating_edges()
+    start = sweep[-1] + 4.3 * UI
+    dense, pairs_start = dense_edges(start, level=len(sweep) % 2 ^ 1)
+    return {"sweep": sweep, "dense": dense, "pairs": dense[pairs_start:],
+            "stop": dense[-1] + 16 * UI}
+
+
 def gating_law(folder, run_deck, code, vdd):
-    """Correction law of the ring over one ring period of arrival phases, from one transient."""
-    edges = gating_edges()
-    stop = edges[-1] + 6 * UI
-    files = {"pattern.spice": edge_source(edges, vdd)}
-    run_deck(ring_deck(stop, code, 1, GATING_PROBES), folder, "gating", files)
+    """Correction law of the ring over one ring period of arrival phases, then dense data."""
+    plan = gating_plan()
+    files = {"pattern.spice": edge_source(plan["sweep"] + plan["dense"], vdd)}
+    run_deck(ring_deck(plan["stop"], code, 1, GATING_PROBES, vdd), folder, "gating", files)
     wave = read_wrdata(folder / "ring.txt")
-    return gating_figures(wave, vdd)
+    return gating_figures(wave, vdd, plan)
 
 
-def gating_figures(wave, vdd):
-    time = wave.time
-    arrivals = crossings(time, wave["v(data)"], vdd / 2)
-    if arrivals.size != 33:
-        raise LaneError(f"the gating deck's data made {arrivals.size} transitions, not 33")
-
-    rises = []
-    for k, name in enumerate(("v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)")):
-        rises += [(t, k) for t in crossings(time, wave[name], vdd / 2, "rise")]
+def sampling_rises(time, phases, level):
+    """Rising edges of the sampling clocks in time order, with the index of each clock."""
+    rises = [(t, k) for k, values in enumerate(phases) for t in crossings(time, values, level, "rise")]
     rises.sort()
-    grid = np.array([t for t, _ in rises])
-    order = np.array([k for _, k in rises])
-    settled = grid > arrivals[0] + 3 * UI
-    steps = np.diff(order[settled]) % 4
-    intervals = np.diff(grid[settled]) / UI
+    return np.array([t for t, _ in rises]), np.array([k for _, k in rises], dtype=int)
 
-    def phase(arrival, start, stop):
+
+def within(grid, spans):
+    """Mask of the instants that fall inside any of the spans."""
+    mask = np.zeros(grid.shape, dtype=bool)
+    for start, stop in spans:
+        mask |= (grid >= start) & (grid < stop)
+    return mask
+
+
+def interval_range(grid, spans):
+    """Shortest and longest interval between successive sampling clocks inside one span, in UI."""
+    intervals = []
+    for start, stop in spans:
         inside = grid[(grid >= start) & (grid < stop)]
-        if inside.size == 0:
-            raise LaneError(f"no sampling phase between {start:.4g} s and {stop:.4g} s")
-        return np.median(((inside - arrival) / UI) % 1.0)
+        intervals += list(np.diff(inside))
+    if not intervals:
+        raise LaneError("no two sampling clocks fall inside one span between corrections")
+    intervals = np.array(intervals) / UI
+    return float(intervals.min()), float(intervals.max())
 
-    # the ring's phase just before each correction acts, and after it
+
+def order_kept(order):
+    """1 when every sampling clock is followed by the next one in cyclic order."""
+    if order.size < 2:
+        raise LaneError("fewer than two sampling clocks to check their order")
+    return int(np.all(np.diff(order) % 4 == 1))
+
+
+def wrap(phase):
+    """Phase in UI folded onto [-0.5, 0.5)."""
+    return (np.asarray(phase) + 0.5) % 1.0 - 0.5
+
+
+def phase_after(grid, arrival, start, stop):
+    """Median phase, in UI modulo 1, of the sampling clocks in [start, stop) after an arrival."""
+    inside = grid[(grid >= start) & (grid < stop)]
+    if inside.size == 0:
+        raise LaneError(f"no sampling clock between {start:.4g} s and {stop:.4g} s")
+    return float(np.median(((inside - arrival) / UI) % 1.0))
+
+
+def pulse_widths(time, values, level, after):
+    """High and low times of one clock after a given time."""
+    edges = crossings(time, values, level)
+    return np.diff(edges[edges > after])
+
+
+def ring_frequency(grid, start, stop):
+    """Frequency of the ring from the sampling clocks in [start, stop), four to a ring period."""
+    inside = grid[(grid >= start) & (grid < stop)]
+    if inside.size < 6:
+        raise LaneError(f"fewer than 6 sampling clocks between {start:.4g} s and {stop:.4g} s")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return 1.0 / (4 * slope)
+
+
+def gating_figures(wave, vdd, plan):
+    time = wave.time
+    level = vdd / 2
+    sweep, dense = np.array(plan["sweep"]), np.array(plan["dense"])
+    arrivals = crossings(time, wave["v(data)"], level)
+    expected = sweep.size + dense.size
+    if arrivals.size != expected:
+        raise LaneError(f"the gating deck's data made {arrivals.size} transitions, not {expected}")
+    if np.max(np.abs(arrivals - np.concatenate([sweep, dense]))) > 0.5 * UI:
+        raise LaneError("the gating deck's data transitions are not where the plan puts them")
+    sweep_arrivals = arrivals[:sweep.size]
+    dense_arrivals = arrivals[sweep.size:]
+    grid, order = sampling_rises(time, [wave[name] for name in SAMPLING], level)
+
+    # sweep: phase just before each correction acts, and after it
     pre, post = [], []
-    for arrival, following in zip(arrivals[1:], list(arrivals[2:]) + [time[-1]]):
-        pre.append(phase(arrival, arrival - 1.0 * UI, arrival + 1.0 * UI))
-        post.append(phase(arrival, arrival + 3.0 * UI, min(following + 2 * UI, time[-1])))
+    following = list(sweep_arrivals[2:]) + [dense_arrivals[0]]
+    for arrival, after in zip(sweep_arrivals[1:], following):
+        pre.append(phase_after(grid, arrival, arrival - 1.0 * UI, arrival + ACTS_AFTER * UI))
+        post.append(phase_after(grid, arrival, arrival + 3.0 * UI, after + 2.0 * UI))
     pre, post = np.array(pre), np.array(post)
-    lock = np.median(post)
-    residual = (post - lock + 0.5) % 1.0 - 0.5
-    correction = (post - pre + 0.5) % 1.0 - 0.5
+    lock = float(np.median(post))
+    residual = wrap(post - lock)
+    correction = wrap(post - pre)
 
-    widths = [w for name in ("v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)")
-              for w in _pulse_widths(time, wave[name], vdd, after=arrivals[0] + 3 * UI)]
+    # dense data: every clock from the first correction on against the locked phase
+    dense_start = dense_arrivals[0] + SETTLED_AFTER * UI
+    dense_stop = dense_arrivals[-1] + 2.0 * UI
+    dense_grid = grid[within(grid, [(dense_start, dense_stop)])]
+    dense_residual = wrap((dense_grid - dense_arrivals[0]) / UI - lock)
+    dense_order = order[within(grid, [(dense_start, dense_stop)])]
 
-    # edge detector pulses, one for each transition
-    starts = crossings(time, wave["v(pulse)"], vdd / 2, "rise")
-    ends = crossings(time, wave["v(pulse)"], vdd / 2, "fall")
+    spans = [(a + SETTLED_AFTER * UI, b + 2.0 * UI) for a, b in zip(arrivals[:-1], arrivals[1:])]
+    shortest, longest = interval_range(grid, spans)
+
+    settled = grid > sweep_arrivals[0] + 3 * UI
+    widths = np.concatenate([pulse_widths(time, wave[name], level, after=sweep_arrivals[0] + 3 * UI)
+                             for name in SAMPLING])
+
+    # free-running ring before the first transition, and right after a transition every 2 UI,
+    # where the ring still runs on the rail that gating left
+    free = ring_frequency(grid, sweep_arrivals[0] - 12 * UI, sweep_arrivals[0] + 0.5 * UI)
+    pairs = np.array(plan["pairs"])
+    released = ring_frequency(grid, pairs[-1] + 4 * UI, pairs[-1] + 16 * UI)
+    rail = wave["v(rail)"]
+    rail_free = mean_over(time, rail, sweep_arrivals[0] - 12 * UI, sweep_arrivals[0])
+    rail_pairs = mean_over(time, rail, pairs[0] + 4 * UI, pairs[-1] + 2 * UI)
+    power = rail * wave["i(vringrail)"] - vdd * wave["i(vringvdd)"]
+    power_free = mean_over(time, power, sweep_arrivals[0] - 12 * UI, sweep_arrivals[0])
+    power_dense = mean_over(time, power, dense_arrivals[0], dense_arrivals[-1])
+
+    figures = edge_detector_figures(time, wave["v(pulse)"], level, sweep_arrivals)
+    figures.update({
+        "gating_edges": len(post),
+        "gating_lock_ui": lock,
+        "gating_correction_max_ui": float(np.max(np.abs(correction))),
+        "gating_sweep_residual_max_ui": float(np.max(np.abs(residual))),
+        "gating_dense_residual_max_ui": float(np.max(np.abs(dense_residual))),
+        "gating_residual_max_ui": float(max(np.max(np.abs(residual)), np.max(np.abs(dense_residual)))),
+        "gating_interval_min_ui": shortest,
+        "gating_interval_max_ui": longest,
+        "gating_dense_order_ok": order_kept(dense_order),
+        "gating_order_ok": order_kept(order[settled]),
+        "gating_pulse_min_ui": float(widths.min()) / UI,
+        "gating_rail_min_v": float(np.min(rail[time > sweep_arrivals[0]])),
+        "gating_rail_max_v": float(np.max(rail[time > sweep_arrivals[0]])),
+        "ring_power_free_mw": power_free * 1e3,
+        "ring_power_gated_mw": power_dense * 1e3,
+        "ring_free_ghz": free / 1e9,
+        "ring_gated_ppm": (released - free) / free * 1e6,
+        "ring_gated_rail_mv": (rail_pairs - rail_free) * 1e3,
+    })
+    return figures
+
+
+def mean_over(time, values, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError(f"no samples between {start:.4g} s and {stop:.4g} s")
+    span = time[inside]
+    return float(np.sum(np.diff(span) * (values[inside][1:] + values[inside][:-1]) / 2) / (span[-1] - span[0]))
+
+
+def edge_detector_figures(time, pulse, level, arrivals):
+    """Edge detector pulses over the single transitions, one for each."""
+    stop = arrivals[-1] + 2 * UI
+    starts = crossings(time, pulse, level, "rise")
+    ends = crossings(time, pulse, level, "fall")
+    starts = starts[(starts > arrivals[0]) & (starts < stop)]
+    ends = ends[(ends > arrivals[0]) & (ends < stop + UI)]
     if starts.size != arrivals.size or ends.size != arrivals.size or np.any(ends < starts):
         raise LaneError(f"{arrivals.size} transitions gave {starts.size} pulses")
     delay = starts - arrivals
@@ -113,28 +307,13 @@ def gating_figures(wave, vdd):
         "edge_detector_width_spread_ps": float(np.ptp(width)) * 1e12,
         "edge_detector_delay_ps": float(np.mean(delay)) * 1e12,
         "edge_detector_skew_ps": float(np.mean(delay[~falling_data]) - np.mean(delay[falling_data])) * 1e12,
-        "gating_edges": len(post),
-        "gating_lock_ui": lock,
-        "gating_correction_max_ui": float(np.max(np.abs(correction))),
-        "gating_residual_max_ui": float(np.max(np.abs(residual))),
-        "gating_interval_min_ui": float(intervals.min()),
-        "gating_interval_max_ui": float(intervals.max()),
-        "gating_order_ok": int(np.all(steps == 1)),
-        "gating_pulse_min_ui": float(min(widths)) / UI,
     }
-
-
-def _pulse_widths(time, values, vdd, after=0.0):
-    """High and low times of a clock after a given time."""
-    edges = crossings(time, values, vdd / 2)
-    edges = edges[edges > after]
-    return list(np.diff(edges))
 
 
 def ring_activity(folder, run_deck, code, vdd):
     """Ring frequency with the line idle and with PRBS7 on the edge detector, gating off."""
-    idle = (20 * UI, 60 * UI)
-    busy_start = 62 * UI
+    idle = (10 * UI, 50 * UI)
+    busy_start = 52 * UI
     data = prbs.prbs7()[:60]
     edges, level = [], 1
     for n, bit in enumerate(data):
@@ -143,7 +322,7 @@ def ring_activity(folder, run_deck, code, vdd):
             level = bit
     stop = busy_start + len(data) * UI
     files = {"pattern.spice": edge_source(edges, vdd)}
-    run_deck(ring_deck(stop, code, 0, ["v(data)", "v(ph0)", "v(rail)"]), folder, "activity", files)
+    run_deck(ring_deck(stop, code, 0, ["v(data)", "v(ph0)", "v(rail)"], vdd), folder, "activity", files)
     wave = read_wrdata(folder / "ring.txt")
     rises = crossings(wave.time, wave["v(ph0)"], vdd / 2, "rise")
 

@@ -71,20 +71,11 @@ Xl3 s3p s3n ph2 ph6 vdd vss ring_shift
 Xl4 s4p s4n ph7 ph3 vdd vss ring_shift
 
 * the window is a gray code of two forced phases, captured at the pulse's rising edge,
-* so exactly one event is chosen even when the capture is metastable; the phases are
-* delayed four gates to centre a locked ring's transitions in their windows
+* so exactly one event is chosen even when the capture is metastable
 Xclkb pulse clkb vdd vss ring_inv
 Xclk clkb clk vdd vss ring_inv n=4 p=6
-Xwd1 ph1 wd1 vdd vss ring_inv
-Xwd2 wd1 wd2 vdd vss ring_inv
-Xwd5 wd2 wd5 vdd vss ring_inv
-Xwd6 wd5 wd6 vdd vss ring_inv
-Xwd3 ph3 wd3 vdd vss ring_inv
-Xwd4 wd3 wd4 vdd vss ring_inv
-Xwd7 wd4 wd7 vdd vss ring_inv
-Xwd8 wd7 wd8 vdd vss ring_inv
-Xfa wd6 clk clkb fa fab vdd vss gated_ring_flop
-Xfb wd8 clk clkb fb fbb vdd vss gated_ring_flop
+Xfa ph1 clk clkb fa fab vdd vss gated_ring_flop
+Xfb ph3 clk clkb fb fbb vdd vss gated_ring_flop
 
 * the choice is held while the late pulse is high, so a capture for the next
 * transition, one ui later, cannot cut into the event of this one
@@ -93,11 +84,17 @@ Xen enb en vdd vss ring_inv
 Xha fa enb en wa wab vdd vss gated_ring_latch
 Xhb fb enb en wb wbb vdd vss gated_ring_latch
 
+* the events take the late pulse four gates later, the latch's enable and output together,
+* so a window that passes the latch reaches the events before they start; the window
+* phases need no delay gates then to keep a locked ring centred in its windows
+Xel1 en enl vdd vss ring_inv
+Xel2 enl evl vdd vss ring_inv n=6 p=8
+
 * events: hold the due stage, force the stage before it
-Xe0 late wa wb a0 a0b vdd vss gated_ring_event
-Xe1 late wab wb a1 a1b vdd vss gated_ring_event
-Xe2 late wab wbb a2 a2b vdd vss gated_ring_event
-Xe3 late wa wbb a3 a3b vdd vss gated_ring_event
+Xe0 evl wa wb a0 a0b vdd vss gated_ring_event
+Xe1 evl wab wb a1 a1b vdd vss gated_ring_event
+Xe2 evl wab wbb a2 a2b vdd vss gated_ring_event
+Xe3 evl wa wbb a3 a3b vdd vss gated_ring_event
 
 Cw_s1p s1p vss {wirecap*cfactor}
 Cw_s1n s1n vss {wirecap*cfactor}
@@ -109,20 +106,14 @@ Cw_s4p s4p vss {wirecap*cfactor}
 Cw_s4n s4n vss {wirecap*cfactor}
 Cw_clk clk vss {wirecap*cfactor}
 Cw_clkb clkb vss {wirecap*cfactor}
-Cw_wd1 wd1 vss {wirecap*cfactor}
-Cw_wd2 wd2 vss {wirecap*cfactor}
-Cw_wd3 wd3 vss {wirecap*cfactor}
-Cw_wd4 wd4 vss {wirecap*cfactor}
-Cw_wd5 wd5 vss {wirecap*cfactor}
-Cw_wd6 wd6 vss {wirecap*cfactor}
-Cw_wd7 wd7 vss {wirecap*cfactor}
-Cw_wd8 wd8 vss {wirecap*cfactor}
 Cw_fa fa vss {wirecap*cfactor}
 Cw_fab fab vss {wirecap*cfactor}
 Cw_fb fb vss {wirecap*cfactor}
 Cw_fbb fbb vss {wirecap*cfactor}
 Cw_en en vss {wirecap*cfactor}
 Cw_enb enb vss {wirecap*cfactor}
+Cw_enl enl vss {wirecap*cfactor}
+Cw_evl evl vss {wirecap*cfactor}
 Cw_wa wa vss {wirecap*cfactor}
 Cw_wab wab vss {wirecap*cfactor}
 Cw_wb wb vss {wirecap*cfactor}

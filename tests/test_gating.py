@@ -1,0 +1,229 @@
+import numpy as np
+import pytest
+
+from bench.gating import (SAMPLING, gating_figures, gating_plan, interval_range, mean_over, order_kept,
+                          phase_after, pulse_widths, ring_frequency, sampling_rises, within, wrap)
+from bench.lane import UI, LaneError
+from model.waveform import Waveform
+
+VDD = 0.7
+STEP = 0.25e-12
+RAMP = 4e-12
+LOCK = 0.2
+ACTS = 2.7
+
+
+def square(time, edges, start_high=False):
+    """A 0 to VDD waveform toggling at the given instants with linear ramps."""
+    values = np.full(time.shape, VDD if start_high else 0.0)
+    level = start_high
+    for edge in edges:
+        target = 0.0 if level else VDD
+        ramp = np.clip((time - (edge - RAMP / 2)) / RAMP, 0.0, 1.0)
+        values = np.where(time >= edge - RAMP / 2, values + (target - values) * ramp, values)
+        level = not level
+    return values
+
+
+def clock_edges(rises):
+    """Rise and fall instants of a 4 UI clock from its rises, falling half way to the next rise."""
+    edges = []
+    for n, rise in enumerate(rises):
+        edges.append(rise)
+        following = rises[n + 1] if n + 1 < len(rises) else rise + 4 * UI
+        edges.append((rise + following) / 2)
+    return edges
+
+
+def synthetic(plan, shifts=None, periods=None, swap=None, released_ppm=0.0, rising_skew=0.0):
+    """Ideal gating law: from ACTS UI after each transition the clocks sit at LOCK UI after it.
+
+    shifts moves the clocks that follow one transition and periods scales their spacing, both
+    keyed by the transition's index in sweep + dense; swap exchanges the clocks of two
+    successive rises; the ring runs released_ppm fast after the last transition.
+    """
+    shifts = shifts or {}
+    periods = periods or {}
+    arrivals = np.array(plan["sweep"] + plan["dense"])
+    stop = plan["stop"]
+    time = np.arange(0.0, stop, STEP)
+
+    switches = list(arrivals + ACTS * UI) + [stop]
+    rises = list(np.arange(0.37 * UI, switches[0], UI))
+    for k, arrival in enumerate(arrivals):
+        anchor = arrival + (LOCK + shifts.get(k, 0.0)) * UI
+        period = UI / (1 + released_ppm * 1e-6) if k == len(arrivals) - 1 else UI * periods.get(k, 1.0)
+        grid = anchor + period * np.arange(0, 200) - 4 * UI
+        rises += list(grid[(grid >= switches[k]) & (grid < switches[k + 1])])
+    rises = np.array(rises)
+    owner = np.arange(rises.size) % 4
+    if swap is not None:
+        owner[swap], owner[swap + 1] = owner[swap + 1], owner[swap]
+
+    columns = [time, square(time, arrivals, start_high=True)]
+    delays = np.where(np.arange(arrivals.size) % 2 == 0, 90e-12, 90e-12 + rising_skew)
+    sweep = arrivals[:len(plan["sweep"])]
+    pulse_edges = np.ravel(np.column_stack([sweep + delays[:sweep.size], sweep + delays[:sweep.size] + 0.5 * UI]))
+    columns.append(square(time, pulse_edges))
+    for k in range(4):
+        columns.append(square(time, clock_edges(list(rises[owner == k]))))
+    columns.append(np.full(time.shape, 0.44))
+    columns.append(np.full(time.shape, 100e-6))
+    columns.append(np.where(time > plan["dense"][0], -1.2e-3, -1e-3))
+    names = ["time", "v(data)", "v(pulse)"] + list(SAMPLING) + ["v(rail)", "i(vringrail)", "i(vringvdd)"]
+    return Waveform("synthetic", names, columns)
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return gating_plan()
+
+
+@pytest.fixture(scope="module")
+def ideal(plan):
+    return gating_figures(synthetic(plan), VDD, plan)
+
+
+def test_ideal_law(ideal, plan):
+    assert ideal["gating_edges"] == len(plan["sweep"]) - 1
+    assert ideal["gating_lock_ui"] == pytest.approx(LOCK, abs=1e-3)
+    assert ideal["gating_residual_max_ui"] < 1e-3
+    assert ideal["gating_interval_min_ui"] == pytest.approx(1.0, abs=1e-3)
+    assert ideal["gating_interval_max_ui"] == pytest.approx(1.0, abs=1e-3)
+    assert ideal["gating_order_ok"] == 1
+    assert ideal["gating_dense_order_ok"] == 1
+    assert ideal["ring_gated_ppm"] == pytest.approx(0.0, abs=5)
+
+
+def test_ring_power(ideal):
+    # 0.44 V at 100 uA from the rail, 1 mA and then 1.2 mA at 0.7 V
+    assert ideal["ring_power_free_mw"] == pytest.approx(0.744, abs=1e-6)
+    assert ideal["ring_power_gated_mw"] == pytest.approx(0.884, abs=1e-3)
+
+
+def test_edge_detector_pulse(plan):
+    figures = gating_figures(synthetic(plan, rising_skew=2e-12), VDD, plan)
+
+    assert figures["edge_detector_width_ui"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["edge_detector_delay_ps"] == pytest.approx(91.0, abs=0.05)
+    assert figures["edge_detector_skew_ps"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_corrections_follow_the_arrival_phase(ideal):
+    # sweep arrival offsets are 1/16 to 15/16 UI, so the largest correction is 7/16 UI
+    assert ideal["gating_correction_max_ui"] == pytest.approx(7 / 16, abs=0.01)
+
+
+@pytest.mark.parametrize("sweep_shift, dense_shift", [(0.03, -0.04), (0.04, -0.03)])
+def test_residual_is_the_worst_of_sweep_and_dense(plan, sweep_shift, dense_shift):
+    dense_index = len(plan["sweep"]) + 40
+    figures = gating_figures(synthetic(plan, shifts={6: sweep_shift, dense_index: dense_shift}), VDD, plan)
+
+    assert figures["gating_sweep_residual_max_ui"] == pytest.approx(abs(sweep_shift), abs=1e-3)
+    assert figures["gating_dense_residual_max_ui"] == pytest.approx(abs(dense_shift), abs=1e-3)
+    assert figures["gating_residual_max_ui"] == pytest.approx(0.04, abs=1e-3)
+
+
+@pytest.mark.parametrize("sweep_period, dense_period", [(1.03, 0.96), (0.96, 1.03)])
+def test_interval_between_corrections(plan, sweep_period, dense_period):
+    # dense transition 15 is followed by 7 UI without a transition
+    dense_index = len(plan["sweep"]) + 15
+    assert plan["dense"][16] - plan["dense"][15] == pytest.approx(7 * UI)
+    figures = gating_figures(synthetic(plan, periods={6: sweep_period, dense_index: dense_period}), VDD, plan)
+
+    assert figures["gating_interval_min_ui"] == pytest.approx(0.96, abs=1e-3)
+    assert figures["gating_interval_max_ui"] == pytest.approx(1.03, abs=1e-3)
+
+
+def test_interval_ignores_the_step_of_a_correction(plan):
+    dense_index = len(plan["sweep"]) + 15
+    figures = gating_figures(synthetic(plan, shifts={6: 0.3, dense_index: -0.3}), VDD, plan)
+
+    assert figures["gating_interval_min_ui"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["gating_interval_max_ui"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_swapped_clocks_break_the_order(plan):
+    wave = synthetic(plan)
+    grid, _ = sampling_rises(wave.time, [wave[name] for name in SAMPLING], VDD / 2)
+    late = int(np.searchsorted(grid, plan["dense"][60]))
+    figures = gating_figures(synthetic(plan, swap=late), VDD, plan)
+
+    assert figures["gating_dense_order_ok"] == 0
+    assert figures["gating_order_ok"] == 0
+
+
+def test_released_ring_frequency(plan):
+    figures = gating_figures(synthetic(plan, released_ppm=300.0), VDD, plan)
+
+    assert figures["ring_gated_ppm"] == pytest.approx(300.0, abs=10)
+
+
+def test_missing_transition_is_an_error(plan):
+    short = dict(plan, dense=plan["dense"][:-1])
+    with pytest.raises(LaneError, match="transitions"):
+        gating_figures(synthetic(plan), VDD, short)
+
+
+def test_sampling_rises_in_order():
+    time = np.arange(0.0, 10 * UI, STEP)
+    phases = [square(time, [(k + 0.5) * UI, (k + 2.5) * UI, (k + 4.5) * UI, (k + 6.5) * UI]) for k in range(4)]
+    grid, order = sampling_rises(time, phases, VDD / 2)
+
+    assert grid / UI == pytest.approx([0.5, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5], abs=1e-6)
+    assert list(order) == [0, 1, 2, 3, 0, 1, 2, 3]
+
+
+def test_interval_range_ignores_intervals_across_spans():
+    grid = np.array([0.0, 1.0, 2.1, 2.5, 3.6, 4.4]) * UI
+    shortest, longest = interval_range(grid, [(0.0, 2.2 * UI), (2.4 * UI, 5 * UI)])
+
+    assert shortest == pytest.approx(0.8)
+    assert longest == pytest.approx(1.1)
+    with pytest.raises(LaneError):
+        interval_range(grid, [(0.2 * UI, 0.9 * UI)])
+
+
+def test_order_kept():
+    assert order_kept(np.array([2, 3, 0, 1, 2])) == 1
+    assert order_kept(np.array([2, 3, 1, 0, 2])) == 0
+    assert order_kept(np.array([2, 3, 3, 0])) == 0
+    with pytest.raises(LaneError):
+        order_kept(np.array([1]))
+
+
+def test_wrap_and_phase_after():
+    assert wrap([0.3, 0.7, -0.6, 0.5]) == pytest.approx([0.3, -0.3, 0.4, -0.5])
+    grid = np.array([1.2, 2.2, 3.25]) * UI
+    assert phase_after(grid, 0.0, 0.0, 4 * UI) == pytest.approx(0.2)
+    with pytest.raises(LaneError):
+        phase_after(grid, 0.0, 5 * UI, 6 * UI)
+
+
+def test_within():
+    grid = np.array([0.5, 1.5, 2.5])
+    assert list(within(grid, [(0.0, 1.0), (2.0, 3.0)])) == [True, False, True]
+
+
+def test_pulse_widths():
+    time = np.arange(0.0, 12 * UI, STEP)
+    clock = square(time, [1.0 * UI, 2.8 * UI, 5.0 * UI, 6.8 * UI, 9.0 * UI])
+    widths = pulse_widths(time, clock, VDD / 2, after=0.5 * UI) / UI
+
+    assert widths == pytest.approx([1.8, 2.2, 1.8, 2.2], abs=1e-6)
+
+
+def test_ring_frequency():
+    grid = 0.3 * UI + UI / (1 + 1e-3) * np.arange(12)
+    assert ring_frequency(grid, 0.0, 13 * UI) == pytest.approx(3.5e9 * 1.001, rel=1e-9)
+    with pytest.raises(LaneError):
+        ring_frequency(grid, 0.0, 3 * UI)
+
+
+def test_mean_over():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert mean_over(time, values, 0.0, 4.0) == pytest.approx(1.5)
+    assert mean_over(time, values, 1.0, 3.0) == pytest.approx(2.0)
+    with pytest.raises(LaneError):
+        mean_over(time, values, 1.5, 2.5)
