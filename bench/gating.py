@@ -62,7 +62,7 @@ cdummy trimrail 0 20f
 * every ring node starts on a running state, away from the metastable point
 .ic v(xring.s1p)=0 v(xring.s1n)={{railstart}} v(xring.s2p)={{railstart}} v(xring.s2n)=0
 .ic v(xring.s3p)=0 v(xring.s3n)={{railstart}} v(xring.s4p)={{railstart}} v(xring.s4n)=0
-.ic v(rail)={{railstart}}
+.ic v(rail)={{railstart}} v(replica)={{railstart}} v(trimrail)={{railstart}}
 
 {card}.control
 * two rail settling runs

@@ -1,83 +1,151 @@
-* edge detector: xor of two replica ring stages, one stage delay apart
+* edge detector: two complementary inverter chains on the replica rail, xor of taps two cells apart
 .include spice/ring_cells.sp
+
+* delay cell, a ring inverter without the latch so that it passes a 0.6 ui bit
+.subckt edge_cell in out replica vdd vss
+Np out in replica vdd pmos_lvt l=20n nfin=6 $ twice the nmos for equal edges at the rail voltage
+Nn out in vss vss nmos_lvt l=20n nfin=3 $ with the 0.25 ff load sets 1/8 ui per cell on a locked rail
+Cload out vss {0.25f*cfactor} $ a fifth of the node, so the cell follows cfactor as the ring's load does
+.ends edge_cell
+
+* first cell of a chain, driven at full swing
+.subckt edge_entry in out replica vdd vss
+Np out in replica vdd pmos_lvt l=20n nfin=4 $ a 0.44 v gate against the nmos's 0.7 v, four to one keeps the high and low times of a bit within 0.05 ui
+Nn out in vss vss nmos_lvt l=20n nfin=1 $ full gate drive from the vdd-level input
+Cload out vss {0.25f*cfactor} $ same node load as the cells
+.ends edge_entry
+
+* one half of the keeper that holds the chain inputs complementary
+.subckt edge_keeper a y replica vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1 $ weak against the entry cell, aligns the chain inputs without holding them
+Np y a replica vdd pmos_lvt l=20n nfin=1 $ a quarter of the entry pull-up, the same aim
+.ends edge_keeper
+
+* replica-rail pair to vdd, cross-coupled so it draws no static current
+.subckt edge_shift a b x y vdd vss
+Nnx x a vss vss nmos_lvt l=20n nfin=4 $ pulls down from a 0.4 v gate against the long pmos
+Nny y b vss vss nmos_lvt l=20n nfin=4 $ mirror of nnx
+Npx x y vdd vdd pmos_lvt l=60n nfin=1 $ long and weak so the nmos wins at ff, 0.4 v rail and 0.735 v supply
+Npy y x vdd vdd pmos_lvt l=60n nfin=1 $ mirror of npx
+.ends edge_shift
+
+* xor of a start pair (a, ab) and a later pair (b, bb); the start inputs sit next to the
+* output and the supply in mirrored stacks, so both edge directions switch like devices
+.subckt edge_xor a ab b bb y vdd vss
+Npa1 ua ab vdd vdd pmos_lvt l=20n nfin=4 $ rising data, wide so the pulse starts within a few ps
+Npa2 y b ua vdd pmos_lvt l=20n nfin=4 $ rising data, stacked
+Npb1 ub a vdd vdd pmos_lvt l=20n nfin=4 $ falling data, mirror of npa1
+Npb2 y bb ub vdd pmos_lvt l=20n nfin=4 $ falling data, stacked
+Nna1 y ab da vss nmos_lvt l=20n nfin=4 $ holds the output low at a steady zero, as wide as the pull-up so a pulse ends as fast as it starts
+Nna2 da bb vss vss nmos_lvt l=20n nfin=4 $ ends a rising-data pulse
+Nnb1 y a db vss nmos_lvt l=20n nfin=4 $ holds the output low at a steady one
+Nnb2 db b vss vss nmos_lvt l=20n nfin=4 $ ends a falling-data pulse
+Cw_ua ua vss {wirecap*cfactor}
+Cw_ub ub vss {wirecap*cfactor}
+Cw_da da vss {wirecap*cfactor}
+Cw_db db vss {wirecap*cfactor}
+.ends edge_xor
 
 .subckt edge_detector data replica gate_en pulse late vdd vss
 
-* complementary data for the first stage
-Xdn data dn vdd vss ring_inv n=4 p=6
-Xdb data db vdd vss ring_inv n=2 p=3
-Xdp db dp vdd vss ring_inv n=4 p=6
+* replica rail decoupling
+Cdecap replica vss {1p*cfactor} $ each transition draws about 3 fc from the rail; 1 pf halves the replica ripple, 27 to 14 mv at tt
 
-* replica stages on the replica rail, the first shapes data like a ring node, the last is a load
-Xr0 dp dn r0p r0n vss vdd vss vdd replica vdd vss ring_stage
-Xr1 r0n r0p r1p r1n vss vdd vss vdd replica vdd vss ring_stage
-Xr2 r1n r1p r2p r2n vss vdd vss vdd replica vdd vss ring_stage
-Xr3 r2n r2p r3p r3n vss vdd vss vdd replica vdd vss ring_stage
-Xr4 r3n r3p r4p r4n vss vdd vss vdd replica vdd vss ring_stage
+* chain inputs, the b side one inverter later; the keeper pulls the two entries back together
+Xia data xa vdd vss ring_inv n=2 p=3
+Xib data xb1 vdd vss ring_inv n=2 p=3
+Xib2 xb1 xb vdd vss ring_inv n=1 p=2
+Xa0 xa a0 replica vdd vss edge_entry
+Xb0 xb b0 replica vdd vss edge_entry
+Xka a0 b0 replica vdd vss edge_keeper
+Xkb b0 a0 replica vdd vss edge_keeper
 
-* the same level shifters as the ring, so both xor inputs see equal delays
-Xl0 r0p r0n l0p l0n vdd vss ring_shift
-Xl1 r1p r1n l1p l1n vdd vss ring_shift
-Xl2 r2p r2n l2p l2n vdd vss ring_shift
-Xl3 r3p r3n l3p l3n vdd vss ring_shift
+* chains, a(k) carries the data at even k and b(k) at odd k
+Xa1 a0 a1 replica vdd vss edge_cell
+Xa2 a1 a2 replica vdd vss edge_cell
+Xa3 a2 a3 replica vdd vss edge_cell
+Xa4 a3 a4 replica vdd vss edge_cell
+Xa5 a4 a5 replica vdd vss edge_cell
+Xa6 a5 a6 replica vdd vss edge_cell
+Xa7 a6 a7 replica vdd vss edge_cell
+Xa8 a7 a8 replica vdd vss edge_cell
+Xb1 b0 b1 replica vdd vss edge_cell
+Xb2 b1 b2 replica vdd vss edge_cell
+Xb3 b2 b3 replica vdd vss edge_cell
+Xb4 b3 b4 replica vdd vss edge_cell
+Xb5 b4 b5 replica vdd vss edge_cell
+Xb6 b5 b6 replica vdd vss edge_cell
+Xb7 b6 b7 replica vdd vss edge_cell
+Xb8 b7 b8 replica vdd vss edge_cell
 
-* pulse from stage 1 leaving a level until stage 2 follows, one term per edge direction;
-* both ends of every pulse come from falling shifter outputs, whose delay is the shorter
-* and matched, so rising and falling data give the same pulse
-Xj2n l2n j2n vdd vss ring_inv
-Xj2p l2p j2p vdd vss ring_inv
-Xt1 l1p j2n t1 vdd vss ring_nor
-Xt2 l1n j2p t2 vdd vss ring_nor
-Xpb t1 t2 pb vdd vss ring_nor
-Xgb gate_en gb vdd vss ring_inv
-Xpe pb gb pe vdd vss ring_nor
-Xo1 pe po vdd vss ring_inv n=3 p=4
-Xo2 po pulse vdd vss ring_inv n=6 p=8
+* a shifter on every cell, the untapped ones as loads, so that all cells keep one delay
+Xs1 a1 b1 sa1 sb1 vdd vss edge_shift
+Xs2 a2 b2 sa2 sb2 vdd vss edge_shift
+Xs3 a3 b3 sa3 sb3 vdd vss edge_shift
+Xs4 a4 b4 sa4 sb4 vdd vss edge_shift
+Xs5 a5 b5 sa5 sb5 vdd vss edge_shift
+Xs6 a6 b6 sa6 sb6 vdd vss edge_shift
+Xs7 a7 b7 sa7 sb7 vdd vss edge_shift
 
-* the same pulse one replica stage later, from stages 2 and 3, for the ring's events
-Xj3p l3p j3p vdd vss ring_inv
-Xj3n l3n j3n vdd vss ring_inv
-Xu1 l2n j3p u1 vdd vss ring_nor
-Xu2 l2p j3n u2 vdd vss ring_nor
-Xlb u1 u2 lb vdd vss ring_nor
-Xle lb gb le vdd vss ring_nor
-Xq1 le lo vdd vss ring_inv n=3 p=4
-Xq2 lo late vdd vss ring_inv n=6 p=8
+* a pulse ends on the first falling output of the later pair, inverted, not on the slow
+* rising one that follows it
+Xe3a sa3 ea3 vdd vss ring_inv n=2 p=3
+Xe3b sb3 eb3 vdd vss ring_inv n=2 p=3
+Xe7a sa7 ea7 vdd vss ring_inv n=2 p=3
+Xe7b sb7 eb7 vdd vss ring_inv n=2 p=3
 
-Cw_dn dn vss {wirecap*cfactor}
-Cw_db db vss {wirecap*cfactor}
-Cw_dp dp vss {wirecap*cfactor}
-Cw_r0p r0p vss {wirecap*cfactor}
-Cw_r0n r0n vss {wirecap*cfactor}
-Cw_r1p r1p vss {wirecap*cfactor}
-Cw_r1n r1n vss {wirecap*cfactor}
-Cw_r2p r2p vss {wirecap*cfactor}
-Cw_r2n r2n vss {wirecap*cfactor}
-Cw_r3p r3p vss {wirecap*cfactor}
-Cw_r3n r3n vss {wirecap*cfactor}
-Cw_r4p r4p vss {wirecap*cfactor}
-Cw_r4n r4n vss {wirecap*cfactor}
-Cw_l0p l0p vss {wirecap*cfactor}
-Cw_l0n l0n vss {wirecap*cfactor}
-Cw_l1p l1p vss {wirecap*cfactor}
-Cw_l1n l1n vss {wirecap*cfactor}
-Cw_l2p l2p vss {wirecap*cfactor}
-Cw_l2n l2n vss {wirecap*cfactor}
-Cw_l3p l3p vss {wirecap*cfactor}
-Cw_l3n l3n vss {wirecap*cfactor}
-Cw_j2n j2n vss {wirecap*cfactor}
-Cw_j2p j2p vss {wirecap*cfactor}
-Cw_t1 t1 vss {wirecap*cfactor}
-Cw_t2 t2 vss {wirecap*cfactor}
-Cw_pb pb vss {wirecap*cfactor}
-Cw_gb gb vss {wirecap*cfactor}
-Cw_pe pe vss {wirecap*cfactor}
-Cw_po po vss {wirecap*cfactor}
-Cw_j3p j3p vss {wirecap*cfactor}
-Cw_j3n j3n vss {wirecap*cfactor}
-Cw_u1 u1 vss {wirecap*cfactor}
-Cw_u2 u2 vss {wirecap*cfactor}
-Cw_lb lb vss {wirecap*cfactor}
-Cw_le le vss {wirecap*cfactor}
-Cw_lo lo vss {wirecap*cfactor}
+* pulse from cells 1 and 3, late from cells 5 and 7: four cells, one ring stage, later.
+* both taps of each pair have the same parity, so rise-fall asymmetry of the entry cancels
+Xpx sa1 sb1 eb3 ea3 px vdd vss edge_xor
+Xlx sa5 sb5 eb7 ea7 lx vdd vss edge_xor
+Xpg px gate_en pg vdd vss ring_nand
+Xlg lx gate_en lg vdd vss ring_nand
+Xpd pg pulse vdd vss ring_inv n=6 p=8
+Xld lg late vdd vss ring_inv n=6 p=8
+Ndn vss pulse vss vss nmos_lvt l=20n nfin=24 $ gate load matching the ring's event drivers on late, so both outputs have one delay
+Ndp vdd pulse vdd vdd pmos_lvt l=20n nfin=12 $ gate load matching the event drivers on late
+
+Cw_xa xa vss {wirecap*cfactor}
+Cw_xb1 xb1 vss {wirecap*cfactor}
+Cw_xb xb vss {wirecap*cfactor}
+Cw_a0 a0 vss {wirecap*cfactor}
+Cw_a1 a1 vss {wirecap*cfactor}
+Cw_a2 a2 vss {wirecap*cfactor}
+Cw_a3 a3 vss {wirecap*cfactor}
+Cw_a4 a4 vss {wirecap*cfactor}
+Cw_a5 a5 vss {wirecap*cfactor}
+Cw_a6 a6 vss {wirecap*cfactor}
+Cw_a7 a7 vss {wirecap*cfactor}
+Cw_a8 a8 vss {wirecap*cfactor}
+Cw_b0 b0 vss {wirecap*cfactor}
+Cw_b1 b1 vss {wirecap*cfactor}
+Cw_b2 b2 vss {wirecap*cfactor}
+Cw_b3 b3 vss {wirecap*cfactor}
+Cw_b4 b4 vss {wirecap*cfactor}
+Cw_b5 b5 vss {wirecap*cfactor}
+Cw_b6 b6 vss {wirecap*cfactor}
+Cw_b7 b7 vss {wirecap*cfactor}
+Cw_b8 b8 vss {wirecap*cfactor}
+Cw_sa1 sa1 vss {wirecap*cfactor}
+Cw_sa2 sa2 vss {wirecap*cfactor}
+Cw_sa3 sa3 vss {wirecap*cfactor}
+Cw_sa4 sa4 vss {wirecap*cfactor}
+Cw_sa5 sa5 vss {wirecap*cfactor}
+Cw_sa6 sa6 vss {wirecap*cfactor}
+Cw_sa7 sa7 vss {wirecap*cfactor}
+Cw_sb1 sb1 vss {wirecap*cfactor}
+Cw_sb2 sb2 vss {wirecap*cfactor}
+Cw_sb3 sb3 vss {wirecap*cfactor}
+Cw_sb4 sb4 vss {wirecap*cfactor}
+Cw_sb5 sb5 vss {wirecap*cfactor}
+Cw_sb6 sb6 vss {wirecap*cfactor}
+Cw_sb7 sb7 vss {wirecap*cfactor}
+Cw_ea3 ea3 vss {wirecap*cfactor}
+Cw_eb3 eb3 vss {wirecap*cfactor}
+Cw_ea7 ea7 vss {wirecap*cfactor}
+Cw_eb7 eb7 vss {wirecap*cfactor}
+Cw_px px vss {wirecap*cfactor}
+Cw_lx lx vss {wirecap*cfactor}
+Cw_pg pg vss {wirecap*cfactor}
+Cw_lg lg vss {wirecap*cfactor}
 .ends edge_detector
