@@ -17,12 +17,15 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import gating, lane  # noqa: E402
+from bench import edge_pulses, gating, lane  # noqa: E402
+from model import clock_trim, parameters as model_parameters  # noqa: E402
+from model import lane as lane_model  # noqa: E402
 
 DECKS = ROOT / "bench" / "decks"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
@@ -122,17 +125,46 @@ def stage_blocks(folder):
     def block(file_name):
         return run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3])
 
+    # the edge deck slices at the Vref that the model trains with this corner's plan values
+    vref_code = model_training({})[1].vref_code
+
     with ThreadPoolExecutor(BLOCK_JOBS) as pool:
         ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
         jobs = [pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
         code, found = ring.result()
         jobs.append(pool.submit(gating.gating_law, folder / "gating", run_deck, code, vdd))
+        jobs.append(pool.submit(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd, vref_code))
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
         for job in jobs:
             figures.update(job.result())
+    figures.update(stage_model(figures))
     figures["blocks_elapsed_s"] = time.time() - started
     return figures
+
+
+def model_training(figures):
+    """Model parameters from this corner's figures over its plan values, and the trainer's result."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    base = model_parameters.corner_like(corner if corner in model_parameters.CORNER_LIKE else "tt")
+    parameters = replace(model_parameters.from_figures(figures, base), vdd=float(os.environ["SIGNOFF_VDD"]))
+    try:
+        return parameters, lane_model.train(parameters)
+    except clock_trim.TrainingError as fault:
+        raise BenchError(f"model: {fault}") from None
+
+
+def stage_model(figures):
+    """The lane model with this corner's block figures: trained, then burst B at 32 arrival phases."""
+    try:
+        parameters, found = model_training(figures)
+    except BenchError as fault:
+        # no model_errors_max is printed, so its row fails with the reason in the log
+        print(f"macgate_bench: {fault}", file=sys.stderr)
+        return {"model_training_passing_places": 0}
+    rows = lane_model.sweep(parameters, found.place, found.vref_code)
+    return {"model_training_passing_places": sum(found.places), "model_trained_position": found.place,
+            "model_vref_code": found.vref_code, **lane_model.summary(rows)}
 
 
 def stage_lane(folder):
