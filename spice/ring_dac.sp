@@ -78,7 +78,7 @@ Cw_x x vss {wirecap*cfactor}
 .ends ring_dac_source
 
 * eight parallel sources behind one cascode, where the current ratio to the units must hold
-.subckt ring_dac_bank on off vgp vcas out vdd vss fins=1 sw=1
+.subckt ring_dac_bank on off vgp vcas out src vdd vss fins=1 sw=1
 Nsrc1 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight, the instances average their mismatch
 Nsrc2 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
 Nsrc3 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
@@ -110,14 +110,14 @@ Cw_x x vss {wirecap*cfactor}
 .ends ring_dac_unit
 
 * five transistor ota, nmos pair
-.subckt ring_dac_ota inp inn out vbn vdd vss tail=2 pair=1 load=2
+.subckt ring_dac_ota inp inn out vbn vdd vss tail=2 pair=1 load=2 loadlength=40n
 Nt tail vbn vss vss nmos_lvt l=20n nfin={tail} $ one fin per microamp at the bias density
 Nin1a d1 inp tail vss nmos_lvt l=60n nfin={pair} $ long for gain, input near the rail voltage
 Nin1b d1 inp tail vss nmos_lvt l=60n nfin={pair} $ second instance halves the offset spread
 Nin2a out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1a
 Nin2b out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1b
-Nl1 d1 d1 vdd vdd pmos_lvt l=40n nfin={load} $ mirror load, long for gain
-Nl2 out d1 vdd vdd pmos_lvt l=40n nfin={load} $ matched to nl1
+Nl1 d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load} $ mirror load, long for gain
+Nl2 out d1 vdd vdd pmos_lvt l={loadlength} nfin={load} $ matched to nl1
 Cw_tail tail vss {wirecap*cfactor}
 Cw_d1 d1 vss {wirecap*cfactor}
 .ends ring_dac_ota
@@ -165,83 +165,88 @@ Xb5 code6_b code7_b bgt5 vdd vss ring_dac_nor2
 Xb6 code5_b code6_b code7_b bgt6 vdd vss ring_dac_nor3
 
 * thermometer units
-Xu0 agt0 vdd bgt0 vgp vcas out vdd vss ring_dac_unit
-Xu1 agt0 vdd bgt1 vgp vcas out vdd vss ring_dac_unit
-Xu2 agt0 vdd bgt2 vgp vcas out vdd vss ring_dac_unit
-Xu3 agt0 vdd code7_t vgp vcas out vdd vss ring_dac_unit
-Xu4 agt0 vdd bgt4 vgp vcas out vdd vss ring_dac_unit
-Xu5 agt0 vdd bgt5 vgp vcas out vdd vss ring_dac_unit
-Xu6 agt0 vdd bgt6 vgp vcas out vdd vss ring_dac_unit
-Xu7 agt0 vdd vss vgp vcas out vdd vss ring_dac_unit
-Xu8 code9_t agt0 bgt0 vgp vcas out vdd vss ring_dac_unit
-Xu9 code9_t agt0 bgt1 vgp vcas out vdd vss ring_dac_unit
-Xu10 code9_t agt0 bgt2 vgp vcas out vdd vss ring_dac_unit
-Xu11 code9_t agt0 code7_t vgp vcas out vdd vss ring_dac_unit
-Xu12 code9_t agt0 bgt4 vgp vcas out vdd vss ring_dac_unit
-Xu13 code9_t agt0 bgt5 vgp vcas out vdd vss ring_dac_unit
-Xu14 code9_t agt0 bgt6 vgp vcas out vdd vss ring_dac_unit
-Xu15 code9_t agt0 vss vgp vcas out vdd vss ring_dac_unit
-Xu16 agt2 code9_t bgt0 vgp vcas out vdd vss ring_dac_unit
-Xu17 agt2 code9_t bgt1 vgp vcas out vdd vss ring_dac_unit
-Xu18 agt2 code9_t bgt2 vgp vcas out vdd vss ring_dac_unit
-Xu19 agt2 code9_t code7_t vgp vcas out vdd vss ring_dac_unit
-Xu20 agt2 code9_t bgt4 vgp vcas out vdd vss ring_dac_unit
-Xu21 agt2 code9_t bgt5 vgp vcas out vdd vss ring_dac_unit
-Xu22 agt2 code9_t bgt6 vgp vcas out vdd vss ring_dac_unit
-Xu23 agt2 code9_t vss vgp vcas out vdd vss ring_dac_unit
-Xu24 vss agt2 bgt0 vgp vcas out vdd vss ring_dac_unit
-Xu25 vss agt2 bgt1 vgp vcas out vdd vss ring_dac_unit
-Xu26 vss agt2 bgt2 vgp vcas out vdd vss ring_dac_unit
-Xu27 vss agt2 code7_t vgp vcas out vdd vss ring_dac_unit
-Xu28 vss agt2 bgt4 vgp vcas out vdd vss ring_dac_unit
-Xu29 vss agt2 bgt5 vgp vcas out vdd vss ring_dac_unit
-Xu30 vss agt2 bgt6 vgp vcas out vdd vss ring_dac_unit
+Xu0 agt0 vdd bgt0 vgp vcas rail vdd vss ring_dac_unit
+Xu1 agt0 vdd bgt1 vgp vcas rail vdd vss ring_dac_unit
+Xu2 agt0 vdd bgt2 vgp vcas rail vdd vss ring_dac_unit
+Xu3 agt0 vdd code7_t vgp vcas rail vdd vss ring_dac_unit
+Xu4 agt0 vdd bgt4 vgp vcas rail vdd vss ring_dac_unit
+Xu5 agt0 vdd bgt5 vgp vcas rail vdd vss ring_dac_unit
+Xu6 agt0 vdd bgt6 vgp vcas rail vdd vss ring_dac_unit
+Xu7 agt0 vdd vss vgp vcas rail vdd vss ring_dac_unit
+Xu8 code9_t agt0 bgt0 vgp vcas rail vdd vss ring_dac_unit
+Xu9 code9_t agt0 bgt1 vgp vcas rail vdd vss ring_dac_unit
+Xu10 code9_t agt0 bgt2 vgp vcas rail vdd vss ring_dac_unit
+Xu11 code9_t agt0 code7_t vgp vcas rail vdd vss ring_dac_unit
+Xu12 code9_t agt0 bgt4 vgp vcas rail vdd vss ring_dac_unit
+Xu13 code9_t agt0 bgt5 vgp vcas rail vdd vss ring_dac_unit
+Xu14 code9_t agt0 bgt6 vgp vcas rail vdd vss ring_dac_unit
+Xu15 code9_t agt0 vss vgp vcas rail vdd vss ring_dac_unit
+Xu16 agt2 code9_t bgt0 vgp vcas rail vdd vss ring_dac_unit
+Xu17 agt2 code9_t bgt1 vgp vcas rail vdd vss ring_dac_unit
+Xu18 agt2 code9_t bgt2 vgp vcas rail vdd vss ring_dac_unit
+Xu19 agt2 code9_t code7_t vgp vcas rail vdd vss ring_dac_unit
+Xu20 agt2 code9_t bgt4 vgp vcas rail vdd vss ring_dac_unit
+Xu21 agt2 code9_t bgt5 vgp vcas rail vdd vss ring_dac_unit
+Xu22 agt2 code9_t bgt6 vgp vcas rail vdd vss ring_dac_unit
+Xu23 agt2 code9_t vss vgp vcas rail vdd vss ring_dac_unit
+Xu24 vss agt2 bgt0 vgp vcas rail vdd vss ring_dac_unit
+Xu25 vss agt2 bgt1 vgp vcas rail vdd vss ring_dac_unit
+Xu26 vss agt2 bgt2 vgp vcas rail vdd vss ring_dac_unit
+Xu27 vss agt2 code7_t vgp vcas rail vdd vss ring_dac_unit
+Xu28 vss agt2 bgt4 vgp vcas rail vdd vss ring_dac_unit
+Xu29 vss agt2 bgt5 vgp vcas rail vdd vss ring_dac_unit
+Xu30 vss agt2 bgt6 vgp vcas rail vdd vss ring_dac_unit
 
 * binary lsbs
-Xs0 code0_b code0_t vgp vcas out vdd vss ring_dac_source fins=1 sw=3
-Xs1 code1_b code1_t vgp vcas out vdd vss ring_dac_source fins=2 sw=3
-Xs2 code2_b code2_t vgp vcas out vdd vss ring_dac_source fins=4 sw=3
-Xs3 code3_b code3_t vgp vcas out vdd vss ring_dac_source fins=8 sw=3
-Xs4 code4_b code4_t vgp vcas out vdd vss ring_dac_source fins=16 sw=3
+Xs0 code0_b code0_t vgp vcas rail vdd vss ring_dac_source fins=1 sw=3
+Xs1 code1_b code1_t vgp vcas rail vdd vss ring_dac_source fins=2 sw=3
+Xs2 code2_b code2_t vgp vcas rail vdd vss ring_dac_source fins=4 sw=3
+Xs3 code3_b code3_t vgp vcas rail vdd vss ring_dac_source fins=8 sw=3
+Xs4 code4_b code4_t vgp vcas rail vdd vss ring_dac_source fins=16 sw=3
 
 * offset, so that one lsb stays below 1000 ppm of frequency
-Xoffset vss vdd vgp vcas out vdd vss ring_dac_bank fins=58 sw=24
+Xoffset vss vdd vgp vcas rail offset_src vdd vss ring_dac_bank fins=58 sw=44 $ switch at the units' density, so its source sees the units' drain
 
-* output filter
-* the ring's own 2 kohm or so with these caps settles a code step in about 0.3 ns, well within one 1.14 ns code period
-Cout out vss {50f*cfactor}
-Rfilter out rail {100*rfactor} $ small, its drop comes out of the source headroom
-Crail rail vss {50f*cfactor}
-
-* reference: the loop sets i r = vgs(i), and its branches are replicas of the units near the output voltage
-Xra vss vdd vgp vcas na vdd vss ring_dac_bank fins=41 sw=30
-Xrb vss vdd vgp vcas nb vdd vss ring_dac_bank fins=41 sw=30
+* reference: the loop sets i r = vgs(i) on replicas of the units
+Xra vss vdd vgp vcasref na diode_src vdd vss ring_dac_bank fins=41 sw=30
+Xrb vss vdd vgp vcasref nb replica_src vdd vss ring_dac_bank fins=41 sw=30
 Nref1 na na vss vss nmos_lvt l=60n nfin=1 $ 10 ua per fin, where its vgs over r follows the ring's current need
 Nref2 na na vss vss nmos_lvt l=60n nfin=1 $ second instance halves the offset spread
-Rref nb vss {22.4k*rfactor}
-Xloop na nb vo vbn vdd vss ring_dac_ota tail=2 pair=1 load=2
-Co vo vss {2p*cfactor} $ dominant pole of the reference loop
-Ntr vgp vo vss vss nmos_lvt l=60n nfin=2 $ turns the ota output into the diode current, so vgp follows a current and not a high-gain node
-Nd vgp vgp vdd vdd pmos_lvt l=60n nfin=320 $ ten units' worth, low impedance keeps the vgp pole far above the loop bandwidth
+Rref nb vss {22.7k*rfactor} $ centres the codes for 3.5 ghz between the fast and slow corners
+Xloop nb na vgp vbn vdd vss ring_dac_ota tail=2 pair=1 load=16 loadlength=60n $ loads at the units' density, so the mirror node sits at vgp
+Cgp vgp vdd {2p*cfactor} $ dominant pole of the reference loop, to vdd so vgp follows the supply
 Cw_na na vss {wirecap*cfactor}
 Cw_nb nb vss {wirecap*cfactor}
-Cw_vo vo vss {wirecap*cfactor}
 
-* start-up pulls vgp and vcas down while na is low
+* start-up pulls vgp and the cascode bias down while na is low
 Nsup st na vdd vdd pmos_lvt l=60n nfin=1 $ weak inverter on na, off once na passes 0.35 v
 Nsdn st na vss vss nmos_lvt l=60n nfin=1 $ weak inverter on na
 Nkick vgp st vss vss nmos_lvt l=20n nfin=1 $ only conducts before the loop has current
-Nkickc vcas st vss vss nmos_lvt l=20n nfin=1 $ opens the cascodes, whose bias also waits for current
+Nkickc vcasref st vss vss nmos_lvt l=20n nfin=1 $ opens the replica cascodes
 Cw_st st vss {wirecap*cfactor}
 
-* bias for ota tails and the cascode gate
+* bias for ota tails and the replica cascodes
 * a resistor feeds this diode rather than a copy of the reference, because a tail current taken from the reference loop gives it a second, high-current operating point
 Rbias vdd vbn {55k*rfactor}
 Nbn vbn vbn vss vss nmos_lvt l=20n nfin=8 $ about 1 ua per fin, weak inversion keeps the tails out of triode
-Nvcsink vcas vbn vss vss nmos_lvt l=20n nfin=3 $ about 3 ua into the cascode bias diode
-Nvc vcas vcas vdd vdd pmos_lvt l=60n nfin=4 $ ten times the unit density, sets the sources near 80 mv vsd
-Cvcas vcas vdd {1p*cfactor} $ holds the cascode gate through code steps
-Cw_vbn vbn vss {wirecap*cfactor}
+Nvcsink vcasref vbn vss vss nmos_lvt l=20n nfin=3 $ about 3 ua into the cascode bias diode
+Nvc vcasref vcasref vdd vdd pmos_lvt l=60n nfin=4 $ ten times the unit density, sets the sources near 80 mv vsd
+Cvcasref vcasref vdd {0.2p*cfactor}
+Cbias vbn vss {1p*cfactor} $ keeps the buffers' load steps off the loop tails
+
+* unit cascodes
+* at ss the sources and cascodes share about 160 mv and run in triode, where a few mv of drain
+* difference against the replica moves the current by tens of ppm per mv of supply. a loop
+* therefore sets the unit cascode gate so that the offset bank's sources see the drain voltage
+* of the replica sources.
+Nfa shift_ref replica_src vdd vss nmos_lvt l=60n nfin=2 $ follower, brings the sensed level into the ota input range
+Nfb shift_out offset_src vdd vss nmos_lvt l=60n nfin=2 $ matched to nfa
+Nsa shift_ref vbn vss vss nmos_lvt l=20n nfin=1 $ follower bias
+Nsb shift_out vbn vss vss nmos_lvt l=20n nfin=1 $ follower bias
+Xcas shift_ref shift_out vcas vbn vdd vss ring_dac_ota tail=2 pair=1 load=1 loadlength=60n $ one-fin load puts the mirror node near vcas
+Cvcas vcas vdd {1p*cfactor} $ dominant pole, holds the cascode gate through code steps
+Cw_shift_ref shift_ref vss {wirecap*cfactor}
+Cw_shift_out shift_out vss {wirecap*cfactor}
 
 * rail copies for the replica and trim stages
 Xreplica rail replica vbn vdd vss ring_dac_buffer
@@ -272,7 +277,10 @@ Cw_bgt2 bgt2 vss {wirecap*cfactor}
 Cw_bgt4 bgt4 vss {wirecap*cfactor}
 Cw_bgt5 bgt5 vss {wirecap*cfactor}
 Cw_bgt6 bgt6 vss {wirecap*cfactor}
-Cw_out out vss {wirecap*cfactor}
 Cw_vgp vgp vss {wirecap*cfactor}
 Cw_vcas vcas vss {wirecap*cfactor}
+Cw_vcasref vcasref vss {wirecap*cfactor}
+Cw_offset_src offset_src vss {wirecap*cfactor}
+Cw_diode_src diode_src vss {wirecap*cfactor}
+Cw_replica_src replica_src vss {wirecap*cfactor}
 .ends ring_dac

@@ -3,7 +3,7 @@ ring_dac_rails: replica and trim rails against the ring rail, load step and powe
 .include cells.spice
 
 .param ui=71.43p
-.param code={floor(430 + 2267*max(rfactor-1, 0) - 1133*max(1-rfactor, 0) + 0.5)}
+.param code={floor(435 + 2387*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}
 .param b0={floor(code/1) - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
 .param b2={floor(code/4) - 2*floor(code/8)}
@@ -14,7 +14,7 @@ ring_dac_rails: replica and trim rails against the ring rail, load step and powe
 .param b7={floor(code/128) - 2*floor(code/256)}
 .param b8={floor(code/256) - 2*floor(code/512)}
 .param b9={floor(code/512) - 2*floor(code/1024)}
-.param railic={0.44+0.4*(rfactor-1)}
+.param railic={0.437 + 0.433*max(rfactor-1, 0) - 0.267*max(1-rfactor, 0)}
 
 * the dac on its own supply for the power figure
 Vsupply vdd 0 {vdd}

@@ -50,11 +50,15 @@ Cph6 ph6 0 1f
 Xreplica_load 0 vdd rlp rln 0 vdd 0 vdd replica vdd 0 ring_stage
 Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 
-* every ring node starts on a running state, which also gives the operating point a clean start, and the rail near its settled value
+* every ring node starts on a running state and the rail at its guessed value
 .ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
 
 .control
-* code 512 starts from the corner's guess, later codes from its measured rail at about 0.135 mv per code
+* the decoupled rail settles over several ns, so each code runs twice, the second run starting
+* near the first one's estimate. the settled rail and frequency are extrapolated from the rail's
+* drift in both runs.
+set slope = "0.135e-3"
+set rate = "-0.45e9"
 foreach code 512 200 820 1023
   let c = $code
   let k = 0
@@ -64,28 +68,48 @@ foreach code 512 200 820 1023
     let k = k + 1
   end
   if $code ne 512
-    alterparam railic = $railnext
+    let start = $rail512 + ($slope)*(c - 512)
+    alterparam railic = $&start
   end
-  reset
-  tran 1p 2.1n
-  meas tran t1 when v(ph0)=v(half) rise=1 td=0.95n
-  meas tran t2 when v(ph0)=v(half) rise=3 td=0.95n
-  meas tran railavg avg v(rail) from=$&t1 to=$&t2
-  let freq = 2/(t2 - t1)/1e9
+  foreach run 1 2
+    reset
+    tran 1p 1.8n
+    meas tran t1 when v(ph0)=v(half) rise=1 td=0.25n
+    meas tran t2 when v(ph0)=v(half) rise=2 td=0.25n
+    meas tran t3 when v(ph0)=v(half) rise=3 td=0.25n
+    meas tran t4 when v(ph0)=v(half) rise=4 td=0.25n
+    meas tran first avg v(rail) from=$&t1 to=$&t2
+    meas tran last avg v(rail) from=$&t3 to=$&t4
+    meas tran mean avg v(rail) from=$&t1 to=$&t4
+    let freq = 3/(t4 - t1)
+    let drift = (last - first)/(t3 + t4 - t1 - t2)*2
+    set freq$run = "$&freq"
+    set rail$run = "$&mean"
+    set drift$run = "$&drift"
+    if $run eq 1
+      let next = mean - drift/($rate)
+      if abs(next - mean) lt 0.002
+        let next = mean + 0.002
+      end
+      alterparam railic = $&next
+    end
+  end
+  let rate = ($drift2 - ($drift1))/($rail2 - ($rail1))
+  let settled = ($rail1) - ($drift1)/rate
+  let railnear = ($rail2)
+  let freqnear = ($freq2)
+  if abs($drift1) lt abs($drift2)
+    let railnear = ($rail1)
+    let freqnear = ($freq1)
+  end
+  let freq = (freqnear + ($freq2 - ($freq1))/($rail2 - ($rail1))*(settled - railnear))/1e9
+  set rate = "$&rate"
   set freq$code = "$&freq"
-  set rail$code = "$&railavg"
-  if $code eq 512
-    set rail512 = "$&railavg"
+  set rail$code = "$&settled"
+  if $code ne 512
+    let slope = (settled - $rail512)/(c - 512)
+    set slope = "$&slope"
   end
-  let nextcode = 200
-  if $code eq 200
-    let nextcode = 820
-  end
-  if $code eq 820
-    let nextcode = 1023
-  end
-  let guess = $rail512 + 0.135e-3*(nextcode - 512)
-  set railnext = "$&guess"
 end
 
 let ring_freq_200_ghz = $freq200
