@@ -29,6 +29,40 @@ Gated ring and edge detector
    Fix: enable swapped.
 #. **Pulse width depended on the edge direction.** The level shifter's rise and fall differ by
    0.08 UI. Fix: both ends of every pulse come from falling shifter outputs.
+#. **Rail settled for 30 UI after the operating point.** With 1 pF on the ring rail the ring ran
+   at 3.8 GHz for the first 30 UI of the gating deck, so residuals were mostly drift. Fix: two
+   short runs of three ring periods each extrapolate the settled rail (Aitken) and the measured
+   run starts there; the lane starts from the ring deck's ring_rail_v.
+#. **Old window reused at ss.** The window bits reached the event gates up to 12 ps after the
+   late pulse, so the previous window's event fired briefly and 1010 data made jumps of
+   0.4 UI. Fix: the events take the late pulse four inverters later, as long as the hold latch
+   and its output.
+#. **A differential shifter did not fix the duty cycle.** A cross-coupled shifter held the duty
+   cycle within 0.03 UI on ideal ramps, but on the ring's slower stage edges the high time was
+   still 2.13 UI at tt. Dropped.
+#. **The ring runs 2 to 4% off frequency while it is gated.** Holds and forces change the charge
+   the ring draws, and its current-fed rail moves by +4 mV at tt, +8.5 mV at ss and -8.9 mV at
+   ff, at about 4000 ppm a millivolt. Decoupling only slows the shift. Not fixed here: a
+   regulated rail is the fix.
+
+Edge detector
+-------------
+
+#. **XOR on the replica rail.** At a 0.44 V supply the gates were too slow and a 24 ps window
+   collapsed into a 0.29 V runt. Fix: the taps are shifted to vdd and the XOR runs there.
+#. **vdd XOR driven from rail-level gates.** At ff a pmos with a 0.40 V gate under 0.735 V stays
+   on and the output idled at 0.52 V. Fix: cross-coupled shifters with 60 nm pmos.
+#. **Shifters only on the tapped cells.** Tapped cells ran slower than the others and late came
+   0.68 UI after pulse. Fix: a shifter on every cell, the untapped ones as loads.
+#. **Odd tap offset between pulse and late.** The first cell's rise and fall asymmetry entered
+   the late delay, 0.59 or 0.39 UI by tap parity. Fix: an even offset of four cells.
+#. **First cell driven from a vdd-level input.** Its switching point sat below 0.2 V, so the two
+   chains saw a bit 0.09 UI wider or narrower and short bits merged. Fix: a 4:1 pmos in the
+   entry cell and a 1-fin keeper between the two entries.
+#. **Block deck on a steady supply disagreed with the real rail.** Width 0.39 against 0.33 UI and
+   late delay 0.61 against 0.53 UI at tt. Fix: cell load cut from 0.33 to 0.25 fF.
+#. **Short bits at ss.** The pulse's vdd-side delay grows to about 0.45 UI at ss, so a bit under
+   about 0.62 UI merges with its neighbour: 5 of 94 transitions made no pulse. Not fixed.
 
 Lane
 ----
@@ -77,7 +111,36 @@ Blocks
    ring needs more. Fix: Vgs over R at high current density.
 #. **DAC operating point latched high.** The amplifier tails were biased from the reference.
    Fix: tails from a resistor-fed diode; the start-up circuit also pulls the cascode gate down.
-#. **DAC supply sensitivity.** The amplifier drives an nmos into a pmos diode for convergence,
-   and at ss the cascodes run in triode: 300 ppm/mV against 150. Not fixed; listed.
+#. **DAC supply sensitivity.** The amplifier drove an nmos into a pmos diode, its output was
+   referenced to ground while its load sat on vdd, and the cascodes ran in triode at ss: 306
+   ppm/mV against 150. Fix: the amplifier drives the source gate directly, and a loop sets the
+   unit cascode gate so the units' drains sit where the reference's do; 65 ppm/mV at ss.
+#. **Reference banks 3.8 mV apart.** Mirror loads of 2 fins at 40 nm put the amplifier's mirror
+   node 70 mV below the source gate, and the offset left the two banks in triode at different
+   drain voltages (-130 ppm/mV). Fix: loads at the units' density.
+#. **Cascode amplifier out of range and offset.** With its inputs at 0.56 V at ss its output pair
+   sat in triode (8 mV error), and a 2-fin load left 1.7 mV of offset (60 ppm/mV). Fix: nmos
+   followers shift the sensed levels down 0.25 V, and a 1-fin 60 nm load.
+#. **Ring decks measured an unsettled rail.** After the 1 pF went onto the ring rail the rail
+   stayed within 1 mV of its start for a whole 2.5 ns run. Fix: each code runs twice and the
+   settled rail and frequency are extrapolated from the drift.
+#. **ff range at its edge.** The settled 3.5 GHz code at ff was 200.6. Fix: reference resistor
+   1.5% higher, 213 at ff and 792 at ss.
+#. **Trim steps too long after the loads got real drains.** Bits 1 to 3 were about 4% long, so
+   the 15 steps added up to 0.486 UI against a 0.498 UI half-UI stage, and the join between the
+   phase_sel halves read 0.013 UI at tt. Fix: smaller load capacitors from a linear prediction of
+   all 32 positions, and a wider bit-3 switch.
 #. **Rail buffer offset 12.5 mV at ss.** Fix: a wider pass device, a 40 uA bleed and a longer
    input pair: 4.6 mV at tt.
+
+Lane model
+----------
+
+#. **Swallowed isolated bits read clean.** With a residual proportional to the correction, 48 of
+   66 transitions swallowed still gave no errors, because the ring holds phase between the
+   remaining transitions. Fix: the correction lands short by the residual for small shifts, and
+   the shortfall tapers to none at 0.5 UI, which is the shape the gating deck shows.
+#. **Correction beyond 0.5 UI with a slow ring.** At -300 ppm a due instant fell just past
+   0.5 UI. Fix: the windows are measured in ring intervals, not in UI.
+#. **Phase trace dominated by ISI.** Placed against each bit's own centre, the trace showed the
+   narrowed isolated bits. Fix: each instant is placed against the folded eye's centre.
