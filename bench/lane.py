@@ -1,4 +1,6 @@
-"""The transistor lane of the Macgate slice, its clock-path calibration and the gating-law deck."""
+"""The transistor lane of the Macgate slice and its clock-path calibration."""
+
+import os
 
 import numpy as np
 
@@ -85,10 +87,20 @@ def control_cards(codes):
     return "\n".join(cards) + "\n"
 
 
-def transient(stop, data_file, probes):
+def transient(stop, data_file, probes, max_step=2e-12):
     """The transient and the waveforms it writes, one time column and a header of names."""
-    return (f".tran 1p {stop * 1e12:.1f}p 0 2p\n.control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-            f"wrdata {data_file} {' '.join(probes)}\n.endc\n.end\n")
+    return (f".tran 1p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n.control\nrun\nset wr_singlescale\n"
+            f"set wr_vecnames\nwrdata {data_file} {' '.join(probes)}\n.endc\n.end\n")
+
+
+def lane_max_step():
+    """Longest time step of a deck with firing samplers.
+
+    Newton diverges in a firing StrongARM when one step spans more than about 1.6 of its
+    regeneration time constants (1.56 ps at tt, 1.2 ps at ff), and ngspice retries from the
+    diverged point, so the step stays near one time constant at the fast process.
+    """
+    return 1.5e-12 if os.environ.get("SIGNOFF_PROCESS") == "ff" else 2e-12
 
 
 def lane_deck(stop, rail):
@@ -117,12 +129,14 @@ crxd {rxd.split()[0]} 0 1f
 
 * the ring starts off its metastable point, the rails at the level that the ring deck measured at this code,
 * because the ring rail's decoupling takes tens of ui to settle from anywhere else
+* ring nodes 20 mv inside the rails, because at exactly 0 and the rail the internal drains of
+* the off force devices leave the operating point singular
 .param railic={rail:.4f}
-.ic v(xrx.xring.s1p)=0 v(xrx.xring.s1n)={{railic}} v(xrx.xring.s2p)={{railic}} v(xrx.xring.s2n)=0
-+ v(xrx.xring.s3p)=0 v(xrx.xring.s3n)={{railic}} v(xrx.xring.s4p)={{railic}} v(xrx.xring.s4n)=0
+.ic v(xrx.xring.s1p)=0.02 v(xrx.xring.s1n)={{railic-0.02}} v(xrx.xring.s2p)={{railic-0.02}} v(xrx.xring.s2n)=0.02
++ v(xrx.xring.s3p)=0.02 v(xrx.xring.s3n)={{railic-0.02}} v(xrx.xring.s4p)={{railic-0.02}} v(xrx.xring.s4n)=0.02
 + v(xrx.rail)={{railic}} v(xrx.replica)={{railic}} v(xrx.trimrail)={{railic}}
 
-{transient(stop, "lane.txt", PROBES)}"""
+{transient(stop, "lane.txt", PROBES, lane_max_step())}"""
 
 
 def simulate(folder, run_deck, plan, codes, vdd, rail):
