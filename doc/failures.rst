@@ -82,7 +82,12 @@ Lane
    pulses; the transitions missed are pairs 1 UI apart, isolated bits, which the replica stages
    swallow. Not fixed.
 #. **Clock-path deck stopped at ff** at 133 ps with a time step too small at node vref_code0,
-   which drives about 60 fF of transmission-gate gates through the bench's 1 kohm. Not fixed.
+   and at tt once the largest step was raised to 3 ps or more. The node name is only the first
+   node of the matrix. Newton diverges inside the firing sampler when one step spans more than
+   about 1.6 of its regeneration time constants (1.56 ps at tt, 1.2 ps at ff), the BSIM-CMG
+   model has no voltage limiting, and ngspice retries from the diverged point, so every retry
+   is NaN. Fix: the lane's largest step is 1.5 ps at ff and 2 ps at tt and ss. The four-fold
+   saving of a 5 ps step is not available.
 #. **Vref from the pad's median levels** put it at code 43, above the peak of an isolated one
    after the channel. Fix: Vref midway between the lowest one and the highest zero.
 #. **DRAM rising edge of 40 ps** with a pull-down-only driver gave 0.25 UI of duty-cycle
