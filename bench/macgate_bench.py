@@ -48,9 +48,10 @@ BLOCK_DECKS = [
     "dram_edge.sp",
 ]
 
-# signoff runs the three corners of both benches at once: three lanes, each one ngspice run at a
-# time, and three block benches of BLOCK_JOBS runs fill the 8 cores
-BLOCK_JOBS = 1
+# signoff runs the three corners of both benches at once: three lanes of one ngspice run at a time
+# and three block benches of two make nine runs on the 8 cores until the block benches end, after
+# which the lanes run alone
+BLOCK_JOBS = 2
 
 
 class BenchError(RuntimeError):
