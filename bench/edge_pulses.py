@@ -30,7 +30,7 @@ def schedule():
     return {"pieces": pieces, "start": SETTLE * UI, "stop": (SETTLE + len(bits) + TAIL) * UI}
 
 
-def edge_deck(stop):
+def edge_deck(stop, rail):
     pins = {group: " ".join(f"{group}{bit}" for bit in range(width)) for group, width in PIN_GROUPS.items()}
     samplers = "\n".join(f"xs{k} outp outn 0 q{k} vdd 0 sampler" for k in range(4))
     wires = "\n".join(f"cw_{net} {net} 0 {{wirecap*cfactor}}" for net in
@@ -68,21 +68,22 @@ cph6 ph6 0 1f
 ctrim trimrail 0 20f
 {wires}
 
-* the ring starts off its metastable point, the rails near their running level
-.param railic={{0.45+0.1*(rfactor-1)}}
-.ic v(xring.s1p)=0 v(xring.s1n)={{railic}} v(xring.s2p)={{railic}} v(xring.s2n)=0
-+ v(xring.s3p)=0 v(xring.s3n)={{railic}} v(xring.s4p)={{railic}} v(xring.s4n)=0
+* the ring starts off its metastable point and inside the rails, the rails where the ring deck
+* measured them at this code
+.param railic={rail:.4f}
+.ic v(xring.s1p)=0.02 v(xring.s1n)={{railic-0.02}} v(xring.s2p)={{railic-0.02}} v(xring.s2n)=0.02
++ v(xring.s3p)=0.02 v(xring.s3n)={{railic-0.02}} v(xring.s4p)={{railic-0.02}} v(xring.s4n)=0.02
 + v(rail)={{railic}} v(replica)={{railic}} v(trimrail)={{railic}}
 
 {transient(stop, "edge.txt", PROBES)}"""
 
 
-def edge_pulses(folder, run_deck, code, vdd, vref_code=VREF_CODE):
+def edge_pulses(folder, run_deck, code, vdd, rail, vref_code=VREF_CODE):
     plan = schedule()
     codes = {"vref_code": vref_code, "dac_code": code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
     files = {"pattern.spice": pwl_card("vsource", "src", source_pwl(plan["pieces"], vdd)),
              "controls.spice": control_cards(codes)}
-    run_deck(edge_deck(plan["stop"]), folder, "edge", files)
+    run_deck(edge_deck(plan["stop"], rail), folder, "edge", files)
     try:
         wave = read_wrdata(folder / "edge.txt")
     except WaveformError as fault:

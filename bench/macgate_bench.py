@@ -134,7 +134,8 @@ def stage_blocks(folder):
         jobs = [pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
         code, found = ring.result()
         jobs.append(pool.submit(gating.gating_law, folder / "gating", run_deck, code, vdd))
-        jobs.append(pool.submit(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd, vref_code))
+        jobs.append(pool.submit(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd,
+                                found["ring_rail_v"], vref_code))
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
         for job in jobs:
