@@ -99,10 +99,14 @@ GATING_PROBES = ["v(data)", "v(pulse)", "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)", 
 
 
 def gating_edges():
-    """32 single transitions, each one ring-locked edge plus 3 UI plus an offset in 1/8 UI steps."""
+    """16 single transitions, each a ring-locked edge plus 3 UI plus an offset in 1/8 UI steps.
+
+    Every offset comes twice in a row, so it is taken once by a falling and once by a rising
+    transition.
+    """
     edges = [SETTLE * UI]
-    for n in range(32):
-        offset = (n % 8) / 8 + 1 / 16
+    for n in range(16):
+        offset = (n // 2) / 8 + 1 / 16
         edges.append(edges[-1] + (3 + offset) * UI)
     return edges
 
@@ -305,7 +309,7 @@ def edge_detector_figures(time, pulse, level, arrivals):
     return {
         "edge_detector_width_ui": float(np.mean(width)) / UI,
         "edge_detector_width_spread_ps": float(np.ptp(width)) * 1e12,
-        "edge_detector_delay_ps": float(np.mean(delay)) * 1e12,
+        "edge_detector_delay_ps": float(np.mean(delay[~falling_data]) + np.mean(delay[falling_data])) / 2 * 1e12,
         "edge_detector_skew_ps": float(np.mean(delay[~falling_data]) - np.mean(delay[falling_data])) * 1e12,
     }
 

@@ -77,20 +77,19 @@ Xclk clkb clk vdd vss ring_inv n=4 p=6
 Xfa ph1 clk clkb fa fab vdd vss gated_ring_flop
 Xfb ph3 clk clkb fb fbb vdd vss gated_ring_flop
 
-* the choice is held while the late pulse is high, so a capture for the next
-* transition, one ui later, cannot cut into the event of this one
-Xenb late enb vdd vss ring_inv
-Xen enb en vdd vss ring_inv
-Xha fa enb en wa wab vdd vss gated_ring_latch
-Xhb fb enb en wb wbb vdd vss gated_ring_latch
+* the choice is held from the late pulse to the end of the event, so a capture for
+* the next transition, one ui later, cannot cut into the event of this one
+Xhold late evl hen vdd vss ring_nor
+Xholdb hen henb vdd vss ring_inv
+Xha fa hen henb wa wab vdd vss gated_ring_latch
+Xhb fb hen henb wb wbb vdd vss gated_ring_latch
 
-* the events take the late pulse four gates later, the latch's enable and output together,
-* so a window that passes the latch reaches the events before they start; the window
-* phases need no delay gates then to keep a locked ring centred in its windows
-Xel1 en enl vdd vss ring_inv
-Xel2 enl evl vdd vss ring_inv n=6 p=8
+Xel1 late lateb vdd vss ring_inv
+Xel2 lateb evl vdd vss ring_inv n=6 p=8 $ drives the four event gates
 
-* events: hold the due stage, force the stage before it
+* events: hold the due stage, force the stage before it. the released sampling clock
+* comes about 1 ui after the event ends, so with 1 ui between transitions the next
+* capture reads the ring released or at the phase where it was held, both the same
 Xe0 evl wa wb a0 a0b vdd vss gated_ring_event
 Xe1 evl wab wb a1 a1b vdd vss gated_ring_event
 Xe2 evl wab wbb a2 a2b vdd vss gated_ring_event
@@ -110,9 +109,9 @@ Cw_fa fa vss {wirecap*cfactor}
 Cw_fab fab vss {wirecap*cfactor}
 Cw_fb fb vss {wirecap*cfactor}
 Cw_fbb fbb vss {wirecap*cfactor}
-Cw_en en vss {wirecap*cfactor}
-Cw_enb enb vss {wirecap*cfactor}
-Cw_enl enl vss {wirecap*cfactor}
+Cw_hen hen vss {wirecap*cfactor}
+Cw_henb henb vss {wirecap*cfactor}
+Cw_lateb lateb vss {wirecap*cfactor}
 Cw_evl evl vss {wirecap*cfactor}
 Cw_wa wa vss {wirecap*cfactor}
 Cw_wab wab vss {wirecap*cfactor}

@@ -21,16 +21,20 @@ Nlatnn outn outp vss vss nmos_lvt l=20n nfin=3 $ mirror of nlatnp
 Nlatpn outn outp rail vdd pmos_lvt l=20n nfin=3 $ mirror of nlatpp
 .ends ring_stage
 
-* level shifter from the rail swing to vdd, one ratioed inverter a side
+* level shifter from the rail swing to vdd, cross-coupled, with a latch on the outputs
 .subckt ring_shift inp inn outp outn vdd vss
-Nna na inp vss vss nmos_lvt l=20n nfin=6 $ pulls down from a 0.4 v gate against the 1-fin pmos
-Npa na inp vdd vdd pmos_lvt l=20n nfin=1 $ weak, only partly off at a 0.4 v gate, so some static current
+Nna na inp vss vss nmos_lvt l=20n nfin=6 $ pulls down from a 0.4 v gate against the 1-fin pmos at ff
 Nnb nb inn vss vss nmos_lvt l=20n nfin=6 $ mirror of nna
-Npb nb inn vdd vdd pmos_lvt l=20n nfin=1 $ mirror of npa
-Nbpn outp na vss vss nmos_lvt l=20n nfin=3 $ output buffer for clock_trim and window logic
-Nbpp outp na vdd vdd pmos_lvt l=20n nfin=4 $ output buffer
-Nbnn outn nb vss vss nmos_lvt l=20n nfin=3 $ output buffer
-Nbnp outn nb vdd vdd pmos_lvt l=20n nfin=4 $ output buffer
+Npa na nb vdd vdd pmos_lvt l=20n nfin=1 $ cross-coupled, so no static current
+Npb nb na vdd vdd pmos_lvt l=20n nfin=1 $ mirror of npa
+Nla vdd inp vdd vdd pmos_lvt l=20n nfin=1 $ gate load only, keeps the stage load and so the ring's frequency against code
+Nlb vdd inn vdd vdd pmos_lvt l=20n nfin=1 $ gate load, mirror of nla
+Xbp na outp vdd vss ring_inv n=4 p=2 $ weak pull-up offsets the late rise of the cross-coupled node
+Xbn nb outn vdd vss ring_inv n=4 p=2 $ mirror of xbp
+* the latch makes outp and outn cross together, so every phase is high for half a
+* period; a 0.5 ui correction then still leaves a 1.5 ui clock pulse
+Xkp outp outn vdd vss ring_inv n=2 p=2 $ half the buffer's nmos, aligns the crossings within 0.02 ui at tt, ss and ff
+Xkn outn outp vdd vss ring_inv n=2 p=2 $ mirror of xkp
 Cw_na na vss {wirecap*cfactor}
 Cw_nb nb vss {wirecap*cfactor}
 .ends ring_shift

@@ -109,6 +109,13 @@ def test_edge_detector_pulse(plan):
     assert figures["edge_detector_skew_ps"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_sweep_takes_every_offset_in_both_directions(plan):
+    sweep = np.array(plan["sweep"])
+    sixteenths = np.rint((np.diff(sweep) / UI - 3) * 16).astype(int)
+    rising = np.arange(1, sweep.size) % 2
+    assert sorted(zip(sixteenths, rising)) == sorted((2 * k + 1, r) for k in range(8) for r in (0, 1))
+
+
 def test_corrections_follow_the_arrival_phase(ideal):
     # sweep arrival offsets are 1/16 to 15/16 UI, so the largest correction is 7/16 UI
     assert ideal["gating_correction_max_ui"] == pytest.approx(7 / 16, abs=0.01)
@@ -126,10 +133,11 @@ def test_residual_is_the_worst_of_sweep_and_dense(plan, sweep_shift, dense_shift
 
 @pytest.mark.parametrize("sweep_period, dense_period", [(1.03, 0.96), (0.96, 1.03)])
 def test_interval_between_corrections(plan, sweep_period, dense_period):
-    # dense transition 15 is followed by 7 UI without a transition
+    # sweep transition 15 is followed by 3.94 UI and dense transition 15 by 7 UI without a transition
     dense_index = len(plan["sweep"]) + 15
+    assert plan["sweep"][16] - plan["sweep"][15] == pytest.approx((3 + 15 / 16) * UI)
     assert plan["dense"][16] - plan["dense"][15] == pytest.approx(7 * UI)
-    figures = gating_figures(synthetic(plan, periods={6: sweep_period, dense_index: dense_period}), VDD, plan)
+    figures = gating_figures(synthetic(plan, periods={15: sweep_period, dense_index: dense_period}), VDD, plan)
 
     assert figures["gating_interval_min_ui"] == pytest.approx(0.96, abs=1e-3)
     assert figures["gating_interval_max_ui"] == pytest.approx(1.03, abs=1e-3)
