@@ -74,6 +74,8 @@ ctrim trimrail 0 20f
 .ic v(xring.s1p)=0.02 v(xring.s1n)={{railic-0.02}} v(xring.s2p)={{railic-0.02}} v(xring.s2n)=0.02
 + v(xring.s3p)=0.02 v(xring.s3n)={{railic-0.02}} v(xring.s4p)={{railic-0.02}} v(xring.s4n)=0.02
 + v(rail)={{railic}} v(replica)={{railic}} v(trimrail)={{railic}}
++ v(xdac.m1p)=0.02 v(xdac.m1n)={{railic-0.02}} v(xdac.m2p)={{railic-0.02}} v(xdac.m2n)=0.02
++ v(xdac.m3p)=0.02 v(xdac.m3n)={{railic-0.02}} v(xdac.m4p)={{railic-0.02}} v(xdac.m4n)=0.02 v(xdac.master)={{railic}}
 
 {transient(stop, "edge.txt", PROBES)}"""
 

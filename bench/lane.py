@@ -135,6 +135,8 @@ crxd {rxd.split()[0]} 0 1f
 .ic v(xrx.xring.s1p)=0.02 v(xrx.xring.s1n)={{railic-0.02}} v(xrx.xring.s2p)={{railic-0.02}} v(xrx.xring.s2n)=0.02
 + v(xrx.xring.s3p)=0.02 v(xrx.xring.s3n)={{railic-0.02}} v(xrx.xring.s4p)={{railic-0.02}} v(xrx.xring.s4n)=0.02
 + v(xrx.rail)={{railic}} v(xrx.replica)={{railic}} v(xrx.trimrail)={{railic}}
++ v(xrx.xdac.m1p)=0.02 v(xrx.xdac.m1n)={{railic-0.02}} v(xrx.xdac.m2p)={{railic-0.02}} v(xrx.xdac.m2n)=0.02
++ v(xrx.xdac.m3p)=0.02 v(xrx.xdac.m3n)={{railic-0.02}} v(xrx.xdac.m4p)={{railic-0.02}} v(xrx.xdac.m4n)=0.02 v(xrx.xdac.master)={{railic}}
 
 {transient(stop, "lane.txt", PROBES, lane_max_step())}"""
 

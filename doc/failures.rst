@@ -41,9 +41,26 @@ Gated ring and edge detector
    cycle within 0.03 UI on ideal ramps, but on the ring's slower stage edges the high time was
    still 2.13 UI at tt. Dropped.
 #. **The ring runs 2 to 4% off frequency while it is gated.** Holds and forces change the charge
-   the ring draws, and its current-fed rail moves by +4 mV at tt, +8.5 mV at ss and -8.9 mV at
-   ff, at about 4000 ppm a millivolt. Decoupling only slows the shift. Not fixed here: a
-   regulated rail is the fix.
+   the ring draws, and its current-fed rail moved by +4 mV at tt, +8.5 mV at ss and -8.9 mV at
+   ff, at about 4000 ppm a millivolt. Decoupling only slows the shift. Fix: the DAC's current
+   runs a free-running master ring of the same stages, and a driver holds the gated ring's rail
+   at the master's voltage; the shift at tt is +0.53 mV (+385 ppm).
+#. **Dense data broke order at ff.** The released sampling edge came about 0.7 UI after an event
+   ended, so at 1 UI spacing the next capture read a ring that was still held, about 0.5 UI off.
+   Fix: the hold latch reopens only after the event ends, the events come two gates after late,
+   and the latched shifter's slower edge puts the next capture where the ring is released.
+#. **Duty cycle of the ratioed level shifter.** Its clock high time was 1.87 UI of 4 at tt and
+   1.75 at ff, which with a 0.49 UI correction made clock pulses shorter than 1.5 UI. Fix: a
+   cross-coupled shifter with a latch on its outputs, 1.98 to 1.99 UI at every corner, and a
+   1-fin gate load that keeps the ring's frequency against code.
+#. **Copy buffer on the ring rail rang at 1.5 GHz.** The replica rails' buffer, with its own
+   1 pF and 200 ohm, sat beside the ring's 1 pF with too weak a zero. Fix: a driver with no
+   output capacitor and an amplifier of gain about 6, so the ring's decoupling is the dominant
+   pole.
+#. **A wider rail driver oscillated.** A 100 or 200 fin pass device cut the supply sensitivity
+   at ss to 336 or 215 ppm/mV, but its gate capacitance pulled the gate pole down and the loop
+   rang at 1 GHz at tt. The 40-fin driver is kept; at ss its pass device has 165 mV and runs in
+   triode, so the rail follows the supply (708 ppm/mV). Not fixed.
 
 Edge detector
 -------------

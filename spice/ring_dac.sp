@@ -1,4 +1,5 @@
-* ring frequency dac, segmented current steering with buffered rail copies
+* ring frequency dac, segmented current steering into a master ring, its rail buffered to the rings
+.include spice/ring_cells.sp
 
 .subckt ring_dac_inv a y vdd vss n=1 p=1
 Nn y a vss vss nmos_lvt l=20n nfin={n} $ static logic, sized for its fan-out
@@ -122,7 +123,7 @@ Cw_tail tail vss {wirecap*cfactor}
 Cw_d1 d1 vss {wirecap*cfactor}
 .ends ring_dac_ota
 
-* unity-gain copy of the ring rail
+* unity-gain copy of the master rail
 .subckt ring_dac_buffer ref out vbn vdd vss
 Xota out ref gate vbn vdd vss ring_dac_ota tail=40 pair=4 load=12
 Npass out gate vdd vdd pmos_lvt l=40n nfin=40 $ mirror density at a 25 ua mean load, wide so the gate stays above the ota tail at ss
@@ -132,6 +133,16 @@ Rzero zero vss {200*rfactor} $ zero near the second pole
 Cw_gate gate vss {wirecap*cfactor}
 Cw_zero zero vss {wirecap*cfactor}
 .ends ring_dac_buffer
+
+* ring rail driver, stable on the gated ring's own decoupling
+* the ota runs at twice the copies' current with short loads, so its gain stays near 6 and
+* the pole at the pass gate stays well above the crossover that 1 pf on the rail sets
+.subckt ring_dac_driver ref out vbn vdd vss
+Xota out ref gate vbn vdd vss ring_dac_ota tail=80 pair=4 load=12 loadlength=20n
+Npass out gate vdd vdd pmos_lvt l=40n nfin=40 $ the ring's mean load, twice that while a stage is held
+Nbleed out vbn vss vss nmos_lvt l=20n nfin=40 $ pulls the rail down after a code step
+Cw_gate gate vss {wirecap*cfactor}
+.ends ring_dac_driver
 
 .subckt ring_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 rail replica trim vdd vss
 
@@ -165,47 +176,47 @@ Xb5 code6_b code7_b bgt5 vdd vss ring_dac_nor2
 Xb6 code5_b code6_b code7_b bgt6 vdd vss ring_dac_nor3
 
 * thermometer units
-Xu0 agt0 vdd bgt0 vgp vcas rail vdd vss ring_dac_unit
-Xu1 agt0 vdd bgt1 vgp vcas rail vdd vss ring_dac_unit
-Xu2 agt0 vdd bgt2 vgp vcas rail vdd vss ring_dac_unit
-Xu3 agt0 vdd code7_t vgp vcas rail vdd vss ring_dac_unit
-Xu4 agt0 vdd bgt4 vgp vcas rail vdd vss ring_dac_unit
-Xu5 agt0 vdd bgt5 vgp vcas rail vdd vss ring_dac_unit
-Xu6 agt0 vdd bgt6 vgp vcas rail vdd vss ring_dac_unit
-Xu7 agt0 vdd vss vgp vcas rail vdd vss ring_dac_unit
-Xu8 code9_t agt0 bgt0 vgp vcas rail vdd vss ring_dac_unit
-Xu9 code9_t agt0 bgt1 vgp vcas rail vdd vss ring_dac_unit
-Xu10 code9_t agt0 bgt2 vgp vcas rail vdd vss ring_dac_unit
-Xu11 code9_t agt0 code7_t vgp vcas rail vdd vss ring_dac_unit
-Xu12 code9_t agt0 bgt4 vgp vcas rail vdd vss ring_dac_unit
-Xu13 code9_t agt0 bgt5 vgp vcas rail vdd vss ring_dac_unit
-Xu14 code9_t agt0 bgt6 vgp vcas rail vdd vss ring_dac_unit
-Xu15 code9_t agt0 vss vgp vcas rail vdd vss ring_dac_unit
-Xu16 agt2 code9_t bgt0 vgp vcas rail vdd vss ring_dac_unit
-Xu17 agt2 code9_t bgt1 vgp vcas rail vdd vss ring_dac_unit
-Xu18 agt2 code9_t bgt2 vgp vcas rail vdd vss ring_dac_unit
-Xu19 agt2 code9_t code7_t vgp vcas rail vdd vss ring_dac_unit
-Xu20 agt2 code9_t bgt4 vgp vcas rail vdd vss ring_dac_unit
-Xu21 agt2 code9_t bgt5 vgp vcas rail vdd vss ring_dac_unit
-Xu22 agt2 code9_t bgt6 vgp vcas rail vdd vss ring_dac_unit
-Xu23 agt2 code9_t vss vgp vcas rail vdd vss ring_dac_unit
-Xu24 vss agt2 bgt0 vgp vcas rail vdd vss ring_dac_unit
-Xu25 vss agt2 bgt1 vgp vcas rail vdd vss ring_dac_unit
-Xu26 vss agt2 bgt2 vgp vcas rail vdd vss ring_dac_unit
-Xu27 vss agt2 code7_t vgp vcas rail vdd vss ring_dac_unit
-Xu28 vss agt2 bgt4 vgp vcas rail vdd vss ring_dac_unit
-Xu29 vss agt2 bgt5 vgp vcas rail vdd vss ring_dac_unit
-Xu30 vss agt2 bgt6 vgp vcas rail vdd vss ring_dac_unit
+Xu0 agt0 vdd bgt0 vgp vcas master vdd vss ring_dac_unit
+Xu1 agt0 vdd bgt1 vgp vcas master vdd vss ring_dac_unit
+Xu2 agt0 vdd bgt2 vgp vcas master vdd vss ring_dac_unit
+Xu3 agt0 vdd code7_t vgp vcas master vdd vss ring_dac_unit
+Xu4 agt0 vdd bgt4 vgp vcas master vdd vss ring_dac_unit
+Xu5 agt0 vdd bgt5 vgp vcas master vdd vss ring_dac_unit
+Xu6 agt0 vdd bgt6 vgp vcas master vdd vss ring_dac_unit
+Xu7 agt0 vdd vss vgp vcas master vdd vss ring_dac_unit
+Xu8 code9_t agt0 bgt0 vgp vcas master vdd vss ring_dac_unit
+Xu9 code9_t agt0 bgt1 vgp vcas master vdd vss ring_dac_unit
+Xu10 code9_t agt0 bgt2 vgp vcas master vdd vss ring_dac_unit
+Xu11 code9_t agt0 code7_t vgp vcas master vdd vss ring_dac_unit
+Xu12 code9_t agt0 bgt4 vgp vcas master vdd vss ring_dac_unit
+Xu13 code9_t agt0 bgt5 vgp vcas master vdd vss ring_dac_unit
+Xu14 code9_t agt0 bgt6 vgp vcas master vdd vss ring_dac_unit
+Xu15 code9_t agt0 vss vgp vcas master vdd vss ring_dac_unit
+Xu16 agt2 code9_t bgt0 vgp vcas master vdd vss ring_dac_unit
+Xu17 agt2 code9_t bgt1 vgp vcas master vdd vss ring_dac_unit
+Xu18 agt2 code9_t bgt2 vgp vcas master vdd vss ring_dac_unit
+Xu19 agt2 code9_t code7_t vgp vcas master vdd vss ring_dac_unit
+Xu20 agt2 code9_t bgt4 vgp vcas master vdd vss ring_dac_unit
+Xu21 agt2 code9_t bgt5 vgp vcas master vdd vss ring_dac_unit
+Xu22 agt2 code9_t bgt6 vgp vcas master vdd vss ring_dac_unit
+Xu23 agt2 code9_t vss vgp vcas master vdd vss ring_dac_unit
+Xu24 vss agt2 bgt0 vgp vcas master vdd vss ring_dac_unit
+Xu25 vss agt2 bgt1 vgp vcas master vdd vss ring_dac_unit
+Xu26 vss agt2 bgt2 vgp vcas master vdd vss ring_dac_unit
+Xu27 vss agt2 code7_t vgp vcas master vdd vss ring_dac_unit
+Xu28 vss agt2 bgt4 vgp vcas master vdd vss ring_dac_unit
+Xu29 vss agt2 bgt5 vgp vcas master vdd vss ring_dac_unit
+Xu30 vss agt2 bgt6 vgp vcas master vdd vss ring_dac_unit
 
 * binary lsbs
-Xs0 code0_b code0_t vgp vcas rail vdd vss ring_dac_source fins=1 sw=3
-Xs1 code1_b code1_t vgp vcas rail vdd vss ring_dac_source fins=2 sw=3
-Xs2 code2_b code2_t vgp vcas rail vdd vss ring_dac_source fins=4 sw=3
-Xs3 code3_b code3_t vgp vcas rail vdd vss ring_dac_source fins=8 sw=3
-Xs4 code4_b code4_t vgp vcas rail vdd vss ring_dac_source fins=16 sw=3
+Xs0 code0_b code0_t vgp vcas master vdd vss ring_dac_source fins=1 sw=3
+Xs1 code1_b code1_t vgp vcas master vdd vss ring_dac_source fins=2 sw=3
+Xs2 code2_b code2_t vgp vcas master vdd vss ring_dac_source fins=4 sw=3
+Xs3 code3_b code3_t vgp vcas master vdd vss ring_dac_source fins=8 sw=3
+Xs4 code4_b code4_t vgp vcas master vdd vss ring_dac_source fins=16 sw=3
 
 * offset, so that one lsb stays below 1000 ppm of frequency
-Xoffset vss vdd vgp vcas rail offset_src vdd vss ring_dac_bank fins=58 sw=44 $ switch at the units' density, so its source sees the units' drain
+Xoffset vss vdd vgp vcas master offset_src vdd vss ring_dac_bank fins=58 sw=44 $ switch at the units' density, so its source sees the units' drain
 
 * reference: the loop sets i r = vgs(i) on replicas of the units
 Xra vss vdd vgp vcasref na diode_src vdd vss ring_dac_bank fins=41 sw=30
@@ -248,9 +259,22 @@ Cvcas vcas vdd {1p*cfactor} $ dominant pole, holds the cascode gate through code
 Cw_shift_ref shift_ref vss {wirecap*cfactor}
 Cw_shift_out shift_out vss {wirecap*cfactor}
 
-* rail copies for the replica and trim stages
-Xreplica rail replica vbn vdd vss ring_dac_buffer
-Xtrim rail trim vbn vdd vss ring_dac_buffer
+* master ring, loaded like the gated ring with its force inputs held inactive
+* the dac current sets this rail, and the drivers copy its voltage, so a hold or force in the
+* gated ring changes the current it draws but not its rail
+Xm1 m4p m4n m1p m1n vss vdd vss vdd master vdd vss ring_stage
+Xm2 m1n m1p m2p m2n vss vdd vss vdd master vdd vss ring_stage
+Xm3 m2n m2p m3p m3n vss vdd vss vdd master vdd vss ring_stage
+Xm4 m3n m3p m4p m4n vss vdd vss vdd master vdd vss ring_stage
+Xml1 m1p m1n mph0 mph4 vdd vss ring_shift
+Xml2 m2p m2n mph5 mph1 vdd vss ring_shift
+Xml3 m3p m3n mph2 mph6 vdd vss ring_shift
+Xml4 m4p m4n mph7 mph3 vdd vss ring_shift
+
+* rails copied from the master ring
+Xring master rail vbn vdd vss ring_dac_driver
+Xreplica master replica vbn vdd vss ring_dac_buffer
+Xtrim master trim vbn vdd vss ring_dac_buffer
 
 Cw_code0_b code0_b vss {wirecap*cfactor}
 Cw_code1_b code1_b vss {wirecap*cfactor}
@@ -283,4 +307,21 @@ Cw_vcasref vcasref vss {wirecap*cfactor}
 Cw_offset_src offset_src vss {wirecap*cfactor}
 Cw_diode_src diode_src vss {wirecap*cfactor}
 Cw_replica_src replica_src vss {wirecap*cfactor}
+Cw_master master vss {wirecap*cfactor}
+Cw_m1p m1p vss {wirecap*cfactor}
+Cw_m1n m1n vss {wirecap*cfactor}
+Cw_m2p m2p vss {wirecap*cfactor}
+Cw_m2n m2n vss {wirecap*cfactor}
+Cw_m3p m3p vss {wirecap*cfactor}
+Cw_m3n m3n vss {wirecap*cfactor}
+Cw_m4p m4p vss {wirecap*cfactor}
+Cw_m4n m4n vss {wirecap*cfactor}
+Cw_mph0 mph0 vss {wirecap*cfactor}
+Cw_mph1 mph1 vss {wirecap*cfactor}
+Cw_mph2 mph2 vss {wirecap*cfactor}
+Cw_mph3 mph3 vss {wirecap*cfactor}
+Cw_mph4 mph4 vss {wirecap*cfactor}
+Cw_mph5 mph5 vss {wirecap*cfactor}
+Cw_mph6 mph6 vss {wirecap*cfactor}
+Cw_mph7 mph7 vss {wirecap*cfactor}
 .ends ring_dac

@@ -3,7 +3,7 @@ ring_dac_rails: replica and trim rails against the ring rail, load step and powe
 .include cells.spice
 
 .param ui=71.43p
-.param code={floor(435 + 2387*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}
+.param code={floor(459 + 3000*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}
 .param b0={floor(code/1) - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
 .param b2={floor(code/4) - 2*floor(code/8)}
@@ -43,8 +43,8 @@ Rb9 bit9 code9 1k
 XD code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 rail replica trim vdac 0 ring_dac
 XR rail gate_pulse gate_late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
 
-* edge detector on the replica rail, 1010 data until 1.5 ns, gating off so the ring runs free
-Vdata data_src 0 pulse(0 {vdd} 10p 10p 10p {ui-10p} {2*ui} 10)
+* edge detector on the replica rail, 1010 data until 0.86 ns, gating off so the ring runs free
+Vdata data_src 0 pulse(0 {vdd} 10p 10p 10p {ui-10p} {2*ui} 6)
 Rdata data_src data 200
 Vgate gate_src 0 0
 Rgate gate_src gate_en 1k
@@ -65,33 +65,34 @@ Cclk2 clk2 0 1f
 Cclk3 clk3 0 1f
 Cclkdiv clkdiv 0 1f
 
-* 40 ua load step on both copies at 1.7 ns
-Ireplica_step replica 0 pwl(0 0 1.7n 0 1.72n 40u)
-Itrim_step trim 0 pwl(0 0 1.7n 0 1.72n 40u)
+* 40 ua load step on both copies at 1.2 ns
+Ireplica_step replica 0 pwl(0 0 1.2n 0 1.22n 40u)
+Itrim_step trim 0 pwl(0 0 1.2n 0 1.22n 40u)
 
 .ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
 .ic v(replica)={railic} v(trim)={railic}
+.ic v(XD.m1p)=0 v(XD.m1n)={railic} v(XD.m2p)={railic} v(XD.m2n)=0 v(XD.m3p)=0 v(XD.m3n)={railic} v(XD.m4p)={railic} v(XD.m4n)=0 v(XD.master)={railic}
 
 .control
-tran 1p 3.0n
+tran 1p 2.2n
 
 * copy offset with data and clocks running
 let dreplica = v(replica) - v(rail)
 let dtrim = v(trim) - v(rail)
-meas tran offreplica avg dreplica from=0.8n to=1.5n
-meas tran offtrim avg dtrim from=0.8n to=1.5n
+meas tran offreplica avg dreplica from=0.3n to=0.85n
+meas tran offtrim avg dtrim from=0.3n to=0.85n
 let ring_dac_copy_offset_mv = abs(offreplica)*1e3
 if abs(offtrim) gt abs(offreplica)
   let ring_dac_copy_offset_mv = abs(offtrim)*1e3
 end
 
 * load step, dip against the level just before it and settling to within 2 mv of the final level
-meas tran prereplica avg v(replica) from=1.5n to=1.7n
-meas tran pretrim avg v(trim) from=1.5n to=1.7n
-meas tran minreplica min v(replica) from=1.7n to=3.0n
-meas tran mintrim min v(trim) from=1.7n to=3.0n
-meas tran endreplica avg v(replica) from=2.7n to=3.0n
-meas tran endtrim avg v(trim) from=2.7n to=3.0n
+meas tran prereplica avg v(replica) from=1.0n to=1.2n
+meas tran pretrim avg v(trim) from=1.0n to=1.2n
+meas tran minreplica min v(replica) from=1.2n to=2.2n
+meas tran mintrim min v(trim) from=1.2n to=2.2n
+meas tran endreplica avg v(replica) from=1.9n to=2.2n
+meas tran endtrim avg v(trim) from=1.9n to=2.2n
 let ring_dac_copy_step_mv = (prereplica - minreplica)*1e3
 if pretrim - mintrim gt prereplica - minreplica
   let ring_dac_copy_step_mv = (pretrim - mintrim)*1e3
@@ -100,13 +101,13 @@ let outreplica = abs(v(replica) - endreplica) gt 2e-3
 let outtrim = abs(v(trim) - endtrim) gt 2e-3
 let lastreplica = vecmax(time*outreplica)
 let lasttrim = vecmax(time*outtrim)
-let ring_dac_copy_settle_ns = (lastreplica - 1.7e-9)*1e9
+let ring_dac_copy_settle_ns = (lastreplica - 1.2e-9)*1e9
 if lasttrim gt lastreplica
-  let ring_dac_copy_settle_ns = (lasttrim - 1.7e-9)*1e9
+  let ring_dac_copy_settle_ns = (lasttrim - 1.2e-9)*1e9
 end
 
 * dac and buffer power before the step, including the copies' load current
-meas tran idac avg i(vdac) from=0.8n to=1.5n
+meas tran idac avg i(vdac) from=0.3n to=0.85n
 let ring_dac_power_mw = -idac*v(vdac)[0]*1e3
 
 print ring_dac_copy_offset_mv ring_dac_copy_step_mv ring_dac_copy_settle_ns ring_dac_power_mw

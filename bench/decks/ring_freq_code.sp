@@ -50,15 +50,16 @@ Cph6 ph6 0 1f
 Xreplica_load 0 vdd rlp rln 0 vdd 0 vdd replica vdd 0 ring_stage
 Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 
-* every ring node starts on a running state and the rail at its guessed value
+* both rings start on a running state and their rails at the guessed value
 .ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
+.ic v(XD.m1p)=0 v(XD.m1n)={railic} v(XD.m2p)={railic} v(XD.m2n)=0 v(XD.m3p)=0 v(XD.m3n)={railic} v(XD.m4p)={railic} v(XD.m4n)=0 v(XD.master)={railic}
 
 .control
-* the decoupled rail settles over several ns, so each code runs twice, the second run starting
-* near the first one's estimate. the settled rail and frequency are extrapolated from the rail's
-* drift in both runs.
+* the rails start near their settled value and settle within 0.3 ns, so each code runs once and
+* measures over three ring periods, its length set from the frequency expected at that code
 set slope = "0.135e-3"
-set rate = "-0.45e9"
+set gain = "2e6"
+set stop = "1.8e-9"
 foreach code 512 200 820 1023
   let c = $code
   let k = 0
@@ -70,45 +71,26 @@ foreach code 512 200 820 1023
   if $code ne 512
     let start = $rail512 + ($slope)*(c - 512)
     alterparam railic = $&start
-  end
-  foreach run 1 2
-    reset
-    tran 1p 1.8n
-    meas tran t1 when v(ph0)=v(half) rise=1 td=0.25n
-    meas tran t2 when v(ph0)=v(half) rise=2 td=0.25n
-    meas tran t3 when v(ph0)=v(half) rise=3 td=0.25n
-    meas tran t4 when v(ph0)=v(half) rise=4 td=0.25n
-    meas tran first avg v(rail) from=$&t1 to=$&t2
-    meas tran last avg v(rail) from=$&t3 to=$&t4
-    meas tran mean avg v(rail) from=$&t1 to=$&t4
-    let freq = 3/(t4 - t1)
-    let drift = (last - first)/(t3 + t4 - t1 - t2)*2
-    set freq$run = "$&freq"
-    set rail$run = "$&mean"
-    set drift$run = "$&drift"
-    if $run eq 1
-      let next = mean - drift/($rate)
-      if abs(next - mean) lt 0.002
-        let next = mean + 0.002
-      end
-      alterparam railic = $&next
+    let expected = $freq512*1e9 + ($gain)*(c - 512)
+    if expected lt 1.5e9
+      let expected = 1.5e9
     end
+    let stop = 0.3e-9 + 4.5/expected
+    set stop = "$&stop"
   end
-  let rate = ($drift2 - ($drift1))/($rail2 - ($rail1))
-  let settled = ($rail1) - ($drift1)/rate
-  let railnear = ($rail2)
-  let freqnear = ($freq2)
-  if abs($drift1) lt abs($drift2)
-    let railnear = ($rail1)
-    let freqnear = ($freq1)
-  end
-  let freq = (freqnear + ($freq2 - ($freq1))/($rail2 - ($rail1))*(settled - railnear))/1e9
-  set rate = "$&rate"
+  reset
+  tran 1p $stop
+  meas tran t1 when v(ph0)=v(half) rise=1 td=0.3n
+  meas tran t4 when v(ph0)=v(half) rise=4 td=0.3n
+  meas tran mean avg v(rail) from=$&t1 to=$&t4
+  let freq = 3/(t4 - t1)/1e9
   set freq$code = "$&freq"
-  set rail$code = "$&settled"
+  set rail$code = "$&mean"
   if $code ne 512
-    let slope = (settled - $rail512)/(c - 512)
+    let slope = (mean - $rail512)/(c - 512)
     set slope = "$&slope"
+    let gain = (freq - $freq512)*1e9/(c - 512)
+    set gain = "$&gain"
   end
 end
 

@@ -3,7 +3,7 @@ ring_supply: ring frequency at a fixed code against a 10 mv supply step
 .include cells.spice
 
 * a code near 3.5 ghz at each corner, picked by the corner's passive factor
-.param code={floor(435 + 2387*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}
+.param code={floor(459 + 3000*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}
 .param b0={floor(code/1) - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
 .param b2={floor(code/4) - 2*floor(code/8)}
@@ -62,52 +62,30 @@ Cph6 ph6 0 1f
 Xreplica_load 0 vdd rlp rln 0 vdd 0 vdd replica vdd 0 ring_stage
 Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 
-* every ring node starts on a running state and the rail at its guessed value
+* both rings start on a running state and their rails at the guessed value
 .ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
+.ic v(XD.m1p)=0 v(XD.m1n)={railic} v(XD.m2p)={railic} v(XD.m2n)=0 v(XD.m3p)=0 v(XD.m3n)={railic} v(XD.m4p)={railic} v(XD.m4n)=0 v(XD.master)={railic}
 
 .control
-* the decoupled rail settles over several ns, so each run measures the rail's drift and the
-* frequency over three ring periods. two runs at the full supply give the drift rate and the
-* frequency change per volt of rail. the lowered supply starts from the second run's state, and
-* each settled frequency is the measured one less its drift times frequency over rate.
-set rate = "-0.45e9"
-foreach run 1 2 3
-  if $run eq 3
+* the rails settle within 0.3 ns of the start, so one run at each supply measures three ring
+* periods after that
+foreach run 1 2
+  if $run eq 2
     alterparam dv = 0.01
   end
   reset
-  tran 1p 1.65n
-  meas tran t1 when v(ph0)=v(half) rise=1 td=0.25n
-  meas tran t2 when v(ph0)=v(half) rise=2 td=0.25n
-  meas tran t3 when v(ph0)=v(half) rise=3 td=0.25n
-  meas tran t4 when v(ph0)=v(half) rise=4 td=0.25n
-  meas tran first avg v(rail) from=$&t1 to=$&t2
-  meas tran last avg v(rail) from=$&t3 to=$&t4
+  tran 1p 1.35n
+  meas tran t1 when v(ph0)=v(half) rise=1 td=0.3n
+  meas tran t4 when v(ph0)=v(half) rise=4 td=0.3n
   meas tran mean avg v(rail) from=$&t1 to=$&t4
   let freq = 3/(t4 - t1)
-  let drift = (last - first)/(t3 + t4 - t1 - t2)*2
   set freq$run = "$&freq"
   set rail$run = "$&mean"
-  set drift$run = "$&drift"
-  if $run eq 1
-    let next = mean - drift/($rate)
-    if abs(next - mean) lt 0.002
-      let next = mean + 0.002
-    end
-    alterparam railic = $&next
-  end
 end
 
-let rate = ($drift2 - ($drift1))/($rail2 - ($rail1))
-let gain = ($freq2 - ($freq1))/($rail2 - ($rail1))
-let freqhigh = ($freq2) - gain*($drift2)/rate
-let freqlow = ($freq3) - gain*($drift3)/rate
-let railhigh = ($rail2) - ($drift2)/rate
-let raillow = ($rail3) - ($drift3)/rate
-let ring_supply_freq_ghz = freqhigh/1e9
-let ring_supply_ppm_per_mv = abs(freqhigh - freqlow)/freqhigh/10*1e6
-let ring_supply_rail_uv_per_mv = (railhigh - raillow)/10*1e6
-let ring_supply_settle_ns = -1e9/rate
-print ring_supply_freq_ghz ring_supply_ppm_per_mv ring_supply_rail_uv_per_mv ring_supply_settle_ns
+let ring_supply_freq_ghz = $freq1/1e9
+let ring_supply_ppm_per_mv = abs($freq1 - $freq2)/$freq1/10*1e6
+let ring_supply_rail_uv_per_mv = ($rail1 - $rail2)/10*1e6
+print ring_supply_freq_ghz ring_supply_ppm_per_mv ring_supply_rail_uv_per_mv
 .endc
 .end
