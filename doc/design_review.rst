@@ -150,7 +150,7 @@ specification and the change, and simulated short cases with ideal rails.
      - Windows captured by flip-flops at the pulse's rising edge and held in a latch while the
        late pulse is high; the late pulse comes from a third replica stage, one stage after the
        capture pulse.
-     - The transistor lane (PRBS7 has 1 UI transitions); a 1010 deck is not built yet.
+     - The gating deck's 1010 and PRBS7 after the sweep, and the edge deck, at every corner.
    * - G2
      - At ff a 4.7 ps gap between neighbouring windows: a burst whose first transition lands in
        it is never acquired, because every later edge lands there too.
@@ -174,3 +174,77 @@ specification and the change, and simulated short cases with ideal rails.
      - costs 0.035 to 0.04 UI of phase budget
      - Both ends of every pulse come from falling level-shifter outputs.
      - edge_detector_width_ui and edge_detector_skew_ps from the gating-law deck.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was run at tt and ss with the blocks and lane benches, and its waveforms
+were read. The lane read 67 errors of 127 bits at tt. Each finding below names its failing case
+in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 16 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The ring rail, 50 fF on a current DAC, swung 0.416 to 0.455 V while realigning in the
+       gating deck at tt; the sampling-clock interval between corrections was 0.58 to 1.04 UI and
+       the sampling phase landed 0.02 to 0.50 UI after the transition. In burst B 19% of the
+       sampling-clock intervals lay outside 0.9 to 1.1 UI.
+     - breaks prbs7, phase_error
+     - 1 pF of decoupling on the ring rail, and the rail regulated: the DAC's current runs a
+       free-running master ring of the same stages and a driver holds the gated ring's rail at
+       the master's voltage. Every deck that starts the ring starts both rings at the settled
+       rail for its code: the lane takes it from the ring deck (ring_rail_v), the gating deck
+       from a short run of its own.
+     - Project row gating_interval (sampling-clock interval between corrections, 0.95 to
+       1.05 UI) from the gating deck at every corner.
+   * - L2
+     - The edge detector's chain of latched ring stages swallowed bits shorter than two stage
+       delays: 66 slicer transitions of burst B gave 50 pulses at tt, and at ss isolated bits of
+       0.59 to 0.74 UI at the slicer gave none. The pulse rose 1.31 UI after the slicer crossing.
+     - breaks prbs7, first_good_bit
+     - Unlatched delay cells on the replica rail and a shorter path from the data to the
+       pulse.
+     - Project row edge_missed_pulses from the edge_pulses deck (1010, isolated bits and
+       PRBS7 through the channel at slicer level) at every corner; it also prints the latency.
+   * - L3
+     - The gating law, window choice and latency were first seen in transistors, at about
+       20 CPU minutes a lane.
+     - costs every lane iteration
+     - The lane model in ``model/`` closes the loop first: channel, input stage, edge detector,
+       gated ring with its correction law, trim and samplers, over 32 arrival phases of burst B.
+     - ``tests/test_model_*.py``; the model's figures in the blocks bench.
+   * - L4
+     - A sampling clock pulse of 0.17 UI at ss in the gating deck, and two sampling clocks
+       0.18 UI apart in burst B at tt; a clock that short resets a StrongARM mid-decision.
+     - breaks prbs7
+     - A latched cross-coupled level shifter (clock high time 1.98 to 1.99 UI of 4 at every
+       corner, from 1.75 to 2.04), and the ring's hold latch reopened only after its event.
+     - Project row gating_pulse at every corner, now with 1010 and PRBS7 after the sweep.
+   * - L5
+     - The clock-path deck stopped at ff at 133 ps with a time step too small at node
+       vref_code0.
+     - no lane at ff
+     - Newton diverged in the firing sampler once a step spanned more than about 1.6 of its
+       regeneration time constants; the lane's largest step is 1.5 ps at ff and 2 ps at tt and ss.
+     - The lane at ff.
+   * - L6
+     - The DAC's supply sensitivity read 306 ppm/mV at ss with its cascodes in triode, and the
+       trim steps 0.012 to 0.037 UI against 1/32 UI within 10%.
+     - breaks cid64 and phase_error at the corners
+     - Loops set the DAC's source and cascode gates (65 ppm/mV at ss with the current-fed
+       rail); trim loads retuned from a prediction of all 32 positions.
+     - Project rows ring_supply, trim_step_min, trim_step_max and trim_gap.
+   * - L7
+     - CI took 55 minutes on 8 cores (237 CPU minutes): each bench started three ngspice runs,
+       so 18 ran on 8 cores, and the lane repeated every block deck before its own.
+     - breaks the 30-minute CI target
+     - The lane runs only the ring deck before its clock-path deck and lane; the blocks bench
+       runs two decks at a time.
+     - Printed rows blocks_elapsed and lane_elapsed in every run.

@@ -16,17 +16,25 @@ data transition, samples the data with four StrongARM latches and delivers eight
                                                                           pulse, late        ^ ph[7:0]         ^
                                                                                 ^            | ring rail       | trim rail
                                                                                 | replica    |                 |
-                                                                                +------- ring_dac (current into the ring rail,
-                                                                                          buffered copies of its voltage)
+                                                                                +------- ring_dac (current into a master ring,
+                                                                                          copies of its rail voltage)
 ```
 
-The ring's four stages run from a rail into which the DAC pushes its current. The edge detector's
-replica stages and the trim's delay cells run from unity-gain buffered copies of that rail's
-voltage, so their delays stay fixed fractions of a UI. Every data transition makes a pulse of one
-stage delay; the ring captures a Gray-coded window of its forced phases at the pulse's edge, and a
-second pulse one replica stage later holds the sampling stage that is due and forces the stage
-before it. The due sampling phase then lands a fixed delay after the data transition whether the
-ring was early or late.
+The DAC pushes its current into a free-running master ring built of the gated ring's own stages.
+A driver holds the gated ring's rail, which carries 1 pF of decoupling, at the master's rail
+voltage, so a hold or force changes the gated ring's current but not its rail. The edge
+detector's delay cells and the trim's delay cells run from unity-gain buffered copies of the same
+voltage, so their delays stay fixed fractions of a UI. The edge detector's cells are unlatched
+inverters of 1/8 UI, which pass an isolated bit of 0.6 UI. Every data transition makes a pulse;
+the ring captures a Gray-coded window of its forced phases at the pulse's edge, and a second
+pulse one ring stage later holds the sampling stage that is due and forces the stage before it.
+The due sampling phase then lands a fixed delay after the data transition whether the ring was
+early or late.
+
+The lane model in `model/` (channel, input stage, edge detector, gated ring with its correction
+law, trim and samplers) closes the same loop in seconds. The blocks bench feeds it the corner's
+deck figures, trains it over the 32 phase positions and reads burst B at 32 arrival phases
+(`python3 -m model.lane --help`).
 
 ## Results
 
