@@ -84,6 +84,14 @@ Edge detector
 Lane
 ----
 
+#. **Operating point fails at tt and ff** (run of commit 986e936). After the latched level
+   shifter and the regulated ring rail went in, the operating points of the edge deck and of the
+   lane's clock-path deck failed at tt and ff (dynamic and true gmin stepping and source stepping
+   all failed); ss converged. The singular-matrix notes name the internal drains of two gate-load
+   devices with drain, source and body on one node: the level shifter's pmos gate loads
+   (``xl1.nlb``) and the edge detector's load on pulse (``ndp``), the same form that once broke
+   the clock_trim loads. In an operating-point copy of the ff clock-path deck, giving those
+   devices real drains removed the notes, but the solution still went NaN. Not fixed.
 #. **Operating point of the whole lane failed.** gmin and source stepping failed on the
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.

@@ -39,23 +39,23 @@ deck figures, trains it over the 32 phase positions and reads burst B at 32 arri
 ## Results
 
 <!-- results begin -->
-Made by `signoff run signoff/macgate.toml` on commit 6cc26e3, verdict FAIL; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
+Made by `signoff run signoff/macgate.toml` on commit 986e936, verdict FAIL; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
 
 | Row | Status | Figure and corners (signoff) |
 |---|---|---|
-| channel_loss | pass | 7.24826 dB (at least 7, at most 7.5) at tt; 3 values from 7.2483 to 7.2483 |
-| prbs7_errors_typical | fail | 67 bits (at most 0) at tt |
-| prbs7_errors | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
-| prbs7_bits_checked | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
-| first_good_bit | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
-| phase_error | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/cifinal/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: doAnalyses: TRAN: Timestep too small; time = 1.3256e-10, timestep = 2.5e-24: trouble with node "vref_code0"; see build/signoff/macgate/spec/lane/ff/command.log |
-| energy_per_bit | pass | 0.109078 pJ/bit (at most 1) at tt |
+| channel_loss | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| prbs7_errors_typical | error | 1 of 1 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
+| prbs7_errors | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
+| prbs7_bits_checked | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
+| first_good_bit | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
+| phase_error | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
+| energy_per_bit | error | 1 of 1 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
 | prbs7_errors_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
 | phase_error_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
-| eye_width_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'eye_width_error_pct = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 242 more); see build/signoff/macgate/spec/lane/tt/command.log |
-| margin_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'margin_error_pct = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 242 more); see build/signoff/macgate/spec/lane/tt/command.log |
-| timing_margin | fail | 3 of 3 runs gave no value: at tt, no line 'margin_ui = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 227 more); see build/signoff/macgate/spec/blocks/tt/command.log |
-| cid64_sampling_error | fail | 3 of 3 runs gave no value: at tt, no line 'cid64_error_ui = number' was printed (only: t1, t2, railavg, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 227 more); see build/signoff/macgate/spec/blocks/tt/command.log |
+| eye_width_agreement | fail | 3 of 3 runs gave no value: at ss, no line 'eye_width_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 17 more); see build/signoff/macgate/spec/lane/ss/command.log |
+| margin_agreement | fail | 3 of 3 runs gave no value: at ss, no line 'margin_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 17 more); see build/signoff/macgate/spec/lane/ss/command.log |
+| timing_margin | fail | 3 of 3 runs gave no value: at ss, no line 'margin_ui = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
+| cid64_sampling_error | fail | 3 of 3 runs gave no value: at ss, no line 'cid64_error_ui = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
 | fll_lock_time | fail | there is no [[bench]] named fll yet |
 | fll_error | fail | there is no [[bench]] named fll yet |
 | eyescan_width | fail | there is no [[bench]] named training yet |
@@ -68,35 +68,50 @@ Made by `signoff run signoff/macgate.toml` on commit 6cc26e3, verdict FAIL; sche
 | hold_slack_slow | fail | there is no [[bench]] named flow yet |
 | setup_slack_fast | fail | there is no [[bench]] named flow yet |
 | hold_slack_fast | fail | there is no [[bench]] named flow yet |
-| trim_step_min | fail | 0.011982 UI (at least 0.028125) at ss; 3 values from 0.011982 to 0.017966, 3 outside |
-| trim_step_max | fail | 0.0366869 UI (at most 0.034375) at ff; 3 values from 0.033031 to 0.036687, 2 outside |
-| trim_gap | fail | 0.0366869 UI (at most 0.034375) at ff; 3 values from 0.033031 to 0.036687, 2 outside |
-| ring_activity | fail | 393.558 ppm (at most 300) at ss; 3 values from 36.199 to 393.56, 1 outside |
-| demux_setup | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
-| demux_hold | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
-| ring_supply | fail | 306.201 ppm/mV (at most 150) at ss; 3 values from 15.013 to 306.2, 1 outside |
-| gating_correction | pass | 0.451938 UI (at most 0.5) at ff; 3 values from 0.42119 to 0.45194 |
-| gating_acquired | fail | 0.261038 UI (at most 0.05) at ff; 3 values from 0.10323 to 0.26104, 3 outside |
-| gating_order | fail | 0 (at least 1) at ss; 3 values from 0 to 1, 1 outside |
-| gating_pulse | fail | 0.168977 UI (at least 1.5) at ss; 3 values from 0.16898 to 1.4804, 3 outside |
+| trim_step_min | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| trim_step_max | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| trim_gap | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| ring_activity | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| demux_setup | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| demux_hold | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| ring_supply | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| gating_correction | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| gating_acquired | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| gating_order | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| gating_pulse | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| gating_interval_min | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| gating_interval_max | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| edge_missed_pulses | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
+| model_errors | fail | 3 of 3 runs gave no value: at ss, no line 'model_errors_max = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
 <!-- results end -->
 
-Lane figures of the same run (commit 6cc26e3, transistors, schematic, burst B of 127 PRBS7 bits),
-read from each corner's bench log. The eye of burst B at tt, folded on the recovered sampling
-instants, is `doc/lane_eye_tt.png`: the slicer input is clean, but the recovered clock does not
-hold the data's phase yet, because the edge detector makes no pulse for many isolated bits.
+The run of commit 986e936 stopped at the operating point of the edge deck and of the lane's
+clock-path deck at tt and ff, so both benches gave figures at ss only; the cause is open and
+stands first in `doc/failures.rst`. The figures of that run at ss (transistors, schematic, burst B
+of 127 PRBS7 bits), read from the bench logs:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bit errors of 127 | 67 | 66 | no value: the clock-path deck stopped at 133 ps |
-| first good bit | 111 | 116 | no value |
-| phase error, worst sampler (UI) | -0.175 | 0.039 | no value |
-| eye width, all samplers (UI) | 0.078 | 0.022 | no value |
-| energy per bit, termination apart (pJ) | 0.109 | 0.091 | no value |
-| termination energy per bit (pJ) | 0.177 | 0.137 | no value |
-| DAC code for 3.5 GHz, ring deck | 420 | 788 | 200 |
-| Vref code, trim, phase_sel from the clock-path deck | 35, 3, 0 | 37, 14, 1 | no value |
-| CPU of the lane stage alone (s) | 1169 | 1117 | no value |
+| Figure | ss |
+|---|---|
+| bit errors of 127 | 70 |
+| first good bit | none in burst B |
+| phase error, worst sampler (UI) | -0.128 |
+| eye width, all samplers (UI) | 0.028 |
+| energy per bit, termination apart (pJ) | 0.099 |
+| termination energy per bit (pJ) | 0.137 |
+| DAC code for 3.5 GHz, ring deck | 884 |
+| Vref code, trim, phase_sel from the clock-path deck | 37, 0, 0 |
+| gating deck: residual, sweep and dense data (UI) | 0.350, 0.161 |
+| gating deck: shortest clock pulse, interval between corrections (UI) | 1.54, 1.001 to 1.008 |
+| gating deck: ring frequency gated against free running (ppm) | +1571 |
+| edge deck: transitions without a pulse | 5 of 94 |
+| elapsed time of the lane bench (s) | 2071 |
+
+`doc/lane_eye_ss.png` is the eye of burst B at ss from that run, folded on the recovered sampling
+instants (`bench/plots.py`). `doc/phase_trace_ss.png` sets the first sampling instant after each
+transition of burst B against the eye centre, from the lane model with its ss plan values (left,
+`python3 -m model.lane --corner ss`, zero errors at all 32 arrival phases) and from the same
+transistor run (right): the transistor ring wanders up to 0.4 UI where the model stays within
+0.2 UI, which matches the gating deck's residual of 0.35 UI at ss.
 
 Until the logic exists, the lane takes its DAC code from a frequency sweep of the ring deck at the
 same corner (`ring_freq_code` deck) and its Vref, trim and phase_sel from the clock-path deck's
@@ -126,8 +141,9 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `spice/` | one hand-written subcircuit per block, `macgate_rx.sp` connects them |
 | `bench/decks/` | block decks of the blocks bench |
 | `bench/models/` | bench models, not IP: DRAM driver and channel (generated by `model/channel.py`) |
-| `bench/macgate_bench.py`, `bench/lane.py` | the command benches `blocks` and `lane` |
-| `model/` | channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
+| `bench/macgate_bench.py` | the command benches `blocks` and `lane` |
+| `bench/lane.py`, `bench/gating.py`, `bench/edge_pulses.py` | the lane and its clock-path deck, the gating and ring-activity decks, the edge deck |
+| `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design failures, plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here |
