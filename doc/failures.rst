@@ -91,7 +91,12 @@ Lane
    devices with drain, source and body on one node: the level shifter's pmos gate loads
    (``xl1.nlb``) and the edge detector's load on pulse (``ndp``), the same form that once broke
    the clock_trim loads. In an operating-point copy of the ff clock-path deck, giving those
-   devices real drains removed the notes, but the solution still went NaN. Not fixed.
+   devices real drains removed the notes, but the solution still went NaN. Operating-point
+   copies of the tt edge deck narrow it to the DAC: with the DAC of the lane's first run and
+   every other block as now (new shifter included), dynamic gmin stepping converges; with the
+   DAC whose reference and cascode gates are set by loops, or with the regulated-rail DAC built
+   on it, gmin and source stepping fail, whether the shifter and the edge detector are new or
+   old. Not fixed.
 #. **Operating point of the whole lane failed.** gmin and source stepping failed on the
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.
