@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from bench.lane import PIN_GROUPS, SOURCE_OHM, UI, LaneError, control_cards, pwl_card, source_pwl, transient
+from bench.lane import (PIN_GROUPS, UI, LaneError, control_cards, line_cards, pwl_card, ring_start_cards,
+                        source_pwl, transient)
 from model import prbs
 from model.waveform import WaveformError, crossings, read_wrdata
 
@@ -45,12 +46,7 @@ def edge_deck(stop, rail):
 
 vslice vdd 0 {{vdd}}
 vedge vedge 0 {{vdd}}
-vterm vddq 0 {{vdd}}
-vdram vdram 0 {{vdd}}
-rsource src din {SOURCE_OHM}
-xdram din dpad vdram 0 dram_driver
-xchannel dpad pad 0 channel
-
+{line_cards()}
 xterm pad odt_en vddq 0 pad_term
 xvref {pins["vref_code"]} vref vdd 0 vref_dac
 xin pad vref outp outn data vdd 0 input_stage
@@ -71,12 +67,7 @@ ctrim trimrail 0 20f
 * the ring starts off its metastable point and inside the rails, the rails where the ring deck
 * measured them at this code
 .param railic={rail:.4f}
-.ic v(xring.s1p)=0.02 v(xring.s1n)={{railic-0.02}} v(xring.s2p)={{railic-0.02}} v(xring.s2n)=0.02
-+ v(xring.s3p)=0.02 v(xring.s3n)={{railic-0.02}} v(xring.s4p)={{railic-0.02}} v(xring.s4n)=0.02
-+ v(rail)={{railic}} v(replica)={{railic}} v(trimrail)={{railic}}
-+ v(xdac.m1p)=0.02 v(xdac.m1n)={{railic-0.02}} v(xdac.m2p)={{railic-0.02}} v(xdac.m2n)=0.02
-+ v(xdac.m3p)=0.02 v(xdac.m3n)={{railic-0.02}} v(xdac.m4p)={{railic-0.02}} v(xdac.m4n)=0.02 v(xdac.master)={{railic}}
-
+{ring_start_cards("xring", "xdac", "", "railic")}
 {transient(stop, "edge.txt", PROBES)}"""
 
 

@@ -27,12 +27,11 @@ def edge_source(edges, vdd):
 
 
 def ring_deck(stop, code, gate_en, probes, vdd):
-    """The ring deck: a short run estimates the settled rail, and the measured run starts there.
+    """The ring deck: two short runs estimate the settled rail, and the measured run starts there.
 
-    The ring rail settles with a time constant of about 30 UI from any start value, because
-    1 pF of decoupling sits on the ring's own 2 kohm or so, and one millivolt of rail moves the
-    ring by about 4000 ppm. Each short run follows the rail over three ring periods and
-    extrapolates the settled value (Aitken); the second starts from the first one's estimate.
+    One millivolt of rail moves the ring by about 4000 ppm. Each short run follows the rail over
+    three ring periods and extrapolates the settled value (Aitken); the second starts from the
+    first one's estimate.
     """
     dac = " ".join(f"dac_code{bit}" for bit in range(10))
     controls = control_cards({"vref_code": 0, "dac_code": code, "trim": 0, "phase_sel": 0,

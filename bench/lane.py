@@ -103,6 +103,27 @@ def lane_max_step():
     return 1.5e-12 if os.environ.get("SIGNOFF_PROCESS") == "ff" else 2e-12
 
 
+def line_cards():
+    """DRAM model and channel from the bit source to the pad, each supply its own source."""
+    return (f"vterm vddq 0 {{vdd}}\nvdram vdram 0 {{vdd}}\nrsource src din {SOURCE_OHM}\n"
+            "xdram din dpad vdram 0 dram_driver\nxchannel dpad pad 0 channel\n")
+
+
+def ring_start_cards(ring, dac, rails, rail_param):
+    """Initial conditions of the gated ring, its rails and the DAC's master ring.
+
+    Both rings start on a running state 20 mV inside the rails, because at exactly 0 and the
+    rail the internal drains of the off force devices leave the operating point singular.
+    """
+    low, high = "0.02", f"{{{rail_param}-0.02}}"
+    level = f"{{{rail_param}}}"
+    return (f".ic v({ring}.s1p)={low} v({ring}.s1n)={high} v({ring}.s2p)={high} v({ring}.s2n)={low}\n"
+            f"+ v({ring}.s3p)={low} v({ring}.s3n)={high} v({ring}.s4p)={high} v({ring}.s4n)={low}\n"
+            f"+ v({rails}rail)={level} v({rails}replica)={level} v({rails}trimrail)={level}\n"
+            f"+ v({dac}.m1p)={low} v({dac}.m1n)={high} v({dac}.m2p)={high} v({dac}.m2n)={low}\n"
+            f"+ v({dac}.m3p)={low} v({dac}.m3n)={high} v({dac}.m4p)={high} v({dac}.m4n)={low} v({dac}.master)={level}\n")
+
+
 def lane_deck(stop, rail):
     pins = [f"{group}{bit}" for group, width in PIN_GROUPS.items() for bit in range(width)]
     vref = " ".join(p for p in pins if p.startswith("vref_code"))
@@ -119,25 +140,12 @@ def lane_deck(stop, rail):
 .include controls.spice
 
 vslice vdd 0 {{vdd}}
-vterm vddq 0 {{vdd}}
-vdram vdram 0 {{vdd}}
-rsource src din {SOURCE_OHM}
-xdram din dpad vdram 0 dram_driver
-xchannel dpad pad 0 channel
-xrx pad vddq vdd 0 odt_en {vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
+{line_cards()}xrx pad vddq vdd 0 odt_en {vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
 crxd {rxd.split()[0]} 0 1f
 
-* the ring starts off its metastable point, the rails at the level that the ring deck measured at this code,
-* because the ring rail's decoupling takes tens of ui to settle from anywhere else
-* ring nodes 20 mv inside the rails, because at exactly 0 and the rail the internal drains of
-* the off force devices leave the operating point singular
+* the ring starts off its metastable point, the rails at the level that the ring deck measured at this code
 .param railic={rail:.4f}
-.ic v(xrx.xring.s1p)=0.02 v(xrx.xring.s1n)={{railic-0.02}} v(xrx.xring.s2p)={{railic-0.02}} v(xrx.xring.s2n)=0.02
-+ v(xrx.xring.s3p)=0.02 v(xrx.xring.s3n)={{railic-0.02}} v(xrx.xring.s4p)={{railic-0.02}} v(xrx.xring.s4n)=0.02
-+ v(xrx.rail)={{railic}} v(xrx.replica)={{railic}} v(xrx.trimrail)={{railic}}
-+ v(xrx.xdac.m1p)=0.02 v(xrx.xdac.m1n)={{railic-0.02}} v(xrx.xdac.m2p)={{railic-0.02}} v(xrx.xdac.m2n)=0.02
-+ v(xrx.xdac.m3p)=0.02 v(xrx.xdac.m3n)={{railic-0.02}} v(xrx.xdac.m4p)={{railic-0.02}} v(xrx.xdac.m4n)=0.02 v(xrx.xdac.master)={{railic}}
-
+{ring_start_cards("xrx.xring", "xrx.xdac", "xrx.", "railic")}
 {transient(stop, "lane.txt", PROBES, lane_max_step())}"""
 
 
