@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from model import bits as bitlib
-from model import energy, eye, prbs
+from model import clock_trim, energy, eye, prbs
 from model.waveform import read_wrdata
 
 BIT_RATE = 14e9
@@ -174,16 +174,66 @@ def burst_eye(wave, start, sent, vdd):
     return report, latency, bounds
 
 
+def position_scan(time, v, instants, bounds, latency, sent, first=8, positions=clock_trim.POSITIONS):
+    """Decisions of burst A's sampling instants moved by each trim position, read off the slicer.
+
+    Position k delays every sampling clock by k/positions UI, the plan's trim step. At each
+    position every instant decides the sign of the slicer input v and is paired with the sent
+    bit at that time; returns, for each position, the wrong decisions and the bits from index
+    first on that got two decisions or none. A position passes when all three are zero.
+    """
+    sent = np.asarray(sent)
+    unit = bounds[1] - bounds[0]
+    rows = []
+    for k in range(positions):
+        moved = np.asarray(instants, dtype=float) + k * unit / positions
+        index = bitlib.bit_of_instant(moved, bounds, latency)
+        inside = index >= first
+        decided = (np.interp(moved[inside], time, v) > 0).astype(int)
+        wrong = int(np.count_nonzero(decided != sent[index[inside]]))
+        counts = np.bincount(index[inside] - first, minlength=sent.size - first)
+        rows.append((wrong, int(np.count_nonzero(counts > 1)), int(np.count_nonzero(counts == 0))))
+    return rows
+
+
+def centring_position(instants, bounds, latency, first=8, positions=clock_trim.POSITIONS):
+    """Trim position that moves the mean sampling phase to the middle of the bit.
+
+    The phase of each instant from the payload's first bit on is its place within its bit at the
+    slicer (0 at the bit's start, 1 at its end); the mean is taken on the circle, so instants on
+    either side of a bit boundary do not average to its middle.
+    """
+    instants = np.asarray(instants, dtype=float)
+    unit = bounds[1] - bounds[0]
+    inside = (instants >= bounds[first] + latency) & (instants < bounds[-1] + latency)
+    if not inside.any():
+        raise LaneError("no sampling instant falls within the payload")
+    phase = (instants[inside] - bounds[0] - latency) / unit
+    mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+    return int(round(((0.5 - mean) % 1.0) * positions)) % positions
+
+
 def calibrate(folder, run_deck, vdd, dac_code, rail):
-    """Clock-path deck: burst A at trim 0, from which Vref, trim and phase_sel follow."""
+    """Clock-path deck: burst A at trim 0, from which Vref, trim and phase_sel follow.
+
+    The position stands in for the trainer until the logic exists. It moves the mean sampling
+    phase of burst A's payload, taken on the circle of the slicer's bit grid, to the middle of
+    the bit. The middle of burst A's passing arc (position_scan) is not used: burst A's 32 bits
+    hold no run longer than four against burst B's seven, so its arc reaches further left than
+    burst B's (in a schematic lane at tt run outside signoff, burst A passed at positions 15 to
+    28 and burst B at 21 to 26, while the mean phase gave 24).
+    The scan still reports how many positions pass burst A and whether the chosen one does.
+    """
     plan = schedule(with_burst_b=False)
     codes = {"vref_code": 32, "dac_code": dac_code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
     wave = simulate(folder, run_deck, plan, codes, vdd, rail)
     start, sent = plan["burst_a"]
     report, latency, bounds = burst_eye(wave, start, sent, vdd)
 
-    shift = (-report.overall.phase_error_ui) % 1.0
-    position = int(round(shift * 32)) % 32
+    instants, _ = eye.sampling_instants(wave.time, clocks(wave), vdd)
+    scan = position_scan(wave.time, slicer(wave), instants, bounds, latency, sent)
+    passing = [row == (0, 0, 0) for row in scan]
+    position = centring_position(instants, bounds, latency)
 
     # vref midway between the lowest one and the highest zero at the pad's bit centres
     centres = bounds[10:-1] + _pad_latency(wave, bounds, sent) + UI / 2
@@ -192,7 +242,8 @@ def calibrate(folder, run_deck, vdd, dac_code, rail):
     middle = (pad[payload == 1].min() + pad[payload == 0].max()) / 2
     vref_code = int(np.clip(round((middle / vdd - 0.5) / 0.00625), 0, 63))
     return {"position": position, "vref_code": vref_code, "latency": latency,
-            "clock_phase_error_ui": report.overall.phase_error_ui}
+            "clock_phase_error_ui": report.overall.phase_error_ui, "passing_positions": sum(passing),
+            "position_passes": int(passing[position])}
 
 
 def _pad_latency(wave, bounds, sent):
@@ -257,5 +308,7 @@ def run(folder, run_deck, code, vdd, rail):
     wave = simulate(folder / "lane", run_deck, plan, codes, vdd, rail)
     figures.update(measure(wave, plan, vdd))
     figures.update({"dac_code": code, "vref_code": found["vref_code"], "trim": codes["trim"],
-                    "phase_sel": codes["phase_sel"], "clock_path_phase_error_ui": found["clock_phase_error_ui"]})
+                    "phase_sel": codes["phase_sel"], "clock_path_phase_error_ui": found["clock_phase_error_ui"],
+                    "clock_path_passing_positions": found["passing_positions"],
+                    "clock_path_position_passes": found["position_passes"]})
     return figures

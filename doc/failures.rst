@@ -96,7 +96,17 @@ Lane
    every other block as now (new shifter included), dynamic gmin stepping converges; with the
    DAC whose reference and cascode gates are set by loops, or with the regulated-rail DAC built
    on it, gmin and source stepping fail, whether the shifter and the edge detector are new or
-   old. Not fixed.
+   old. DAC-only operating-point decks at tt then split the two loops: with both loops the DAC
+   alone needs source stepping; with the source gate held by a source and the cascode loop kept,
+   every stepping fails; with both loops replaced by sources, gmin stepping converges. The
+   reference loop's amplifier drove the source gates (vgp) directly, a high-impedance node with
+   2 pF to vdd, and where the reference banks carry no current its inputs sit at ground, its tail
+   is off and the node has no defined level. Fix: the amplifier drives an nmos into a 320-fin
+   pmos diode on vgp, as in the first lane's DAC, while the cascode loop stays. The DAC alone
+   then converges by gmin stepping, and the edge deck's operating point converges at tt, ss and
+   ff in 47 to 56 s (schematic, operating-point copies of the edge deck outside signoff).
+   The cost: the source gate follows the supply through the diode only, and the ring's supply
+   sensitivity at ss rises (see the rail driver below).
 #. **Operating point of the whole lane failed.** gmin and source stepping failed on the
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.

@@ -139,7 +139,7 @@ Cw_zero zero vss {wirecap*cfactor}
 * the pole at the pass gate stays well above the crossover that 1 pf on the rail sets
 .subckt ring_dac_driver ref out vbn vdd vss
 Xota out ref gate vbn vdd vss ring_dac_ota tail=80 pair=4 load=12 loadlength=20n
-Npass out gate vdd vdd pmos_lvt l=40n nfin=40 $ the ring's mean load, twice that while a stage is held
+Npass out gate vdd vdd pmos_lvt l=40n nfin=96 $ wide enough to stay out of triode at ss, where 40 fins put 0.2 mv on the rail per mv of supply
 Nbleed out vbn vss vss nmos_lvt l=20n nfin=40 $ pulls the rail down after a code step
 Cw_gate gate vss {wirecap*cfactor}
 .ends ring_dac_driver
@@ -216,7 +216,7 @@ Xs3 code3_b code3_t vgp vcas master vdd vss ring_dac_source fins=8 sw=3
 Xs4 code4_b code4_t vgp vcas master vdd vss ring_dac_source fins=16 sw=3
 
 * offset, so that one lsb stays below 1000 ppm of frequency
-Xoffset vss vdd vgp vcas master offset_src vdd vss ring_dac_bank fins=58 sw=44 $ switch at the units' density, so its source sees the units' drain
+Xoffset vss vdd vgp vcas master offset_src vdd vss ring_dac_bank fins=56 sw=44 $ switch at the units' density, so its source sees the units' drain
 
 * reference: the loop sets i r = vgs(i) on replicas of the units
 Xra vss vdd vgp vcasref na diode_src vdd vss ring_dac_bank fins=41 sw=30
@@ -224,8 +224,15 @@ Xrb vss vdd vgp vcasref nb replica_src vdd vss ring_dac_bank fins=41 sw=30
 Nref1 na na vss vss nmos_lvt l=60n nfin=1 $ 10 ua per fin, where its vgs over r follows the ring's current need
 Nref2 na na vss vss nmos_lvt l=60n nfin=1 $ second instance halves the offset spread
 Rref nb vss {22.7k*rfactor} $ centres the codes for 3.5 ghz between the fast and slow corners
-Xloop nb na vgp vbn vdd vss ring_dac_ota tail=2 pair=1 load=16 loadlength=60n $ loads at the units' density, so the mirror node sits at vgp
-Cgp vgp vdd {2p*cfactor} $ dominant pole of the reference loop, to vdd so vgp follows the supply
+* the ota drives a current into a wide diode rather than the source gates themselves: with vgp on
+* the ota's high-impedance output the operating point of the loop was not found by gmin or source
+* stepping once the lane's other blocks were in the deck, and the diode keeps vgp a low-impedance node
+* that follows the supply
+Xloop na nb vo vbn vdd vss ring_dac_ota tail=2 pair=1 load=2
+Co vo vss {2p*cfactor} $ dominant pole of the reference loop
+Ntr vgp vo vss vss nmos_lvt l=60n nfin=2 $ turns the ota output into the diode current
+Nd vgp vgp vdd vdd pmos_lvt l=60n nfin=320 $ ten units' worth, keeps the vgp pole far above the loop bandwidth
+Cw_vo vo vss {wirecap*cfactor}
 Cw_na na vss {wirecap*cfactor}
 Cw_nb nb vss {wirecap*cfactor}
 
