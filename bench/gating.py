@@ -41,6 +41,8 @@ def ring_deck(stop, code, gate_en, probes, vdd):
     return f"""gated ring, edge detector and ring dac
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 .include pattern.spice
 
 .param railstart={{0.45+0.1*(rfactor-1)}}

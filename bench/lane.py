@@ -133,6 +133,8 @@ def lane_deck(stop, rail):
     return f"""macgate lane at 14 Gb/s
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 .include spice/macgate_rx.sp
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp
@@ -255,7 +257,11 @@ def measure(wave, plan, vdd):
     start_b, sent_b = plan["burst_b"]
     report, latency, bounds = burst_eye(wave, start_b, sent_b, vdd)
 
-    stream = bitlib.rxd_stream(wave.time, [wave[f"v(rxd{k})"] for k in range(8)], wave["v(clk_rx)"], vdd)
+    # the word aligner reads from the middle of the settling run on, as deser16 stays in reset
+    # until clk_rx has settled: the demultiplexer's first words hold its power-up state, which
+    # can read like a preamble
+    stream = bitlib.rxd_stream(wave.time, [wave[f"v(rxd{k})"] for k in range(8)], wave["v(clk_rx)"], vdd,
+                               start=SETTLE * UI / 2)
     first_a = bitlib.align_payload(stream)
     first_b = bitlib.align_payload(stream, start=first_a + BURST_A_BITS + 4)
     payload = sent_b[8:]

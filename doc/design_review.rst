@@ -239,12 +239,18 @@ in that run.
        trim steps 0.012 to 0.037 UI against 1/32 UI within 10%.
      - breaks cid64 and phase_error at the corners
      - Loops set the DAC's source and cascode gates (65 ppm/mV at ss with the current-fed
-       rail); trim loads retuned from a prediction of all 32 positions.
+       rail); trim loads retuned from a prediction of all 32 positions. Later the regulated rail's
+       driver in triode gave 749 ppm/mV at ss, and the source-gate loop broke the lane's operating
+       point and was taken back; with a 96-fin pass device 400 ppm/mV at ss (ring_supply deck
+       outside signoff). Not met; the CI figures stand in ``signoff/pending``.
      - Project rows ring_supply, trim_step_min, trim_step_max and trim_gap.
    * - L7
      - CI took 55 minutes on 8 cores (237 CPU minutes): each bench started three ngspice runs,
        so 18 ran on 8 cores, and the lane repeated every block deck before its own.
      - breaks the 30-minute CI target
      - The lane runs only the ring deck before its clock-path deck and lane; the blocks bench
-       runs two decks at a time.
+       runs two decks at a time; every transistor deck solves with KLU (the edge deck's first
+       400 ps in 37 s against 81 s with the default solver, the same waveform to seven digits;
+       the lane's clock-path deck about a quarter faster). Not met: a lane bench still takes
+       more than 30 minutes at one corner.
      - Printed rows blocks_elapsed and lane_elapsed in every run.

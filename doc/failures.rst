@@ -107,6 +107,31 @@ Lane
    ff in 47 to 56 s (schematic, operating-point copies of the edge deck outside signoff).
    The cost: the source gate follows the supply through the diode only, and the ring's supply
    sensitivity at ss rises (see the rail driver below).
+#. **Clock-path position from the eye's two worst crossings** (schematic lane at tt outside
+   signoff, DAC code 447, on the commit before 1cb6426). The clock-path deck set trim and
+   phase_sel from the centre of burst A's folded eye, which the two worst crossings define; with
+   an eye of 0.08 UI it read a phase error of 0.01 UI and kept position 0, while the first
+   sampling instant after each slicer transition came a median 0.76 UI after it. Burst B read 63
+   errors: 6 wrong decisions, one bit decided twice and one skipped, after which the
+   demultiplexed stream was misaligned. Fix: the position moves the mean sampling phase of
+   burst A, taken on the circle of the bit grid, to the middle of the bit. Read off the slicer at
+   the moved instants of the same waveforms, burst B passed at positions 21 to 26 and the rule
+   gave 24.
+#. **Corrections reach the sampling clocks a ring period late** (schematic lanes at tt outside
+   signoff on commit 1cb6426, positions 23 and 22: 69 and 68 errors, first good bit 27 in both).
+   The first clock moved by a correction came 4.6 UI after its edge pulse: in burst B the pulse
+   of the first transition rose at 1.15 UI, the clocks at 2.07, 3.06, 4.08 and 5.09 UI kept the
+   old phase, and the first corrected one followed at 5.74 UI. The path from a ring phase to a
+   sampling clock holds clock_trim's trim stage, two restoring stages and, with phase_sel high,
+   the half-UI stage, each a ring stage of 0.5 UI, then the level shifter and buffers. So the
+   first correction of a burst lands in preamble bits 5 and 6 and not in the zeros before them:
+   at this arrival phase it put two decisions into bit 5, the word aligner placed the payload a
+   bit late, and every payload bit compared wrong although only bits 0 and 26 (and 5 at position
+   22) were decided wrong. Bit 26 is the other face of the same delay: its clock still carried
+   the correction of a transition four bits earlier. Not fixed: the plan's aligner and its
+   correction law assume that a correction acts on the next sampling clock; the clock path needs
+   a latency well under the 4 UI of a ring period (a phase select by ring phase instead of a
+   half-UI stage, and no restoring stages), with the trim steps tuned again.
 #. **Operating point of the whole lane failed.** gmin and source stepping failed on the
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.
@@ -159,7 +184,19 @@ Blocks
 #. **DAC supply sensitivity.** The amplifier drove an nmos into a pmos diode, its output was
    referenced to ground while its load sat on vdd, and the cascodes ran in triode at ss: 306
    ppm/mV against 150. Fix: the amplifier drives the source gate directly, and a loop sets the
-   unit cascode gate so the units' drains sit where the reference's do; 65 ppm/mV at ss.
+   unit cascode gate so the units' drains sit where the reference's do; 65 ppm/mV at ss. The
+   source-gate half was taken back when it broke the lane's operating point (see Lane).
+#. **Rail driver in triode at ss.** The 40-fin pass device from vdd to the ring rail had 165 mV
+   across it at 0.665 V; the rail sat 14.5 mV below the master ring's and moved 0.2 mV for each
+   mV of supply (749 ppm/mV of ring frequency). Fix: 96 fins, which leave it in saturation: the
+   rail sits 0.6 mV from the master's and moves 87 uV/mV, 400 ppm/mV (ring_supply deck at ss
+   outside signoff, run 3 ns so that the rail has settled). The gated ring's frequency shift
+   under gating at ss fell from +2310 to -12 ppm (gating deck at ss outside signoff). The rest of
+   the sensitivity is the master rail itself, 54 uV/mV, since the reference loop drives a diode
+   again (see the lane's operating point). Not met: 150 ppm/mV.
+#. **3.5 GHz code below the range at ff.** With the rail at the master's level the code read 195
+   at ff, below the 200 to 820 of the plan. Fix: the offset bank 56 fins a source instead of 58,
+   16 codes up at every corner: 435 at tt, 790 at ss and 211 at ff (ring decks outside signoff).
 #. **Reference banks 3.8 mV apart.** Mirror loads of 2 fins at 40 nm put the amplifier's mirror
    node 70 mV below the source gate, and the offset left the two banks in triode at different
    drain voltages (-130 ppm/mV). Fix: loads at the units' density.

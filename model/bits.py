@@ -22,8 +22,17 @@ def _bits(values, name):
     return values.astype(np.int8)
 
 
+ALIGN_REACH = 3
+
+
 def align_payload(stream, idle_level=1, start=0):
-    """Index of payload bit 0: three bits after the first 0-to-1 transition following idle."""
+    """Index of payload bit 0, just after the preamble's closing 1-to-0.
+
+    The preamble's 11 starts at the first 0-to-1 transition after idle. Payload bit 0 follows
+    the first 1-to-0 within ALIGN_REACH bits of it, so that a bit of the 11 decided twice or
+    skipped while the ring's first correction lands does not move the payload; with no 1-to-0
+    that close (a 1 read in place of the preamble's last 0), it is three bits after the 0-to-1.
+    """
     stream = _bits(stream, "stream")
 
     idle = np.flatnonzero(stream[start:] == idle_level)
@@ -36,7 +45,11 @@ def align_payload(stream, idle_level=1, start=0):
         first_zero = after_idle + zeros[0]
         ones = np.flatnonzero(stream[first_zero:] == 1)
         if ones.size:
-            return int(first_zero + ones[0] + 3)
+            rise = first_zero + ones[0]
+            closing = np.flatnonzero(stream[rise + 1:rise + 1 + ALIGN_REACH] == 0)
+            if closing.size:
+                return int(rise + 1 + closing[0] + 1)
+            return int(rise + 3)
     raise BitsError(f"no 0-to-1 transition after the idle level at bit {after_idle}")
 
 
@@ -53,15 +66,16 @@ def compare(received, sent):
     return Comparison(errors, checked)
 
 
-def rxd_stream(time, rxd, clk_rx, vdd):
-    """Bits of rxd0..rxd7 sampled at every falling edge of clk_rx, rxd0 first in each cycle."""
+def rxd_stream(time, rxd, clk_rx, vdd, start=0.0):
+    """Bits of rxd0..rxd7 sampled at every falling edge of clk_rx from start on, rxd0 first in each cycle."""
     if len(rxd) != 8:
         raise BitsError(f"{len(rxd)} rxd waveforms given, the demultiplexer has 8")
 
     # the outputs change after a rising edge, so the falling edge is mid-cycle
     edges = crossings(time, clk_rx, vdd / 2, "fall")
+    edges = edges[edges >= start]
     if edges.size == 0:
-        raise BitsError("clk_rx has no falling edge")
+        raise BitsError(f"clk_rx has no falling edge after {start:.4g} s")
 
     samples = np.array([value_at(time, output, edges) for output in rxd])
     return (samples > vdd / 2).T.reshape(-1).astype(np.int8)

@@ -45,6 +45,42 @@ def test_align_without_transition_raises():
         align_payload([0, 0, 0])
 
 
+PREAMBLE = [0, 0, 0, 0, 0, 1, 1, 0]
+HEADS = {"zero": [0, 1, 1, 0, 1, 0, 0, 1], "one": [1, 1, 0, 1, 1, 0, 0, 1]}
+
+# preamble events that leave the payload in place, and the known misses of the rule: a 1 read
+# inside the zeros, a 0 read in place of the second 1, and any slip of the closing 0
+MISSES = {("misread", 1), ("misread", 2), ("misread", 3), ("misread", 6), ("double", 7), ("skip", 7)}
+
+
+def _received(event, bit, head):
+    preamble = list(PREAMBLE)
+    if event == "double":
+        preamble = preamble[:bit + 1] + preamble[bit:]
+    elif event == "skip":
+        preamble = preamble[:bit] + preamble[bit + 1:]
+    else:
+        preamble[bit] ^= 1
+    return [1] * 4 + preamble + HEADS[head], 4 + len(preamble)
+
+
+@pytest.mark.parametrize("head", sorted(HEADS))
+@pytest.mark.parametrize("bit", range(8))
+@pytest.mark.parametrize("event", ["double", "skip", "misread"])
+def test_align_through_one_preamble_event(event, bit, head):
+    if (event, bit) in MISSES or (event, bit, head) == ("misread", 7, "zero"):
+        pytest.xfail("listed miss of the word aligner")
+    stream, payload = _received(event, bit, head)
+
+    assert align_payload(stream) == payload
+
+
+def test_align_with_the_closing_zero_read_as_one_falls_back():
+    stream = [1] * 4 + [0, 0, 0, 0, 0, 1, 1, 1] + [1, 1, 1, 1, 0, 1]
+
+    assert align_payload(stream) == 4 + 8
+
+
 # comparison
 
 def test_compare_counts_mismatches():
@@ -102,6 +138,19 @@ def test_rxd_stream_order_and_edge(nrz, resample):
     stream = rxd_stream(time, rxd, clk_rx, VDD)
 
     assert stream[:24].tolist() == words[0] + words[1] + words[2]
+
+
+def test_rxd_stream_from_a_start_time_drops_the_earlier_words(nrz, resample):
+    words = [[0, 0, 0, 0, 0, 1, 1, 0], [1, 1, 1, 1, 1, 1, 1, 1], [0, 1, 0, 0, 1, 1, 0, 1]]
+    time, rxd, clk_rx = demux_waveforms(words, nrz, resample)
+    cycle = 8 / 14e9
+
+    # the first falling edge of clk_rx is half a cycle after its first rise at 1 UI
+    stream = rxd_stream(time, rxd, clk_rx, VDD, start=1 * UI + cycle)
+
+    assert stream[:16].tolist() == words[1] + words[2]
+    with pytest.raises(BitsError, match="no falling edge after"):
+        rxd_stream(time, rxd, clk_rx, VDD, start=time[-1] + UI)
 
 
 def test_rxd_stream_needs_eight_outputs(nrz, resample):

@@ -1,6 +1,8 @@
 clock_trim phase steps, skew and power against a running ring
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 
 * rail that runs the ring near 3.5 GHz, picked by the corner's cfactor since the header names no corner
 .param vtrim={cfactor > 1.1 ? 0.502 : (cfactor < 0.9 ? 0.397 : 0.437)}

@@ -1,6 +1,8 @@
 input_stage small-signal gain and bandwidth at the vref operating point
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 
 vdd vdd 0 {vdd}
 vpad pad 0 dc {0.7*vdd} ac 1

@@ -1,6 +1,8 @@
 ring_dac_rails: replica and trim rails against the ring rail, load step and power
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 
 .param ui=71.43p
 .param code={floor(459 + 3000*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}

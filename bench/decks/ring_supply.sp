@@ -1,6 +1,8 @@
 ring_supply: ring frequency at a fixed code against a 10 mv supply step
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 
 * a code near 3.5 ghz at each corner, picked by the corner's passive factor
 .param code={floor(459 + 3000*max(rfactor-1, 0) - 1467*max(1-rfactor, 0) + 0.5)}

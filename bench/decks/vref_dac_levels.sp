@@ -1,6 +1,8 @@
 vref_dac levels, power and settling
 .include header.spice
 .include cells.spice
+* KLU solves matrices of this size in half the time of the default solver, with the same figures
+.option klu
 
 vdd vdd 0 {vdd}
 vddm vddm 0 {vdd}

@@ -114,8 +114,10 @@ transistor run (right): the transistor ring wanders up to 0.4 UI where the model
 0.2 UI, which matches the gating deck's residual of 0.35 UI at ss.
 
 Until the logic exists, the lane takes its DAC code from a frequency sweep of the ring deck at the
-same corner (`ring_freq_code` deck) and its Vref, trim and phase_sel from the clock-path deck's
-measured latency (burst A at trim 0). The rows that need the logic, the model and the flow stand
+same corner (`ring_freq_code` deck) and its Vref, trim and phase_sel from the clock-path deck
+(burst A at trim 0): Vref midway between the lowest one and the highest zero at the pad, and the
+trim position that moves the mean sampling phase of burst A, taken on the circle of the bit grid,
+to the middle of the bit. The rows that need the logic, the model and the flow stand
 in `signoff/pending`, which CI prints.
 
 ## Running it
