@@ -254,3 +254,67 @@ in that run.
        the lane's clock-path deck about a quarter faster). Not met: a lane bench still takes
        more than 30 minutes at one corner.
      - Printed rows blocks_elapsed and lane_elapsed in every run.
+   * - L8
+     - Found in the repaired lane at tt: a correction reached the sampling clocks 4.6 UI after
+       its edge pulse, because clock_trim put two restoring ring stages and the half-UI stage
+       between a ring phase and its sampler. The first correction of a burst landed in preamble
+       bit 5, and a single 1 in burst B was sampled at its very end by a clock that still
+       carried the correction of a transition four bits earlier.
+     - breaks prbs7 and the word aligner's premise
+     - The restoring stages removed (1 UI less); the aligner closes on the preamble's 1-to-0
+       (see below). The trim steps lost their 10% window and are listed.
+     - The lane at every corner; trim_step_min, trim_step_max and trim_gap.
+
+Review of the word aligner change
+---------------------------------
+
+The plan's word aligner places payload bit 0 three bits after the first 0-to-1 transition that
+follows idle. In the transistor lane the first correction of a burst reaches the samplers near
+preamble bit 5, where it decided bit 5 twice and moved the payload a bit late. The changed rule
+places payload bit 0 after the first 1-to-0 that comes within three bits of that 0-to-1, and
+three bits after the 0-to-1 when none does. A reviewer who saw only the specification and the
+change applied both rules to every single event in the preamble and to the cases below; the
+offsets are from a script that the reviewer did not keep, and the unit tests in
+``tests/test_bits.py`` repeat the single events under the final rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - No.
+     - Case
+     - Result
+     - Covered by
+   * - W1
+     - A bit of the preamble's 11 decided twice or skipped (the transistor lane's case).
+     - Plan's rule one bit off; changed rule right.
+     - ``test_align_through_one_preamble_event``
+   * - W2
+     - A 1 read in place of the preamble's closing 0, with the payload starting with 1.
+     - An unbounded search runs into the payload (up to 8 bits off, or no 1-to-0 at all on
+       all-ones data). The search is therefore bounded to three bits, and the payload is then
+       placed as the plan's rule places it.
+     - ``test_align_with_the_closing_zero_read_as_one_falls_back``
+   * - W3
+     - A 1 read inside the zeros at bits 1 to 3, a 0 read in place of bit 6, the closing 0
+       doubled or skipped, and a 1 read in place of it before a payload starting with 0.
+     - Both rules miss; the changed rule misses bit 6 where the plan's did not.
+     - Listed misses in ``test_align_through_one_preamble_event``.
+   * - W4
+     - A doubled bit 5 followed by payload X gives the same bits as a misread bit 7 followed by
+       payload 0X, which need places one bit apart.
+     - No rule on this preamble handles both, so the rule rests on which errors the lane makes:
+       slips where the first correction lands, which the lane shows at bit 5.
+     - The transistor lane's first good bit and errors at every corner.
+   * - W5
+     - The first correction landing at bit 7 or later (4.6 UI after the pulse plus the pulse's
+       1 UI latency, 25% more at a slow corner).
+     - Both rules fail.
+     - The clock path is shortened by 1 UI; the slip's place at every corner is not yet
+       printed by a bench (listed under ``training`` in ``signoff/pending``).
+
+The reviewer's further conditions stand in ``signoff/pending`` under ``logic``: a register and a
+bench count of bursts whose run of 1s is not two bits long, no runt clock at a sampler during the
+first correction, the re-arming of the aligner after a burst and the shortest idle gap, bursts
+that start at each of the 16 places of the 8:16 word, and back-to-back bursts with gaps of 0, 1,
+2 and 4 bits.

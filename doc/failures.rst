@@ -117,21 +117,32 @@ Lane
    burst A, taken on the circle of the bit grid, to the middle of the bit. Read off the slicer at
    the moved instants of the same waveforms, burst B passed at positions 21 to 26 and the rule
    gave 24.
-#. **Corrections reach the sampling clocks a ring period late** (schematic lanes at tt outside
-   signoff on commit 1cb6426, positions 23 and 22: 69 and 68 errors, first good bit 27 in both).
-   The first clock moved by a correction came 4.6 UI after its edge pulse: in burst B the pulse
-   of the first transition rose at 1.15 UI, the clocks at 2.07, 3.06, 4.08 and 5.09 UI kept the
-   old phase, and the first corrected one followed at 5.74 UI. The path from a ring phase to a
-   sampling clock holds clock_trim's trim stage, two restoring stages and, with phase_sel high,
-   the half-UI stage, each a ring stage of 0.5 UI, then the level shifter and buffers. So the
-   first correction of a burst lands in preamble bits 5 and 6 and not in the zeros before them:
-   at this arrival phase it put two decisions into bit 5, the word aligner placed the payload a
-   bit late, and every payload bit compared wrong although only bits 0 and 26 (and 5 at position
-   22) were decided wrong. Bit 26 is the other face of the same delay: its clock still carried
-   the correction of a transition four bits earlier. Not fixed: the plan's aligner and its
-   correction law assume that a correction acts on the next sampling clock; the clock path needs
-   a latency well under the 4 UI of a ring period (a phase select by ring phase instead of a
-   half-UI stage, and no restoring stages), with the trim steps tuned again.
+#. **Burst B misaligned although its decisions were right** (schematic lanes outside signoff on
+   commit 1cb6426: 69 and 68 errors at tt at positions 23 and 22, first good bit 27; 69 errors at
+   ff, first good bit 6). Two causes. The demultiplexer's first words after power-up (0000 0000
+   1100 1111) read like a preamble, so the bench's word aligner took them for burst A and looked
+   for burst B inside burst A's payload. And the first correction of a burst reaches the
+   sampling clocks only near preamble bits 5 and 6 (see below): at this arrival phase it
+   decided bit 5 twice, and the plan's aligner, which places the payload three bits after the
+   first 0-to-1, put it a bit late. Fix: the aligner reads the demultiplexer from the middle of
+   the settling run on, as deser16 stays in reset until clk_rx settles, and places payload bit 0
+   after the first 1-to-0 within three bits of that 0-to-1 (reviewed in the design review).
+   Recomputed from the same waveforms: 0 errors at ff, 1 at tt at both positions.
+#. **Corrections reach the sampling clocks a ring period late** (same runs). The first clock
+   moved by a correction came 4.6 UI after its edge pulse: in burst B at tt the pulse of the
+   first transition rose at 1.15 UI, the clocks at 2.07, 3.06, 4.08 and 5.09 UI kept the old
+   phase, and the first corrected one followed at 5.74 UI. The path from a ring phase to a
+   sampling clock held clock_trim's trim stage, two restoring stages and, with phase_sel high,
+   the half-UI stage, each a ring stage of 0.5 UI, then the level shifter and buffers. The one
+   error left at tt is the same delay: bit 26, a single 1, was sampled at its very end by a clock
+   that still carried the correction of a transition four bits earlier. Fix: the restoring
+   stages are gone, 1 UI less. The same lane at tt then read burst B with no error, first good
+   bit 5 and an eye of 0.29 UI (schematic, outside signoff, on the commit that removed them).
+   The cost: the shifter of the first half now reads the trim stage's loaded output and the
+   half-UI stage its skewed edges, so the steps are no longer within 10%: 0.021 to 0.032 UI with
+   a 0.080 UI wrap at tt, 0.024 to 0.067 with a 0.084 wrap at ss, and a step of -0.020 UI at the
+   join of the two halves at ff (trim deck outside signoff). Not fixed; the trim rows stand in
+   ``signoff/pending``.
 #. **Operating point of the whole lane failed.** gmin and source stepping failed on the
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.

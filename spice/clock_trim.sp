@@ -84,19 +84,12 @@ Xl1n an bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.1457f
 Xl2n an bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.192f
 Xl3n an bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.5 gate=4 cstep=0.1927f
 
-* two stages restore ring-like edges before the split
-* the trim stage is driven at full swing and its output edges are skewed, which would make the half-ui stage run about 1 percent long
-Xr1 ap an r1p r1n trim vdd vss clock_trim_stage
-Nd1np d1p r1p vss vss nmos_lvt l=20n nfin=6 $ stands in for the ring's shifter input
-Nd1pp d1p r1p vdd vdd pmos_lvt l=20n nfin=1 $ stands in for the ring's shifter input
-Nd1nn d1n r1n vss vss nmos_lvt l=20n nfin=6 $ mirror of nd1np
-Nd1pn d1n r1n vdd vdd pmos_lvt l=20n nfin=1 $ mirror of nd1pp
-Cw_d1p d1p vss {wirecap*cfactor}
-Cw_d1n d1n vss {wirecap*cfactor}
-Xr2 r1p r1n r2p r2n trim vdd vss clock_trim_stage
+* no restoring stages between the trim stage and the split: every stage on this path delays a
+* ring correction's arrival at the sampler by 0.5 ui, and the plan needs a correction to act on
+* the next sampling clocks
 
 * half-ui stage with the ring's loads
-Xhalf r2p r2n hp hn trim vdd vss clock_trim_stage
+Xhalf ap an hp hn trim vdd vss clock_trim_stage
 Xnext hp hn np nn trim vdd vss clock_trim_stage
 Nnextnp xnp np vss vss nmos_lvt l=20n nfin=6 $ next stage input, as a ring node sees it
 Nnextlp xsp np vss vss nmos_lvt l=20n nfin=6 $ shifter input
@@ -112,7 +105,7 @@ Cw_xnn xnn vss {wirecap*cfactor}
 Cw_xsn xsn vss {wirecap*cfactor}
 
 * level shifters, one per branch
-Xs0 r2p r2n s0p s0n vdd vss clock_trim_shift
+Xs0 ap an s0p s0n vdd vss clock_trim_shift
 Xs1 hp hn s1p s1n vdd vss clock_trim_shift
 
 * select at full swing
@@ -131,10 +124,6 @@ Xtn outn tapn vdd vss clock_trim_inv n=1 p=1
 
 Cw_ap ap vss {wirecap*cfactor}
 Cw_an an vss {wirecap*cfactor}
-Cw_r1p r1p vss {wirecap*cfactor}
-Cw_r1n r1n vss {wirecap*cfactor}
-Cw_r2p r2p vss {wirecap*cfactor}
-Cw_r2n r2n vss {wirecap*cfactor}
 Cw_hp hp vss {wirecap*cfactor}
 Cw_hn hn vss {wirecap*cfactor}
 Cw_np np vss {wirecap*cfactor}
