@@ -84,6 +84,17 @@ Edge detector
 Lane
 ----
 
+#. **Operating point of the ff clock-path deck fails without the restoring stages** (clean-clone
+   run of commit b426e1c). Dynamic and true gmin stepping, source stepping and the transient
+   operating point all failed, with singular-matrix notes on the trim stage's output
+   (``xtrim.xc0.ap``) among others. In operating-point copies of that deck (20 ps, outside
+   signoff) the same deck with the previous clock_trim converges by dynamic gmin stepping, with
+   KLU or without it; putting a dummy restoring stage back as a load on the trim stage output
+   does not help, and neither do initial conditions on the trim chain 20 mV inside its rails,
+   itl1 = 500 or gmin = 1e-15. A transient operating point of 100 ps in 0.5 ps steps converges,
+   but it starts every node without an initial condition at zero and leaves the DAC's bias and
+   the ring rail far from settled (rail 0.10 V against 0.39 V after 600 ps), so it is not used.
+   Not fixed.
 #. **Operating point fails at tt and ff** (run of commit 986e936). After the latched level
    shifter and the regulated ring rail went in, the operating points of the edge deck and of the
    lane's clock-path deck failed at tt and ff (dynamic and true gmin stepping and source stepping

@@ -29,7 +29,11 @@ inverters of 1/8 UI, which pass an isolated bit of 0.6 UI. Every data transition
 the ring captures a Gray-coded window of its forced phases at the pulse's edge, and a second
 pulse one ring stage later holds the sampling stage that is due and forces the stage before it.
 The due sampling phase then lands a fixed delay after the data transition whether the ring was
-early or late.
+early or late. clock_trim passes each ring phase through one trim stage (0.5 UI plus up to
+15/32 UI) and, with phase_sel high, one more half-UI stage, so a correction reaches the samplers
+a few UI after its pulse. The first correction of a burst can therefore decide a bit of the
+preamble's 11 twice or skip it, and the word aligner places payload bit 0 after the preamble's
+closing 1-to-0 when it comes within three bits of the 0-to-1, else three bits after the 0-to-1.
 
 The lane model in `model/` (channel, input stage, edge detector, gated ring with its correction
 law, trim and samplers) closes the same loop in seconds. The blocks bench feeds it the corner's
@@ -39,23 +43,23 @@ deck figures, trains it over the 32 phase positions and reads burst B at 32 arri
 ## Results
 
 <!-- results begin -->
-Made by `signoff run signoff/macgate.toml` on commit 986e936, verdict FAIL; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
+Made by `signoff run signoff/macgate.toml` on commit b426e1c, verdict OPEN; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
 
 | Row | Status | Figure and corners (signoff) |
 |---|---|---|
-| channel_loss | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| prbs7_errors_typical | error | 1 of 1 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
-| prbs7_errors | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
-| prbs7_bits_checked | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
-| first_good_bit | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
-| phase_error | error | 2 of 3 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
-| energy_per_bit | error | 1 of 1 runs gave no value: at tt, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/tt/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/tt/command.log |
+| channel_loss | pass | 7.24826 dB (at least 7, at most 7.5) at tt; 3 values from 7.2483 to 7.2483 |
+| prbs7_errors_typical | pass | 0 bits (at most 0) at tt |
+| prbs7_errors | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
+| prbs7_bits_checked | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
+| first_good_bit | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
+| phase_error | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
+| energy_per_bit | pass | 0.119364 pJ/bit (at most 1) at tt |
 | prbs7_errors_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
 | phase_error_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
-| eye_width_agreement | fail | 3 of 3 runs gave no value: at ss, no line 'eye_width_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 17 more); see build/signoff/macgate/spec/lane/ss/command.log |
-| margin_agreement | fail | 3 of 3 runs gave no value: at ss, no line 'margin_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 17 more); see build/signoff/macgate/spec/lane/ss/command.log |
-| timing_margin | fail | 3 of 3 runs gave no value: at ss, no line 'margin_ui = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
-| cid64_sampling_error | fail | 3 of 3 runs gave no value: at ss, no line 'cid64_error_ui = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
+| eye_width_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'eye_width_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 19 more); see build/signoff/macgate/spec/lane/tt/command.log |
+| margin_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'margin_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 19 more); see build/signoff/macgate/spec/lane/tt/command.log |
+| timing_margin | fail | 3 of 3 runs gave no value: at tt, no line 'margin_ui = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 263 more); see build/signoff/macgate/spec/blocks/tt/command.log |
+| cid64_sampling_error | fail | 3 of 3 runs gave no value: at tt, no line 'cid64_error_ui = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 263 more); see build/signoff/macgate/spec/blocks/tt/command.log |
 | fll_lock_time | fail | there is no [[bench]] named fll yet |
 | fll_error | fail | there is no [[bench]] named fll yet |
 | eyescan_width | fail | there is no [[bench]] named training yet |
@@ -68,50 +72,49 @@ Made by `signoff run signoff/macgate.toml` on commit 986e936, verdict FAIL; sche
 | hold_slack_slow | fail | there is no [[bench]] named flow yet |
 | setup_slack_fast | fail | there is no [[bench]] named flow yet |
 | hold_slack_fast | fail | there is no [[bench]] named flow yet |
-| trim_step_min | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| trim_step_max | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| trim_gap | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| ring_activity | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| demux_setup | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| demux_hold | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| ring_supply | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| gating_correction | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| gating_acquired | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| gating_order | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| gating_pulse | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| gating_interval_min | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| gating_interval_max | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| edge_missed_pulses | error | 2 of 3 runs gave no value: at tt, the command of bench blocks exited with 1: macgate_bench: deck edge failed in /tmp/ciroot/main/build/signoff/macgate/spec/blocks/tt/blocks/edge: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/blocks/tt/command.log |
-| model_errors | fail | 3 of 3 runs gave no value: at ss, no line 'model_errors_max = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
+| trim_step_min | fail | -0.0200287 UI (at least 0.028125) at ff; 3 values from -0.020029 to 0.024295, 3 outside |
+| trim_step_max | fail | 0.0668877 UI (at most 0.034375) at ss; 3 values from 0.032194 to 0.066888, 2 outside |
+| trim_gap | fail | 0.0843656 UI (at most 0.034375) at ss; 3 values from 0.047815 to 0.084366, 3 outside |
+| ring_activity | pass | 72.2807 ppm (at most 300) at ss; 3 values from 2.9979 to 72.281 |
+| demux_setup | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
+| demux_hold | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
+| ring_supply | fail | 412.31 ppm/mV (at most 150) at ss; 3 values from 41.155 to 412.31, 1 outside |
+| gating_correction | pass | 0.492795 UI (at most 0.5) at tt; 3 values from 0.44814 to 0.49279 |
+| gating_acquired | fail | 0.348788 UI (at most 0.05) at ss; 3 values from 0.044793 to 0.34879, 2 outside |
+| gating_order | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
+| gating_pulse | fail | 1.49479 UI (at least 1.5) at tt; 3 values from 1.4948 to 1.6501, 1 outside |
+| gating_interval_min | pass | 0.988535 UI (at least 0.95) at ff; 3 values from 0.98854 to 1.0023 |
+| gating_interval_max | pass | 1.00537 UI (at most 1.05) at ss; 3 values from 1.0038 to 1.0054 |
+| edge_missed_pulses | fail | 5 (at most 0) at ss; 3 values from 0 to 5, 1 outside |
+| model_errors | fail | 1 of 3 runs gave no value: at ss, no line 'model_errors_max = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
 <!-- results end -->
 
-The run of commit 986e936 stopped at the operating point of the edge deck and of the lane's
-clock-path deck at tt and ff, so both benches gave figures at ss only; the cause is open and
-stands first in `doc/failures.rst`. The figures of that run at ss (transistors, schematic, burst B
-of 127 PRBS7 bits), read from the bench logs:
+In that run the transistor lane read burst B at tt without an error. At ff the operating point
+of the lane's clock-path deck failed, since clock_trim lost its restoring stages; this stands
+first among the open faults in `doc/failures.rst`. The lane and block figures of the run, read
+from its bench logs (transistors, schematic, burst B of 127 PRBS7 bits):
 
-| Figure | ss |
-|---|---|
-| bit errors of 127 | 70 |
-| first good bit | none in burst B |
-| phase error, worst sampler (UI) | -0.128 |
-| eye width, all samplers (UI) | 0.028 |
-| energy per bit, termination apart (pJ) | 0.099 |
-| termination energy per bit (pJ) | 0.137 |
-| DAC code for 3.5 GHz, ring deck | 884 |
-| Vref code, trim, phase_sel from the clock-path deck | 37, 0, 0 |
-| gating deck: residual, sweep and dense data (UI) | 0.350, 0.161 |
-| gating deck: shortest clock pulse, interval between corrections (UI) | 1.54, 1.001 to 1.008 |
-| gating deck: ring frequency gated against free running (ppm) | +1571 |
-| edge deck: transitions without a pulse | 5 of 94 |
-| elapsed time of the lane bench (s) | 2071 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors (bits read) | 0 (127) | 55 (121) | no value |
+| first good bit | 5 | 79 | no value |
+| phase error, worst sampler (UI) | -0.133 | 0.100 | no value |
+| eye width, all samplers (UI) | 0.29 | 0.03 | no value |
+| energy per bit, termination apart (pJ) | 0.119 | 0.098 | no value |
+| termination energy per bit (pJ) | 0.177 | 0.137 | no value |
+| DAC code for 3.5 GHz, ring deck | 435 | 791 | 211 |
+| Vref code, trim, phase_sel from the clock-path deck | 35, 6, 1 | 37, 9, 0 | no value |
+| ring supply sensitivity (ppm/mV) | 79 | 412 | 41 |
+| gating deck: residual, sweep and dense data (UI) | 0.054, 0.033 | 0.349, 0.066 | 0.029, 0.045 |
+| gating deck: shortest clock pulse (UI) | 1.495 | 1.650 | 1.550 |
+| edge deck: transitions without a pulse | 0 of 94 | 5 of 94 | 0 of 94 |
+| lane model with the corner's deck figures: errors at 32 arrival phases | 0 | no passing setting | 0 |
+| elapsed time of the lane and blocks benches (s) | 2185, 1640 | 2087, 1596 | no value, 1671 |
 
-`doc/lane_eye_ss.png` is the eye of burst B at ss from that run, folded on the recovered sampling
-instants (`bench/plots.py`). `doc/phase_trace_ss.png` sets the first sampling instant after each
-transition of burst B against the eye centre, from the lane model with its ss plan values (left,
-`python3 -m model.lane --corner ss`, zero errors at all 32 arrival phases) and from the same
-transistor run (right): the transistor ring wanders up to 0.4 UI where the model stays within
-0.2 UI, which matches the gating deck's residual of 0.35 UI at ss.
+`doc/lane_eye_tt.png` is the eye of burst B at tt from that run, folded on the recovered sampling
+instants (`bench/plots.py`). `doc/phase_trace_tt.png` sets the first sampling instant after each
+transition of burst B against the eye centre, from the lane model with the same run's tt block
+figures (left, zero errors at all 32 arrival phases) and from its transistor lane (right).
 
 Until the logic exists, the lane takes its DAC code from a frequency sweep of the ring deck at the
 same corner (`ring_freq_code` deck) and its Vref, trim and phase_sel from the clock-path deck
