@@ -94,7 +94,10 @@ Lane
    itl1 = 500 or gmin = 1e-15. A transient operating point of 100 ps in 0.5 ps steps converges,
    but it starts every node without an initial condition at zero and leaves the DAC's bias and
    the ring rail far from settled (rail 0.10 V against 0.39 V after 600 ps), so it is not used.
-   Not fixed.
+   Two more copies split the change: the previous clock_trim with only the half-UI stage moved
+   onto the trim stage output converges by dynamic gmin stepping, and with only the first
+   half's level shifter moved there it fails. The shifter reading the loaded trim stage
+   directly is the cause. Not fixed.
 #. **Operating point fails at tt and ff** (run of commit 986e936). After the latched level
    shifter and the regulated ring rail went in, the operating points of the edge deck and of the
    lane's clock-path deck failed at tt and ff (dynamic and true gmin stepping and source stepping
