@@ -84,12 +84,13 @@ Xl1n an bit1 bit1b vdd vss clock_trim_gated m=1 sw=2 gate=1 cstep=0.1457f
 Xl2n an bit2 bit2b vdd vss clock_trim_gated m=2 sw=1.5 gate=2 cstep=0.192f
 Xl3n an bit3 bit3b vdd vss clock_trim_gated m=4 sw=1.5 gate=4 cstep=0.1927f
 
-* no restoring stages between the trim stage and the split: every stage on this path delays a
-* ring correction's arrival at the sampler by 0.5 ui, and the plan needs a correction to act on
-* the next sampling clocks
+* one restoring stage before the split, not two: every stage on this path delays a ring
+* correction's arrival at the sampler by 0.5 ui, but a shifter on the trim stage's own loaded
+* output leaves the operating point at ff unsolvable
+Xr1 ap an r1p r1n trim vdd vss clock_trim_stage
 
 * half-ui stage with the ring's loads
-Xhalf ap an hp hn trim vdd vss clock_trim_stage
+Xhalf r1p r1n hp hn trim vdd vss clock_trim_stage
 Xnext hp hn np nn trim vdd vss clock_trim_stage
 Nnextnp xnp np vss vss nmos_lvt l=20n nfin=6 $ next stage input, as a ring node sees it
 Nnextlp xsp np vss vss nmos_lvt l=20n nfin=6 $ shifter input
@@ -105,7 +106,7 @@ Cw_xnn xnn vss {wirecap*cfactor}
 Cw_xsn xsn vss {wirecap*cfactor}
 
 * level shifters, one per branch
-Xs0 ap an s0p s0n vdd vss clock_trim_shift
+Xs0 r1p r1n s0p s0n vdd vss clock_trim_shift
 Xs1 hp hn s1p s1n vdd vss clock_trim_shift
 
 * select at full swing
@@ -123,6 +124,8 @@ Xon mnb outn vdd vss clock_trim_inv n=8 p=11
 Xtn outn tapn vdd vss clock_trim_inv n=1 p=1
 
 Cw_ap ap vss {wirecap*cfactor}
+Cw_r1p r1p vss {wirecap*cfactor}
+Cw_r1n r1n vss {wirecap*cfactor}
 Cw_an an vss {wirecap*cfactor}
 Cw_hp hp vss {wirecap*cfactor}
 Cw_hn hn vss {wirecap*cfactor}
