@@ -261,8 +261,9 @@ in that run.
        bit 5, and a single 1 in burst B was sampled at its very end by a clock that still
        carried the correction of a transition four bits earlier.
      - breaks prbs7 and the word aligner's premise
-     - The restoring stages removed (1 UI less); the aligner closes on the preamble's 1-to-0
-       (see below). The trim steps lost their 10% window and are listed.
+     - One of the two restoring stages removed (0.5 UI less; without both the operating point
+       at ff failed); the aligner closes on the preamble's 1-to-0 (see below). The trim steps
+       lost their 10% window and are listed.
      - The lane at every corner; trim_step_min, trim_step_max and trim_gap.
 
 Review of the word aligner change

@@ -97,7 +97,9 @@ Lane
    Two more copies split the change: the previous clock_trim with only the half-UI stage moved
    onto the trim stage output converges by dynamic gmin stepping, and with only the first
    half's level shifter moved there it fails. The shifter reading the loaded trim stage
-   directly is the cause. Not fixed.
+   directly is the cause. Fix: one restoring stage stays between the trim stage and the split
+   (0.5 UI of the 1 UI saved given back); the operating-point copies at tt, ss and ff then
+   converge by dynamic gmin stepping.
 #. **Operating point fails at tt and ff** (run of commit 986e936). After the latched level
    shifter and the regulated ring rail went in, the operating points of the edge deck and of the
    lane's clock-path deck failed at tt and ff (dynamic and true gmin stepping and source stepping
@@ -151,11 +153,16 @@ Lane
    error left at tt is the same delay: bit 26, a single 1, was sampled at its very end by a clock
    that still carried the correction of a transition four bits earlier. Fix: the restoring
    stages are gone, 1 UI less. The same lane at tt then read burst B with no error, first good
-   bit 5 and an eye of 0.29 UI (schematic, outside signoff, on the commit that removed them).
+   bit 5 and an eye of 0.29 UI (schematic, in a lane outside signoff and in the clean-clone run
+   of commit b426e1c), but the ff operating point failed (below), and one stage came back.
+   With one stage the clean-clone run of commit 423e193 read burst B without an error at tt and
+   ff (first good bit 5, eye 0.31 UI at both).
    The cost: the shifter of the first half now reads the trim stage's loaded output and the
    half-UI stage its skewed edges, so the steps are no longer within 10%: 0.021 to 0.032 UI with
    a 0.080 UI wrap at tt, 0.024 to 0.067 with a 0.084 wrap at ss, and a step of -0.020 UI at the
-   join of the two halves at ff (trim deck outside signoff). Not fixed; the trim rows stand in
+   join of the two halves at ff (trim deck outside signoff). With one restoring stage the steps
+   within each half are 0.028 to 0.037 UI, but the join reads 0.058 UI at tt and ss and the wrap
+   -0.011 UI at ff (run of commit 423e193). Not fixed; the trim rows stand in
    ``signoff/pending``.
 #. **Operating point of the whole lane failed.** gmin and source stepping failed on the
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads

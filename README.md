@@ -30,8 +30,8 @@ the ring captures a Gray-coded window of its forced phases at the pulse's edge, 
 pulse one ring stage later holds the sampling stage that is due and forces the stage before it.
 The due sampling phase then lands a fixed delay after the data transition whether the ring was
 early or late. clock_trim passes each ring phase through one trim stage (0.5 UI plus up to
-15/32 UI) and, with phase_sel high, one more half-UI stage, so a correction reaches the samplers
-a few UI after its pulse. The first correction of a burst can therefore decide a bit of the
+15/32 UI), a restoring stage and, with phase_sel high, one more half-UI stage, so a correction
+reaches the samplers a few UI after its pulse. The first correction of a burst can therefore decide a bit of the
 preamble's 11 twice or skip it, and the word aligner places payload bit 0 after the preamble's
 closing 1-to-0 when it comes within three bits of the 0-to-1, else three bits after the 0-to-1.
 
@@ -43,17 +43,17 @@ deck figures, trains it over the 32 phase positions and reads burst B at 32 arri
 ## Results
 
 <!-- results begin -->
-Made by `signoff run signoff/macgate.toml` on commit b426e1c, verdict OPEN; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
+Made by `signoff run signoff/macgate.toml` on commit 423e193, verdict OPEN; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
 
 | Row | Status | Figure and corners (signoff) |
 |---|---|---|
 | channel_loss | pass | 7.24826 dB (at least 7, at most 7.5) at tt; 3 values from 7.2483 to 7.2483 |
 | prbs7_errors_typical | pass | 0 bits (at most 0) at tt |
-| prbs7_errors | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
-| prbs7_bits_checked | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
-| first_good_bit | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
-| phase_error | error | 1 of 3 runs gave no value: at ff, the command of bench lane exited with 1: macgate_bench: deck lane failed in /tmp/ciroot/main/build/signoff/macgate/spec/lane/ff/lane/lane/clock_path: Error: Transient op failed, timestep too small; see build/signoff/macgate/spec/lane/ff/command.log |
-| energy_per_bit | pass | 0.119364 pJ/bit (at most 1) at tt |
+| prbs7_errors | fail | 56 bits (at most 0) at ss; 3 values from 0 to 56, 1 outside |
+| prbs7_bits_checked | fail | 122 bits (at least 127) at ss; 3 values from 122 to 127, 1 outside |
+| first_good_bit | fail | 128 (at most 8) at ss; 3 values from 5 to 128, 1 outside |
+| phase_error | fail | 0.130219 UI (at most 0.12) at ss; 3 values from -0.09121 to 0.13022, 1 outside |
+| energy_per_bit | pass | 0.120993 pJ/bit (at most 1) at tt |
 | prbs7_errors_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
 | phase_error_mismatch | fail | there is no [[bench]] named lane_mismatch yet |
 | eye_width_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'eye_width_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 19 more); see build/signoff/macgate/spec/lane/tt/command.log |
@@ -72,9 +72,9 @@ Made by `signoff run signoff/macgate.toml` on commit b426e1c, verdict OPEN; sche
 | hold_slack_slow | fail | there is no [[bench]] named flow yet |
 | setup_slack_fast | fail | there is no [[bench]] named flow yet |
 | hold_slack_fast | fail | there is no [[bench]] named flow yet |
-| trim_step_min | fail | -0.0200287 UI (at least 0.028125) at ff; 3 values from -0.020029 to 0.024295, 3 outside |
-| trim_step_max | fail | 0.0668877 UI (at most 0.034375) at ss; 3 values from 0.032194 to 0.066888, 2 outside |
-| trim_gap | fail | 0.0843656 UI (at most 0.034375) at ss; 3 values from 0.047815 to 0.084366, 3 outside |
+| trim_step_min | fail | 0.0275668 UI (at least 0.028125) at ss; 3 values from 0.027567 to 0.029543, 1 outside |
+| trim_step_max | fail | 0.0581949 UI (at most 0.034375) at ss; 3 values from 0.0367 to 0.058195, 3 outside |
+| trim_gap | fail | 0.0581949 UI (at most 0.034375) at ss; 3 values from 0.0367 to 0.058195, 3 outside |
 | ring_activity | pass | 72.2807 ppm (at most 300) at ss; 3 values from 2.9979 to 72.281 |
 | demux_setup | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
 | demux_hold | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
@@ -89,27 +89,26 @@ Made by `signoff run signoff/macgate.toml` on commit b426e1c, verdict OPEN; sche
 | model_errors | fail | 1 of 3 runs gave no value: at ss, no line 'model_errors_max = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 255 more); see build/signoff/macgate/spec/blocks/ss/command.log |
 <!-- results end -->
 
-In that run the transistor lane read burst B at tt without an error. At ff the operating point
-of the lane's clock-path deck failed, since clock_trim lost its restoring stages; this stands
-first among the open faults in `doc/failures.rst`. The lane and block figures of the run, read
-from its bench logs (transistors, schematic, burst B of 127 PRBS7 bits):
+In that run the transistor lane read burst B without an error at tt and ff; at ss it read 56
+errors. The lane and block figures of the run, read from its bench logs (transistors, schematic,
+burst B of 127 PRBS7 bits):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors (bits read) | 0 (127) | 55 (121) | no value |
-| first good bit | 5 | 79 | no value |
-| phase error, worst sampler (UI) | -0.133 | 0.100 | no value |
-| eye width, all samplers (UI) | 0.29 | 0.03 | no value |
-| energy per bit, termination apart (pJ) | 0.119 | 0.098 | no value |
-| termination energy per bit (pJ) | 0.177 | 0.137 | no value |
+| bit errors (bits read) | 0 (127) | 56 (122) | 0 (127) |
+| first good bit | 5 | 128 | 5 |
+| phase error, worst sampler (UI) | -0.091 | 0.130 | 0.087 |
+| eye width, all samplers (UI) | 0.31 | 0.01 | 0.31 |
+| energy per bit, termination apart (pJ) | 0.121 | 0.100 | 0.156 |
+| termination energy per bit (pJ) | 0.177 | 0.137 | 0.222 |
 | DAC code for 3.5 GHz, ring deck | 435 | 791 | 211 |
-| Vref code, trim, phase_sel from the clock-path deck | 35, 6, 1 | 37, 9, 0 | no value |
+| Vref code, trim, phase_sel from the clock-path deck | 35, 8, 0 | 37, 9, 1 | 37, 9, 0 |
 | ring supply sensitivity (ppm/mV) | 79 | 412 | 41 |
 | gating deck: residual, sweep and dense data (UI) | 0.054, 0.033 | 0.349, 0.066 | 0.029, 0.045 |
 | gating deck: shortest clock pulse (UI) | 1.495 | 1.650 | 1.550 |
 | edge deck: transitions without a pulse | 0 of 94 | 5 of 94 | 0 of 94 |
 | lane model with the corner's deck figures: errors at 32 arrival phases | 0 | no passing setting | 0 |
-| elapsed time of the lane and blocks benches (s) | 2185, 1640 | 2087, 1596 | no value, 1671 |
+| elapsed time of the lane and blocks benches (s) | 2303, 1724 | 2168, 1662 | 2643, 1743 |
 
 `doc/lane_eye_tt.png` is the eye of burst B at tt from that run, folded on the recovered sampling
 instants (`bench/plots.py`). `doc/phase_trace_tt.png` sets the first sampling instant after each
