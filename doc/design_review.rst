@@ -311,7 +311,7 @@ offsets are from a script that the reviewer did not keep, and the unit tests in
      - The first correction landing at bit 7 or later (4.6 UI after the pulse plus the pulse's
        1 UI latency, 25% more at a slow corner).
      - Both rules fail.
-     - The clock path is shortened by 1 UI; the slip's place at every corner is not yet
+     - The clock path is shortened by 0.5 UI; the slip's place at every corner is not yet
        printed by a bench (listed under ``training`` in ``signoff/pending``).
 
 The reviewer's further conditions stand in ``signoff/pending`` under ``logic``: a register and a
