@@ -273,9 +273,9 @@ The plan's word aligner places payload bit 0 three bits after the first 0-to-1 t
 follows idle. In the transistor lane the first correction of a burst reaches the samplers near
 preamble bit 5, where it decided bit 5 twice and moved the payload a bit late. The changed rule
 places payload bit 0 after the first 1-to-0 that comes within three bits of that 0-to-1, and
-three bits after the 0-to-1 when none does. A reviewer who saw only the specification and the
-change applied both rules to every single event in the preamble and to the cases below; the
-offsets are from a script that the reviewer did not keep, and the unit tests in
+three bits after the 0-to-1 when none does. The change was reviewed against the specification
+alone, with no other part of the design: both rules were applied to every single event in the
+preamble and to the cases below by a script that was not kept, and the unit tests in
 ``tests/test_bits.py`` repeat the single events under the final rule.
 
 .. list-table::
@@ -314,7 +314,7 @@ offsets are from a script that the reviewer did not keep, and the unit tests in
      - The clock path is shortened by 0.5 UI; the slip's place at every corner is not yet
        printed by a bench (listed under ``training`` in ``signoff/pending``).
 
-The reviewer's further conditions stand in ``signoff/pending`` under ``logic``: a register and a
+The review's further conditions stand in ``signoff/pending`` under ``logic``: a register and a
 bench count of bursts whose run of 1s is not two bits long, no runt clock at a sampler during the
 first correction, the re-arming of the aligner after a burst and the shortest idle gap, bursts
 that start at each of the 16 places of the 8:16 word, and back-to-back bursts with gaps of 0, 1,
