@@ -39,7 +39,7 @@ def edge_deck(stop, rail):
     return f"""edge detector at slicer level
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp

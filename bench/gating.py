@@ -41,7 +41,7 @@ def ring_deck(stop, code, gate_en, probes, vdd):
     return f"""gated ring, edge detector and ring dac
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 .include pattern.spice
 

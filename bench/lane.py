@@ -133,7 +133,7 @@ def lane_deck(stop, rail):
     return f"""macgate lane at 14 Gb/s
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 .include spice/macgate_rx.sp
 .include bench/models/dram_driver.sp
@@ -220,11 +220,10 @@ def calibrate(folder, run_deck, vdd, dac_code, rail):
 
     The position stands in for the trainer until the logic exists. It moves the mean sampling
     phase of burst A's payload, taken on the circle of the slicer's bit grid, to the middle of
-    the bit. The middle of burst A's passing arc (position_scan) is not used: burst A's 32 bits
-    hold no run longer than four against burst B's seven, so its arc reaches further left than
-    burst B's (in a schematic lane at tt run outside signoff, burst A passed at positions 15 to
-    28 and burst B at 21 to 26, while the mean phase gave 24).
-    The scan still reports how many positions pass burst A and whether the chosen one does.
+    the bit. The middle of burst A's passing arc (position_scan) is not used, because burst A's
+    32 bits hold no run longer than four against burst B's seven, so its arc reaches further
+    than burst B's. The scan still reports how many positions pass burst A and whether the
+    chosen one does.
     """
     plan = schedule(with_burst_b=False)
     codes = {"vref_code": 32, "dac_code": dac_code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}

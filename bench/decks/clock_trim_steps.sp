@@ -1,7 +1,7 @@
 clock_trim phase steps, skew and power against a running ring
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 * rail that runs the ring near 3.5 GHz, picked by the corner's cfactor since the header names no corner

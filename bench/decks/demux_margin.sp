@@ -1,7 +1,7 @@
 demux bit order, power and setup and hold margins
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 .param ui=71.43p tper={4*ui} t0=50p tq=25p tr=8p rclk={400*rfactor} rq={2k*rfactor}

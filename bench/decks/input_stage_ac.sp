@@ -1,7 +1,7 @@
 input_stage small-signal gain and bandwidth at the vref operating point
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 input_stage rise and fall delays on symmetric edges
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 * source levels that give vdd and 0.4 vdd at the pad against the 60 ohm termination

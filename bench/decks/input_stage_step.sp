@@ -1,7 +1,7 @@
 input_stage data edges from the dram model through the channel
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp

@@ -1,7 +1,7 @@
 pad_term termination resistance and pad capacitance
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 vddq vddq 0 {vdd}

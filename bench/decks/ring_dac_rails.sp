@@ -1,7 +1,7 @@
 ring_dac_rails: replica and trim rails against the ring rail, load step and power
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 .param ui=71.43p

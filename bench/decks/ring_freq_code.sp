@@ -1,7 +1,7 @@
 ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0

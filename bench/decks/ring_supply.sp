@@ -1,7 +1,7 @@
 ring_supply: ring frequency at a fixed code against a 10 mv supply step
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 * a code near 3.5 ghz at each corner, picked by the corner's passive factor

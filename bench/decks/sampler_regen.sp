@@ -1,7 +1,7 @@
 sampler regeneration, clock to q, power and polarity check
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 .param ui=71.43p tper={4*ui} t0=150p vcm=0.5 rsrc={200*rfactor}

@@ -1,7 +1,7 @@
 vref_dac levels, power and settling
 .include header.spice
 .include cells.spice
-* KLU solves matrices of this size in half the time of the default solver, with the same figures
+* KLU sparse solver
 .option klu
 
 vdd vdd 0 {vdd}

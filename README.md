@@ -25,7 +25,7 @@ A driver holds the gated ring's rail, which carries 1 pF of decoupling, at the m
 voltage, so a hold or force changes the gated ring's current but not its rail. The edge
 detector's delay cells and the trim's delay cells run from unity-gain buffered copies of the same
 voltage, so their delays stay fixed fractions of a UI. The edge detector's cells are unlatched
-inverters of 1/8 UI, which pass an isolated bit of 0.6 UI. Every data transition makes a pulse;
+inverters of 1/8 UI, sized to pass an isolated bit of 0.6 UI. Every data transition makes a pulse;
 the ring captures a Gray-coded window of its forced phases at the pulse's edge, and a second
 pulse one ring stage later holds the sampling stage that is due and forces the stage before it.
 The due sampling phase then lands a fixed delay after the data transition whether the ring was
