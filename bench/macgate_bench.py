@@ -23,8 +23,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import edge_pulses, gating, lane  # noqa: E402
-from model import clock_trim, parameters as model_parameters  # noqa: E402
+from bench import edge_pulses, gating, lane, sampler_offsets  # noqa: E402
+from model import clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 
 DECKS = ROOT / "bench" / "decks"
@@ -46,6 +46,8 @@ BLOCK_DECKS = [
     "ring_supply.sp",
     "clock_trim_steps.sp",
     "dram_edge.sp",
+    "ring_stage_noise.sp",
+    "sampler_aperture.sp",
 ]
 
 # signoff runs the three corners of both benches at once: three lanes of one ngspice run at a time
@@ -126,12 +128,23 @@ def stage_blocks(folder):
     def block(file_name):
         return run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3])
 
+    def offsets():
+        if not os.environ.get("SIGNOFF_VTHSIGMA"):
+            raise BenchError("no corner parameter vthsigma (SIGNOFF_VTHSIGMA unset)")
+        try:
+            return sampler_offsets.sampler_offsets(folder / "sampler_offsets", run_deck,
+                                                   Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                                                   float(os.environ["SIGNOFF_VTHSIGMA"]), vdd)
+        except sampler_offsets.OffsetError as fault:
+            raise BenchError(f"sampler offsets: {fault}") from None
+
     # the edge deck slices at the Vref that the model trains with this corner's plan values
     vref_code = model_training({})[1].vref_code
 
     with ThreadPoolExecutor(BLOCK_JOBS) as pool:
         ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
-        jobs = [pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
+        jobs = ([pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
+                + [pool.submit(offsets)])
         code, found = ring.result()
         jobs.append(pool.submit(gating.gating_law, folder / "gating", run_deck, code, vdd))
         jobs.append(pool.submit(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd,
@@ -140,6 +153,12 @@ def stage_blocks(folder):
         figures.update(found)
         for job in jobs:
             figures.update(job.result())
+    if figures.get("sampler_aperture_found") != 1:
+        # a flip outside the search leaves the aperture on its end, which is no measurement
+        print("macgate_bench: the aperture deck found no decision flip within 32 ps of the clock edge, "
+              "so sampler_aperture_ps is left out", file=sys.stderr)
+        for name in ("sampler_aperture_ps", "sampler_aperture_rise_ps", "sampler_aperture_fall_ps"):
+            figures.pop(name, None)
     figures.update(stage_model(figures))
     figures["blocks_elapsed_s"] = time.time() - started
     return figures
@@ -157,16 +176,55 @@ def model_training(figures):
 
 
 def stage_model(figures):
-    """The lane model with this corner's block figures: trained, then burst B at 32 arrival phases."""
+    """The lane model with this corner's block figures: trained, then burst B at 32 arrival phases,
+    and the timing rows from the same runs."""
+    try:
+        fitted = input_stage.fitted_figures(figures)
+    except model_parameters.ParameterError as fault:
+        print(f"macgate_bench: model: the input stage response was not fitted: {fault}", file=sys.stderr)
+        return {"model_training_passing_places": 0}
+    figures = {**figures, **fitted}
     try:
         parameters, found = model_training(figures)
     except BenchError as fault:
         # no model_errors_max is printed, so its row fails with the reason in the log
         print(f"macgate_bench: {fault}", file=sys.stderr)
-        return {"model_training_passing_places": 0}
-    rows = lane_model.sweep(parameters, found.place, found.vref_code)
-    return {"model_training_passing_places": sum(found.places), "model_trained_position": found.place,
-            "model_vref_code": found.vref_code, **lane_model.summary(rows)}
+        print(f"macgate_bench: {', '.join(margin.INPUTS)} not computed: the model found no trained setting",
+              file=sys.stderr)
+        return {**fitted, "model_training_passing_places": 0}
+    rows, eyes = margin.sweep(parameters, found.place, found.vref_code)
+    return {**fitted, "model_training_passing_places": sum(found.places),
+            "model_trained_position": found.place, "model_vref_code": found.vref_code,
+            **lane_model.summary(rows), **model_timing(figures, parameters, eyes)}
+
+
+def model_timing(figures, parameters, eyes):
+    """Timing margin and sampling errors after equal bits; a figure whose block inputs or eyes are
+    missing is left out with its reason on stderr."""
+    wanted = []
+    for name, inputs in margin.INPUTS.items():
+        missing = [item for item in inputs if item not in figures]
+        if missing:
+            print(f"macgate_bench: {name} not computed: the blocks gave no {', '.join(missing)}", file=sys.stderr)
+        else:
+            wanted.append(name)
+    if not wanted:
+        return {}
+
+    low = None
+    if "cid64_error_ui" in wanted:
+        try:
+            low = margin.low_supply_eyes(parameters)
+        except clock_trim.TrainingError as fault:
+            print(f"macgate_bench: cid64_error_ui not computed: at {margin.CID_SUPPLY} V {fault}", file=sys.stderr)
+            wanted.remove("cid64_error_ui")
+    result = {}
+    for name in wanted:
+        try:
+            result.update(margin.timing_figures(parameters, eyes, low, (name,)))
+        except margin.MarginError as fault:
+            print(f"macgate_bench: {name} not computed: {fault}", file=sys.stderr)
+    return result
 
 
 def stage_lane(folder):

@@ -258,3 +258,22 @@ Lane model
    0.5 UI. Fix: the windows are measured in ring intervals, not in UI.
 #. **Phase trace dominated by ISI.** Placed against each bit's own centre, the trace showed the
    narrowed isolated bits. Fix: each instant is placed against the folded eye's centre.
+
+Logic and frequency loop
+------------------------
+
+Timing figures below are estimates from placement only, on the ASAP7 slow Liberty corner with
+ideal clocks, made while the modules were written. The routed flow has not been run.
+
+#. **Word aligner too deep for clk_rx.** Finding the preamble's transitions among eight new bits,
+   picking the first and starting the burst in one cycle did not fit 535 ps. Fix: three pipeline
+   stages, one for each step (+22.8 ps).
+#. **Window evaluation too deep for clk_ctrl.** The count comparison, the gain multiply and the
+   code update in one cycle gave -1849 ps at 1143 ps. Fix: the evaluation is spread over several
+   cycles and 16 cycles are skipped after each code change. The loop alone still reads -272 ps,
+   on one unbuffered net of 55 loads, which the flow's repair is expected to fix.
+#. **Ring deck at 0 C.** The ring deck's transient could not find its first point at tt and 0 C:
+   its rails were held by initial conditions at a guess from rfactor (0.45 V against 0.536 V).
+   Fix: the rails start from an operating point at code 512. At ss and 0 C that operating point
+   itself failed under the KLU solver and converges without it, so the ring deck no longer uses
+   KLU (it saved this deck no time).

@@ -29,6 +29,11 @@ class LaneParameters:
     pad_term_ohm_mid, pad_term_cap_ff: termination and pad load, 60 ohm and 200 fF.
     input_stage_gain, input_stage_bw_ghz: 3 V/V and 8 GHz from outp - outn against pad - vref,
         two equal poles.
+    input_stage_degeneration_zero_ghz, input_stage_degeneration_pole_ghz: zero and pole of the
+        source degeneration, fitted to the AC deck's response; a zero of 0 leaves them out.
+    input_stage_amplifier_pole_ghz, input_stage_amplifier_poles: the amplifier's own equal poles
+        and their count, fitted with the degeneration; a pole of 0 places them so that the stage
+        is 3 dB down at input_stage_bw_ghz, which with the defaults is the two-pole response.
     input_stage_swing_mv: limit of outp - outn either side, 400 mV; the step deck's swing
         figure (the pattern's amplitude) stands in for it.
     input_stage_data_delay_ps: slicer crossing to the CMOS data at the edge detector, pending
@@ -51,6 +56,12 @@ class LaneParameters:
         phase to the sampling clock, in UI, uniform 1/32 UI steps pending a deck.
     sampler_aperture_ps: decision instant after the clock crossing, pending a deck (0).
     sampler_offset_mv: input offset of each sampler, pending the mismatch seeds (0).
+    sampler_offset_sigma_mv: spread of the sampler offset over the mismatch seeds, 10 mV in the plan.
+    ring_stage_jitter_ps: random timing jitter of one ring stage from its .noise, 0.1 ps in the plan.
+    edge_path_jitter_ps: random jitter that the input stage and edge detector add to a correction,
+        0.2 ps in the plan; no deck measures it yet.
+    ring_dac_lsb_ppm: ring frequency step of one DAC code, 1000 ppm or less in the plan.
+    ring_supply_ppm_per_mv: ring frequency against supply at a fixed code, 150 ppm/mV in the plan.
     """
 
     vdd: float = 0.70
@@ -61,6 +72,10 @@ class LaneParameters:
     pad_term_cap_ff: float = 200.0
     input_stage_gain: float = 3.0
     input_stage_bw_ghz: float = 8.0
+    input_stage_degeneration_zero_ghz: float = 0.0
+    input_stage_degeneration_pole_ghz: float = 0.0
+    input_stage_amplifier_pole_ghz: float = 0.0
+    input_stage_amplifier_poles: int = 2
     input_stage_swing_mv: float = 400.0
     input_stage_data_delay_ps: float = 10.0
     edge_detector_delay_ps: float = 1e12 * UNIT_INTERVAL
@@ -74,6 +89,11 @@ class LaneParameters:
     clock_trim_delay_ui: tuple = _uniform_trim()
     sampler_aperture_ps: float = 0.0
     sampler_offset_mv: tuple = (0.0,) * SAMPLERS
+    sampler_offset_sigma_mv: float = 10.0
+    ring_stage_jitter_ps: float = 0.1
+    edge_path_jitter_ps: float = 0.2
+    ring_dac_lsb_ppm: float = 1000.0
+    ring_supply_ppm_per_mv: float = 150.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -91,6 +111,11 @@ class LaneParameters:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"{name} = {getattr(self, name)} is not positive")
+        not_negative = ("sampler_offset_sigma_mv", "ring_stage_jitter_ps", "edge_path_jitter_ps",
+                        "ring_dac_lsb_ppm", "ring_supply_ppm_per_mv")
+        for name in not_negative:
+            if getattr(self, name) < 0:
+                raise ParameterError(f"{name} = {getattr(self, name)} is negative")
         if not 0 <= self.gating_residual_max_ui < 0.5:
             raise ParameterError(f"gating_residual_max_ui = {self.gating_residual_max_ui} is outside 0 to 0.5 UI")
 

@@ -19,20 +19,22 @@ Nbleed_n2 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that
 Nbleed_n3 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
 Nbleed_n4 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
 Nbleed_n5 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Npad1 pre_n pad tail vss nmos_lvt l=20n nfin=16 $ 96 fins per side at 2 uA each give gm/id near 21 and leave the tail 0.2 V of headroom
-Npad2 pre_n pad tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Npad3 pre_n pad tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Npad4 pre_n pad tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Npad5 pre_n pad tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Npad6 pre_n pad tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Nref1 pre_p vref tail vss nmos_lvt l=20n nfin=16 $ 96 fins per side at 2 uA each give gm/id near 21 and leave the tail 0.2 V of headroom
-Nref2 pre_p vref tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Nref3 pre_p vref tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Nref4 pre_p vref tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Nref5 pre_p vref tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Nref6 pre_p vref tail vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
-Ntail1 tail nbias vss vss nmos_lvt l=40n nfin=80 $ 400 uA in two halves, 160 fins stay saturated with the tail near 0.15 V when pad is low
-Ntail2 tail nbias vss vss nmos_lvt l=40n nfin=80 $ second half of the 400 uA tail
+Npad1 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ 96 fins per side at 2 uA each give gm/id near 21 and leave the tail 0.2 V of headroom
+Npad2 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Npad3 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Npad4 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Npad5 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Npad6 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Nref1 pre_p vref tail_ref vss nmos_lvt l=20n nfin=16 $ 96 fins per side at 2 uA each give gm/id near 21 and leave the tail 0.2 V of headroom
+Nref2 pre_p vref tail_ref vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Nref3 pre_p vref tail_ref vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Nref4 pre_p vref tail_ref vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Nref5 pre_p vref tail_ref vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Nref6 pre_p vref tail_ref vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
+Ntail1 tail_pad nbias vss vss nmos_lvt l=40n nfin=80 $ 200 uA under each side at balance; with pad low this side leaves saturation, which only limits a swing far past the slicer
+Ntail2 tail_ref nbias vss vss nmos_lvt l=40n nfin=80 $ the other side's 200 uA
+Rdegen tail_pad tail_ref {700*rfactor} $ cuts the stage's low-frequency gain from 54 to 24 at tt, 1.7 to 2.7 dB of peaking over the corners
+Cdegen tail_pad tail_ref {60f*cfactor} $ zero at 3.8 GHz, so the stage lifts the channel's loss near 7 GHz
 
 * second stage
 Rgain_p vdd gain_p {1.6k*rfactor} $ 115 uA per side puts the common mode near 0.5 V
@@ -105,7 +107,8 @@ Nload2_n load2 data_b vss vss nmos_lvt l=20n nfin=2 $ copy of the other edge det
 * wire loads
 Cw_nbias nbias vss {wirecap*cfactor}
 Cw_pbias pbias vss {wirecap*cfactor}
-Cw_tail tail vss {wirecap*cfactor}
+Cw_tail_pad tail_pad vss {wirecap*cfactor}
+Cw_tail_ref tail_ref vss {wirecap*cfactor}
 Cw_pre_p pre_p vss {wirecap*cfactor}
 Cw_pre_n pre_n vss {wirecap*cfactor}
 Cw_tail2 tail2 vss {wirecap*cfactor}

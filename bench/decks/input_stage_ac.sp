@@ -62,5 +62,14 @@ let input_stage_peaking_db = 20*log10(vecmax(gain)/gain[0])
 let below = gain lt (gain[0]/sqrt(2))
 let input_stage_bw_ghz = vecmin(real(frequency) + 1e15*(1 - below))/1e9
 print input_stage_gain input_stage_bw_ghz input_stage_peaking_db
+
+* magnitude against the 100 MHz gain, and phase, at fixed frequencies for the lane model's fit
+let relative_db = db(gain/gain[0])
+let phase_rad = cph(v(outp) - v(outn))
+let relative_deg = (phase_rad - phase_rad[0])*180/pi
+foreach f 1 2 3 4 5 6 7 8 10 12 14 16 18 20 25 30 35 40
+  meas ac input_stage_db_{$f}ghz find relative_db at={$f}e9
+  meas ac input_stage_deg_{$f}ghz find relative_deg at={$f}e9
+end
 .endc
 .end

@@ -1,8 +1,7 @@
 ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
 .include header.spice
 .include cells.spice
-* KLU sparse solver
-.option klu
+* no KLU: its operating point fails on slow devices at 0 C, and it saves this deck no time
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0
 .param railic={0.45+0.1*(rfactor-1)}
@@ -62,6 +61,14 @@ Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 set slope = "0.135e-3"
 set gain = "2e6"
 set stop = "1.8e-9"
+
+* the rails start from an operating point at code 512: a guess from rfactor alone, held by the
+* initial conditions, leaves the transient's first point unsolvable on a cold tt corner
+alterparam b9=1
+reset
+op
+let railop = v(rail)
+alterparam railic = $&railop
 foreach code 512 200 820 1023
   let c = $code
   let k = 0

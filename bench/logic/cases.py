@@ -1,0 +1,272 @@
+from dataclasses import replace
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge
+
+from bench.fll_tb.ring_clock import RingClock
+from bench.logic import lane_source
+from model import lane as lane_model
+from model import parameters as model_parameters
+from model.prbs import prbs7
+from model.ring_frequency import RingCurve
+
+CONTROL = 0x00
+STATUS = 0x01
+TRAINED = 0x04
+CHECK_BITS = 0x07
+
+START_CALIBRATION = 1 << 0
+ODT_EN = 1 << 2
+
+# clk_ctrl cycles from the start of calibration that any case may take: the lock limit of 50 us
+# and a training search of 128 bursts
+RUN_CYCLES = 60000
+READ_SPACING = 96
+READ_LEAD = 8
+
+# the ring of the plan: 3.5 GHz near mid-code, 4.0 GHz reachable
+PLAN_RING = RingCurve((200, 512, 820, 1023), (2.95e9, 3.5e9, 4.0e9, 4.3e9), 0.70)
+
+
+def shifted(curve, factor):
+    return RingCurve(curve.codes, tuple(frequency * factor for frequency in curve.frequencies), curve.vdd)
+
+
+def lane_parameters(lock_shift_ui=0.0, **values):
+    parameters = model_parameters.corner_like("tt")
+    return replace(parameters, gating_lock_ui=parameters.gating_lock_ui + lock_shift_ui, **values)
+
+
+class Bench:
+    """macgate_ctrl around the model's ring and lane, with a controller that reads training bursts."""
+
+    def __init__(self, dut, curve=PLAN_RING, lane=None):
+        self.dut = dut
+        self.ring = RingClock(dut, curve, watched=())
+        self.lane = lane_parameters() if lane is None else lane
+        self.reads = 0
+        self.words = []
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.rxd.value = 0xFF
+        dut.rd_expect.value = 0
+        dut.csr_addr.value = 0
+        dut.csr_wdata.value = 0
+        dut.csr_we.value = 0
+        cocotb.start_soon(self.ring.run(RUN_CYCLES))
+        cocotb.start_soon(self._collect_words())
+        for _ in range(8):
+            await RisingEdge(dut.clk_ctrl)
+        dut.rst_n.value = 1
+        for _ in range(8):
+            await RisingEdge(dut.clk_ctrl)
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ctrl)
+        dut.csr_addr.value, dut.csr_wdata.value, dut.csr_we.value = address, data, 1
+        await FallingEdge(dut.clk_ctrl)
+        dut.csr_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ctrl)
+        dut.csr_addr.value = address
+        await FallingEdge(dut.clk_ctrl)
+        await FallingEdge(dut.clk_ctrl)
+        return int(dut.csr_rdata.value)
+
+    async def _collect_words(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_ctrl)
+            if dut.word_valid.value.is_resolvable and int(dut.word_valid.value):
+                self.words.append(int(dut.word.value))
+
+    def setting(self):
+        dut = self.dut
+        return 16 * int(dut.phase_sel.value) + int(dut.trim.value), int(dut.vref_code.value)
+
+    async def send(self, bits):
+        """rd_expect for one clk_ctrl cycle, then the decisions on rxd, 8 on each clk_rx cycle."""
+        dut = self.dut
+        await FallingEdge(dut.clk_ctrl)
+        dut.rd_expect.value = 1
+        await FallingEdge(dut.clk_ctrl)
+        dut.rd_expect.value = 0
+        for _ in range(READ_LEAD):
+            await FallingEdge(dut.clk_ctrl)
+        for value in lane_source.rxd_words(bits):
+            await RisingEdge(dut.clk_rx)
+            dut.rxd.value = value
+        await RisingEdge(dut.clk_rx)
+        dut.rxd.value = 0xFF
+        self.reads += 1
+
+    async def read_burst_b(self):
+        place, vref_code = self.setting()
+        await self.send(lane_source.burst_b_decisions(self.lane, place, vref_code))
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_ctrl)
+
+    async def calibrate(self):
+        """Start calibration and serve training reads until it ends, within the run's length."""
+        dut = self.dut
+        await self.write(CONTROL, START_CALIBRATION | ODT_EN)
+        spent = 0
+        while spent < RUN_CYCLES - 2 * READ_SPACING:
+            if int(dut.cal_fail.value) or int(dut.train_done.value):
+                return True
+            if int(dut.fll_lock.value):
+                await self.read_burst_b()
+                await self.cycles(READ_SPACING)
+                spent += READ_SPACING + READ_LEAD + 24
+            else:
+                await self.cycles(16)
+                spent += 16
+        return False
+
+    async def trained(self):
+        value = await self.read(TRAINED)
+        return value & 0x1F, (value >> 8) & 0x3F
+
+
+def expected_training(parameters):
+    found = lane_model.train(parameters)
+    return found.place, found.vref_code
+
+
+@cocotb.test()
+async def calibration_trains_on_the_model(dut):
+    """The FLL locks on the plan's ring and the trainer finds the model's own trained setting."""
+    bench = Bench(dut)
+    await bench.start()
+    assert await bench.calibrate(), "calibration neither finished nor failed within the run"
+    assert int(dut.cal_fail.value) == 0, "calibration failed on the plan's ring and lane"
+    assert int(dut.train_done.value) == 1
+    assert await bench.trained() == expected_training(bench.lane)
+
+
+@cocotb.test()
+async def eye_centred_on_position_zero(dut):
+    """The passing arc wraps through position 0 (finding R3)."""
+    lane = lane_parameters(lock_shift_ui=12 / 32)
+    place, _ = expected_training(lane)
+    assert place in (0, 1, 31), f"the shifted model trains at {place}, not around 0"
+    bench = Bench(dut, lane=lane)
+    await bench.start()
+    assert await bench.calibrate()
+    assert int(dut.cal_fail.value) == 0
+    assert await bench.trained() == expected_training(lane)
+
+
+@cocotb.test()
+async def eye_centred_on_position_31(dut):
+    """The passing arc wraps through position 31 (finding R3)."""
+    lane = lane_parameters(lock_shift_ui=13 / 32)
+    place, _ = expected_training(lane)
+    assert place in (30, 31, 0), f"the shifted model trains at {place}, not around 31"
+    bench = Bench(dut, lane=lane)
+    await bench.start()
+    assert await bench.calibrate()
+    assert int(dut.cal_fail.value) == 0
+    assert await bench.trained() == expected_training(lane)
+
+
+async def saturating(dut, factor, end):
+    bench = Bench(dut, curve=shifted(PLAN_RING, factor))
+    await bench.start()
+    assert await bench.calibrate(), "calibration hung with the ring out of the DAC's range"
+    assert int(dut.cal_fail.value) == 1
+    failed_at = len(bench.ring.dac_codes)
+    await bench.cycles(2048)
+    assert int(dut.gate_en.value) == 0, "gate_en held after cal_fail"
+
+    # the code stays at the end that the loop ran into, with no wrap to the other end
+    codes = np.asarray(bench.ring.dac_codes[failed_at:])
+    assert codes.size > 1000
+    assert np.all(np.abs(codes - end) <= 3), f"dac_code reached {codes.min()} to {codes.max()} after cal_fail (finding R8)"
+
+
+@cocotb.test()
+async def ring_too_slow_at_every_code(dut):
+    """The FLL saturates at the top of the DAC: cal_fail, bus released (finding R8)."""
+    await saturating(dut, 0.75, 1023)
+
+
+@cocotb.test()
+async def ring_too_fast_at_every_code(dut):
+    """The FLL saturates at the bottom of the DAC: cal_fail, bus released (finding R8)."""
+    await saturating(dut, 1.5, 0)
+
+
+@cocotb.test()
+async def training_finds_no_passing_point(dut):
+    """Every sampler offset far beyond the eye: training fails with cal_fail and a released bus."""
+    lane = lane_parameters(sampler_offset_mv=(900.0, 900.0, 900.0, 900.0))
+    bench = Bench(dut, lane=lane)
+    await bench.start()
+    assert await bench.calibrate(), "calibration hung with no passing setting"
+    assert int(dut.cal_fail.value) == 1
+    await bench.cycles(64)
+    assert int(dut.gate_en.value) == 0
+
+
+@cocotb.test()
+async def reads_closer_than_one_window(dut):
+    """Reads every 2 us during the search still let the FLL reach and keep lock (finding R7)."""
+    bench = Bench(dut)
+    await bench.start()
+    await bench.write(CONTROL, START_CALIBRATION | ODT_EN)
+    locked_at = None
+    for cycle in range(0, 52000, 1750):
+        await bench.read_burst_b()
+        await bench.cycles(1750 - READ_LEAD - 24)
+        if locked_at is None and int(dut.fll_lock.value):
+            locked_at = cycle
+        if locked_at is not None:
+            assert int(dut.fll_lock.value) == 1, "lock lost between reads"
+    assert locked_at is not None, "no lock with a read every 2 us"
+
+
+@cocotb.test()
+async def received_words_after_training(dut):
+    """After training, burst B comes out of the FIFO as the PRBS7 payload, 16 bits a word."""
+    bench = Bench(dut)
+    await bench.start()
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    bench.words.clear()
+    await bench.read_burst_b()
+    await bench.cycles(READ_SPACING)
+    payload = np.concatenate([prbs7(), [1]])
+    expected = [int(payload[16 * k:16 * k + 16] @ (1 << np.arange(16))) for k in range(8)]
+    assert bench.words[-8:] == expected
+    status = await bench.read(STATUS)
+    assert status & 1, "fll_lock clear in the status register"
+
+
+@cocotb.test()
+async def acquisition_timeout(dut):
+    """rd_expect with no burst raises burst_timeout; the next burst is still received."""
+    bench = Bench(dut)
+    await bench.start()
+    assert await bench.calibrate()
+    await FallingEdge(dut.clk_ctrl)
+    dut.rd_expect.value = 1
+    await FallingEdge(dut.clk_ctrl)
+    dut.rd_expect.value = 0
+    seen = False
+    for _ in range(400):
+        await RisingEdge(dut.clk_ctrl)
+        seen = seen or bool(int(dut.burst_timeout.value))
+    assert seen, "no burst_timeout without a burst"
+    bench.words.clear()
+    await bench.read_burst_b()
+    await bench.cycles(READ_SPACING)
+    assert len(bench.words) == 8

@@ -1,0 +1,181 @@
+`timescale 1ps/1ps
+
+module trainer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       burst_done,
+  input  logic [7:0] burst_errors,
+  input  logic       burst_timeout,
+  output logic [4:0] position,
+  output logic [5:0] vref_code,
+  output logic       busy,
+  output logic       done,
+  output logic       fail,
+  output logic [4:0] trained_position,
+  output logic [5:0] trained_vref
+);
+
+  localparam logic [5:0] VREF_NOMINAL = 6'd32;
+
+  typedef enum logic [1:0] {IDLE, MEASURE, ARC, CLOSE} step_t;
+  typedef enum logic [1:0] {PHASE_FIRST, VREF, PHASE_FINAL} scan_t;
+
+  step_t      step;
+  scan_t      scan;
+  logic [5:0] index;
+
+  // longest passing run so far, as clock_trim's search keeps it
+  logic [5:0] run_start, best_start;
+  logic [6:0] run_length, best_length, lead_length;
+
+  logic       circular;
+  logic [6:0] settings;
+  logic       passing;
+  logic       last_setting;
+
+  logic [6:0] wrap_length;
+  logic       use_wrap;
+  logic [6:0] arc_start, arc_length;
+  logic [6:0] arc_start_held, arc_length_held;
+  logic [5:0] middle;
+  logic [5:0] midpoint;
+
+  assign circular = scan != VREF;
+  assign settings = circular ? 7'd32 : 7'd64;
+  assign passing = burst_errors == 8'd0;
+  assign last_setting = {1'b0, index} == settings - 7'd1;
+
+  // The circular search's second lap can only lengthen the run that ends on the last
+  // setting, by the passing run at the start, so it is done here in one step.
+  assign wrap_length = run_length + lead_length;
+  assign use_wrap = circular && run_length != 0 && best_length != settings
+                    && wrap_length > best_length;
+  assign arc_start = use_wrap ? settings - run_length : {1'b0, best_start};
+  assign arc_length = use_wrap ? wrap_length : best_length;
+  assign middle = 6'(arc_start_held + ((arc_length_held - 7'd1) >> 1));
+
+  // every setting passing leaves the arc without an edge, and position 0 is taken
+  assign midpoint = !circular ? middle
+                    : (arc_length_held == settings) ? 6'd0
+                    : {1'b0, middle[4:0]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step <= IDLE;
+      scan <= PHASE_FIRST;
+      index <= '0;
+      run_start <= '0;
+      run_length <= '0;
+      best_start <= '0;
+      best_length <= '0;
+      lead_length <= '0;
+      arc_start_held <= '0;
+      arc_length_held <= '0;
+      position <= '0;
+      vref_code <= VREF_NOMINAL;
+      busy <= 1'b0;
+      done <= 1'b0;
+      fail <= 1'b0;
+      trained_position <= '0;
+      trained_vref <= VREF_NOMINAL;
+    end else if (start) begin
+      step <= MEASURE;
+      scan <= PHASE_FIRST;
+      index <= '0;
+      run_length <= '0;
+      best_start <= '0;
+      best_length <= '0;
+      lead_length <= '0;
+      position <= '0;
+      vref_code <= VREF_NOMINAL;
+      busy <= 1'b1;
+      done <= 1'b0;
+      fail <= 1'b0;
+    end else if (busy && burst_timeout) begin
+      step <= IDLE;
+      position <= trained_position;
+      vref_code <= trained_vref;
+      busy <= 1'b0;
+      fail <= 1'b1;
+    end else begin
+      case (step)
+        MEASURE: begin
+          if (burst_done) begin
+            // passing runs
+            if (passing) begin
+              if (run_length == 0)
+                run_start <= index;
+              run_length <= run_length + 7'd1;
+              if (run_length + 7'd1 > best_length) begin
+                best_start <= (run_length == 0) ? index : run_start;
+                best_length <= run_length + 7'd1;
+              end
+              if (lead_length == {1'b0, index})
+                lead_length <= lead_length + 7'd1;
+            end else begin
+              run_length <= '0;
+            end
+
+            // next setting
+            if (last_setting) begin
+              step <= ARC;
+            end else begin
+              index <= index + 6'd1;
+              if (circular)
+                position <= position + 5'd1;
+              else
+                vref_code <= vref_code + 6'd1;
+            end
+          end
+        end
+
+        ARC: begin
+          step <= CLOSE;
+          arc_start_held <= arc_start;
+          arc_length_held <= arc_length;
+        end
+
+        CLOSE: begin
+          index <= '0;
+          run_length <= '0;
+          best_start <= '0;
+          best_length <= '0;
+          lead_length <= '0;
+          if (arc_length_held == 0) begin
+            step <= IDLE;
+            position <= trained_position;
+            vref_code <= trained_vref;
+            busy <= 1'b0;
+            fail <= 1'b1;
+          end else begin
+            step <= MEASURE;
+            case (scan)
+              PHASE_FIRST: begin
+                scan <= VREF;
+                position <= midpoint[4:0];
+                vref_code <= '0;
+              end
+              VREF: begin
+                scan <= PHASE_FINAL;
+                position <= '0;
+                vref_code <= midpoint;
+              end
+              default: begin
+                step <= IDLE;
+                position <= midpoint[4:0];
+                trained_position <= midpoint[4:0];
+                trained_vref <= vref_code;
+                busy <= 1'b0;
+                done <= 1'b1;
+              end
+            endcase
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule

@@ -40,6 +40,67 @@ law, trim and samplers) closes the same loop in seconds. The blocks bench feeds 
 deck figures, trains it over the 32 phase positions and reads burst B at 32 arrival phases
 (`python3 -m model.lane --help`).
 
+## Logic
+
+`macgate_ctrl` (SystemVerilog in `rtl/`, one module a file) runs the slice from the controller's
+875 MHz clock. `deser16` turns the demultiplexer's eight bits per clk_rx cycle into 16-bit words
+and aligns them on the preamble by the rule above, with `burst_words` words to a burst. It counts
+bursts whose run of 1s before the closing 0 is not two bits (`preamble faults`) and re-arms at the
+first 0 after a burst, so back-to-back bursts are found with no idle gap. `rx_fifo` carries each
+word with its first and last flags to clk_ctrl through Gray-coded pointers. `prbs7` compares
+every payload bit with its own generator from the register's seed and counts the errors of each
+burst.
+
+The frequency loop (`fll`) counts clk_rx cycles in a 4-bit Gray counter, the only clk_rx logic
+that runs before lock, and adds the count seen on each clk_ctrl cycle to its window only when no
+read was expected or in progress on that cycle and its neighbours, so reads closer than one window
+still let it reach and keep lock. The 16-bit code (10 integer and 6 fraction bits) follows a
+binary search of the integer bits with windows of 256 clk_ctrl cycles, four proportional steps of
+4096 cycles whose gain the loop measures from its own steps, and checks of 8192 cycles until the
+count is within two of its expected value (122 ppm). After lock it keeps tracking with 8192-cycle
+windows of idle time. `mash2` adds the second-order dither of the fraction bits and clamps the sum
+to 0 to 1023, so a loop saturated at either end of the DAC never wraps its code.
+
+`burst_seq` holds the receive logic in reset until the loop has locked and for `settle_cycles`
+after every phase_sel change, arms on rd_expect (gate_en high, the loop held), and times out a
+burst whose first or last word does not come. `trainer` runs on training bursts of PRBS7: every
+phase position (16 x phase_sel + trim) at Vref code 32, the middle of the longest passing arc on
+the circular axis, then every Vref code there, the middle of the passing range, then the phase
+positions again at that Vref. A setting passes when its burst reads no error. A loop that
+saturates, a scan with no passing setting or a time-out ends calibration with cal_fail, gate_en
+low and the receive logic in reset, never a hang.
+
+### Registers
+
+The register port runs on clk_ctrl. A write takes effect on the edge where csr_we is high, and
+csr_rdata carries the register at csr_addr one clk_ctrl cycle after the address. Unused bits and
+unused addresses read 0.
+
+| Address | Name | Access | Reset | Function |
+|---|---|---|---|---|
+| 0x00 | control | RW | 0x0004 | bit 0 start calibration and bit 1 start training (write 1, one-cycle pulse, read 0); bit 2 odt_en; bit 3 gate override; bit 4 gate_en under override; bit 5 manual position and Vref |
+| 0x01 | status | RO | 0x0000 | bit 0 fll_lock; bit 1 FLL searching; bit 2 FLL saturated; bit 3 train_done; bit 4 cal_fail; bit 5 burst_timeout; bit 6 calibration running; bit 7 FIFO overflow; bits 15:8 preamble fault count |
+| 0x02 | fll_code | RO | 0x8000 | FLL code, 10 integer and 6 fraction bits |
+| 0x03 | dac_code | RO | 0x0200 | dithered code at the DAC, bits 9:0 |
+| 0x04 | trained | RO | 0x2000 | bits 4:0 trained position (16 x phase_sel + trim); bits 13:8 trained Vref code |
+| 0x05 | applied | RO | 0x2000 | bits 3:0 trim, bit 4 phase_sel, bits 13:8 vref_code, as driven to the receiver |
+| 0x06 | burst_words | RW | 0x0008 | words per burst, 1 to 15, bits 3:0 |
+| 0x07 | check_bits | RW | 0x007F | payload bits compared per burst, bits 7:0 |
+| 0x08 | prbs_seed | RW | 0x007F | PRBS7 state before payload bit 0, bits 6:0 |
+| 0x09 | lock_timeout | RW | 0x1000 | FLL lock time-out in units of 16 clk_ctrl cycles (reset 65536 cycles, 74.9 us) |
+| 0x0A | acquisition_timeout | RW | 0x0080 | clk_ctrl cycles from rd_expect to the first word, and from the first word to the last, before a burst time-out |
+| 0x0B | training_timeout | RW | 0x1000 | time-out of the whole training in units of 1024 clk_ctrl cycles (reset 4.19 M cycles, 4.79 ms) |
+| 0x0C | settle_cycles | RW | 0x0010 | clk_ctrl cycles that the receive logic stays in reset after a phase_sel change, bits 7:0 |
+| 0x0D | burst_errors | RO | 0x0000 | bits 7:0 bit errors of the last completed burst (saturating at 255); bits 15:8 bits compared in it |
+| 0x0E | manual | RW | 0x2000 | bits 4:0 position and bits 13:8 Vref code used while control bit 5 is set |
+
+Start calibration searches the loop from scratch and starts the trainer once it has locked; start
+training runs the trainer alone after the loop has locked. burst_timeout and cal_fail are cleared
+by the next start. fll_lock stays set from the loop's check until the next start, or until
+tracking finds the DAC saturated, which also sets status bit 2 and cal_fail. The gate override
+sets gate_en directly for bench work, except after a failed calibration. trim, phase_sel and
+vref_code change only between bursts, whether from the trainer or from the manual register.
+
 ## Results
 
 <!-- results begin -->
