@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane plots channel clean
+.PHONY: test unit signoff lane logic fll plots channel clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -18,6 +18,13 @@ signoff:
 lane:
 	signoff sim $(CONFIG) lane --corner tt
 	$(PYTHON) bench/plots.py build/plots
+
+# the logic bench and the frequency loop at tt, each on its own
+logic:
+	signoff sim $(CONFIG) logic
+
+fll:
+	signoff sim $(CONFIG) fll --corner tt
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

@@ -39,8 +39,7 @@ def edge_deck(stop, rail):
     return f"""edge detector at slicer level
 .include header.spice
 .include cells.spice
-* KLU sparse solver
-.option klu
+* no KLU: with the degenerated input stage its operating point fails at ss
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp
 .include pattern.spice

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Command bench of the Macgate slice, run by signoff at one corner.
 
-usage: macgate_bench.py blocks|lane
+usage: macgate_bench.py blocks|lane|lane_mismatch
 
 signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER, and
 SPICE_USERINIT_DIR, whose start-up file loads the device models and finds the
@@ -10,6 +10,7 @@ deck again for its DAC code and rail level, because benches share no results.
 Figures go to stdout as name = value; everything else goes to the log files in
 SIGNOFF_DIR.
 """
+import functools
 import json
 import os
 import re
@@ -23,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import edge_pulses, gating, lane, sampler_offsets  # noqa: E402
+from bench import edge_pulses, gating, lane, mismatch, sampler_offsets  # noqa: E402
 from model import clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 
@@ -55,6 +56,9 @@ BLOCK_DECKS = [
 # which the lanes run alone
 BLOCK_JOBS = 2
 
+# the four mismatch seeds run side by side, one ngspice run each
+MISMATCH_JOBS = 4
+
 
 class BenchError(RuntimeError):
     pass
@@ -68,10 +72,14 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def run_deck(text, folder, name, files=None):
-    """Run one deck in its own folder and return its figures; any ngspice fault raises."""
+def run_deck(text, folder, name, files=None, header=None, netlist=None):
+    """Run one deck in its own folder and return its figures; any ngspice fault raises.
+
+    header and netlist replace signoff's own files, for the mismatch lane's seeded copies.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    for link, target in (("header.spice", os.environ["SIGNOFF_HEADER"]), ("cells.spice", os.environ["SIGNOFF_NETLIST"])):
+    for link, target in (("header.spice", header or os.environ["SIGNOFF_HEADER"]),
+                         ("cells.spice", netlist or os.environ["SIGNOFF_NETLIST"])):
         path = folder / link
         if path.is_symlink() or path.exists():
             path.unlink()
@@ -237,14 +245,64 @@ def stage_lane(folder):
     return figures
 
 
+def stage_lane_mismatch(folder):
+    """The lane of stage_lane once for each fixed mismatch seed, side by side, and the worst seed."""
+    started = time.time()
+    netlist, devices = mismatch.mismatched_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def one(seed):
+        seed_folder = folder / f"seed_{seed}"
+        seed_folder.mkdir(parents=True, exist_ok=True)
+        (seed_folder / "seed_header.spice").write_text(mismatch.seeded_header(header, seed))
+        (seed_folder / "seed_cells.spice").write_text(netlist)
+        deck = functools.partial(run_deck, header=str(seed_folder / "seed_header.spice"),
+                                 netlist=str(seed_folder / "seed_cells.spice"))
+        try:
+            code, figures = lane.ring_code(seed_folder / "ring", deck, deck_text)
+            figures.update(lane.run(seed_folder / "lane", deck, code, vdd, figures["ring_rail_v"]))
+        except (BenchError, lane.LaneError) as fault:
+            raise BenchError(f"mismatch seed {seed}: {fault}") from None
+        return figures
+
+    with ThreadPoolExecutor(MISMATCH_JOBS) as pool:
+        jobs = {seed: pool.submit(one, seed) for seed in mismatch.SEEDS}
+    runs, faults = {}, []
+    for seed, job in jobs.items():
+        try:
+            runs[seed] = job.result()
+        except BenchError as fault:
+            faults.append(str(fault))
+
+    figures = {"mismatch_devices": devices, "mismatch_seeds": len(runs)}
+    for seed, found in runs.items():
+        for name in ("errors", "bits_checked", "first_good_bit", "phase_error_ui", "eye_width_ui", "dac_code"):
+            figures[f"seed_{seed}_{name}"] = found[name]
+    if faults:
+        # the seeds that ran stay on record in the log; the worst of them would not be the worst seed
+        say(figures)
+        raise BenchError("; ".join(faults))
+    worst_errors = max(runs, key=lambda seed: runs[seed]["errors"])
+    worst_phase = max(runs, key=lambda seed: abs(runs[seed]["phase_error_ui"]))
+    figures.update({"errors": runs[worst_errors]["errors"], "errors_seed": worst_errors,
+                    "bits_checked": min(found["bits_checked"] for found in runs.values()),
+                    "phase_error_ui": runs[worst_phase]["phase_error_ui"], "phase_error_seed": worst_phase,
+                    "lane_mismatch_elapsed_s": time.time() - started})
+    return figures
+
+
+STAGES = {"blocks": stage_blocks, "lane": stage_lane, "lane_mismatch": stage_lane_mismatch}
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "lane"):
+    if len(sys.argv) != 2 or sys.argv[1] not in STAGES:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
     try:
         folder = environment()
-        figures = {"blocks": stage_blocks, "lane": stage_lane}[sys.argv[1]](folder / sys.argv[1])
-    except (BenchError, lane.LaneError) as fault:
+        figures = STAGES[sys.argv[1]](folder / sys.argv[1])
+    except (BenchError, lane.LaneError, mismatch.MismatchError) as fault:
         print(f"macgate_bench: {fault}", file=sys.stderr)
         return 1
     say(figures)

@@ -126,7 +126,8 @@ Readings
   samplers and edge detector still failed, and converged only with the ring DAC replaced by fixed
   rails. The ring deck's operating point at ss and 0 C later showed the cause: it fails under the
   KLU solver and converges without it (rail 0.554 V at code 512), so the ring deck no longer uses
-  KLU. The edge deck, which KLU makes twice as fast, has not been rerun at A without it.
+  KLU. The edge deck has since dropped KLU too, because its operating point failed at the locked
+  ss corner once the input stage was degenerated. It has not been rerun at A.
 * At C the pad's low level sits at 0.482 vdd (0.406 at the locked ss), because the termination is
   51 ohm against the fixed 40 ohm driver. Vref code 30, which the model takes from the corner's
   plan values, then lies 36 mV below the middle of the swing, and isolated 0s reach the slicer

@@ -84,6 +84,25 @@ Edge detector
 Lane
 ----
 
+#. **Eye closed by the channel's loss.** With the input stage flat to 11.6 GHz, the lane's eye
+   of burst B was 0.31 UI at tt and 0.01 UI at ss (clean-clone run of commit 423e193), and the
+   model's eye at the tt deck figures 0.456 UI, which left a timing margin of 0.158 UI. Fix: RC
+   degeneration on the input stage's first pair (700 ohm, 60 fF), which gives 1.7 to 2.7 dB of
+   peaking over the corners. Lanes run outside signoff with that input stage read 0 errors with
+   a 0.70 UI eye at tt, and 58 errors with a 0.10 UI eye at ss (the slip below).
+#. **No operating point with one mismatch seed (open).** With threshold mismatch of 12 mV sigma
+   on every transistor, the ring reaches 3.5 GHz at codes from 335 to 978 over four fixed seeds
+   (435 without mismatch), and with seed 11 (code 978) the clock-path deck finds no operating
+   point, with KLU or without it, and with or without initial conditions on the rails. The cause
+   has not been found; the mismatch lane is listed in ``signoff/pending``.
+#. **Bit slip at ss (open).** In the ss lane with the degenerated input stage, the falling edge
+   of an isolated 1 (0.80 UI wide at the slicer, its edge 0.24 UI late) is followed 3.7 UI later,
+   with no transition in between, by a sampling interval of 1.53 UI. That is where the
+   correction of the edge reaches the samplers, so the correction moved the ring about half a UI
+   the wrong way. One bit is skipped, one is decided twice six bits later, and the aligned
+   payload reads 58 errors. It is the failure of the ss gating
+   deck, where one arrival 0.44 UI from lock is taken by the far window. Not fixed, listed in
+   ``signoff/pending``.
 #. **Operating point of the ff clock-path deck fails without the restoring stages** (clean-clone
    run of commit b426e1c). Dynamic and true gmin stepping, source stepping and the transient
    operating point all failed, with singular-matrix notes on the trim stage's output
@@ -274,6 +293,16 @@ ideal clocks, made while the modules were written. The routed flow has not been 
    on one unbuffered net of 55 loads, which the flow's repair is expected to fix.
 #. **Ring deck at 0 C.** The ring deck's transient could not find its first point at tt and 0 C:
    its rails were held by initial conditions at a guess from rfactor (0.45 V against 0.536 V).
-   Fix: the rails start from an operating point at code 512. At ss and 0 C that operating point
-   itself failed under the KLU solver and converges without it, so the ring deck no longer uses
-   KLU (it saved this deck no time).
+   Fix: the first code's rails start from an operating point at code 512, and the later codes'
+   from the measured rails as before. At ss and 0 C that operating point itself failed under the
+   KLU solver and converges without it, so the ring deck no longer uses KLU (it saved this deck no
+   time). Starting every code from its own operating point was tried and dropped: the operating
+   point is the ring's metastable state, whose rail differs from the running ring's, and the
+   codes for 3.5 GHz moved by up to 44 (211 to 167 at ff) within the deck's settling window.
+#. **Ring deck with mismatch (open).** With one seed of the mismatch lane the ring deck's
+   transient could not find its first point at code 820, where the rail is guessed from the slope
+   between codes 200 and 512.
+#. **Edge deck at ss after the input stage's degeneration.** The edge deck's operating point
+   failed at ss under KLU ("trouble with node vref_code0"); copies of its first 20 ps converged
+   without KLU, and with KLU on the input stage before its degeneration. Fix: the edge deck runs
+   without KLU (the blocks bench at ss took 15.5 minutes with it so).

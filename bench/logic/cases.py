@@ -152,30 +152,27 @@ async def calibration_trains_on_the_model(dut):
     assert await bench.trained() == expected_training(bench.lane)
 
 
-@cocotb.test()
-async def eye_centred_on_position_zero(dut):
-    """The passing arc wraps through position 0 (finding R3)."""
-    lane = lane_parameters(lock_shift_ui=12 / 32)
+async def wrapped_eye(dut, lock_shift_ui, near):
+    lane = lane_parameters(lock_shift_ui=lock_shift_ui)
     place, _ = expected_training(lane)
-    assert place in (0, 1, 31), f"the shifted model trains at {place}, not around 0"
+    assert place in near, f"the shifted model trains at {place}, not at one of {near}"
     bench = Bench(dut, lane=lane)
     await bench.start()
     assert await bench.calibrate()
     assert int(dut.cal_fail.value) == 0
     assert await bench.trained() == expected_training(lane)
+
+
+@cocotb.test()
+async def eye_centred_on_position_zero(dut):
+    """The passing arc wraps through position 0 (finding R3)."""
+    await wrapped_eye(dut, 12 / 32, (31, 0, 1))
 
 
 @cocotb.test()
 async def eye_centred_on_position_31(dut):
     """The passing arc wraps through position 31 (finding R3)."""
-    lane = lane_parameters(lock_shift_ui=13 / 32)
-    place, _ = expected_training(lane)
-    assert place in (30, 31, 0), f"the shifted model trains at {place}, not around 31"
-    bench = Bench(dut, lane=lane)
-    await bench.start()
-    assert await bench.calibrate()
-    assert int(dut.cal_fail.value) == 0
-    assert await bench.trained() == expected_training(lane)
+    await wrapped_eye(dut, 13 / 32, (30, 31, 0))
 
 
 async def saturating(dut, factor, end):
