@@ -39,11 +39,16 @@ def edge_deck(stop, rail):
     return f"""edge detector at slicer level
 .include header.spice
 .include cells.spice
-* no KLU: with the degenerated input stage its operating point fails at ss
+* KLU sparse solver
+.option klu
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp
 .include pattern.spice
 .include controls.spice
+
+* the degenerated input stage's tails start near their idle levels: without this the operating
+* point fails at ss under KLU and at ff without it
+.nodeset v(xin.tail_pad)=0.27 v(xin.tail_ref)=0.21
 
 vslice vdd 0 {{vdd}}
 vedge vedge 0 {{vdd}}

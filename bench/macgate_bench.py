@@ -262,7 +262,8 @@ def stage_lane_mismatch(folder):
         try:
             code, figures = lane.ring_code(seed_folder / "ring", deck, deck_text)
             figures.update(lane.run(seed_folder / "lane", deck, code, vdd, figures["ring_rail_v"]))
-        except (BenchError, lane.LaneError) as fault:
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            # ValueError covers the eye and bit measures, which raise it when a seed's lane has no clock
             raise BenchError(f"mismatch seed {seed}: {fault}") from None
         return figures
 

@@ -90,11 +90,14 @@ Lane
    degeneration on the input stage's first pair (700 ohm, 60 fF), which gives 1.7 to 2.7 dB of
    peaking over the corners. Lanes run outside signoff with that input stage read 0 errors with
    a 0.70 UI eye at tt, and 58 errors with a 0.10 UI eye at ss (the slip below).
-#. **No operating point with one mismatch seed (open).** With threshold mismatch of 12 mV sigma
-   on every transistor, the ring reaches 3.5 GHz at codes from 335 to 978 over four fixed seeds
-   (435 without mismatch), and with seed 11 (code 978) the clock-path deck finds no operating
-   point, with KLU or without it, and with or without initial conditions on the rails. The cause
-   has not been found; the mismatch lane is listed in ``signoff/pending``.
+#. **The lane under mismatch (open).** With threshold mismatch of 12 mV sigma on every
+   transistor (clean-clone run of commit 6fd4c9a, four fixed seeds at tt), the ring reaches
+   3.5 GHz at codes from 336 to 978 (435 without mismatch). Seed 13's ring deck found no
+   operating point at code 820, seed 12's clock-path deck had no sampling clock in burst A, and
+   seeds 11 and 14 read 59 and 80 errors in burst B (phase error -0.104 and 0.238 UI, read from
+   their waveforms). A copy of seed 11's clock-path deck, started from a ring deck that took every
+   code from its own operating point, found no operating point with or without KLU. The causes
+   have not been found; the mismatch rows are listed in ``signoff/pending``.
 #. **Bit slip at ss (open).** In the ss lane with the degenerated input stage, the falling edge
    of an isolated 1 (0.80 UI wide at the slicer, its edge 0.24 UI late) is followed 3.7 UI later,
    with no transition in between, by a sampling interval of 1.53 UI. That is where the
@@ -299,10 +302,9 @@ ideal clocks, made while the modules were written. The routed flow has not been 
    time). Starting every code from its own operating point was tried and dropped: the operating
    point is the ring's metastable state, whose rail differs from the running ring's, and the
    codes for 3.5 GHz moved by up to 44 (211 to 167 at ff) within the deck's settling window.
-#. **Ring deck with mismatch (open).** With one seed of the mismatch lane the ring deck's
-   transient could not find its first point at code 820, where the rail is guessed from the slope
-   between codes 200 and 512.
-#. **Edge deck at ss after the input stage's degeneration.** The edge deck's operating point
-   failed at ss under KLU ("trouble with node vref_code0"); copies of its first 20 ps converged
-   without KLU, and with KLU on the input stage before its degeneration. Fix: the edge deck runs
-   without KLU (the blocks bench at ss took 15.5 minutes with it so).
+#. **Edge deck after the input stage's degeneration.** The edge deck's operating point failed
+   at ss under KLU ("trouble with node vref_code0"); copies of its first 20 ps converged without
+   KLU, and with KLU on the input stage before its degeneration. Without KLU the same deck then
+   failed at ff in a clean-clone run of commit 6fd4c9a. Fix: KLU is kept and the degenerated
+   stage's two tail nodes start near their idle levels (a nodeset), with which copies of the
+   deck's first 20 ps converge at tt, ss and ff.
