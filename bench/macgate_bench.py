@@ -235,22 +235,25 @@ def model_timing(figures, parameters, eyes):
     return result
 
 
-def stage_lane(folder):
+def ring_and_lane(folder, deck):
     """The ring deck for the DAC code and rail level, then the clock-path deck and the lane, in series."""
+    code, figures = lane.ring_code(folder / "ring", deck, deck_text)
+    figures.update(lane.run(folder / "lane", deck, code, float(os.environ["SIGNOFF_VDD"]), figures["ring_rail_v"]))
+    return figures
+
+
+def stage_lane(folder):
     started = time.time()
-    code, figures = lane.ring_code(folder / "ring", run_deck, deck_text)
-    figures.update(lane.run(folder / "lane", run_deck, code, float(os.environ["SIGNOFF_VDD"]),
-                            figures["ring_rail_v"]))
+    figures = ring_and_lane(folder, run_deck)
     figures["lane_elapsed_s"] = time.time() - started
     return figures
 
 
 def stage_lane_mismatch(folder):
-    """The lane of stage_lane once for each fixed mismatch seed, side by side, and the worst seed."""
+    """ring_and_lane once for each fixed mismatch seed, side by side, and the worst seed."""
     started = time.time()
     netlist, devices = mismatch.mismatched_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     def one(seed):
         seed_folder = folder / f"seed_{seed}"
@@ -260,12 +263,10 @@ def stage_lane_mismatch(folder):
         deck = functools.partial(run_deck, header=str(seed_folder / "seed_header.spice"),
                                  netlist=str(seed_folder / "seed_cells.spice"))
         try:
-            code, figures = lane.ring_code(seed_folder / "ring", deck, deck_text)
-            figures.update(lane.run(seed_folder / "lane", deck, code, vdd, figures["ring_rail_v"]))
+            return ring_and_lane(seed_folder, deck)
         except (BenchError, lane.LaneError, ValueError) as fault:
             # ValueError covers the eye and bit measures, which raise it when a seed's lane has no clock
             raise BenchError(f"mismatch seed {seed}: {fault}") from None
-        return figures
 
     with ThreadPoolExecutor(MISMATCH_JOBS) as pool:
         jobs = {seed: pool.submit(one, seed) for seed in mismatch.SEEDS}

@@ -86,10 +86,11 @@ Lane
 
 #. **Eye closed by the channel's loss.** With the input stage flat to 11.6 GHz, the lane's eye
    of burst B was 0.31 UI at tt and 0.01 UI at ss (clean-clone run of commit 423e193), and the
-   model's eye at the tt deck figures 0.456 UI, which left a timing margin of 0.158 UI. Fix: RC
+   model's eye at the tt deck figures 0.456 UI, which left a timing margin of 0.158 UI (blocks
+   bench at tt outside CI, on the working tree before commit db74525). Fix: RC
    degeneration on the input stage's first pair (700 ohm, 60 fF), which gives 1.7 to 2.7 dB of
-   peaking over the corners. Lanes run outside signoff with that input stage read 0 errors with
-   a 0.70 UI eye at tt, and 58 errors with a 0.10 UI eye at ss (the slip below).
+   peaking over the corners. The clean-clone run of commit fecf932 reads 0 errors with a 0.70 UI
+   eye at tt and 0.64 UI at ff, and 58 errors with a 0.10 UI eye at ss (the slip below).
 #. **The lane under mismatch (open).** With threshold mismatch of 12 mV sigma on every
    transistor (clean-clone run of commit 6fd4c9a, four fixed seeds at tt), the ring reaches
    3.5 GHz at codes from 336 to 978 (435 without mismatch). Seed 13's ring deck found no
