@@ -30,20 +30,21 @@ Npy y x vdd vdd pmos_lvt l=60n nfin=1 $ mirror of npx
 .ends edge_shift
 
 * xor of a start pair (a, ab) and a later pair (b, bb); the start inputs sit next to the
-* output and the supply in mirrored stacks, so both edge directions switch like devices
+* output and the supply in mirrored stacks, so both edge directions switch like devices.
+* the pull-down is the exact complement of the pull-up, so a pulse ends on the later pair's
+* fast edge and never waits for the slow rising output of the start pair's shifter
 .subckt edge_xor a ab b bb y vdd vss
 Npa1 ua ab vdd vdd pmos_lvt l=20n nfin=4 $ rising data, wide so the pulse starts within a few ps
 Npa2 y b ua vdd pmos_lvt l=20n nfin=4 $ rising data, stacked
 Npb1 ub a vdd vdd pmos_lvt l=20n nfin=4 $ falling data, mirror of npa1
 Npb2 y bb ub vdd pmos_lvt l=20n nfin=4 $ falling data, stacked
-Nna1 y ab da vss nmos_lvt l=20n nfin=4 $ holds the output low at a steady zero, as wide as the pull-up so a pulse ends as fast as it starts
-Nna2 da bb vss vss nmos_lvt l=20n nfin=4 $ ends a rising-data pulse
-Nnb1 y a db vss nmos_lvt l=20n nfin=4 $ holds the output low at a steady one
-Nnb2 db b vss vss nmos_lvt l=20n nfin=4 $ ends a falling-data pulse
+Nna1 y ab dn vss nmos_lvt l=20n nfin=4 $ off only while the rising-data pull-up conducts, as wide as the pull-up so a pulse ends as fast as it starts
+Nnb1 y b dn vss nmos_lvt l=20n nfin=4 $ ends a rising-data pulse without waiting for ab
+Nna2 dn a vss vss nmos_lvt l=20n nfin=4 $ off only while the falling-data pull-up conducts
+Nnb2 dn bb vss vss nmos_lvt l=20n nfin=4 $ ends a falling-data pulse without waiting for a
 Cw_ua ua vss {wirecap*cfactor}
 Cw_ub ub vss {wirecap*cfactor}
-Cw_da da vss {wirecap*cfactor}
-Cw_db db vss {wirecap*cfactor}
+Cw_dn dn vss {wirecap*cfactor}
 .ends edge_xor
 
 .subckt edge_detector data replica gate_en pulse late vdd vss
