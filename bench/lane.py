@@ -5,20 +5,13 @@ import os
 import numpy as np
 
 from model import bits as bitlib
-from model import clock_trim, energy, eye, prbs
+from model import clock_trim, energy, eye
+from model.schedule import (BIT_RATE, BURST_A_BITS, BURST_B_PHASE, GAP, SETTLE, TAIL, UI,  # noqa: F401
+                            boundaries, burst_a_payload, clocks, schedule, slicer)
 from model.waveform import read_wrdata
 
-BIT_RATE = 14e9
-UI = 1.0 / BIT_RATE
 EDGE = 8e-12
 SOURCE_OHM = 50
-
-# lane schedule in UI
-SETTLE = 30
-GAP = 24
-TAIL = 16
-BURST_B_PHASE = 0.37
-BURST_A_BITS = 32
 
 PIN_GROUPS = {"vref_code": 6, "dac_code": 10, "trim": 4}
 PROBES = (["v(pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.rail)", "v(xrx.pulse)"]
@@ -28,28 +21,6 @@ PROBES = (["v(pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.rail)", "v(xrx.pulse)"
 
 class LaneError(RuntimeError):
     pass
-
-
-def burst_a_payload():
-    return prbs.prbs7(seed=0x35)[:BURST_A_BITS]
-
-
-def schedule(with_burst_b=True):
-    """Source bit boundaries and levels: idle, burst A, idle gap, burst B, tail."""
-    pieces = [(0.0, [1] * SETTLE)]
-    a = prbs.burst(burst_a_payload())
-    pieces.append((SETTLE, list(a)))
-    start_b = SETTLE + len(a) + GAP + BURST_B_PHASE
-    b = prbs.burst(prbs.prbs7())
-    if with_burst_b:
-        pieces.append((SETTLE + len(a), [1] * GAP))
-        pieces.append((start_b, list(b)))
-        pieces.append((start_b + len(b), [1] * TAIL))
-        stop = start_b + len(b) + TAIL
-    else:
-        pieces.append((SETTLE + len(a), [1] * 8))
-        stop = SETTLE + len(a) + 8
-    return {"pieces": pieces, "stop": stop * UI, "burst_a": (SETTLE * UI, a), "burst_b": (start_b * UI, b)}
 
 
 def source_pwl(pieces, vdd):
@@ -69,10 +40,6 @@ def source_pwl(pieces, vdd):
 def pwl_card(name, node, points):
     body = "\n".join(f"+ {t * 1e12:.4f}p {v:.4f}" for t, v in points)
     return f"{name} {node} 0 pwl(\n{body}\n+ )\n"
-
-
-def boundaries(start, count):
-    return start + UI * np.arange(count + 1)
 
 
 def control_cards(codes):
@@ -156,14 +123,6 @@ def simulate(folder, run_deck, plan, codes, vdd, rail):
              "controls.spice": control_cards(codes)}
     run_deck(lane_deck(plan["stop"], rail), folder, "lane", files)
     return read_wrdata(folder / "lane.txt")
-
-
-def slicer(wave):
-    return wave["v(xrx.outp)"] - wave["v(xrx.outn)"]
-
-
-def clocks(wave):
-    return [wave[f"v(xrx.clk{k})"] for k in range(4)]
 
 
 def burst_eye(wave, start, sent, vdd):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane as transistor_lane
+from model import schedule as lane_schedule
 from model import bits as bitlib
 from model import clock_trim, edge_detector, eye, gated_ring, input_stage, pad, sampler, trace
 from model.parameters import (SCALAR_FIGURES, UNIT_INTERVAL, ParameterError, corner_like,
@@ -24,8 +24,8 @@ class LaneModelError(RuntimeError):
 
 def plan(phase_ui):
     """The transistor lane's schedule with burst B phase_ui after burst A's bit grid."""
-    base = transistor_lane.schedule()
-    shift = phase_ui - transistor_lane.BURST_B_PHASE
+    base = lane_schedule.schedule()
+    shift = phase_ui - lane_schedule.BURST_B_PHASE
     pieces = base["pieces"][:-2] + [(start + shift, levels) for start, levels in base["pieces"][-2:]]
     start_b, sent_b = base["burst_b"]
     return {"pieces": pieces, "stop": base["stop"] + shift * UNIT_INTERVAL, "burst_a": base["burst_a"],
@@ -84,7 +84,7 @@ def burst_b_errors(run):
     payload = run.plan["burst_b"][1][8:]
     try:
         first_a = bitlib.align_payload(run.bits)
-        first_b = bitlib.align_payload(run.bits, start=first_a + transistor_lane.BURST_A_BITS + 4)
+        first_b = bitlib.align_payload(run.bits, start=first_a + lane_schedule.BURST_A_BITS + 4)
     except bitlib.BitsError:
         return bitlib.Comparison(len(payload), 0)
     return bitlib.compare(run.bits[first_b:first_b + len(payload)], payload)
@@ -92,7 +92,7 @@ def burst_b_errors(run):
 
 def measure(run):
     start_b, sent_b = run.plan["burst_b"]
-    bounds = transistor_lane.boundaries(start_b, len(sent_b))
+    bounds = lane_schedule.boundaries(start_b, len(sent_b))
     latency = bitlib.latency_estimate(run.time, run.v, bounds, sent_b)
     result = burst_b_errors(run)
 
@@ -169,7 +169,7 @@ def passing_places(parameters, vref_code, phase_ui):
                  for place in range(len(parameters.clock_trim_delay_ui)))
 
 
-def train(parameters, phase_ui=transistor_lane.BURST_B_PHASE):
+def train(parameters, phase_ui=lane_schedule.BURST_B_PHASE):
     """The trainer's search on the model: phase at nominal Vref, Vref there, then phase again.
 
     Each setting passes when burst B reads with no error, and the result is the middle of
@@ -244,7 +244,7 @@ def main(argv=None):
             sys.stderr.write(table(rows))
 
         if arguments.trace:
-            run = simulate(parameters, transistor_lane.BURST_B_PHASE, place, vref_code)
+            run = simulate(parameters, lane_schedule.BURST_B_PHASE, place, vref_code)
             series = [("model", trace.model_series(run))]
             if wave is not None:
                 series.append(("transistors", trace.lane_series(wave, parameters.vdd)))

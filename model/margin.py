@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import lane as transistor_lane
+from model import schedule as lane_schedule
 from model import bits as bitlib
 from model import clock_trim, eye, prbs
 from model import lane as lane_model
@@ -200,7 +200,7 @@ def decision_eye(run, parameters, phase_ui):
     """Burst B's eye on the decision instants (clock plus aperture), in the lane's window; an eye
     that cannot be measured keeps its reason."""
     start_b, sent_b = run.plan["burst_b"]
-    bounds = transistor_lane.boundaries(start_b, len(sent_b))
+    bounds = lane_schedule.boundaries(start_b, len(sent_b))
     try:
         latency = bitlib.latency_estimate(run.time, run.v, bounds, sent_b)
         window = (bounds[8] + latency, bounds[-1] + latency)

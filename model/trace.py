@@ -1,6 +1,6 @@
 import numpy as np
 
-from bench import lane as transistor_lane
+from model import schedule as lane_schedule
 from model import bits as bitlib
 from model import eye
 from model.parameters import UNIT_INTERVAL
@@ -38,7 +38,7 @@ def phase_series(time, v, instants, bounds, latency, unit_interval=UNIT_INTERVAL
 
 def _burst_b(time, v, schedule):
     start_b, sent_b = schedule["burst_b"]
-    bounds = transistor_lane.boundaries(start_b, len(sent_b))
+    bounds = lane_schedule.boundaries(start_b, len(sent_b))
     return bounds, bitlib.latency_estimate(time, v, bounds, sent_b)
 
 
@@ -51,9 +51,9 @@ def lane_series(wave, vdd, schedule=None):
     """Phase trace of burst B from the transistor lane's waveform (a path or a read Waveform)."""
     if not isinstance(wave, Waveform):
         wave = read_wrdata(wave)
-    schedule = schedule or transistor_lane.schedule()
-    v = transistor_lane.slicer(wave)
-    instants, _ = eye.sampling_instants(wave.time, transistor_lane.clocks(wave), vdd)
+    schedule = schedule or lane_schedule.schedule()
+    v = lane_schedule.slicer(wave)
+    instants, _ = eye.sampling_instants(wave.time, lane_schedule.clocks(wave), vdd)
     return phase_series(wave.time, v, instants, *_burst_b(wave.time, v, schedule))
 
 

@@ -1,0 +1,58 @@
+"""The lane's burst schedule, shared by the transistor lane (bench/lane.py) and the lane model.
+
+The line idles high for SETTLE UI, carries burst A (preamble and BURST_A_BITS bits of PRBS7 from
+seed 0x35), idles GAP UI, then carries burst B (preamble and the 127 bits of PRBS7) starting
+BURST_B_PHASE UI off burst A's bit grid, and idles TAIL UI. Times of the pieces are in UI from
+the start of the record; the plan's times (stop, burst starts) are in seconds.
+"""
+
+import numpy as np
+
+from model import prbs
+
+BIT_RATE = 14e9
+UI = 1.0 / BIT_RATE
+
+# lane schedule in UI
+SETTLE = 30
+GAP = 24
+TAIL = 16
+BURST_B_PHASE = 0.37
+BURST_A_BITS = 32
+
+
+def burst_a_payload():
+    return prbs.prbs7(seed=0x35)[:BURST_A_BITS]
+
+
+def schedule(with_burst_b=True):
+    """Source bit boundaries and levels: idle, burst A, idle gap, burst B, tail."""
+    pieces = [(0.0, [1] * SETTLE)]
+    a = prbs.burst(burst_a_payload())
+    pieces.append((SETTLE, list(a)))
+    start_b = SETTLE + len(a) + GAP + BURST_B_PHASE
+    b = prbs.burst(prbs.prbs7())
+    if with_burst_b:
+        pieces.append((SETTLE + len(a), [1] * GAP))
+        pieces.append((start_b, list(b)))
+        pieces.append((start_b + len(b), [1] * TAIL))
+        stop = start_b + len(b) + TAIL
+    else:
+        pieces.append((SETTLE + len(a), [1] * 8))
+        stop = SETTLE + len(a) + 8
+    return {"pieces": pieces, "stop": stop * UI, "burst_a": (SETTLE * UI, a), "burst_b": (start_b * UI, b)}
+
+
+def boundaries(start, count):
+    """Start of each of count bits from start, in seconds, and the end of the last."""
+    return start + UI * np.arange(count + 1)
+
+
+def slicer(wave):
+    """The transistor lane's slicer input, outp - outn of the input stage."""
+    return wave["v(xrx.outp)"] - wave["v(xrx.outn)"]
+
+
+def clocks(wave):
+    """The transistor lane's four sampling clocks, clk0 to clk3."""
+    return [wave[f"v(xrx.clk{k})"] for k in range(4)]
