@@ -13,6 +13,7 @@ SAMPLING = ("v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)")
 # next transition moves none before 2 UI after it
 ACTS_AFTER = 1.0
 SETTLED_AFTER = 3.5
+ON_LOCK = 0.02
 
 
 def edge_source(edges, vdd):
@@ -237,6 +238,8 @@ def gating_figures(wave, vdd, plan):
     lock = float(np.median(post))
     residual = wrap(post - lock)
     correction = wrap(post - pre)
+    far_window = far_window_arrival(grid, sweep_arrivals, following, pre, lock)
+    landing = landing_delay(grid, sweep_arrivals, following, pre, lock)
 
     # dense data: every clock from the first correction on against the locked phase
     dense_start = dense_arrivals[0] + SETTLED_AFTER * UI
@@ -268,6 +271,8 @@ def gating_figures(wave, vdd, plan):
     figures.update({
         "gating_edges": len(post),
         "gating_lock_ui": lock,
+        "gating_landing_ui": landing,
+        "gating_far_window_ui": far_window,
         "gating_correction_max_ui": float(np.max(np.abs(correction))),
         "gating_sweep_residual_max_ui": float(np.max(np.abs(residual))),
         "gating_dense_residual_max_ui": float(np.max(np.abs(dense_residual))),
@@ -286,6 +291,49 @@ def gating_figures(wave, vdd, plan):
         "ring_gated_rail_mv": (rail_pairs - rail_free) * 1e3,
     })
     return figures
+
+
+def far_window_arrival(grid, arrivals, following, pre, lock):
+    """Arrival after the locked phase, in UI, at which the sweep's corrections turn from holds to forces.
+
+    An edge that arrives x UI after the locked phase of the ring asks for a hold of x or a force
+    of 1 - x. The ring's position (a clock's time in UI less its count) tells them apart, as a
+    hold moves it later and a force earlier; a shift within ON_LOCK is neither. The figure is
+    midway between the latest arrival that was held and the earliest that was forced, 0.5 UI
+    for ideal windows.
+    """
+    position = grid / UI - np.arange(grid.size)
+    held, forced = [], []
+    for arrival, after, phase in zip(arrivals[1:], following, pre):
+        before = position[(grid >= arrival - 1.0 * UI) & (grid < arrival + ACTS_AFTER * UI)]
+        later = position[(grid >= arrival + 3.0 * UI) & (grid < after + 2.0 * UI)]
+        if before.size == 0 or later.size == 0:
+            raise LaneError(f"no sampling clock before or after the sweep transition at {arrival:.4g} s")
+        shift = np.median(later) - np.median(before)
+        if abs(shift) > ON_LOCK:
+            (held if shift > 0 else forced).append((lock - phase) % 1.0)
+    if not held or not forced:
+        raise LaneError(f"the sweep made {len(held)} holds and {len(forced)} forces, so no window boundary")
+    return float((max(held) + min(forced)) / 2)
+
+
+def landing_delay(grid, arrivals, following, pre, lock, clear=0.25, near=0.15):
+    """Data transition to the first sampling clock on the locked phase, in UI, not folded.
+
+    Only the sweep transitions that find the ring more than clear UI off the locked phase
+    count, since on the others the old clocks already sit near it; the median is taken.
+    """
+    delays = []
+    for arrival, after, phase in zip(arrivals[1:], following, pre):
+        if abs(wrap(phase - lock)) <= clear:
+            continue
+        later = grid[(grid >= arrival + ACTS_AFTER * UI) & (grid < after + ACTS_AFTER * UI)]
+        on_lock = later[np.abs(wrap((later - arrival) / UI - lock)) < near]
+        if on_lock.size:
+            delays.append((on_lock[0] - arrival) / UI)
+    if not delays:
+        raise LaneError("no sweep transition landed on the locked phase")
+    return float(np.median(delays))
 
 
 def mean_over(time, values, start, stop):

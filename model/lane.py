@@ -73,8 +73,7 @@ def recover(time, v, parameters, place, stop):
     found = crossings(time, v, 0.0)
     passed = edge_detector.passed(found, UNIT_INTERVAL, parameters)
     instants, samplers = gated_ring.sampling_instants(
-        passed, gated_ring.lock_delay(parameters, place), parameters.sampling_interval,
-        parameters.gating_residual_max_ui, start=time[0], stop=stop)
+        passed, gated_ring.law(parameters, place), parameters.sampling_interval, start=time[0], stop=stop)
     bits = sampler.decide(time, v, instants, samplers, parameters)
     return found, passed, instants, samplers, bits
 

@@ -40,13 +40,34 @@ class LaneParameters:
         a deck (default 10 ps).
     edge_detector_delay_ps: data transition to the edge pulse, pending a deck (default 1 UI,
         the two replica stages of 0.5 UI ahead of the pulse).
-    edge_detector_width_ui: pulse width, 0.5 UI; the late pulse follows one width later.
+    edge_detector_width_ui: pulse width, 0.5 UI. A transition that comes less than one width
+        after the last pulse's transition makes no pulse of its own, since the two pulses merge
+        into one that rises at the first transition.
     edge_detector_shortest_bit_ui: a slicer bit shorter than this makes no pulse at either of
         its transitions, 0.6 UI in the plan; no deck measures it yet.
+    gating_late_delay_ui: late pulse's rising edge after the edge pulse's, where the event
+        starts, one pulse width (0.5 UI) in the plan. The edge deck's edge_late_delay_ui is the
+        same delay.
+    gating_event_ui: time the event holds the ring, from the late pulse's rising edge, one
+        pulse width (0.5 UI) in the plan.
+    gating_event_advance: window that a pulse takes when it comes while an event holds the
+        ring, counted in windows from the held stage. 1 takes the next window in Gray order
+        (the default); 0 reads the held ring, which stands where its due stage is about to
+        switch, as the ring of commit b76fbf6 did.
+    gating_far_window_ui: arrival after the locked phase from which a capture takes the next
+        window (a force of 1 - arrival) in place of a hold, 0.5 UI for ideal windows; the
+        gating deck's sweep gives it in steps of 1/8 UI.
     gating_lock_ui: phase of the realigned sampling phase after a data transition at the edge
         detector, modulo 1 UI, pending a deck (default 0).
-    gating_residual_max_ui: sampling phase after a correction against the locked phase, the
-        shortfall of a small correction that tapers to none at 0.5 UI, 0.05 UI in the plan.
+    gating_landing_ui: data transition at the edge detector to the first realigned sampling
+        phase, not folded, from the gating deck's sweep; 0 (the default) places it on the
+        locked phase at the first instant after the event's end.
+    gating_dense_residual_max_ui: sampling phase after a correction against the locked phase
+        in the gating deck's dense data, where every correction is small. It is the shortfall
+        of a small correction, which tapers to none at 0.5 UI; 0.05 UI in the plan.
+    gating_sweep_residual_max_ui: the same over the gating deck's sweep of arrivals, whose
+        worst case is a far-window correction. A correction of more than 0.5 UI lands short by
+        it; 0.05 UI in the plan.
     ring_free_ghz: free-running ring at the lane's DAC code, 3.5 GHz in the plan.
     fll_error_ppm: the FLL's residual on top of ring_free_ghz, 100 ppm design target; 0 when
         ring_free_ghz is measured at the code that the lane runs at.
@@ -81,8 +102,14 @@ class LaneParameters:
     edge_detector_delay_ps: float = 1e12 * UNIT_INTERVAL
     edge_detector_width_ui: float = 0.5
     edge_detector_shortest_bit_ui: float = 0.6
+    gating_late_delay_ui: float = 0.5
+    gating_event_ui: float = 0.5
+    gating_event_advance: int = 1
+    gating_far_window_ui: float = 0.5
     gating_lock_ui: float = 0.0
-    gating_residual_max_ui: float = 0.05
+    gating_landing_ui: float = 0.0
+    gating_dense_residual_max_ui: float = 0.05
+    gating_sweep_residual_max_ui: float = 0.05
     ring_free_ghz: float = 3.5
     fll_error_ppm: float = 100.0
     ring_gated_ppm: float = 0.0
@@ -116,8 +143,21 @@ class LaneParameters:
         for name in not_negative:
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} = {getattr(self, name)} is negative")
-        if not 0 <= self.gating_residual_max_ui < 0.5:
-            raise ParameterError(f"gating_residual_max_ui = {self.gating_residual_max_ui} is outside 0 to 0.5 UI")
+        for name in ("gating_dense_residual_max_ui", "gating_sweep_residual_max_ui"):
+            if not 0 <= getattr(self, name) < 0.5:
+                raise ParameterError(f"{name} = {getattr(self, name)} is outside 0 to 0.5 UI")
+        for name in ("edge_detector_shortest_bit_ui", "gating_late_delay_ui", "gating_event_ui", "gating_landing_ui"):
+            if not 0 <= getattr(self, name) < 4:
+                raise ParameterError(f"{name} = {getattr(self, name)} is outside 0 to 4 UI")
+        late_ui = self.edge_detector_delay_ps * 1e-12 / UNIT_INTERVAL + self.gating_late_delay_ui
+        if self.gating_landing_ui and self.gating_landing_ui < late_ui:
+            raise ParameterError(f"gating_landing_ui = {self.gating_landing_ui} comes before the late pulse "
+                                 f"({late_ui:.4g} UI after the data transition)")
+        if not 0 < self.gating_far_window_ui < 1:
+            raise ParameterError(f"gating_far_window_ui = {self.gating_far_window_ui} is outside 0 to 1 UI")
+        if self.gating_event_advance not in (0, 1, 2, 3) or int(self.gating_event_advance) != self.gating_event_advance:
+            raise ParameterError(f"gating_event_advance = {self.gating_event_advance} is not a whole number "
+                                 f"of windows from 0 to 3")
 
     @property
     def sampling_interval(self):

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from bench.gating import (SAMPLING, gating_figures, gating_plan, interval_range, mean_over, order_kept,
-                          phase_after, pulse_widths, ring_frequency, sampling_rises, within, wrap)
+from bench.gating import (SAMPLING, far_window_arrival, gating_figures, gating_plan, interval_range, landing_delay,
+                          mean_over, order_kept, phase_after, pulse_widths, ring_frequency, sampling_rises, within,
+                          wrap)
 from bench.lane import UI, LaneError
 from model.waveform import Waveform
 
@@ -35,8 +36,8 @@ def clock_edges(rises):
     return edges
 
 
-def synthetic(plan, shifts=None, periods=None, swap=None, released_ppm=0.0, rising_skew=0.0):
-    """Ideal gating law: from ACTS UI after each transition the clocks sit at LOCK UI after it.
+def synthetic(plan, shifts=None, periods=None, swap=None, released_ppm=0.0, rising_skew=0.0, acts=ACTS):
+    """Ideal gating law: from acts UI after each transition the clocks sit at LOCK UI after it.
 
     shifts moves the clocks that follow one transition and periods scales their spacing, both
     keyed by the transition's index in sweep + dense; swap exchanges the clocks of two
@@ -48,7 +49,7 @@ def synthetic(plan, shifts=None, periods=None, swap=None, released_ppm=0.0, risi
     stop = plan["stop"]
     time = np.arange(0.0, stop, STEP)
 
-    switches = list(arrivals + ACTS * UI) + [stop]
+    switches = list(arrivals + acts * UI) + [stop]
     rises = list(np.arange(0.37 * UI, switches[0], UI))
     for k, arrival in enumerate(arrivals):
         anchor = arrival + (LOCK + shifts.get(k, 0.0)) * UI
@@ -93,6 +94,26 @@ def test_ideal_law(ideal, plan):
     assert ideal["gating_order_ok"] == 1
     assert ideal["gating_dense_order_ok"] == 1
     assert ideal["ring_gated_ppm"] == pytest.approx(0.0, abs=5)
+
+
+@pytest.mark.parametrize("acts, far", [(ACTS, 0.5), (2.6, 0.625)])
+def test_landing_and_far_window_from_the_sweep(plan, acts, far):
+    # the clocks move to the locked phase acts UI after the transition, so the first one on it
+    # comes 3.2 UI after, and arrivals up to 3.2 - acts UI after the locked phase are held
+    figures = gating_figures(synthetic(plan, acts=acts), VDD, plan)
+    assert figures["gating_landing_ui"] == pytest.approx(3 + LOCK, abs=1e-3)
+    assert figures["gating_far_window_ui"] == pytest.approx(far, abs=1e-3)
+    assert figures["gating_lock_ui"] == pytest.approx(LOCK, abs=1e-3)
+
+
+def test_a_ring_that_never_holds_has_no_window_boundary():
+    grid = (0.3 + np.arange(80)) * UI
+    arrivals = np.array([5.0, 15.1, 25.2, 35.3]) * UI
+    pre = np.array([0.2, 0.1, 0.0])
+    with pytest.raises(LaneError, match="0 holds and 0 forces"):
+        far_window_arrival(grid, arrivals, list(arrivals[2:]) + [45 * UI], pre, 0.3)
+    with pytest.raises(LaneError, match="landed on the locked phase"):
+        landing_delay(grid, arrivals, list(arrivals[2:]) + [45 * UI], pre, 0.8)
 
 
 def test_ring_power(ideal):

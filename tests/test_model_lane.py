@@ -1,11 +1,13 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import eye, input_stage, lane, pad, sampler
-from model.parameters import LaneParameters
+from model import bits, eye, gated_ring, input_stage, lane, pad, sampler
+from model import schedule as lane_schedule
+from model.parameters import LaneParameters, corner_like, read_figures
 from model.prbs import prbs7
 
 UI = 1 / 14e9
@@ -65,7 +67,7 @@ def test_sampler_aperture_and_offset():
 
 
 CLEAN = LaneParameters(input_stage_data_delay_ps=0.0, edge_detector_delay_ps=1e12 * UI / 2,
-                       edge_detector_width_ui=0.5, gating_lock_ui=0.5, gating_residual_max_ui=0.0,
+                       edge_detector_width_ui=0.5, gating_lock_ui=0.5, gating_dense_residual_max_ui=0.0,
                        fll_error_ppm=0.0)
 
 
@@ -173,3 +175,71 @@ def test_no_passing_setting_fails_training():
     closed = replace(LaneParameters(), sampler_offset_mv=(1000.0,) * 4)
     with pytest.raises(lane.clock_trim.TrainingError, match="no passing setting"):
         lane.train(closed)
+
+
+SS_B76FBF6 = Path(__file__).parent / "cases" / "model" / "ss_b76fbf6_blocks.json"
+
+# the trained setting of the model in that run (model_trained_position, model_vref_code)
+SS_PLACE, SS_VREF_CODE = 30, 28
+
+
+@pytest.fixture(scope="module")
+def ss_b76fbf6():
+    return read_figures(SS_B76FBF6, corner_like("ss"))
+
+
+def test_ss_figures_of_b76fbf6_carry_the_gating_law(ss_b76fbf6):
+    rule = gated_ring.law(replace(ss_b76fbf6, gating_event_advance=0), SS_PLACE)
+    # the isolated 1 of 0.80 UI gives pulses 0.74 UI apart, inside the event (0.53 to 0.90 UI)
+    assert rule.late / UI == pytest.approx(0.53, abs=0.01)
+    assert 0.70 < (rule.late + rule.event) / UI < 1.0
+    # a capture of the held ring takes the window two on, where the free ring takes the next
+    assert math.ceil(rule.held_landing / ss_b76fbf6.sampling_interval - rule.far_ui) == 2
+    assert math.ceil(0.74 * UI / ss_b76fbf6.sampling_interval - rule.far_ui) == 1
+
+
+def test_ss_figures_of_b76fbf6_slip_when_the_ring_reads_its_held_state(ss_b76fbf6):
+    old = replace(ss_b76fbf6, gating_event_advance=0)
+    row = lane.measure(lane.simulate(old, lane_schedule.BURST_B_PHASE, SS_PLACE, SS_VREF_CODE))
+    assert row["errors"] > 20
+    assert row["first_good_bit"] > 8
+    assert row["swallowed"] == 0
+    run = lane.simulate(old, lane_schedule.BURST_B_PHASE, SS_PLACE, SS_VREF_CODE)
+    start_b, sent_b = run.plan["burst_b"]
+    bounds = lane_schedule.boundaries(start_b, len(sent_b))
+    index = bits.bit_of_instant(run.instants, bounds, bits.latency_estimate(run.time, run.v, bounds, sent_b))
+    decided, count = np.unique(index[index >= 0], return_counts=True)
+    assert np.any(count > 1)
+
+    with pytest.raises(lane.clock_trim.TrainingError, match="no passing setting"):
+        lane.train(old)
+
+
+def test_ss_figures_of_b76fbf6_read_clean_when_the_ring_takes_the_next_window(ss_b76fbf6):
+    assert ss_b76fbf6.gating_event_advance == 1
+    row = lane.measure(lane.simulate(ss_b76fbf6, lane_schedule.BURST_B_PHASE, SS_PLACE, SS_VREF_CODE))
+    assert row["errors"] == 0
+    assert row["first_good_bit"] <= 8
+
+    found = lane.train(ss_b76fbf6)
+    rows = lane.sweep(ss_b76fbf6, found.place, found.vref_code)
+    assert lane.summary(rows)["model_errors_max"] == 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_corner_like_plan_values_read_clean(corner):
+    parameters = corner_like(corner)
+    found = lane.train(parameters)
+    assert lane.summary(lane.sweep(parameters, found.place, found.vref_code, phases=8))["model_errors_max"] == 0
+
+
+@pytest.mark.parametrize("corner, clean", [("tt", True), ("ss", False), ("ff", True)])
+def test_plan_values_read_the_held_ring_wrong_only_at_ss(corner, clean):
+    # the gates at vdd put the held ring's window 1.85 UI after the pulse at ss, past 1.5
+    old = replace(corner_like(corner), gating_event_advance=0)
+    if clean:
+        found = lane.train(old)
+        assert lane.summary(lane.sweep(old, found.place, found.vref_code, phases=8))["model_errors_max"] == 0
+    else:
+        with pytest.raises(lane.clock_trim.TrainingError):
+            lane.train(old)

@@ -10,7 +10,11 @@ def test_defaults_are_the_plan():
     assert parameters.ring_free_ghz == 3.5
     assert parameters.edge_detector_width_ui == 0.5
     assert parameters.edge_detector_shortest_bit_ui == 0.6
-    assert parameters.gating_residual_max_ui == 0.05
+    assert parameters.gating_dense_residual_max_ui == 0.05
+    assert parameters.gating_sweep_residual_max_ui == 0.05
+    assert parameters.gating_event_advance == 1
+    assert parameters.gating_far_window_ui == 0.5
+    assert (parameters.gating_late_delay_ui, parameters.gating_event_ui, parameters.gating_landing_ui) == (0.5, 0.5, 0)
     assert parameters.clock_trim_delay_ui[16] == pytest.approx(0.5)
     assert parameters.clock_trim_delay_ui[31] == pytest.approx(31 / 32)
 
@@ -59,8 +63,35 @@ def test_garbled_file_fails(tmp_path):
 
 def test_file_of_figures(tmp_path):
     path = tmp_path / "figures.json"
-    path.write_text(json.dumps({"gating_residual_max_ui": 0.136, "blocks_elapsed_s": 12.0}))
-    assert read_figures(path).gating_residual_max_ui == 0.136
+    path.write_text(json.dumps({"gating_dense_residual_max_ui": 0.136, "gating_residual_max_ui": 0.349,
+                                "blocks_elapsed_s": 12.0}))
+    parameters = read_figures(path)
+    assert parameters.gating_dense_residual_max_ui == 0.136
+    assert parameters.gating_sweep_residual_max_ui == 0.05
+
+
+@pytest.mark.parametrize("name, value, reason", [
+    ("gating_event_advance", 0.5, "whole number of windows"),
+    ("gating_event_advance", -1, "whole number of windows"),
+    ("gating_event_advance", 4, "whole number of windows"),
+    ("gating_event_advance", True, "finite number"),
+    ("gating_far_window_ui", 0.0, "outside 0 to 1"),
+    ("gating_far_window_ui", 1.2, "outside 0 to 1"),
+    ("gating_event_ui", -0.1, "outside 0 to 4"),
+    ("gating_late_delay_ui", 5.0, "outside 0 to 4"),
+    ("gating_dense_residual_max_ui", 0.5, "outside 0 to 0.5"),
+    ("gating_sweep_residual_max_ui", -0.01, "outside 0 to 0.5"),
+    ("edge_detector_shortest_bit_ui", -0.2, "outside 0 to 4"),
+    ("gating_landing_ui", 1.2, "before the late pulse"),
+])
+def test_garbled_gating_law_fails(name, value, reason):
+    with pytest.raises(ParameterError, match=reason):
+        from_figures({name: value})
+
+
+def test_advance_from_a_figure_file_is_a_whole_number():
+    assert from_figures({"gating_event_advance": 0.0}).gating_event_advance == 0
+    assert from_figures({"gating_landing_ui": 3.01}).gating_landing_ui == 3.01
 
 
 def test_corner_like_sets():
