@@ -25,8 +25,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import edge_pulses, gating, lane, mismatch, sampler_offsets  # noqa: E402
-from model import clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
+from model import agreement, clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
+from model.waveform import read_wrdata  # noqa: E402
 
 DECKS = ROOT / "bench" / "decks"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
@@ -51,10 +52,16 @@ BLOCK_DECKS = [
     "sampler_aperture.sp",
 ]
 
+# block decks whose figures the lane model needs besides the gating and edge decks
+MODEL_DECKS = ["input_stage_ac.sp", "clock_trim_steps.sp", "sampler_aperture.sp"]
+
 # signoff runs the three corners of both benches at once: three lanes of one ngspice run at a time
 # and three block benches of two make nine runs on the 8 cores until the block benches end, after
 # which the lanes run alone
 BLOCK_JOBS = 2
+
+# the lane bench runs its clock-path and lane decks beside the model's block decks
+LANE_JOBS = 2
 
 # the four mismatch seeds run side by side, one ngspice run each
 MISMATCH_JOBS = 4
@@ -154,9 +161,7 @@ def stage_blocks(folder):
         jobs = ([pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
                 + [pool.submit(offsets)])
         code, found = ring.result()
-        jobs.append(pool.submit(gating.gating_law, folder / "gating", run_deck, code, vdd))
-        jobs.append(pool.submit(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd,
-                                found["ring_rail_v"], vref_code))
+        jobs += [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
         for job in jobs:
@@ -172,11 +177,23 @@ def stage_blocks(folder):
     return figures
 
 
-def model_training(figures):
-    """Model parameters from this corner's figures over its plan values, and the trainer's result."""
+def clock_path_jobs(folder, code, found, vdd, vref_code):
+    """The gating and edge decks at the ring deck's code and rail, as calls for a pool."""
+    return [functools.partial(gating.gating_law, folder / "gating", run_deck, code, vdd),
+            functools.partial(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd,
+                              found["ring_rail_v"], vref_code)]
+
+
+def corner_parameters(figures):
+    """Model parameters from this corner's figures over its plan values."""
     corner = os.environ["SIGNOFF_CORNER"]
     base = model_parameters.corner_like(corner if corner in model_parameters.CORNER_LIKE else "tt")
-    parameters = replace(model_parameters.from_figures(figures, base), vdd=float(os.environ["SIGNOFF_VDD"]))
+    return replace(model_parameters.from_figures(figures, base), vdd=float(os.environ["SIGNOFF_VDD"]))
+
+
+def model_training(figures):
+    """Model parameters from this corner's figures over its plan values, and the trainer's result."""
+    parameters = corner_parameters(figures)
     try:
         return parameters, lane_model.train(parameters)
     except clock_trim.TrainingError as fault:
@@ -242,9 +259,51 @@ def ring_and_lane(folder, deck):
     return figures
 
 
+def model_inputs(folder, code, found, vdd):
+    """The block decks behind the model's eye at this corner, one at a time, and the fitted input stage."""
+    figures = dict(found)
+    for file_name in MODEL_DECKS:
+        figures.update(run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3]))
+    vref_code = model_training({})[1].vref_code
+    for job in clock_path_jobs(folder, code, found, vdd, vref_code):
+        figures.update(job())
+    try:
+        figures.update(input_stage.fitted_figures(figures))
+    except model_parameters.ParameterError as fault:
+        raise BenchError(f"model: the input stage response was not fitted: {fault}") from None
+    return figures
+
+
+def lane_agreement(folder, lane_figures, block_figures):
+    """The model at the lane's codes and burst B's arrival phase against the transistor lane."""
+    try:
+        wave = read_wrdata(folder / "lane" / "lane" / "lane.txt")
+        return agreement.lane_agreement(wave, lane.schedule(), float(os.environ["SIGNOFF_VDD"]),
+                                        corner_parameters(block_figures), int(lane_figures["trim"]),
+                                        int(lane_figures["phase_sel"]), int(lane_figures["vref_code"]))
+    except (ValueError, lane_model.LaneModelError) as fault:
+        # no agreement figure is printed, so both rows fail with the reason in the log
+        print(f"macgate_bench: model against transistors not computed: {fault}", file=sys.stderr)
+        return {}
+
+
 def stage_lane(folder):
+    """The ring deck, then the clock-path deck and lane beside the model's block decks, then the
+    model against the lane."""
     started = time.time()
-    figures = ring_and_lane(folder, run_deck)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code, figures = lane.ring_code(folder / "ring", run_deck, deck_text)
+    with ThreadPoolExecutor(LANE_JOBS) as pool:
+        path = pool.submit(lane.run, folder / "lane", run_deck, code, vdd, figures["ring_rail_v"])
+        blocks = pool.submit(model_inputs, folder / "model", code, figures, vdd)
+        figures.update(path.result())
+        try:
+            block_figures = blocks.result()
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            print(f"macgate_bench: model against transistors not computed: {fault}", file=sys.stderr)
+            block_figures = None
+    if block_figures is not None:
+        figures.update(lane_agreement(folder, figures, block_figures))
     figures["lane_elapsed_s"] = time.time() - started
     return figures
 
