@@ -1,5 +1,7 @@
 """Gating-law and ring-activity decks: the gated ring, edge detector and ring DAC alone."""
 
+import sys
+
 import numpy as np
 
 from bench.lane import EDGE, SOURCE_OHM, UI, LaneError, control_cards, pwl_card, transient
@@ -238,8 +240,14 @@ def gating_figures(wave, vdd, plan):
     lock = float(np.median(post))
     residual = wrap(post - lock)
     correction = wrap(post - pre)
-    far_window = far_window_arrival(grid, sweep_arrivals, following, pre, lock)
-    landing = landing_delay(grid, sweep_arrivals, following, pre, lock)
+    model_figures = {}
+    for name, measure in (("gating_far_window_ui", far_window_arrival), ("gating_landing_ui", landing_delay)):
+        # a ring that does not lock leaves these out, and its own rows say why
+        try:
+            model_figures[name] = measure(grid, sweep_arrivals, following, pre, lock)
+        except LaneError as fault:
+            print(f"gating: {name} not measured, so the model falls back to its plan rule: {fault}",
+                  file=sys.stderr)
 
     # dense data: every clock from the first correction on against the locked phase
     dense_start = dense_arrivals[0] + SETTLED_AFTER * UI
@@ -271,8 +279,6 @@ def gating_figures(wave, vdd, plan):
     figures.update({
         "gating_edges": len(post),
         "gating_lock_ui": lock,
-        "gating_landing_ui": landing,
-        "gating_far_window_ui": far_window,
         "gating_correction_max_ui": float(np.max(np.abs(correction))),
         "gating_sweep_residual_max_ui": float(np.max(np.abs(residual))),
         "gating_dense_residual_max_ui": float(np.max(np.abs(dense_residual))),
@@ -289,6 +295,7 @@ def gating_figures(wave, vdd, plan):
         "ring_free_ghz": free / 1e9,
         "ring_gated_ppm": (released - free) / free * 1e6,
         "ring_gated_rail_mv": (rail_pairs - rail_free) * 1e3,
+        **model_figures,
     })
     return figures
 

@@ -116,6 +116,15 @@ def test_a_ring_that_never_holds_has_no_window_boundary():
         landing_delay(grid, arrivals, list(arrivals[2:]) + [45 * UI], pre, 0.8)
 
 
+def test_a_ring_that_is_not_moved_leaves_out_the_model_figures(plan, capsys):
+    # every clock keeps the free-running grid, so no transition holds or forces the ring
+    still = synthetic(plan, acts=plan["stop"] / UI)
+    figures = gating_figures(still, VDD, plan)
+    assert "gating_landing_ui" not in figures and "gating_far_window_ui" not in figures
+    assert "gating_lock_ui" in figures
+    assert "not measured" in capsys.readouterr().err
+
+
 def test_ring_power(ideal):
     # 0.44 V at 100 uA from the rail, 1 mA and then 1.2 mA at 0.7 V
     assert ideal["ring_power_free_mw"] == pytest.approx(0.744, abs=1e-6)
