@@ -319,3 +319,79 @@ bench count of bursts whose run of 1s is not two bits long, no runt clock at a s
 first correction, the re-arming of the aligner after a burst and the shortest idle gap, bursts
 that start at each of the 16 places of the 8:16 word, and back-to-back bursts with gaps of 0, 1,
 2 and 4 bits.
+
+Review of the trained lane
+--------------------------
+
+The lane with its logic, frequency loop and model was rerun from a clean clone at commit
+b76fbf6 (tt, ss and ff), its ss lane and its gating and edge decks were read, and the netlists of
+gated_ring, edge_detector, ring_dac, clock_trim and input_stage were read. At ss the lane slipped a
+bit and read 58 errors of 127 (first good bit 32, phase error 0.214 UI, eye 0.10 UI), while the
+model read none. Under four fixed mismatch seeds at tt two seeds read 59 and 80 errors and two did
+not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 16 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+T1_ROW
+T2_ROW
+   * - T3
+     - The model took ideal windows of plus or minus 0.5 UI, events of no length, and used the
+       gating sweep's far-window residual (0.349 UI at ss) as the shortfall of every small
+       correction. With the ss figures of b76fbf6 it read 0 errors where the transistors read 58,
+       and its ss eye was 0.121 UI against 0.10 UI.
+     - breaks eye_width_agreement, margin_agreement; hides the ss slip
+     - The correction law takes the late pulse's delay, the event's length and the unfolded
+       landing of the realigned clock, and the far-window boundary from the gating sweep. A pulse
+       during an event reads the held ring (the ring of b76fbf6) or takes the next window (the
+       ring after T1), set by the parameter gating_event_advance. Edge pulses closer than their
+       width merge. Small and far corrections each fall short by their own residual.
+     - ``tests/test_model_lane.py``: with the ss figures of b76fbf6 (``tests/cases/model``) the
+       held-ring rule slips on burst B (36 errors, first good bit 119, no passing training
+       setting) and the next-window rule reads no error at 32 arrival phases; plan values fail
+       under the held-ring rule at ss only. The rows eye_width_agreement and margin_agreement
+       from the lane bench at every corner.
+   * - T4
+     - The DAC's full scale is 1471 units and ss needs 1239 for 3.5 GHz. Under the four mismatch
+       seeds at tt the code for 3.5 GHz moved from 435 to 336 to 978, a current ratio of 0.89 to
+       1.61, so a die like the 978 seed needs about 2000 units at ss. Seed 13's ring deck found no
+       operating point at code 820 and seed 12's clock-path deck had no sampling clock. Rerunning
+       the ring deck with chosen threshold draws set to zero placed most of the spread in the
+       unit, binary and bank sources, which run near weak inversion.
+     - breaks prbs7_errors_mismatch, phase_error_mismatch
+     - Not made yet: sources in strong inversion with headroom at 0.665 V, units of more
+       instances, loop amplifiers of parallel instances, and a coarse range set first by the
+       loop's search, or a wider DAC.
+     - Not built yet: the ring deck on the four seeds at tt and ss (code for 3.5 GHz between 200
+       and 820) and a DC sweep of every code for monotonicity (``signoff/pending``).
+   * - T5
+     - The ring moves 412 ppm per mV of supply at ss (79 at tt, 1111 at ss with passives -15%),
+       because the sources run in triode, vgp comes from a diode to vdd and the rail driver's gain
+       is about 6. The loop corrects only after 8192 idle clk_ctrl cycles, and 1.8 mV of supply
+       change between two windows uses the slack of cid64 at ss.
+     - breaks cid64_sampling_error in service at ss
+     - Not made yet: sources in saturation, vgp set by the loop, a driver with 40 dB or more of
+       loop gain with the 1 pF as its dominant pole.
+     - ring_supply (150 ppm/mV) at every corner, listed in ``signoff/pending``.
+   * - T6
+     - About 17 to 20 gates at vdd lie between a data transition and the sampling clock, 1.3 to
+       1.5 UI that does not scale with the UI; the trained position moved 17 of 32 steps from tt
+       to ss. A slice trained at 25 C that reaches 105 C, or whose supply sags 5%, is estimated
+       to sample 0.15 to 0.27 UI off centre, and burst_seq never retrains.
+     - phase_error and timing_margin in service
+     - Not measured yet: the clock-path deck rerun at 105 C and at 0.665 V with the codes held;
+       periodic retraining between bursts if the shift exceeds 0.06 UI.
+     - Listed as drift_after_training in ``signoff/pending``.
+T7_ROW
+   * - Start-up
+     - With vdd ramped from 0 in 500 ps the ring rail fell to 0.22 V and the ring stopped; at ss
+       and 0 C the ring deck's operating points needed source stepping.
+     - a slice that does not start from its supply
+     - Not made yet: a start-up path for the reference and cascode loops.
+     - Listed as dac_startup in ``signoff/pending``.

@@ -281,6 +281,24 @@ Lane model
    0.5 UI. Fix: the windows are measured in ring intervals, not in UI.
 #. **Phase trace dominated by ISI.** Placed against each bit's own centre, the trace showed the
    narrowed isolated bits. Fix: each instant is placed against the folded eye's centre.
+#. **Model blind to the held-ring window.** With the ss block figures of commit b76fbf6 (blocks
+   bench at ss outside CI) the model read 0 errors where the transistor lane read 58, because its
+   windows were ideal and its events had no length. Fix: the late delay, event length and
+   held-ring capture in the correction law. With the same figures the held-ring rule reads 36
+   errors and first good bit 119, and the next-window rule none.
+#. **Far-window residual used as a small-correction shortfall.** The sweep residual (0.349 UI at
+   ss in that run) comes from one hold at an arrival 0.60 UI after lock, and the model applied
+   it to every small correction. Fix: small corrections use the dense-data residual (0.066 UI),
+   larger ones the sweep residual.
+#. **Landing folded modulo 1 UI.** At ss the realigned clock came 3.01 UI after the data
+   transition (gating waveform of that run), and the folded rule placed it 2.04 UI after. Fix:
+   the gating deck prints the unfolded landing, gating_landing_ui.
+#. **Merging under-predicted at ss.** The ss edge deck of that run merged a 0.535 UI bit at the
+   slicer although its mean pulse was 0.37 UI wide, so merging by width alone leaves 0.16 to
+   0.31 UI unexplained. The model keeps the shortest-bit figure beside the width.
+#. **No deck for the data delay.** input_stage_data_delay_ps is still a plan value (13 ps at
+   ss), and it sets the model's absolute sampling phase against the transistors' at the same
+   codes. Not fixed.
 
 Logic and frequency loop
 ------------------------
