@@ -13,6 +13,13 @@ PAIR_TOLERANCE = 0.3
 LATENCY_MAX = 4.0
 VREF_CODE = 35
 
+# deliberate short bits at the source, a lone 0 in 1s and a lone 1 in 0s. The channel and the
+# slicing level narrow a lone 0 more at ss and a lone 1 more at tt and ff, so each corner sees
+# one of them near 0.55 UI at the slicer
+SHORT_ZERO = 0.9
+SHORT_ONE = 0.7
+SHORT_RUN = 8
+
 PROBES = ["v(outp)", "v(outn)", "v(pulse)", "v(late)", "v(replica)", "i(vedge)", "i(vreplica)"]
 
 
@@ -26,9 +33,39 @@ def pattern():
 
 
 def schedule():
+    """Source pieces, and every source transition labelled by the part of the pattern it starts.
+
+    The burst's own transitions are labelled burst, the two short bits short_zero and short_one,
+    so that a bit's label is the label of the transition that starts it.
+    """
     bits = pattern()
-    pieces = [(0.0, [1] * SETTLE), (SETTLE, bits), (SETTLE + len(bits), [1] * TAIL)]
-    return {"pieces": pieces, "start": SETTLE * UI, "stop": (SETTLE + len(bits) + TAIL) * UI}
+    burst_start = SETTLE + len(bits) - len(prbs.burst(prbs.prbs7()))
+    short_zero = SETTLE + len(bits) + SHORT_RUN
+    short_one = short_zero + SHORT_ZERO + 2 * SHORT_RUN
+    end = short_one + SHORT_ONE + SHORT_RUN
+    pieces = [(0.0, [1] * SETTLE), (SETTLE, bits), (SETTLE + len(bits), [1] * SHORT_RUN),
+              (short_zero, [0]), (short_zero + SHORT_ZERO, [1] * SHORT_RUN + [0] * SHORT_RUN),
+              (short_one, [1]), (short_one + SHORT_ONE, [0] * SHORT_RUN), (end, [1] * TAIL)]
+
+    edges, level = [], 1
+    for start, levels in pieces:
+        for n, bit in enumerate(levels):
+            if bit != level:
+                edges.append((start + n) * UI)
+                level = bit
+    labels = []
+    for edge in edges:
+        position = edge / UI
+        if burst_start <= position < SETTLE + len(bits):
+            labels.append("burst")
+        elif abs(position - short_zero) < 1e-9:
+            labels.append("short_zero")
+        elif abs(position - short_one) < 1e-9:
+            labels.append("short_one")
+        else:
+            labels.append("")
+    return {"pieces": pieces, "start": SETTLE * UI, "stop": (end + TAIL) * UI,
+            "edges": np.array(edges), "labels": labels}
 
 
 def edge_deck(stop, rail):
@@ -45,10 +82,6 @@ def edge_deck(stop, rail):
 .include bench/models/channel.sp
 .include pattern.spice
 .include controls.spice
-
-* the degenerated input stage's tails start near their idle levels: without this the operating
-* point fails at ss under KLU and at ff without it
-.nodeset v(xin.tail_pad)=0.27 v(xin.tail_ref)=0.21
 
 vslice vdd 0 {{vdd}}
 vedge vedge 0 {{vdd}}
@@ -87,7 +120,7 @@ def edge_pulses(folder, run_deck, code, vdd, rail, vref_code=VREF_CODE):
         wave = read_wrdata(folder / "edge.txt")
     except WaveformError as fault:
         raise LaneError(f"edge deck waveform: {fault}") from None
-    figures = pulse_figures(wave, vdd, plan["start"])
+    figures = pulse_figures(wave, vdd, plan["start"], plan["edges"], plan["labels"])
     figures["edge_vref_code"] = vref_code
     return figures
 
@@ -134,7 +167,42 @@ def pair_pulses(transitions, pulses, tolerance=PAIR_TOLERANCE * UI):
     return np.array(paired_transitions, int), np.array(paired_pulses, int), missed, extra
 
 
-def pulse_figures(wave, vdd, start):
+def slicer_bits(transitions, edges, labels, tolerance=0.5 * UI):
+    """Width at the slicer of every source bit, each labelled by its starting source transition.
+
+    Each source transition is matched to the slicer transition nearest to it plus the median
+    delay, which is first taken from the first transition and then from all of them, because
+    the first transition after the idle level comes later than the rest. A bit whose two
+    transitions are not both matched has width 0, because the slicer swallowed it. Returns the
+    widths and their labels.
+    """
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    if transitions.size == 0 or edges.size < 2:
+        raise LaneError(f"{transitions.size} slicer and {edges.size} source transitions leave no bit to measure")
+    if len(labels) != edges.size:
+        raise LaneError(f"{len(labels)} labels for {edges.size} source transitions")
+
+    def match(delay):
+        nearest = transitions[np.argmin(np.abs(transitions[None, :] - edges[:, None] - delay), axis=1)]
+        return np.where(np.abs(nearest - edges - delay) <= tolerance, nearest, np.nan)
+
+    first = match(transitions[0] - edges[0])
+    delay = float(np.nanmedian(first - edges))
+    matched = match(delay)
+    widths = np.diff(matched)
+    widths[np.isnan(widths)] = 0.0
+    return widths, list(labels[:-1])
+
+
+def _shortest(widths, labels, label):
+    chosen = [width for width, name in zip(widths, labels) if name == label]
+    if not chosen:
+        raise LaneError(f"the pattern holds no bit labelled {label}")
+    return float(min(chosen)) / UI
+
+
+def pulse_figures(wave, vdd, start, edges, labels):
     time = wave.time
     if time[-1] <= start:
         raise LaneError(f"the edge deck stops at {time[-1]:.4g} s, before the pattern at {start:.4g} s")
@@ -161,6 +229,7 @@ def pulse_figures(wave, vdd, start):
     up, down = rising[at], ~rising[at]
     skew = float(np.mean(latency[up]) - np.mean(latency[down])) if up.any() and down.any() else float("nan")
     power = _power(wave, vdd, time[window][0], time[-1])
+    bits, bit_labels = slicer_bits(transitions, edges, labels)
     return {
         "edge_transitions": int(transitions.size),
         "edge_pulse_count": int(rises.size),
@@ -173,8 +242,13 @@ def pulse_figures(wave, vdd, start):
         "edge_late_missed": int(late_missed.size + late_extra.size),
         "edge_pulse_width_min_ui": float(np.min(widths)) / UI if widths.size else float("nan"),
         "edge_pulse_width_max_ui": float(np.max(widths)) / UI if widths.size else float("nan"),
+        "edge_pulse_width_ui": float(np.median(widths)) / UI if widths.size else float("nan"),
         "edge_late_width_min_ui": float(np.min(late_widths)) / UI if late_widths.size else float("nan"),
-        "edge_shortest_bit_ui": float(np.min(np.diff(transitions))) / UI,
+        "edge_late_width_max_ui": float(np.max(late_widths)) / UI if late_widths.size else float("nan"),
+        "edge_late_width_ui": float(np.median(late_widths)) / UI if late_widths.size else float("nan"),
+        "edge_shortest_bit_ui": _shortest(bits, bit_labels, "burst"),
+        "edge_short_zero_ui": _shortest(bits, bit_labels, "short_zero"),
+        "edge_short_one_ui": _shortest(bits, bit_labels, "short_one"),
         "edge_power_mw": power * 1e3,
         "edge_replica_v": float(np.mean(wave["v(replica)"][window])),
         "edge_replica_ripple_mv": float(np.ptp(wave["v(replica)"][window])) * 1e3,

@@ -4,8 +4,8 @@
 * delay cell, a ring inverter without the latch so that it passes a 0.6 ui bit
 .subckt edge_cell in out replica vdd vss
 Np out in replica vdd pmos_lvt l=20n nfin=6 $ twice the nmos for equal edges at the rail voltage
-Nn out in vss vss nmos_lvt l=20n nfin=3 $ with the 0.25 ff load sets 1/8 ui per cell on a locked rail
-Cload out vss {0.25f*cfactor} $ a fifth of the node, so the cell follows cfactor as the ring's load does
+Nn out in vss vss nmos_lvt l=20n nfin=3 $ with the 0.19 ff load and its shifter sets 1/8 ui per cell on a locked rail
+Cload out vss {0.19f*cfactor} $ about a sixth of the node with the shifter on it, so the cell follows cfactor as the ring's load does
 .ends edge_cell
 
 * first cell of a chain, driven at full swing
@@ -21,18 +21,24 @@ Nn y a vss vss nmos_lvt l=20n nfin=1 $ weak against the entry cell, aligns the c
 Np y a replica vdd pmos_lvt l=20n nfin=1 $ a quarter of the entry pull-up, the same aim
 .ends edge_keeper
 
-* replica-rail pair to vdd, cross-coupled so it draws no static current
+* replica-rail pair to vdd, cross-coupled so it draws no static current. each pull-up runs
+* through a pmos gated by the pair's own input, so the pull-up is weak while the pull-down
+* fights it and strong once the input is low, and a rising output is as fast as a falling one
 .subckt edge_shift a b x y vdd vss
-Nnx x a vss vss nmos_lvt l=20n nfin=4 $ pulls down from a 0.4 v gate against the long pmos
+Nnx x a vss vss nmos_lvt l=20n nfin=4 $ pulls down from a 0.4 v gate against a pull-up whose input device sees only 0.3 v
 Nny y b vss vss nmos_lvt l=20n nfin=4 $ mirror of nnx
-Npx x y vdd vdd pmos_lvt l=60n nfin=1 $ long and weak so the nmos wins at ff, 0.4 v rail and 0.735 v supply
-Npy y x vdd vdd pmos_lvt l=60n nfin=1 $ mirror of npx
+Npax ux a vdd vdd pmos_lvt l=20n nfin=2 $ off enough at the replica level for nnx to win at ff, and strong enough that x rises within a few ps of y falling
+Npx x y ux vdd pmos_lvt l=20n nfin=2 $ cross-coupled, as strong as the input device
+Npby uy b vdd vdd pmos_lvt l=20n nfin=2 $ mirror of npax
+Npy y x uy vdd pmos_lvt l=20n nfin=2 $ mirror of npx
+Cw_ux ux vss {wirecap*cfactor}
+Cw_uy uy vss {wirecap*cfactor}
 .ends edge_shift
 
 * xor of a start pair (a, ab) and a later pair (b, bb); the start inputs sit next to the
 * output and the supply in mirrored stacks, so both edge directions switch like devices.
 * the pull-down is the exact complement of the pull-up, so a pulse ends on the later pair's
-* fast edge and never waits for the slow rising output of the start pair's shifter
+* edge and never waits for the start pair's other output
 .subckt edge_xor a ab b bb y vdd vss
 Npa1 ua ab vdd vdd pmos_lvt l=20n nfin=4 $ rising data, wide so the pulse starts within a few ps
 Npa2 y b ua vdd pmos_lvt l=20n nfin=4 $ rising data, stacked
@@ -88,8 +94,7 @@ Xs5 a5 b5 sa5 sb5 vdd vss edge_shift
 Xs6 a6 b6 sa6 sb6 vdd vss edge_shift
 Xs7 a7 b7 sa7 sb7 vdd vss edge_shift
 
-* a pulse ends on the first falling output of the later pair, inverted, not on the slow
-* rising one that follows it
+* a pulse ends on the first falling output of the later pair, inverted
 Xe3a sa3 ea3 vdd vss ring_inv n=2 p=3
 Xe3b sb3 eb3 vdd vss ring_inv n=2 p=3
 Xe7a sa7 ea7 vdd vss ring_inv n=2 p=3

@@ -1,24 +1,33 @@
 .subckt input_stage pad vref outp outn data vdd vss
 
-* bias
-Rbias vdd nbias {12k*rfactor} $ about 31 uA into the reference at tt
+* constant-gm bias
 Nbias nbias nbias vss vss nmos_lvt l=40n nfin=12 $ reference for every tail, l=40n for output resistance at low vds
+Nbias_k pgate nbias ksrc vss nmos_lvt l=40n nfin=48 $ four times nbias, so rbias sets the reference's gm and each stage's gm follows 1/rbias as its load does
+Rbias ksrc vss {1.9k*rfactor} $ 34 uA in the reference at tt, 36 uA at ss
+Npgate pgate pgate vdd vdd pmos_lvt l=40n nfin=12 $ mirror diode, equal to npcopy so both branches carry one current
+Npcopy nbias pgate vdd vdd pmos_lvt l=40n nfin=12 $ returns the nbias_k current into the reference
 Npbias_n pbias nbias vss vss nmos_lvt l=40n nfin=12 $ copies the reference into the bleed bias
-Npbias_p pbias pbias vdd vdd pmos_lvt l=40n nfin=12 $ bleed reference, 40 bleed fins per side give 100 uA
+Npbias_p pbias pbias vdd vdd pmos_lvt l=40n nfin=12 $ bleed reference, 50 bleed fins per side give 125 uA
+
+* start-up
+* the loop also holds at zero current, so start pulls the mirror gate down until nbias conducts
+Nstart_sense start nbias vss vss nmos_lvt l=40n nfin=4 $ a third of the reference current holds start low once the bias runs
+Nstart_load start vss vdd vdd pmos_lvt l=200n nfin=1 $ long and weak, loses to nstart_sense at every corner
+Nstart pgate start vss vss nmos_lvt l=20n nfin=2 $ pulls the mirror gate down from the zero-current state
 
 * first stage, pad against vref
-Rload_p vdd pre_p {2.2k*rfactor} $ 100 uA left after the bleed puts the common mode near 0.48 V
-Rload_n vdd pre_n {2.2k*rfactor} $ 100 uA left after the bleed puts the common mode near 0.48 V
-Nbleed_p1 pre_p pbias vdd vdd pmos_lvt l=40n nfin=8 $ 100 uA of each 200 uA side bypasses the load, so the load and the gain can be larger
-Nbleed_p2 pre_p pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_p3 pre_p pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_p4 pre_p pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_p5 pre_p pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_n1 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ 100 uA of each 200 uA side bypasses the load, so the load and the gain can be larger
-Nbleed_n2 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_n3 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_n4 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
-Nbleed_n5 pre_n pbias vdd vdd pmos_lvt l=40n nfin=8 $ one of five instances that average the bleed mismatch
+Rload_p vdd pre_p {2.2k*rfactor} $ 85 uA left after the bleed puts the common mode near 0.51 V, which leaves the second stage's tail 0.12 V at ss
+Rload_n vdd pre_n {2.2k*rfactor} $ 85 uA left after the bleed puts the common mode near 0.51 V, which leaves the second stage's tail 0.12 V at ss
+Nbleed_p1 pre_p pbias vdd vdd pmos_lvt l=40n nfin=10 $ 125 uA of each 215 uA side bypasses the load, so the load and the gain can be larger
+Nbleed_p2 pre_p pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_p3 pre_p pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_p4 pre_p pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_p5 pre_p pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_n1 pre_n pbias vdd vdd pmos_lvt l=40n nfin=10 $ 125 uA of each 215 uA side bypasses the load, so the load and the gain can be larger
+Nbleed_n2 pre_n pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_n3 pre_n pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_n4 pre_n pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
+Nbleed_n5 pre_n pbias vdd vdd pmos_lvt l=40n nfin=10 $ one of five instances that average the bleed mismatch
 Npad1 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ 96 fins per side at 2 uA each give gm/id near 21 and leave the tail 0.2 V of headroom
 Npad2 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
 Npad3 pre_n pad tail_pad vss nmos_lvt l=20n nfin=16 $ one of six instances for matching
@@ -49,8 +58,8 @@ Nsecond_n2 gain_p pre_n tail2 vss nmos_lvt l=20n nfin=6 $ one of five instances 
 Nsecond_n3 gain_p pre_n tail2 vss nmos_lvt l=20n nfin=6 $ one of five instances for matching
 Nsecond_n4 gain_p pre_n tail2 vss nmos_lvt l=20n nfin=6 $ one of five instances for matching
 Nsecond_n5 gain_p pre_n tail2 vss nmos_lvt l=20n nfin=6 $ one of five instances for matching
-Ntail2_1 tail2 nbias vss vss nmos_lvt l=40n nfin=48 $ 230 uA in two halves
-Ntail2_2 tail2 nbias vss vss nmos_lvt l=40n nfin=48 $ second half of the 230 uA tail
+Ntail2_1 tail2 nbias vss vss nmos_lvt l=40n nfin=48 $ 250 uA in two halves
+Ntail2_2 tail2 nbias vss vss nmos_lvt l=40n nfin=48 $ second half of the 250 uA tail
 
 * third stage, drives the samplers
 Rout_p vdd outp {1.0k*rfactor} $ 200 uA per side puts the sampler common mode near 0.5 V, and 1 kohm keeps the sampler load pole near 15 GHz
@@ -65,8 +74,8 @@ Nthird_n2 outp gain_n tail3 vss nmos_lvt l=20n nfin=10 $ one of five instances f
 Nthird_n3 outp gain_n tail3 vss nmos_lvt l=20n nfin=10 $ one of five instances for matching
 Nthird_n4 outp gain_n tail3 vss nmos_lvt l=20n nfin=10 $ one of five instances for matching
 Nthird_n5 outp gain_n tail3 vss nmos_lvt l=20n nfin=10 $ one of five instances for matching
-Ntail3_1 tail3 nbias vss vss nmos_lvt l=40n nfin=80 $ 400 uA in two halves
-Ntail3_2 tail3 nbias vss vss nmos_lvt l=40n nfin=80 $ second half of the 400 uA tail
+Ntail3_1 tail3 nbias vss vss nmos_lvt l=40n nfin=80 $ 420 uA in two halves
+Ntail3_2 tail3 nbias vss vss nmos_lvt l=40n nfin=80 $ second half of the 420 uA tail
 
 * converter, non-inverting half
 Na_inp mirror_a outp tail_a vss nmos_lvt l=20n nfin=8 $ 8 fins add little to the 48 sampler fins
@@ -106,6 +115,9 @@ Nload2_n load2 data_b vss vss nmos_lvt l=20n nfin=2 $ copy of the other edge det
 
 * wire loads
 Cw_nbias nbias vss {wirecap*cfactor}
+Cw_pgate pgate vss {wirecap*cfactor}
+Cw_ksrc ksrc vss {wirecap*cfactor}
+Cw_start start vss {wirecap*cfactor}
 Cw_pbias pbias vss {wirecap*cfactor}
 Cw_tail_pad tail_pad vss {wirecap*cfactor}
 Cw_tail_ref tail_ref vss {wirecap*cfactor}

@@ -54,14 +54,16 @@ Cwire_data data 0 {0.5f*cfactor}
 .control
 op
 let input_stage_outcm_v = (v(outp) + v(outn))/2
-print input_stage_outcm_v
+let input_stage_bias_v = v(xdut.nbias)
+print input_stage_outcm_v input_stage_bias_v
 ac dec 200 100meg 100g
 let gain = mag(v(outp) - v(outn))
 let input_stage_gain = gain[0]
+let input_stage_gain_db = 20*log10(gain[0])
 let input_stage_peaking_db = 20*log10(vecmax(gain)/gain[0])
 let below = gain lt (gain[0]/sqrt(2))
 let input_stage_bw_ghz = vecmin(real(frequency) + 1e15*(1 - below))/1e9
-print input_stage_gain input_stage_bw_ghz input_stage_peaking_db
+print input_stage_gain input_stage_gain_db input_stage_bw_ghz input_stage_peaking_db
 
 * magnitude against the 100 MHz gain, and phase, at fixed frequencies for the lane model's fit
 let relative_db = db(gain/gain[0])

@@ -82,6 +82,9 @@ let vdiff = v(outp) - v(outn)
 let vin = v(pad) - v(vref)
 let vdiff_slope = deriv(vdiff)
 
+* the bias loop has a zero-current state, so the reference must have started from the supply ramp
+meas tran input_stage_start_bias_v find v(xdut.nbias) at=0.9n > /dev/null
+
 * slope at every crossing of the pattern
 let points = length(vdiff)
 let before = vdiff[0,points-2]
@@ -126,5 +129,6 @@ let input_stage_vref_kick_mv = (vref_max - vref_min)*1e3
 print input_stage_slope_mv_per_ps input_stage_channel_skew_ps input_stage_converter_skew_ps
 print input_stage_channel_delay_rise_ps input_stage_channel_delay_fall_ps input_stage_data_rise_ps input_stage_data_fall_ps
 print input_stage_power_mw input_stage_outcm_pattern_v input_stage_swing_mv input_stage_vref_kick_mv
+print input_stage_start_bias_v
 .endc
 .end
