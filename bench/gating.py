@@ -344,3 +344,147 @@ def ring_activity(folder, run_deck, code, vdd):
     active = frequency(busy_start + 4 * UI, stop)
     return {"ring_idle_ghz": quiet / 1e9, "ring_active_ghz": active / 1e9,
             "ring_activity_ppm": abs(active - quiet) / quiet * 1e6}
+
+
+# two-edge deck: a reference transition, then a first transition at a lateness from the locked
+# phase and a second one a short bit later
+PAIR_LATENESS = tuple(round(0.1 * n, 1) for n in range(-4, 5))
+PAIR_SPACING = (0.6, 0.8, 1.0)
+PAIR_GAP = 5
+EVENT = "v(xring.event)"
+PAIR_PROBES = ["v(data)", "v(pulse)", "v(late)", EVENT, "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)"]
+
+
+def pair_plan():
+    """Per lateness three pairs and one single transition, each after its own reference transition.
+
+    A pair can leave the ring off its locked phase, so every case starts with a reference
+    transition PAIR_GAP UI after the last one, which relocks the ring. The single transition gives
+    the first correction of the pairs at the same lateness on its own.
+    """
+    edges, cases = [], []
+    for lateness in PAIR_LATENESS:
+        for spacing in PAIR_SPACING + (None,):
+            reference = edges[-1] + PAIR_GAP * UI if edges else SETTLE * UI
+            first = reference + (PAIR_GAP + lateness) * UI
+            own = [first] if spacing is None else [first, first + spacing * UI]
+            cases.append({"lateness": lateness, "spacing": spacing, "reference": reference, "edges": own})
+            edges += [reference] + own
+    return {"edges": edges, "cases": cases, "stop": edges[-1] + (PAIR_GAP + 1) * UI}
+
+
+def pair_law(folder, run_deck, code, vdd):
+    """Second corrections of short bits that follow a first transition at each lateness."""
+    plan = pair_plan()
+    files = {"pattern.spice": edge_source(plan["edges"], vdd)}
+    run_deck(ring_deck(plan["stop"], code, 1, PAIR_PROBES, vdd), folder, "pairs", files)
+    wave = read_wrdata(folder / "ring.txt")
+    return pair_figures(wave, vdd, plan)
+
+
+def cycle_wrap(position):
+    """Ring position in UI folded onto one ring period, [-2, 2)."""
+    return (np.asarray(position) + 2.0) % 4.0 - 2.0
+
+
+def ring_shift(grid, order, before, after):
+    """Shift in UI of the ring between two spans of settled sampling clocks, over one ring period.
+
+    A clock of index k at time t stands at t/UI - k on the ring; a running ring keeps that
+    position, a correction moves it, and a window one step away moves it by a whole UI.
+    """
+    position = grid / UI - order
+    spans = []
+    for start, stop in (before, after):
+        inside = position[(grid >= start) & (grid < stop)]
+        if inside.size == 0:
+            raise LaneError(f"no sampling clock between {start:.4g} s and {stop:.4g} s")
+        spans.append(inside)
+    anchor = spans[0][-1]
+    return float(np.median(cycle_wrap(spans[1] - anchor)) - np.median(cycle_wrap(spans[0] - anchor)))
+
+
+def window_steps(shift, expected):
+    """Whole windows by which a measured shift of the ring differs from the near-window shift."""
+    return int(np.rint(shift - expected))
+
+
+def paired_delays(starts, ends, what):
+    """Time from each start to the first end after it; every end must come before the next start."""
+    starts, ends = np.asarray(starts), np.asarray(ends)
+    if starts.size == 0:
+        raise LaneError(f"no {what}")
+    following = np.searchsorted(ends, starts, side="right")
+    if np.any(following >= ends.size):
+        raise LaneError(f"a {what} has no end")
+    chosen = ends[following]
+    if np.any(chosen[:-1] >= starts[1:]) or np.unique(following).size != following.size:
+        raise LaneError(f"two {what}s share one end")
+    return chosen - starts
+
+
+def preceding_delays(events, causes, what):
+    """Time from the last cause before each event to the event; no cause serves two events."""
+    events, causes = np.asarray(events), np.asarray(causes)
+    if events.size == 0:
+        raise LaneError(f"no {what}")
+    previous = np.searchsorted(causes, events, side="left") - 1
+    if np.any(previous < 0):
+        raise LaneError(f"a {what} comes before any cause")
+    if np.unique(previous).size != previous.size:
+        raise LaneError(f"two {what}s follow one cause")
+    return events - causes[previous]
+
+
+def pair_figures(wave, vdd, plan):
+    time = wave.time
+    level = vdd / 2
+    edges = np.array(plan["edges"])
+    arrivals = crossings(time, wave["v(data)"], level)
+    if arrivals.size != edges.size:
+        raise LaneError(f"the pair deck's data made {arrivals.size} transitions, not {edges.size}")
+    if np.max(np.abs(arrivals - edges)) > 0.5 * UI:
+        raise LaneError("the pair deck's data transitions are not where the plan puts them")
+    grid, order = sampling_rises(time, [wave[name] for name in SAMPLING], level)
+
+    # shift of the ring over each case, against the shift of near windows only
+    steps, single = [], {}
+    spans, residual = [], []
+    index = 0
+    for case in plan["cases"]:
+        count = len(case["edges"])
+        reference = arrivals[index]
+        own = arrivals[index + 1:index + 1 + count]
+        index += 1 + count
+        following = arrivals[index] if index < arrivals.size else time[-1] + ACTS_AFTER * UI
+        before = (reference + SETTLED_AFTER * UI, own[0] + ACTS_AFTER * UI)
+        after = (own[-1] + SETTLED_AFTER * UI, following + ACTS_AFTER * UI)
+        shift = ring_shift(grid, order, before, after)
+        expected = case["lateness"] + (0.0 if case["spacing"] is None else case["spacing"] - 1.0)
+        if case["spacing"] is None:
+            single[case["lateness"]] = window_steps(shift, expected)
+        else:
+            steps.append((case["lateness"], window_steps(shift, expected)))
+            spans.append(after)
+        residual.append(shift - expected - window_steps(shift, expected))
+    second = [total - single[lateness] for lateness, total in steps]
+    shortest, longest = interval_range(grid, spans)
+
+    # late pulse after the pulse, and the event from the late pulse to the event enable's fall
+    pulses = crossings(time, wave["v(pulse)"], level, "rise")
+    lates = crossings(time, wave["v(late)"], level, "rise")
+    late_delay = preceding_delays(lates, pulses, "late pulse")
+    event = paired_delays(lates, crossings(time, wave[EVENT], level, "fall"), "event")
+    return {
+        "gating_pair_cases": len(second),
+        "gating_pair_transitions": arrivals.size,
+        "gating_pair_late_pulses": lates.size,
+        "gating_pair_residual_max_ui": float(np.max(np.abs(residual))),
+        "gating_far_window_choices": int(np.count_nonzero(second)),
+        "gating_far_window_first": int(np.count_nonzero(list(single.values()))),
+        "gating_pair_interval_min_ui": shortest,
+        "gating_pair_interval_max_ui": longest,
+        "gating_event_ui": float(np.mean(event)) / UI,
+        "gating_event_max_ui": float(np.max(event)) / UI,
+        "gating_late_delay_ui": float(np.mean(late_delay)) / UI,
+    }

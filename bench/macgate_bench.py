@@ -155,6 +155,7 @@ def stage_blocks(folder):
                 + [pool.submit(offsets)])
         code, found = ring.result()
         jobs.append(pool.submit(gating.gating_law, folder / "gating", run_deck, code, vdd))
+        jobs.append(pool.submit(gating.pair_law, folder / "pairs", run_deck, code, vdd))
         jobs.append(pool.submit(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd,
                                 found["ring_rail_v"], vref_code))
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))

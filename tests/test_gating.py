@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from bench.gating import (SAMPLING, gating_figures, gating_plan, interval_range, mean_over, order_kept,
-                          phase_after, pulse_widths, ring_frequency, sampling_rises, within, wrap)
+from bench.gating import (EVENT, PAIR_GAP, PAIR_LATENESS, PAIR_SPACING, SAMPLING, gating_figures, gating_plan,
+                          interval_range, mean_over, order_kept, pair_figures, pair_plan, paired_delays, phase_after,
+                          preceding_delays, pulse_widths, ring_frequency, ring_shift, sampling_rises, window_steps,
+                          within, wrap)
 from bench.lane import UI, LaneError
 from model.waveform import Waveform
 
@@ -235,3 +237,140 @@ def test_mean_over():
     assert mean_over(time, values, 1.0, 3.0) == pytest.approx(2.0)
     with pytest.raises(LaneError):
         mean_over(time, values, 1.5, 2.5)
+
+
+PAIR_LOCK = 0.8
+LATE_AFTER = 0.5
+LATE_WIDTH = 0.3
+EVENT_AFTER_LATE = 0.4
+
+
+def synthetic_pairs(plan, far=None):
+    """Ideal pair law: from ACTS UI after each transition the ring stands LOCK UI after it, on the
+    near window, or one UI further for the transitions in far (index in the plan's edges: steps).
+
+    The late pulse follows the pulse by LATE_AFTER UI and the event ends EVENT_AFTER_LATE UI after
+    the late pulse rises.
+    """
+    far = far or {}
+    arrivals = np.array(plan["edges"])
+    stop = plan["stop"]
+    time = np.arange(0.0, stop, STEP)
+
+    position = 0.37
+    switches = list(arrivals + ACTS * UI) + [stop]
+    rises = [(t, m % 4) for m, t in enumerate(position * UI + UI * np.arange(800)) if t < switches[0]]
+    for k, arrival in enumerate(arrivals):
+        target = arrival / UI + PAIR_LOCK
+        position = position + wrap(target - position) + far.get(k, 0)
+        for m in range(-8, 800):
+            t = (position + m) * UI
+            if switches[k] <= t < switches[k + 1]:
+                rises.append((t, m % 4))
+    rises.sort()
+
+    columns = [time, square(time, arrivals, start_high=True)]
+    pulse = arrivals + 90e-12
+    late = pulse + LATE_AFTER * UI
+    columns.append(square(time, np.ravel(np.column_stack([pulse, pulse + 0.5 * UI]))))
+    columns.append(square(time, np.ravel(np.column_stack([late, late + LATE_WIDTH * UI]))))
+    columns.append(square(time, np.ravel(np.column_stack([late - 2e-12, late + EVENT_AFTER_LATE * UI]))))
+    for k in range(4):
+        columns.append(square(time, clock_edges([t for t, owner in rises if owner == k])))
+    names = ["time", "v(data)", "v(pulse)", "v(late)", EVENT] + list(SAMPLING)
+    return Waveform("synthetic pairs", names, columns)
+
+
+@pytest.fixture(scope="module")
+def pairs():
+    return pair_plan()
+
+
+def edge_index(plan, lateness, spacing, which):
+    """Index in the plan's edges of one transition of a case, after its reference."""
+    index = 0
+    for case in plan["cases"]:
+        if case["lateness"] == lateness and case["spacing"] == spacing:
+            return index + 1 + which
+        index += 1 + len(case["edges"])
+    raise KeyError((lateness, spacing))
+
+
+def test_pair_plan(pairs):
+    cases = pairs["cases"]
+    assert sum(case["spacing"] is not None for case in cases) == 27
+    assert sorted({case["lateness"] for case in cases}) == pytest.approx([-0.4, -0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.4])
+    for case in cases:
+        assert (case["edges"][0] - case["reference"]) / UI == pytest.approx(PAIR_GAP + case["lateness"])
+        if case["spacing"] is not None:
+            assert (case["edges"][1] - case["edges"][0]) / UI == pytest.approx(case["spacing"])
+    for before, after in zip(cases[:-1], cases[1:]):
+        assert (after["reference"] - before["edges"][-1]) / UI == pytest.approx(PAIR_GAP)
+    assert len(pairs["edges"]) == sum(1 + len(case["edges"]) for case in cases)
+
+
+def test_pair_law_near_windows(pairs):
+    figures = pair_figures(synthetic_pairs(pairs), VDD, pairs)
+
+    assert figures["gating_pair_cases"] == 27
+    assert figures["gating_far_window_choices"] == 0
+    assert figures["gating_far_window_first"] == 0
+    assert figures["gating_pair_interval_min_ui"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["gating_pair_interval_max_ui"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["gating_late_delay_ui"] == pytest.approx(LATE_AFTER, abs=1e-3)
+    assert figures["gating_event_ui"] == pytest.approx(EVENT_AFTER_LATE, abs=1e-3)
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_far_second_correction(pairs, step):
+    far = {edge_index(pairs, 0.2, 0.8, 1): step, edge_index(pairs, -0.4, 0.6, 1): step}
+    figures = pair_figures(synthetic_pairs(pairs, far), VDD, pairs)
+
+    assert figures["gating_far_window_choices"] == 2
+    assert figures["gating_far_window_first"] == 0
+
+
+def test_far_first_correction_is_not_charged_to_the_second(pairs):
+    far = {edge_index(pairs, 0.4, spacing, 0): 1 for spacing in PAIR_SPACING + (None,)}
+    figures = pair_figures(synthetic_pairs(pairs, far), VDD, pairs)
+
+    assert figures["gating_far_window_first"] == 1
+    assert figures["gating_far_window_choices"] == 0
+
+
+def test_pair_deck_without_a_transition_is_an_error(pairs):
+    short = dict(pairs, edges=pairs["edges"][:-1])
+    with pytest.raises(LaneError, match="transitions"):
+        pair_figures(synthetic_pairs(pairs), VDD, short)
+
+
+def test_ring_shift_near_and_far():
+    before = 0.3 + np.arange(6)
+    near = 0.1 + np.arange(8, 13)
+    grid = np.concatenate([before, near]) * UI
+    order = np.concatenate([np.arange(6), np.arange(8, 13)]) % 4
+    spans = ((0.0, 6 * UI), (7 * UI, 14 * UI))
+    assert ring_shift(grid, order, *spans) == pytest.approx(-0.2, abs=1e-9)
+    assert window_steps(ring_shift(grid, order, *spans), -0.2) == 0
+
+    # the same clocks one index late: the ring went 0.8 UI the other way
+    far = np.concatenate([np.arange(6), np.arange(7, 12)]) % 4
+    assert ring_shift(grid, far, *spans) == pytest.approx(0.8, abs=1e-9)
+    assert window_steps(ring_shift(grid, far, *spans), -0.2) == 1
+    with pytest.raises(LaneError):
+        ring_shift(grid, order, (0.0, 6 * UI), (20 * UI, 30 * UI))
+
+
+def test_paired_and_preceding_delays():
+    assert paired_delays([1.0, 5.0], [2.5, 5.5, 9.0], "event") == pytest.approx([1.5, 0.5])
+    assert preceding_delays([1.5, 5.2], [1.0, 5.0], "late pulse") == pytest.approx([0.5, 0.2])
+    with pytest.raises(LaneError):
+        paired_delays([1.0, 2.0], [3.0], "event")
+    with pytest.raises(LaneError):
+        paired_delays([1.0], [0.5], "event")
+    with pytest.raises(LaneError):
+        preceding_delays([0.5], [1.0], "late pulse")
+    with pytest.raises(LaneError):
+        preceding_delays([1.5, 1.7], [1.0], "late pulse")
+    with pytest.raises(LaneError):
+        paired_delays([], [1.0], "event")
