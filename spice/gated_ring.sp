@@ -68,7 +68,7 @@ Nc x capture vss vss nmos_lvt l=20n nfin=6 $ sets busy within a gate of the capt
 Nl x late vss vss nmos_lvt l=20n nfin=6 $ bridges the gap between the capture and the event
 Ne x event vss vss nmos_lvt l=20n nfin=6 $ holds busy through the event
 Np x vss vdd vdd pmos_lvt l=40n nfin=1 $ long and weak, recharges the node after the event
-Cx x vss {2f*cfactor} $ with the pull-up, holds busy about 0.6 ui past the event at tt
+Cx x vss {1.4f*cfactor} $ with the pull-up, holds busy 0.5 ui past the event at tt and 0.9 ui at ss
 Xb x busy vdd vss ring_inv n=2 p=3
 Xbb busy busyb vdd vss ring_inv n=2 p=3
 .ends gated_ring_busy
