@@ -352,6 +352,9 @@ PAIR_LATENESS = tuple(round(0.1 * n, 1) for n in range(-4, 5))
 PAIR_SPACING = (0.6, 0.8, 1.0)
 PAIR_GAP = 5
 EVENT = "v(xring.event)"
+# delay windows of a transition's own pulse and of a pulse's own late pulse, in UI
+PULSE_AFTER = (0.5, 1.3)
+LATE_AFTER = (0.2, 0.9)
 PAIR_PROBES = ["v(data)", "v(pulse)", "v(late)", EVENT, "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)"]
 
 
@@ -423,17 +426,23 @@ def paired_delays(starts, ends, what):
     return chosen - starts
 
 
-def preceding_delays(events, causes, what):
-    """Time from the last cause before each event to the event; no cause serves two events."""
-    events, causes = np.asarray(events), np.asarray(causes)
-    if events.size == 0:
+def own_edges(starts, rises, after, before, what):
+    """The one rise in (start + after, start + before) for each start, NaN where there is none.
+
+    At the fast corner a late pulse can come after the next pulse of a short bit, so each one
+    is matched to its own cause by its delay window, not by order.
+    """
+    starts, rises = np.asarray(starts), np.asarray(rises)
+    found = np.full(starts.shape, np.nan)
+    for index, start in enumerate(starts):
+        inside = rises[(rises > start + after) & (rises < start + before)]
+        if inside.size > 1:
+            raise LaneError(f"{inside.size} {what}s within one window after {start:.4g} s")
+        if inside.size:
+            found[index] = inside[0]
+    if np.all(np.isnan(found)):
         raise LaneError(f"no {what}")
-    previous = np.searchsorted(causes, events, side="left") - 1
-    if np.any(previous < 0):
-        raise LaneError(f"a {what} comes before any cause")
-    if np.unique(previous).size != previous.size:
-        raise LaneError(f"two {what}s follow one cause")
-    return events - causes[previous]
+    return found
 
 
 def pair_figures(wave, vdd, plan):
@@ -471,9 +480,12 @@ def pair_figures(wave, vdd, plan):
     shortest, longest = interval_range(grid, spans)
 
     # late pulse after the pulse, and the event from the late pulse to the event enable's fall
-    pulses = crossings(time, wave["v(pulse)"], level, "rise")
-    lates = crossings(time, wave["v(late)"], level, "rise")
-    late_delay = preceding_delays(lates, pulses, "late pulse")
+    pulses = own_edges(arrivals, crossings(time, wave["v(pulse)"], level, "rise"),
+                       PULSE_AFTER[0] * UI, PULSE_AFTER[1] * UI, "pulse")
+    lates = own_edges(pulses[~np.isnan(pulses)], crossings(time, wave["v(late)"], level, "rise"),
+                      LATE_AFTER[0] * UI, LATE_AFTER[1] * UI, "late pulse")
+    late_delay = lates - pulses[~np.isnan(pulses)]
+    lates = lates[~np.isnan(lates)]
     event = paired_delays(lates, crossings(time, wave[EVENT], level, "fall"), "event")
     return {
         "gating_pair_cases": len(second),
@@ -486,5 +498,5 @@ def pair_figures(wave, vdd, plan):
         "gating_pair_interval_max_ui": longest,
         "gating_event_ui": float(np.mean(event)) / UI,
         "gating_event_max_ui": float(np.max(event)) / UI,
-        "gating_late_delay_ui": float(np.mean(late_delay)) / UI,
+        "gating_late_delay_ui": float(np.nanmean(late_delay)) / UI,
     }

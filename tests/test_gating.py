@@ -3,7 +3,7 @@ import pytest
 
 from bench.gating import (EVENT, PAIR_GAP, PAIR_LATENESS, PAIR_SPACING, SAMPLING, gating_figures, gating_plan,
                           interval_range, mean_over, order_kept, pair_figures, pair_plan, paired_delays, phase_after,
-                          preceding_delays, pulse_widths, ring_frequency, ring_shift, sampling_rises, window_steps,
+                          own_edges, pulse_widths, ring_frequency, ring_shift, sampling_rises, window_steps,
                           within, wrap)
 from bench.lane import UI, LaneError
 from model.waveform import Waveform
@@ -270,7 +270,7 @@ def synthetic_pairs(plan, far=None):
     rises.sort()
 
     columns = [time, square(time, arrivals, start_high=True)]
-    pulse = arrivals + 90e-12
+    pulse = arrivals + 0.84 * UI
     late = pulse + LATE_AFTER * UI
     columns.append(square(time, np.ravel(np.column_stack([pulse, pulse + 0.5 * UI]))))
     columns.append(square(time, np.ravel(np.column_stack([late, late + LATE_WIDTH * UI]))))
@@ -361,16 +361,21 @@ def test_ring_shift_near_and_far():
         ring_shift(grid, order, (0.0, 6 * UI), (20 * UI, 30 * UI))
 
 
-def test_paired_and_preceding_delays():
+def test_paired_delays_and_own_edges():
     assert paired_delays([1.0, 5.0], [2.5, 5.5, 9.0], "event") == pytest.approx([1.5, 0.5])
-    assert preceding_delays([1.5, 5.2], [1.0, 5.0], "late pulse") == pytest.approx([0.5, 0.2])
     with pytest.raises(LaneError):
         paired_delays([1.0, 2.0], [3.0], "event")
     with pytest.raises(LaneError):
         paired_delays([1.0], [0.5], "event")
     with pytest.raises(LaneError):
-        preceding_delays([0.5], [1.0], "late pulse")
-    with pytest.raises(LaneError):
-        preceding_delays([1.5, 1.7], [1.0], "late pulse")
-    with pytest.raises(LaneError):
         paired_delays([], [1.0], "event")
+
+    # the first late pulse comes after the second pulse, and the third transition has no pulse
+    pulses = own_edges([0.0, 0.6, 3.0], [0.85, 1.41], 0.5, 1.3, "pulse")
+    assert pulses[:2] == pytest.approx([0.85, 1.41]) and np.isnan(pulses[2])
+    lates = own_edges(pulses[:2], [1.44, 2.0], 0.2, 0.9, "late pulse")
+    assert lates - pulses[:2] == pytest.approx([0.59, 0.59])
+    with pytest.raises(LaneError):
+        own_edges([0.0], [0.6, 0.9], 0.5, 1.3, "pulse")
+    with pytest.raises(LaneError):
+        own_edges([0.0], [2.0], 0.5, 1.3, "pulse")
