@@ -178,8 +178,9 @@ def stage_blocks(folder):
 
 
 def clock_path_jobs(folder, code, found, vdd, vref_code):
-    """The gating and edge decks at the ring deck's code and rail, as calls for a pool."""
+    """The gating, two-edge and edge decks at the ring deck's code and rail, as calls for a pool."""
     return [functools.partial(gating.gating_law, folder / "gating", run_deck, code, vdd),
+            functools.partial(gating.pair_law, folder / "pairs", run_deck, code, vdd),
             functools.partial(edge_pulses.edge_pulses, folder / "edge", run_deck, code, vdd,
                               found["ring_rail_v"], vref_code)]
 
