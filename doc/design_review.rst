@@ -339,7 +339,22 @@ not run.
      - Severity
      - Fix
      - Covered by
-T1_ROW
+   * - T1
+     - In the ss lane of b76fbf6 an isolated 1 of 0.80 UI at the slicer gave two pulses 0.74 UI
+       apart. The second read the window while the first event still held the ring, which stands
+       at its due stage about to switch, so the edge looked about 0.55 UI late, the far window
+       took it, and the payload read 58 errors after a bit slip. The window boundaries are set by
+       gates at vdd: the locked phase was 0.80 UI at tt and 1.04 UI at ss.
+     - breaks prbs7_errors, first_good_bit, phase_error at ss
+     - A pulse captured while a correction is pending or in progress takes the window after the
+       one in progress in Gray order, through pass gates at the window flops. A busy node, pulled
+       low by the capture, the late pulse and the event and recharged by a weak pmos, stays up
+       about 0.5 UI past the event at tt. The hold latch closes for the event only, and the event
+       is the late pulse itself. The capture instant from the replica rail is not built, so the
+       ss windows still start about 0.15 UI early.
+     - Project row gating_far_window (two-edge gating deck: lateness -0.4 to +0.4 UI, second
+       transition 0.6, 0.8 and 1.0 UI later) at every corner, with the sampling interval after
+       each pair; ``tests/test_gating.py``.
 T2_ROW
    * - T3
      - The model took ideal windows of plus or minus 0.5 UI, events of no length, and used the

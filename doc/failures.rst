@@ -62,6 +62,27 @@ Gated ring and edge detector
    rang at 1 GHz at tt. The 40-fin driver is kept; at ss its pass device has 165 mV and runs in
    triode, so the rail follows the supply (708 ppm/mV). Not fixed.
 
+#. **Window read from a held ring.** A pulse captured during an event read the ring at its due
+   stage about to switch and took the far window (ss lane of b76fbf6, 58 errors). Three attempts
+   in the two-edge gating deck at tt, on the edge detector of commit 6678132:
+
+   * A select after the window flops (three more flops and an AOI before the hold latch). The
+     select reached the latch after late had closed it: 19 of 27 pairs took the far window, the
+     gating residual was 0.49 UI and the shortest clock 1.39 UI.
+   * Pass gates at the flop inputs, a stretched capture clock and a busy signal from five
+     long-channel inverters. The delay line swallowed the 0.25 UI event, so busy ended 0.2 UI
+     after it, and the stretched clock left the flop 0.1 UI to sample the next pulse: 8 of 27.
+   * Busy as a node discharged by the capture, late and event and recharged by a weak pmos, the
+     hold latch closed for the event only, larger capture buffers and flop outputs: 0 of 27 at tt
+     and ff, 5 of 27 at ss (blocks bench at ss, commit 6fc7a62). At ss the single transitions
+     take the far window from a lateness of -0.2 UI on, because the gates at vdd that set the
+     capture instant are slower there. The capture instant from the replica rail is not built.
+#. **Short pulses left the capture clock short of the supply at ss.** With the XOR's pull-down
+   made the exact complement (commit 6678132) the ss pulse was 0.24 UI wide, the capture clock
+   reached 0.54 V of 0.665 V and the event line 0.49 V, so the window flops never changed and the
+   gating residual was 0.50 UI (gating deck at ss, hand run). Fix: larger capture-clock
+   inverters, flop slave and latch outputs; the ss residual is still 0.49 UI, listed.
+
 Edge detector
 -------------
 
