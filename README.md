@@ -23,27 +23,41 @@ data transition, samples the data with four StrongARM latches and delivers eight
 The input stage compares the pad with Vref in three differential stages and feeds the samplers
 differentially and the edge detector at CMOS level. RC degeneration on its first pair (a zero
 at 3.8 GHz) lifts the channel's loss near 7 GHz, within the 3 dB of peaking that the
-architecture allows. The table of figures below gives its peaking and the eye at each corner.
+architecture allows. Its tails are biased from a constant-gm reference (a beta multiplier with
+a start-up path), so each stage's gm follows 1/R as its load resistor does and its gain holds
+over process, supply and temperature. The table of figures below gives its peaking and the eye
+at each corner.
 
 The DAC pushes its current into a free-running master ring built of the gated ring's own stages.
 A driver holds the gated ring's rail, which carries 1 pF of decoupling, at the master's rail
 voltage, so a hold or force changes the gated ring's current but not its rail. The edge
 detector's delay cells and the trim's delay cells run from unity-gain buffered copies of the same
 voltage, so their delays stay fixed fractions of a UI. The edge detector's cells are unlatched
-inverters of 1/8 UI, sized to pass an isolated bit of 0.6 UI. Every data transition makes a pulse;
-the ring captures a Gray-coded window of its forced phases at the pulse's edge, and a second
-pulse one ring stage later holds the sampling stage that is due and forces the stage before it.
-The due sampling phase then lands a fixed delay after the data transition whether the ring was
-early or late. clock_trim passes each ring phase through one trim stage (0.5 UI plus up to
+inverters of 1/8 UI, sized to pass an isolated bit of 0.6 UI. Their level shifters drive both
+edges (each pull-up runs through a pmos gated by the shifter's own input) and the XOR's pull-down
+is the exact complement of its pull-up, so a pulse ends on a fast edge. Every data transition
+makes a pulse; the ring captures a Gray-coded window of its forced phases at the pulse's edge,
+and a second pulse one ring stage later holds the sampling stage that is due and forces the
+stage before it. The due sampling phase then lands a fixed delay after the data transition
+whether the ring was early or late. A pulse that comes while a correction is pending or in
+progress would read the held ring early, so while a busy node is up (from the capture through
+the event and about 0.5 UI past it at tt) the window flops take the window after the one in
+progress, in Gray order. clock_trim passes each ring phase through one trim stage (0.5 UI plus up to
 15/32 UI), a restoring stage and, with phase_sel high, one more half-UI stage, so a correction
 reaches the samplers a few UI after its pulse. The first correction of a burst can therefore decide a bit of the
 preamble's 11 twice or skip it, and the word aligner places payload bit 0 after the preamble's
 closing 1-to-0 when it comes within three bits of the 0-to-1, else three bits after the 0-to-1.
 
 The lane model in `model/` (channel, input stage, edge detector, gated ring with its correction
-law, trim and samplers) closes the same loop in seconds. The blocks bench feeds it the corner's
-deck figures, trains it over the 32 phase positions and reads burst B at 32 arrival phases
-(`python3 -m model.lane --help`).
+law, trim and samplers) closes the same loop in seconds. Its correction law takes the late
+pulse's delay and the event's length from the two-edge gating deck, the unfolded landing of the
+realigned clock and the far-window boundary from the gating sweep, and merges edge pulses closer
+than their width. The blocks bench feeds it the corner's deck figures, trains it over the 32
+phase positions and reads burst B at 32 arrival phases (`python3 -m model.lane --help`). The
+lane bench runs the same block decks beside its transistor lane and compares the model with the
+transistors at the lane's codes and burst B's arrival phase (`model/agreement.py`): the eye width
+at the slicer input and the timing margin (the smallest distance from a decision instant to the
+eye's edge, worst side of the worst sampler). The burst schedule lives in `model/schedule.py`.
 
 ## Logic
 
