@@ -355,7 +355,19 @@ not run.
      - Project row gating_far_window (two-edge gating deck: lateness -0.4 to +0.4 UI, second
        transition 0.6, 0.8 and 1.0 UI later) at every corner, with the sampling interval after
        each pair; ``tests/test_gating.py``.
-T2_ROW
+   * - T2
+     - The XOR's pull-downs were gated by the raw outputs of the cross-coupled shifters (1 fin,
+       60 nm pmos), so a pulse ended on the slower rising output: the widest pulse was 0.79 UI at
+       ss against the 0.25 UI design, and 1 of 94 transitions made no pulse. With the pull-down
+       made the exact complement alone, a 0.535 UI bit at ss still lost its second pulse, because
+       a falling-data pulse starts only once the later pair's slow rise from the previous
+       transition has arrived.
+     - breaks the ss lane; lengthens the event of T1
+     - The XOR's pull-down is the exact complement of its pull-up, and each shifter's pull-up
+       runs through a pmos gated by the shifter's own input, so every XOR input edge is driven.
+       The delay cells' load went from 0.25 to 0.19 fF to keep the late pulse near one ring stage.
+     - The edge deck at every corner with a lone 0 of 0.9 UI and a lone 1 of 0.7 UI at the source
+       (0.47 to 0.69 UI at the slicer): edge_missed_pulses 0, and the pulse and late widths.
    * - T3
      - The model took ideal windows of plus or minus 0.5 UI, events of no length, and used the
        gating sweep's far-window residual (0.349 UI at ss) as the shortfall of every small
@@ -403,7 +415,18 @@ T2_ROW
      - Not measured yet: the clock-path deck rerun at 105 C and at 0.665 V with the codes held;
        periodic retraining between bursts if the shift exceeds 0.06 UI.
      - Listed as drift_after_training in ``signoff/pending``.
-T7_ROW
+   * - T7
+     - The input stage was biased by a resistor to vdd with resistor loads: its DC gain was 24.4,
+       13.7 and 32.5 V/V at tt, ss and ff, and its tails lost headroom at 0.665 V.
+     - narrows short bits at ss
+     - A constant-gm bias (a beta multiplier whose resistor sets the reference's gm, so each
+       stage's gm follows 1/R as its load does) with a start-up path, and more first-stage bleed
+       so the second stage's tail keeps 0.12 V at ss. The edge deck's operating point converges
+       without a nodeset. The bias does not widen the bits at the slicer: the channel and the
+       Vref code narrow them at ss, and the 0.53 UI bit of the review was the first bit of the
+       1010 pattern after idle, not a PRBS7 bit.
+     - Project row edge_shortest_bit (shortest PRBS7 bit at the slicer, 0.65 UI or more) at
+       every corner; input_stage_ac prints the gain in V/V and dB and the peaking.
    * - Start-up
      - With vdd ramped from 0 in 500 ps the ring rail fell to 0.22 V and the ring stopped; at ss
        and 0 C the ring deck's operating points needed source stepping.

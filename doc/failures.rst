@@ -100,7 +100,38 @@ Edge detector
 #. **Block deck on a steady supply disagreed with the real rail.** Width 0.39 against 0.33 UI and
    late delay 0.61 against 0.53 UI at tt. Fix: cell load cut from 0.33 to 0.25 fF.
 #. **Short bits at ss.** The pulse's vdd-side delay grows to about 0.45 UI at ss, so a bit under
-   about 0.62 UI merges with its neighbour: 5 of 94 transitions made no pulse. Not fixed.
+   about 0.62 UI merges with its neighbour: 5 of 94 transitions made no pulse. Fixed by the next
+   two entries.
+#. **Pulses ended on a slow shifter edge.** The XOR's pull-downs waited on the cross-coupled
+   shifters' 1-fin, 60 nm rising outputs, so the widest ss pulse was 0.79 UI (blocks bench at ss,
+   commit b76fbf6). First attempt: the pull-down made the exact complement of the pull-up
+   (commit 6678132); the edge deck with two short bits then missed 3 of 100 at ss (the end of a
+   0.535 UI bit and a 0.31 UI zero), because a falling-data pulse can only start once the later
+   pair's slow rise has arrived. Second attempt: shifter pull-ups through a pmos gated by the
+   shifter's input, 2+2 fins with the 0.25 fF cell load: only the 0.31 UI zero missed at ss, but
+   the late delay grew to 0.60 UI at tt and 0.64 UI at ff. With 1+2 fins and 0.19 fF the ends of a
+   0.465 UI zero and a 0.611 UI one were missed at ss. Third attempt, kept: 2+2 fins and 0.19 fF,
+   0 missed of 100 at tt, ss and ff (blocks bench at each corner on commit 3f1e8ed).
+#. **Correct pulses broke the ss gating law.** With 0.25 UI pulses in place of the stretched
+   0.37 UI ones, the ss gating deck's residual went from 0.349 to 0.499 UI and its largest
+   correction from 0.485 to 0.249 UI, and the lane model found no trained setting at ss (blocks
+   bench at ss on commit 3f1e8ed). At ff the residual went from 0.042 to 0.0515 UI. The ring's
+   capture and event timing at vdd has not been re-centred for the shorter pulse; listed.
+
+Input stage
+-----------
+
+#. **Gain spread of the resistor bias.** A resistor to vdd set every tail: 24.4, 13.7 and
+   32.5 V/V at tt, ss and ff (these were once written as dB). Constant-gm bias with Rbias
+   1.5 kohm left the second tail at 0.07 V at tt; with 1.9 kohm the gain was 26.2, 17.3 and
+   30.3 V/V but the ss second tail sat at 0.084 V and lost 22% of its current. A second-stage
+   bleed pulled ss back to 13.7 V/V, and doubled reference and tail fins gave only 19 V/V at tt.
+   Kept: 1.9 kohm with 50 bleed fins per side in the first stage, 23.7, 16.4 and 27.4 V/V,
+   peaking 2.61, 2.90 and 1.91 dB (input_stage_ac in the blocks bench at each corner, commit
+   3f1e8ed). The ss gain is still 3.2 dB below tt, because the tails lose current at low Vds.
+#. **Start-up not exercised.** Without its start-up device the constant-gm loop also started
+   from leakage at ss, ff and ss 0 C, so no simulation has shown the zero-current state held;
+   the start-up path stays in.
 
 Lane
 ----
