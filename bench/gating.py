@@ -484,19 +484,25 @@ def paired_delays(starts, ends, what):
 def own_edges(starts, rises, after, before, what):
     """The one rise in (start + after, start + before) for each start, NaN where there is none.
 
-    At the fast corner a late pulse can come after the next pulse of a short bit, so each one
-    is matched to its own cause by its delay window, not by order.
+    At the fast corner a late pulse can come after the next pulse of a short bit, and a pulse
+    of the second transition of a short bit can fall in the first one's window, so a rise
+    belongs to the start whose typical delay (the median of the first rise in every window)
+    places it nearest.
     """
     starts, rises = np.asarray(starts), np.asarray(rises)
+    firsts = [rises[(rises > start + after) & (rises < start + before)][:1] - start for start in starts]
+    firsts = np.concatenate(firsts) if firsts else np.array([])
+    if firsts.size == 0:
+        raise LaneError(f"no {what}")
+    expected = starts + np.median(firsts)
     found = np.full(starts.shape, np.nan)
     for index, start in enumerate(starts):
         inside = rises[(rises > start + after) & (rises < start + before)]
-        if inside.size > 1:
-            raise LaneError(f"{inside.size} {what}s within one window after {start:.4g} s")
-        if inside.size:
+        inside = [rise for rise in inside if np.argmin(np.abs(expected - rise)) == index]
+        if len(inside) > 1:
+            raise LaneError(f"{len(inside)} {what}s within one window after {start:.4g} s")
+        if inside:
             found[index] = inside[0]
-    if np.all(np.isnan(found)):
-        raise LaneError(f"no {what}")
     return found
 
 

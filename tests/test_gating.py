@@ -406,5 +406,10 @@ def test_paired_delays_and_own_edges():
     assert lates - pulses[:2] == pytest.approx([0.59, 0.59])
     with pytest.raises(LaneError):
         own_edges([0.0], [0.6, 0.9], 0.5, 1.3, "pulse")
+
+    # fast corner: the second transition's pulse falls inside the first one's window
+    fast = own_edges([0.0, 0.606, 5.0], [0.77, 1.293, 5.75], 0.5, 1.3, "pulse")
+    assert fast == pytest.approx([0.77, 1.293, 5.75])
+    assert own_edges([0.606, 0.0], [0.77, 1.293], 0.5, 1.3, "pulse") == pytest.approx([1.293, 0.77])
     with pytest.raises(LaneError):
         own_edges([0.0], [2.0], 0.5, 1.3, "pulse")
