@@ -348,9 +348,12 @@ Lane model
 #. **Merging under-predicted at ss.** The ss edge deck of that run merged a 0.535 UI bit at the
    slicer although its mean pulse was 0.37 UI wide, so merging by width alone leaves 0.16 to
    0.31 UI unexplained. The model keeps the shortest-bit figure beside the width.
-#. **No deck for the data delay.** input_stage_data_delay_ps is still a plan value (13 ps at
-   ss), and it sets the model's absolute sampling phase against the transistors' at the same
-   codes. Not fixed.
+#. **No deck for the data delay.** input_stage_data_delay_ps was a plan value (10 ps at tt), and
+   it sets the model's absolute sampling phase against the transistors' at the same codes: at tt
+   the model's margin at the lane's codes read 0.246 UI against the transistors' 0.350 UI, 29.7%
+   apart (lane bench at tt outside CI, commit 170f4d6). Fix: the delay is the edge deck's latency
+   from the slicer less the gating deck's detector delay, 15.2 ps at tt; the same lane waveform
+   and block figures then give 0.304 against 0.350 UI, 13.2% apart, and eye widths 3.0% apart.
 
 Logic and frequency loop
 ------------------------

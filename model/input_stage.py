@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.parameters import ParameterError
+from model.parameters import UNIT_INTERVAL, ParameterError
 
 VREF_CODES = 64
 VREF_NOMINAL_CODE = 32
@@ -189,3 +189,20 @@ def fitted_figures(figures):
         "input_stage_fit_db": fit.error_db,
         "input_stage_fit_deg": fit.error_deg,
     }
+
+
+def data_delay_figures(figures):
+    """Slicer crossing to the CMOS data at the edge detector, from two decks at one corner.
+
+    The edge deck times the pulse from the slicer crossing (edge_latency_ui), the gating deck
+    from the data at the detector's own input (edge_detector_delay_ps); the difference is the
+    input stage's converter and output inverter. None when either figure is missing.
+    """
+    if "edge_latency_ui" not in figures or "edge_detector_delay_ps" not in figures:
+        return {}
+    delay = figures["edge_latency_ui"] * UNIT_INTERVAL * 1e12 - figures["edge_detector_delay_ps"]
+    if not np.isfinite(delay) or delay <= 0:
+        raise ParameterError(f"slicer to detector input is {delay:.4g} ps (edge latency "
+                             f"{figures['edge_latency_ui']:.4g} UI, detector delay "
+                             f"{figures['edge_detector_delay_ps']:.4g} ps), not a positive delay")
+    return {"input_stage_data_delay_ps": float(delay)}

@@ -119,3 +119,14 @@ def test_deck_prints_every_point_the_fit_reads():
     assert loop, "the AC deck has no foreach loop of response frequencies"
     assert tuple(int(point) for point in loop.group(1).split()) == input_stage.RESPONSE_POINTS_GHZ
     assert "meas ac input_stage_db_{$f}ghz" in text and "meas ac input_stage_deg_{$f}ghz" in text
+
+
+def test_data_delay_is_the_edge_latency_less_the_detector_delay():
+    ui_ps = 1e12 / 14e9
+    found = input_stage.data_delay_figures({"edge_latency_ui": 1.0, "edge_detector_delay_ps": 56.0})
+    assert found["input_stage_data_delay_ps"] == pytest.approx(ui_ps - 56.0)
+    assert input_stage.data_delay_figures({"edge_latency_ui": 1.0}) == {}
+    with pytest.raises(ParameterError):
+        input_stage.data_delay_figures({"edge_latency_ui": 0.5, "edge_detector_delay_ps": 56.0})
+    with pytest.raises(ParameterError):
+        input_stage.data_delay_figures({"edge_latency_ui": float("nan"), "edge_detector_delay_ps": 56.0})
