@@ -118,6 +118,25 @@ Edge detector
    bench at ss on commit 3f1e8ed). At ff the residual went from 0.042 to 0.0515 UI. The ring's
    capture and event timing at vdd has not been re-centred for the shorter pulse; listed.
 
+Benches
+-------
+
+#. **Blocks bench past its time-out in CI.** With the two-edge deck added, the blocks bench ran
+   30 minutes alone on two threads but passed its 40-minute time-out at all three corners in the
+   clean-clone run of 63b6ded, where 14 ngspice runs shared the 8 cores. Fix: a 90-minute
+   time-out, as the lane's.
+#. **Ring deck's operating point at 0 C.** With the window logic of the gated ring, the ring
+   deck's operating point at code 512 failed at tt and ss at 0 C in the frequency-loop bench of
+   that run (gmin and source stepping alike), so fll_lock_time and fll_error had no figure there.
+   At tt 0 C the transients from the rail's first guess still ran; at ss 0 C they failed too.
+   Tried by hand on that run's netlists: KLU (the op converged at tt 0 C, not at ss 0 C), nodesets
+   on the flops, latches and busy node (no help), rshunt of 1 Tohm (no help), gmin of 1e-10 S (the
+   op alone converged at both, but the whole deck still failed at ss 0 C), KLU with gmin of
+   1e-10 S or with rshunt (tt 0 C converged, ss 0 C failed), rshunt with gmin (both failed).
+   Where the op converged at tt 0 C the deck put the 3.5 GHz code at 395, against 429 from the
+   rail's first guess in the CI run, so the deck's code also depends on where its rails start.
+   Not fixed.
+
 Input stage
 -----------
 

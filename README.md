@@ -122,95 +122,44 @@ vref_code change only between bursts, whether from the trainer or from the manua
 
 ## Results
 
-<!-- results begin -->
-Made by `signoff run signoff/macgate.toml` on commit fecf932, verdict OPEN; schematic simulations (no layout is drawn on this kit). Each row's text is signoff's own: the worst figure over the corners it ran.
-
-| Row | Status | Figure and corners (signoff) |
-|---|---|---|
-| channel_loss | pass | 7.24826 dB (at least 7, at most 7.5) at tt; 3 values from 7.2483 to 7.2483 |
-| prbs7_errors_typical | pass | 0 bits (at most 0) at tt |
-| prbs7_errors | fail | 58 bits (at most 0) at ss; 3 values from 0 to 58, 1 outside |
-| prbs7_bits_checked | pass | 127 bits (at least 127) at tt; 3 values from 127 to 127 |
-| first_good_bit | fail | 32 (at most 8) at ss; 3 values from 0 to 32, 1 outside |
-| phase_error | fail | 0.21423 UI (at most 0.12) at ss; 3 values from -0.065112 to 0.21423, 1 outside |
-| energy_per_bit | pass | 0.120661 pJ/bit (at most 1) at tt |
-| prbs7_errors_mismatch | error | 1 of 1 runs gave no value: at tt, the command of bench lane_mismatch exited with 1: macgate_bench: mismatch seed 12: no sampling instant in the window (np.float64(3.012573863746556e-09), np.float64(5.298288149460842e-09)); mismatch seed 13: deck ring_freq_code failed in /tmp/ciroot2/main/build/signoff/macgate/spec/lane_mismatch/tt/lane_mismatch/seed_13/ring: Error: Transient op fai; see build/signoff/macgate/spec/lane_mismatch/tt/command.log |
-| phase_error_mismatch | error | 1 of 1 runs gave no value: at tt, the command of bench lane_mismatch exited with 1: macgate_bench: mismatch seed 12: no sampling instant in the window (np.float64(3.012573863746556e-09), np.float64(5.298288149460842e-09)); mismatch seed 13: deck ring_freq_code failed in /tmp/ciroot2/main/build/signoff/macgate/spec/lane_mismatch/tt/lane_mismatch/seed_13/ring: Error: Transient op fai; see build/signoff/macgate/spec/lane_mismatch/tt/command.log |
-| eye_width_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'eye_width_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 19 more); see build/signoff/macgate/spec/lane/tt/command.log |
-| margin_agreement | fail | 3 of 3 runs gave no value: at tt, no line 'margin_error_pct = number' was printed (only: t1, t4, mean, ring_freq_200_ghz, ring_freq_512_ghz, ring_freq_820_ghz, ring_freq_1023_ghz, ring_code_3g5 and 19 more); see build/signoff/macgate/spec/lane/tt/command.log |
-| timing_margin | fail | 0.0167424 UI (at least 0.18) at ss; 3 values from 0.016742 to 0.29208, 1 outside |
-| cid64_sampling_error | pass | 0.203731 UI (at most 0.25) at ss; 3 values from 0.16922 to 0.20373 |
-| fll_lock_time | pass | 12.784 us (at most 50) at ff temp=105; 6 values from 3.2971 to 12.784 |
-| fll_error | pass | 32.178 ppm (at most 300) at ff temp=0; 6 values from 0.029189 to 32.178 |
-| eyescan_width | fail | there is no [[bench]] named training yet |
-| eyescan_height | fail | there is no [[bench]] named training yet |
-| logic_failures | pass | 0 (at most 0) at tt |
-| logic_cases | pass | 9 (at least 6) at tt |
-| reset_unknowns | pass | 0 (at most 0) at tt |
-| route_violations | fail | there is no [[bench]] named flow yet |
-| setup_slack_slow | fail | there is no [[bench]] named flow yet |
-| hold_slack_slow | fail | there is no [[bench]] named flow yet |
-| setup_slack_fast | fail | there is no [[bench]] named flow yet |
-| hold_slack_fast | fail | there is no [[bench]] named flow yet |
-| trim_step_min | fail | 0.0275668 UI (at least 0.028125) at ss; 3 values from 0.027567 to 0.029543, 1 outside |
-| trim_step_max | fail | 0.0581949 UI (at most 0.034375) at ss; 3 values from 0.0367 to 0.058195, 3 outside |
-| trim_gap | fail | 0.0581949 UI (at most 0.034375) at ss; 3 values from 0.0367 to 0.058195, 3 outside |
-| ring_activity | pass | 72.2807 ppm (at most 300) at ss; 3 values from 2.9979 to 72.281 |
-| demux_setup | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
-| demux_hold | pass | 0.8 UI (at least 0.3) at tt; 3 values from 0.8 to 0.8 |
-| ring_supply | fail | 412.31 ppm/mV (at most 150) at ss; 3 values from 41.155 to 412.31, 1 outside |
-| gating_correction | pass | 0.492795 UI (at most 0.5) at tt; 3 values from 0.44858 to 0.49279 |
-| gating_acquired | fail | 0.348788 UI (at most 0.05) at ss; 3 values from 0.042011 to 0.34879, 2 outside |
-| gating_order | pass | 1 (at least 1) at tt; 3 values from 1 to 1 |
-| gating_pulse | fail | 1.49479 UI (at least 1.5) at tt; 3 values from 1.4948 to 1.6501, 1 outside |
-| gating_interval_min | pass | 0.98771 UI (at least 0.95) at ff; 3 values from 0.98771 to 1.0023 |
-| gating_interval_max | pass | 1.00537 UI (at most 1.05) at ss; 3 values from 1.0038 to 1.0054 |
-| edge_missed_pulses | fail | 1 (at most 0) at ss; 3 values from 0 to 1, 1 outside |
-| model_errors | pass | 0 bits (at most 0) at tt; 3 values from 0 to 0 |
-<!-- results end -->
-
-In that run the transistor lane read burst B without an error at tt and ff; at ss it read 58
-errors after a bit slip (doc/failures.rst). The frequency loop on the real logic came within
-300 ppm of 3.5 GHz in 3.3 to 12.8 us at the three corners and both ends of the temperature range,
-with at most 32 ppm left after 50 us (model's ring from each corner's ring deck). The logic bench ran
-its 9 cases with no failure and no unknown output after reset. The lane and block figures of the
-run, read from its bench logs (transistors and model as named, schematic, burst B of 127 PRBS7
-bits; the model's rows are estimates with the jitter and offsets shown):
+The last clean-clone run, of commit 63b6ded (`.ci/run`, empty HOME, 55 minutes), ended SIGNOFF
+FAIL: its blocks bench passed its 40-minute time-out at all three corners while 14 simulator
+runs shared the 8 cores, and the frequency loop's ring deck found no operating point at tt and ss
+at 0 C (doc/failures.rst, Benches). The time-out is now 90 minutes; the operating point at 0 C
+is not mended. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model at the
+lane's codes (model estimates from the lane bench's own block decks):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors (bits read) | 0 (127) | 58 (127) | 0 (127) |
-| first good bit | 5 | 32 | 0 |
-| phase error, worst sampler (UI) | -0.065 | 0.214 | -0.045 |
-| eye width, all samplers (UI) | 0.70 | 0.10 | 0.64 |
-| energy per bit, termination apart (pJ) | 0.121 | 0.100 | 0.156 |
-| termination energy per bit (pJ) | 0.177 | 0.137 | 0.223 |
-| DAC code for 3.5 GHz, ring deck | 435 | 791 | 210 |
-| Vref code, trim, phase_sel from the clock-path deck | 35, 7, 0 | 37, 8, 1 | 37, 8, 0 |
+| bit errors (bits read) | 0 (127) | 61 (118) | 0 (127) |
+| first good bit | 0 | none | 0 |
+| phase error, worst sampler (UI) | -0.062 | -0.077 | 0.053 |
+| eye width, all samplers (UI) | 0.72 | 0.005 | 0.68 |
+| energy per bit, termination apart (pJ) | 0.128 | 0.116 | 0.156 |
+| eye width at the decision instants, model and transistors (UI) | 0.723, 0.722 | 0.007, 0.104 | 0.701, 0.681 |
+| timing margin at the decision instants, model and transistors (UI) | 0.319, 0.350 | 0.001, 0.048 | 0.350, 0.289 |
+| eye_width_error_pct, margin_error_pct | 0.19, 9.1 | 93.3, 97.6 | 2.9, 21.2 |
+| DAC code, Vref code, trim, phase_sel | 429, 35, 6, 0 | 791, 37, 14, 1 | 210, 37, 7, 0 |
+
+The block figures below come from `signoff sim signoff/macgate.toml blocks` at each corner on
+commit 170f4d6 with its two-edge deck fix (schematic, outside CI):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| gating deck: residual (UI), largest correction (UI) | 0.034, 0.44 | 0.498, 0.375 | 0.044, 0.445 |
+| gating deck: shortest clock pulse (UI) | 1.588 | 1.652 | 1.679 |
+| two-edge deck: far-window choices of 27 | 2 | 6 | 0 |
+| edge deck: missed pulses of 100, shortest PRBS7 bit at the slicer (UI) | 0, 0.840 | 0, 0.709 | 0, 0.831 |
+| input stage: DC gain (V/V), peaking (dB) | 23.7, 2.61 | 16.4, 2.90 | 27.4, 1.91 |
+| model: timing margin at 1e-12 (UI), sampling error after 64 equal bits (UI) | 0.339, 0.146 | none | 0.272, 0.186 |
 | ring supply sensitivity (ppm/mV) | 79 | 412 | 41 |
-| gating deck: residual, sweep and dense data (UI) | 0.054, 0.033 | 0.349, 0.066 | 0.029, 0.042 |
-| gating deck: shortest clock pulse (UI) | 1.495 | 1.650 | 1.541 |
-| edge deck: transitions without a pulse | 0 of 94 | 1 of 94 | 0 of 94 |
-| lane model with the corner's deck figures: errors at 32 arrival phases | 0 | 0 | 0 |
-| input stage: DC gain, peaking (dB) | 24.4, 2.43 | 13.7, 2.72 | 32.5, 1.74 |
-| model: eye width at the trained point (UI) | 0.739 | 0.121 | 0.709 |
-| model: timing margin at 1e-12 (UI) | 0.292 | 0.017 | 0.289 |
-| model: sampling error after 64 equal bits (UI) | 0.169 | 0.204 | 0.169 |
-| ring stage jitter from .noise (ps) | 0.072 | 0.087 | 0.064 |
-| sampler offset sigma, 12 seeds (mV) | 3.81 | 4.20 | 3.72 |
-| elapsed time of the lane and blocks benches (s) | 2136, 1745 | 2041, 1702 | 2379, 1785 |
 
-`doc/lane_eye_tt.png` is the eye of burst B at tt from that run, folded on the recovered sampling
-instants (`bench/plots.py`). `doc/phase_trace_tt.png` sets the first sampling instant after each
-transition of burst B against the eye centre, from the lane model with the same run's tt block
-figures (left, zero errors at all 32 arrival phases) and from its transistor lane (right).
-
-The logic exists, but the lane does not yet take its codes from it. It takes its DAC code from a
-frequency sweep of the ring deck at the same corner (`ring_freq_code` deck) and its Vref, trim
-and phase_sel from the clock-path deck (burst A at trim 0): Vref midway between the lowest one
-and the highest zero at the pad, and the trim position that moves the mean sampling phase of
-burst A, taken on the circle of the bit grid, to the middle of the bit. The rows that still need
-the training bench, the mismatch lane and the flow stand in `signoff/pending`, which CI prints.
+The lane reads burst B without an error at tt and ff. At ss the edge pulse, now 0.25 UI wide as
+designed, no longer gives the gated ring a correction that locks (the capture instant is still
+set by gates at vdd), so the ss lane and the model's ss rows fail; `signoff/pending` lists every
+open row. The lane still takes its DAC code from the ring deck's frequency sweep and Vref, trim
+and phase_sel from the clock-path deck, not from the real logic on the model. `doc/lane_eye_tt.png` and
+`doc/phase_trace_tt.png` come from the clean-clone run of fecf932 and have not been made again.
 
 ## Running it
 
