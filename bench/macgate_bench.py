@@ -205,7 +205,7 @@ def stage_model(figures):
     """The lane model with this corner's block figures: trained, then burst B at 32 arrival phases,
     and the timing rows from the same runs."""
     try:
-        fitted = {**input_stage.fitted_figures(figures), **input_stage.data_delay_figures(figures)}
+        fitted = input_stage.model_figures(figures)
     except model_parameters.ParameterError as fault:
         print(f"macgate_bench: model: the input stage was not fitted: {fault}", file=sys.stderr)
         return {"model_training_passing_places": 0}
@@ -269,8 +269,7 @@ def model_inputs(folder, code, found, vdd):
     for job in clock_path_jobs(folder, code, found, vdd, vref_code):
         figures.update(job())
     try:
-        figures.update(input_stage.fitted_figures(figures))
-        figures.update(input_stage.data_delay_figures(figures))
+        figures.update(input_stage.model_figures(figures))
     except model_parameters.ParameterError as fault:
         raise BenchError(f"model: the input stage was not fitted: {fault}") from None
     return figures

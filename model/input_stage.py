@@ -206,3 +206,9 @@ def data_delay_figures(figures):
                              f"{figures['edge_latency_ui']:.4g} UI, detector delay "
                              f"{figures['edge_detector_delay_ps']:.4g} ps), not a positive delay")
     return {"input_stage_data_delay_ps": float(delay)}
+
+
+def model_figures(figures):
+    """The fitted response and the data delay, the input stage's figures that the lane model reads."""
+    fitted = fitted_figures(figures)
+    return {**fitted, **data_delay_figures(figures)}
