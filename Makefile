@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane logic fll plots channel clean
+.PHONY: test unit signoff lane logic fll training eye_scan plots channel clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -25,6 +25,16 @@ logic:
 
 fll:
 	signoff sim $(CONFIG) fll --corner tt
+
+# the real logic trained on the model, and the eye scan against the model's eye, at each corner
+training:
+	signoff sim $(CONFIG) training --corner tt
+	signoff sim $(CONFIG) training --corner ss
+	signoff sim $(CONFIG) training --corner ff
+
+# a full eye scan of 2048 points at tt, drawn beside the model's eye
+eye_scan:
+	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

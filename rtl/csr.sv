@@ -23,6 +23,8 @@ module csr (
   output logic [7:0]  settle_cycles,
   output logic [4:0]  manual_position,
   output logic [5:0]  manual_vref,
+  output logic        start_scan,
+  output logic        scan_cross,
 
   input  logic        fll_lock,
   input  logic        fll_busy,
@@ -41,7 +43,16 @@ module csr (
   input  logic        phase_sel,
   input  logic [5:0]  vref_code,
   input  logic [7:0]  burst_errors,
-  input  logic [7:0]  bits_checked
+  input  logic [7:0]  bits_checked,
+  input  logic        scan_busy,
+  input  logic        scan_done,
+  input  logic        scan_fail,
+  input  logic [5:0]  scan_width,
+  input  logic [4:0]  scan_width_start,
+  input  logic [6:0]  scan_height,
+  input  logic [5:0]  scan_height_bottom,
+  input  logic [5:0]  scan_row_code,
+  input  logic [31:0] scan_row_passing
 );
 
   localparam logic [4:0] CONTROL = 5'h00;
@@ -59,6 +70,12 @@ module csr (
   localparam logic [4:0] SETTLE_CYCLES = 5'h0C;
   localparam logic [4:0] BURST_ERRORS = 5'h0D;
   localparam logic [4:0] MANUAL = 5'h0E;
+  localparam logic [4:0] SCAN = 5'h0F;
+  localparam logic [4:0] SCAN_EYE = 5'h10;
+  localparam logic [4:0] SCAN_EDGES = 5'h11;
+  localparam logic [4:0] SCAN_ROW = 5'h12;
+  localparam logic [4:0] SCAN_ROW_LOW = 5'h13;
+  localparam logic [4:0] SCAN_ROW_HIGH = 5'h14;
 
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -78,9 +95,12 @@ module csr (
       settle_cycles <= 8'd16;
       manual_position <= '0;
       manual_vref <= 6'd32;
+      start_scan <= 1'b0;
+      scan_cross <= 1'b0;
     end else begin
       start_calibration <= 1'b0;
       start_training <= 1'b0;
+      start_scan <= 1'b0;
       if (write_enable) begin
         case (address)
           CONTROL: begin
@@ -101,6 +121,10 @@ module csr (
           MANUAL: begin
             manual_position <= write_data[4:0];
             manual_vref <= write_data[13:8];
+          end
+          SCAN: begin
+            start_scan <= write_data[0];
+            scan_cross <= write_data[1];
           end
           default: ;
         endcase
@@ -130,6 +154,12 @@ module csr (
         SETTLE_CYCLES:       read_data <= {8'd0, settle_cycles};
         BURST_ERRORS:        read_data <= {bits_checked, burst_errors};
         MANUAL:              read_data <= {2'd0, manual_vref, 3'd0, manual_position};
+        SCAN:                read_data <= {5'd0, scan_fail, scan_done, scan_busy, 6'd0, scan_cross, 1'b0};
+        SCAN_EYE:            read_data <= {1'b0, scan_height, 2'd0, scan_width};
+        SCAN_EDGES:          read_data <= {2'd0, scan_height_bottom, 3'd0, scan_width_start};
+        SCAN_ROW:            read_data <= {10'd0, scan_row_code};
+        SCAN_ROW_LOW:        read_data <= scan_row_passing[15:0];
+        SCAN_ROW_HIGH:       read_data <= scan_row_passing[31:16];
         default:             read_data <= '0;
       endcase
     end

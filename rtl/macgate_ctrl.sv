@@ -52,6 +52,7 @@ module macgate_ctrl (
   logic [7:0]  settle_cycles;
   logic [4:0]  manual_position;
   logic [5:0]  manual_vref;
+  logic        start_scan, scan_cross;
 
   // receive path
   logic [15:0] rx_word;
@@ -149,6 +150,24 @@ module macgate_ctrl (
     .train_done(train_done), .cal_fail(cal_fail)
   );
 
+  // eye scan around the trained setting, on the trainer's bursts
+  logic [4:0]  scan_position, scan_width_start;
+  logic [5:0]  scan_vref, scan_width, scan_height_bottom, scan_row_code;
+  logic [6:0]  scan_height;
+  logic [31:0] scan_row_passing;
+  logic        scan_busy, scan_done, scan_fail;
+
+  bist_scan scanning (
+    .clk(clk_ctrl), .rst_n(ctrl_rst_n), .start(start_scan), .cross_only(scan_cross),
+    .ready(fll_lock && !cal_fail && !calibrating),
+    .centre_position(trained_position), .centre_vref(trained_vref), .time_limit(training_timeout),
+    .burst_done(burst_done), .burst_errors(burst_errors), .burst_timeout(timeout_pulse),
+    .position(scan_position), .vref_code(scan_vref),
+    .busy(scan_busy), .done(scan_done), .fail(scan_fail),
+    .width(scan_width), .width_start(scan_width_start), .height(scan_height), .height_bottom(scan_height_bottom),
+    .row_code(scan_row_code), .row_passing(scan_row_passing)
+  );
+
   // a failed calibration releases the bus whatever the override
   assign gate_en = !cal_fail && (gate_override ? gate_force : seq_gate_en);
 
@@ -156,8 +175,8 @@ module macgate_ctrl (
   logic [4:0] wanted_position;
   logic [5:0] wanted_vref;
 
-  assign wanted_position = manual ? manual_position : train_position;
-  assign wanted_vref = manual ? manual_vref : train_vref;
+  assign wanted_position = scan_busy ? scan_position : manual ? manual_position : train_position;
+  assign wanted_vref = scan_busy ? scan_vref : manual ? manual_vref : train_vref;
   assign phase_changed = between_bursts && wanted_position[4] != phase_sel;
 
   always_ff @(posedge clk_ctrl or negedge ctrl_rst_n) begin
@@ -181,12 +200,17 @@ module macgate_ctrl (
     .lock_timeout(lock_timeout), .acquisition_timeout(acquisition_timeout),
     .training_timeout(training_timeout), .settle_cycles(settle_cycles),
     .manual_position(manual_position), .manual_vref(manual_vref),
+    .start_scan(start_scan), .scan_cross(scan_cross),
     .fll_lock(fll_lock), .fll_busy(fll_busy), .fll_fail(fll_fail), .train_done(train_done),
     .cal_fail(cal_fail), .burst_timeout(burst_timeout), .calibrating(calibrating),
     .fifo_overflow(read_overflow), .preamble_faults(faults_sync), .fll_code(fll_code),
     .dac_code(dac_code), .trained_position(trained_position), .trained_vref(trained_vref),
     .trim(trim), .phase_sel(phase_sel), .vref_code(vref_code),
-    .burst_errors(burst_errors), .bits_checked(bits_checked)
+    .burst_errors(burst_errors), .bits_checked(bits_checked),
+    .scan_busy(scan_busy), .scan_done(scan_done), .scan_fail(scan_fail),
+    .scan_width(scan_width), .scan_width_start(scan_width_start),
+    .scan_height(scan_height), .scan_height_bottom(scan_height_bottom),
+    .scan_row_code(scan_row_code), .scan_row_passing(scan_row_passing)
   );
 
 endmodule

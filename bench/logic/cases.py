@@ -6,6 +6,8 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from bench.fll_tb.ring_clock import RingClock
 from bench.logic import lane_source
+from bench.logic.scan import CROSS_POINTS, SCAN, SCAN_BUSY, SCAN_FAIL, START_SCAN, run_scan
+from model import clock_trim
 from model import lane as lane_model
 from model import parameters as model_parameters
 from model.prbs import prbs7
@@ -48,7 +50,7 @@ class Bench:
         self.reads = 0
         self.words = []
 
-    async def start(self):
+    async def start(self, cycles=RUN_CYCLES):
         dut = self.dut
         dut.rst_n.value = 0
         dut.rxd.value = 0xFF
@@ -56,7 +58,7 @@ class Bench:
         dut.csr_addr.value = 0
         dut.csr_wdata.value = 0
         dut.csr_we.value = 0
-        cocotb.start_soon(self.ring.run(RUN_CYCLES))
+        cocotb.start_soon(self.ring.run(cycles))
         cocotb.start_soon(self._collect_words())
         for _ in range(8):
             await RisingEdge(dut.clk_ctrl)
@@ -267,3 +269,60 @@ async def acquisition_timeout(dut):
     await bench.read_burst_b()
     await bench.cycles(READ_SPACING)
     assert len(bench.words) == 8
+
+
+def passing_codes(parameters, place):
+    return tuple(lane_model.burst_b_errors(lane_model.simulate(parameters, lane_model.lane_schedule.BURST_B_PHASE,
+                                                               place, code)).errors == 0
+                 for code in range(64))
+
+
+@cocotb.test()
+async def scan_of_a_wrapped_eye(dut):
+    """bist_scan reads the arc through position 31 and 0 as one eye, and the Vref run at the trained place."""
+    lane = lane_parameters(lock_shift_ui=12 / 32)
+    bench = Bench(dut, lane=lane)
+    await bench.start(RUN_CYCLES + 160 * 240)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    place, vref_code = await bench.trained()
+
+    # the model's own passing settings, searched as the trainer searches them
+    arc_start, arc_length = clock_trim._longest_run(lane_model.passing_places(
+        lane, vref_code, lane_model.lane_schedule.BURST_B_PHASE), circular=True)
+    run_bottom, run_length = clock_trim._longest_run(passing_codes(lane, place), circular=False)
+    assert arc_start % 32 + arc_length > 32, "the shifted model's eye does not wrap"
+
+    scan = await run_scan(bench)
+    assert scan.done and not scan.fail and not scan.busy
+    assert scan.bursts == CROSS_POINTS
+    assert (scan.width, scan.width_start) == (arc_length, arc_start % 32)
+    assert (scan.height, scan.height_bottom) == (run_length, run_bottom)
+    assert await bench.trained() == (place, vref_code)
+    await bench.cycles(64)
+    assert bench.setting() == (place, vref_code), "the trained setting was not restored after the scan"
+
+
+@cocotb.test()
+async def scan_finds_no_eye(dut):
+    """A line that closes after training: the scan ends with its fail flag within its reads."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 160 * 240)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    bench.lane = lane_parameters(sampler_offset_mv=(900.0, 900.0, 900.0, 900.0))
+    scan = await run_scan(bench)
+    assert not scan.busy, "bist_scan still busy after a read for every point"
+    assert scan.fail and not scan.done
+    assert (scan.width, scan.height) == (0, 0)
+
+
+@cocotb.test()
+async def scan_before_lock_fails(dut):
+    """A scan started with the loop unlocked fails at once and leaves the bus alone."""
+    bench = Bench(dut)
+    await bench.start(2000)
+    await bench.write(SCAN, START_SCAN)
+    status = await bench.read(SCAN)
+    assert status & SCAN_FAIL and not status & SCAN_BUSY
+    assert int(dut.gate_en.value) == 0
