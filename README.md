@@ -89,6 +89,20 @@ positions again at that Vref. A setting passes when its burst reads no error. A 
 saturates, a scan with no passing setting or a time-out ends calibration with cal_fail, gate_en
 low and the receive logic in reset, never a hang.
 
+`bist_scan` measures the eye around the trained setting on the same training bursts, judged by
+the same error count. It is started from the scan register after calibration, takes the trained
+position and Vref code as its centre, and steps through the 64 Vref codes and, within each, the 32
+phase positions, one burst per point. A point passes when its burst reads no error, and a burst
+that times out counts as a failing point. With bit 1 of the scan register set, only the trained
+row and the trained column are read (95 bursts in place of 2048). The width is the longest
+passing arc of the trained row on the circular axis, so an arc through positions 31 and 0 is one
+eye, and the height is the longest passing run of Vref codes in the trained column. The passing
+positions of the last completed row can be read while the scan runs. While the scan is busy its
+own setting replaces the trained or manual one, applied between bursts as always, and the trained
+setting returns when it ends. A scan with no passing point in the trained row or column ends with
+its fail flag. A scan started with the loop unlocked, during calibration or after cal_fail fails at
+once, and one that loses lock or outlasts the training time-out fails too, so it never hangs.
+
 ### Registers
 
 The register port runs on clk_ctrl. A write takes effect on the edge where csr_we is high, and
@@ -112,6 +126,12 @@ unused addresses read 0.
 | 0x0C | settle_cycles | RW | 0x0010 | clk_ctrl cycles that the receive logic stays in reset after a phase_sel change, bits 7:0 |
 | 0x0D | burst_errors | RO | 0x0000 | bits 7:0 bit errors of the last completed burst (saturating at 255); bits 15:8 bits compared in it |
 | 0x0E | manual | RW | 0x2000 | bits 4:0 position and bits 13:8 Vref code used while control bit 5 is set |
+| 0x0F | scan | RW | 0x0000 | bit 0 start the eye scan (write 1, one-cycle pulse, read 0); bit 1 trained row and column only; bit 8 scan running; bit 9 scan done; bit 10 scan failed |
+| 0x10 | scan_eye | RO | 0x0000 | bits 5:0 width, the longest passing arc of the trained row in positions; bits 14:8 height, the longest passing run of Vref codes in the trained column |
+| 0x11 | scan_edges | RO | 0x0000 | bits 4:0 first position of that arc; bits 13:8 lowest Vref code of that run |
+| 0x12 | scan_row | RO | 0x0000 | bits 5:0 Vref code of the last completed row |
+| 0x13 | scan_row_low | RO | 0x0000 | passing positions 15 to 0 of that row, one bit each |
+| 0x14 | scan_row_high | RO | 0x0000 | passing positions 31 to 16 of that row |
 
 Start calibration searches the loop from scratch and starts the trainer once it has locked; start
 training runs the trainer alone after the loop has locked. burst_timeout and cal_fail are cleared
@@ -161,6 +181,51 @@ open row. The lane still takes its DAC code from the ring deck's frequency sweep
 and phase_sel from the clock-path deck, not from the real logic on the model. `doc/lane_eye_tt.png` and
 `doc/phase_trace_tt.png` come from the clean-clone run of fecf932 and have not been made again.
 
+### Training and the eye scan
+
+The training bench (`bench/training_bench.py`) runs the real macgate_ctrl in Icarus around the
+model's ring and lane at each corner. The FLL locks, the trainer trains on the model's decisions
+and bist_scan then reads the trained row and column. The lane takes the corner-like values of
+`model.parameters.corner_like` (plan values moved by the corner's passives, gate delays and FLL
+residual), not the corner's deck figures, because the decks take tens of CPU minutes; the ring's
+curve is the plan's. The bench prints this as a note. It is bounded by clk_ctrl cycles and takes
+about 10 CPU seconds a corner.
+
+The scan's width in UI sums, over its passing positions, half the trim step to either neighbour
+from the model's trim delays (clock_trim_delay_ui), and its height in mV is its count of Vref
+codes times the ladder step of 0.00625 vdd. The model's eye, which the scan is held against, is
+measured on the model's waveforms at the trained setting and never passes through the samplers'
+decisions or a bit comparison. Its width is the decision eye of `model/margin.py`, the slicer
+input's threshold crossings folded on the decision instants of burst B's payload. Its height is
+the vertical opening of the input stage's filtered pad voltage, the level that Vref is compared
+with, at the same decision instants (the lowest 1 less the highest 0, sampler offsets referred to
+the pad). Both errors are 100 |scan - model| / model. The figures below come from `signoff sim
+signoff/macgate.toml training --corner NAME` on commit 83092f2 (model with the real logic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| trained position, Vref code | 12, 33 | 11, 30 | 12, 35 |
+| scan width, positions (UI) | 12 (0.375) | 9 (0.281) | 15 (0.469) |
+| model eye width (UI) | 0.368 | 0.294 | 0.471 |
+| eyescan_width_error_pct | 1.9 | 4.5 | 0.6 |
+| scan height, codes (mV) | 15 (65.6) | 11 (45.7) | 14 (64.3) |
+| model eye height (mV) | 70.5 | 50.9 | 83.0 |
+| eyescan_height_error_pct | 6.9 | 10.1 | 22.5 |
+
+The height misses the specification's 20% at ff. The scan moves Vref under a running clock
+recovery. At ff, Vref codes 27 and 28 (and 43 and 44) leave 16 to 20 of burst B's slicer
+transitions too short to make an edge pulse, so the ring drifts and the burst reads errors,
+although the static opening at the trained instants still holds at those levels. The scan's
+height is therefore the eye of the slicer and clock recovery together, which the static opening
+does not contain.
+
+`doc/eye_scan_tt.png` is generated by `bench/eye_scan_plot.py` (`make eye_scan`), which runs a
+full scan of 2048 points at tt in the same way, in about 70 CPU seconds. It shows the scan's
+passing map beside the model's eye (the filtered pad folded on the trained decision instants,
+with the model's eye as a box and the scan's trained row and column as points). The picture in
+the tree comes from `python3 bench/eye_scan_plot.py doc/eye_scan_tt.png` on commit 83092f2,
+where 139 of the 2048 points pass.
+
 ## Running it
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, python3
@@ -174,6 +239,8 @@ On a fresh machine, in a clone:
 make lane      # the transistor lane at tt; leaves build/plots/lane_eye.png and channel_loss.png
 make logic     # the logic bench: cocotb cases of macgate_ctrl around the model, and the reset test
 make fll       # the frequency loop around the model's ring, tt devices and supply at 0 and 105 C
+make training  # the real logic trained on the model and the eye scan, at tt, ss and ff
+make eye_scan  # a full eye scan at tt, drawn as doc/eye_scan_tt.png
 make test      # the unit tests, then signoff run signoff/macgate.toml, whole, then the pending list
 ```
 
@@ -191,7 +258,8 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `bench/lane.py`, `bench/gating.py`, `bench/edge_pulses.py`, `bench/sampler_offsets.py` | the lane and its clock-path deck, the gating and ring-activity decks, the edge deck, the sampler offsets from fixed mismatch seeds |
 | `bench/fll_bench.py`, `bench/fll_tb/` | the `fll` bench: the ring deck, then the real loop in Icarus around the model's ring |
 | `bench/logic_bench.py`, `bench/logic/` | the `logic` bench: cocotb cases of `macgate_ctrl` around the model's ring and lane, and the reset test |
-| `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
+| `bench/training_bench.py`, `bench/eye_scan_plot.py` | the `training` bench (calibration and bist_scan on the model, the scan against the model's eye) and the full scan's picture |
+| `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), the eye scan's conversions and the model's eye (`eye_scan.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design failures, crossed corners, plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
