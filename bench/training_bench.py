@@ -18,7 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import eye_scan  # noqa: E402
+from model import clock_trim, eye_scan  # noqa: E402
+from model import lane as lane_model  # noqa: E402
 from model.parameters import ParameterError, corner_like  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -105,6 +106,21 @@ def judged(found):
     return found
 
 
+def passing_region(parameters, place, vref_code):
+    """The model's own passing settings at the scan's bursts: the longest arc of the trained row
+    and the longest run of the trained column, each as (first, length)."""
+    phase_ui = lane_model.lane_schedule.BURST_B_PHASE
+    row = lane_model.passing_places(parameters, vref_code, phase_ui)
+    column = tuple(lane_model.burst_b_errors(lane_model.simulate(parameters, phase_ui, place, code)).errors == 0
+                   for code in range(64))
+    try:
+        arc_start, arc_length = clock_trim._longest_run(row, circular=True)
+        run_bottom, run_length = clock_trim._longest_run(column, circular=False)
+    except clock_trim.TrainingError as fault:
+        raise TrainingBenchError(f"the model passes nowhere in the trained row or column ({fault})") from None
+    return (arc_start % 32, arc_length), (run_bottom, run_length)
+
+
 def figures(found, parameters):
     """Scan and model eyes at the trained setting, and their differences."""
     found = judged(found)
@@ -115,6 +131,9 @@ def figures(found, parameters):
                                          found["scan_width"])
         height_mv = eye_scan.height_mv(found["scan_height"], parameters.vdd)
         model = eye_scan.model_eye(parameters, place, vref_code)
+        (arc_start, arc_length), (run_bottom, run_length) = passing_region(parameters, place, vref_code)
+        misses = sum((found["scan_width_start"] != arc_start, found["scan_width"] != arc_length,
+                      found["scan_height_bottom"] != run_bottom, found["scan_height"] != run_length))
         return {
             "trained_place": place,
             "trained_vref_code": vref_code,
@@ -128,6 +147,9 @@ def figures(found, parameters):
             "model_eye_height_mv": model.height_mv,
             "eyescan_width_error_pct": eye_scan.error_pct(width_ui, model.width_ui),
             "eyescan_height_error_pct": eye_scan.error_pct(height_mv, model.height_mv),
+            "model_passing_width_positions": arc_length,
+            "model_passing_height_codes": run_length,
+            "eyescan_logic_misses": misses,
             "eyescan_bursts": found["scan_bursts"],
             "training_reads": found["training_reads"],
         }

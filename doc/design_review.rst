@@ -37,8 +37,11 @@ Review of the plan
      - The 32-position phase axis is a circle; "centre of the passing region" gives 15.5 for an
        eye at position 4.
      - breaks phase_error, prbs7 rows, eyescan_width
-     - The trainer and bist_scan work modulo 32 and take the midpoint of the passing arc.
-     - Not built yet: pending ``logic`` and ``logic_bench``.
+     - The trainer and bist_scan work modulo 32 and take the midpoint of the passing arc; the
+       scan's width is the longest arc, converted to UI with the measured trim steps.
+     - Logic cases eye_centred_on_position_zero, eye_centred_on_position_31 and
+       scan_of_a_wrapped_eye (logic bench); the fault trainer_linear_phase_axis; the rows
+       eyescan_width and eyescan_height (training bench).
    * - R4
      - Edge-detector replica on the current-fed ring rail: PRBS activity draws 11% of the DAC
        current, the ring runs 7% slow during bursts only.

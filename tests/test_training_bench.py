@@ -114,6 +114,15 @@ def test_figures_of_a_good_record():
     model = eye_scan.model_eye(corner_like("tt"), 12, 33)
     assert printed["eyescan_width_error_pct"] == pytest.approx(100 * abs(0.375 - model.width_ui) / model.width_ui)
     assert printed["eyescan_height_error_pct"] == pytest.approx(100 * abs(65.625 - model.height_mv) / model.height_mv)
+    assert (printed["model_passing_width_positions"], printed["model_passing_height_codes"]) == (12, 15)
+    assert printed["eyescan_logic_misses"] == 0
+
+
+@pytest.mark.parametrize("change, misses", [({"scan_width": 11}, 1), ({"scan_width_start": 8, "scan_height": 16}, 2),
+                                            ({"scan_height_bottom": 25}, 1)])
+def test_scan_against_the_model_passing_settings(change, misses):
+    printed = training_bench.figures({**GOOD, **change}, corner_like("tt"))
+    assert printed["eyescan_logic_misses"] == misses
 
 
 @pytest.mark.parametrize("change", [{"calibration_ended": 0}, {"cal_fail": 1}, {"train_done": 0},
