@@ -409,7 +409,7 @@ Figures from the training bench, the real logic on the model with corner-like pa
 
 #. **Eye scan height at ff.** bist_scan reads 14 passing Vref codes (64.3 mV) at the trained
    position against the model's static opening of 83.0 mV at the trained decision instants,
-   22.5% apart (`signoff sim signoff/macgate.toml training --corner ff`, commit 83092f2). Cause:
+   22.5% apart (`signoff sim signoff/macgate.toml training --corner ff`, commit ae09e49). Cause:
    at Vref codes 27, 28, 43 and 44 one polarity of burst B's bits reaches the slicer shorter than
    the edge detector's shortest bit, 16 to 20 transitions make no pulse, the ring drifts and the
    burst reads errors, while the static opening still holds there. The scan measures the slicer

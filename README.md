@@ -199,8 +199,11 @@ decisions or a bit comparison. Its width is the decision eye of `model/margin.py
 input's threshold crossings folded on the decision instants of burst B's payload. Its height is
 the vertical opening of the input stage's filtered pad voltage, the level that Vref is compared
 with, at the same decision instants (the lowest 1 less the highest 0, sampler offsets referred to
-the pad). Both errors are 100 |scan - model| / model. The figures below come from `signoff sim
-signoff/macgate.toml training --corner NAME` on commit 83092f2 (model with the real logic):
+the pad). Both errors are 100 |scan - model| / model. The scan is also held against the model's
+own passing settings at the same bursts, which checks the logic rather than the eye: the project
+row eyescan_logic counts the scan's width, first position, height and lowest code that differ from
+the longest passing arc and run of the model's own bit comparison, and must read 0. The figures below come from `signoff sim
+signoff/macgate.toml training --corner NAME` on commit ae09e49 (model with the real logic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -211,6 +214,7 @@ signoff/macgate.toml training --corner NAME` on commit 83092f2 (model with the r
 | scan height, codes (mV) | 15 (65.6) | 11 (45.7) | 14 (64.3) |
 | model eye height (mV) | 70.5 | 50.9 | 83.0 |
 | eyescan_height_error_pct | 6.9 | 10.1 | 22.5 |
+| eyescan_logic_misses | 0 | 0 | 0 |
 
 The height misses the specification's 20% at ff. The scan moves Vref under a running clock
 recovery. At ff, Vref codes 27 and 28 (and 43 and 44) leave 16 to 20 of burst B's slicer
