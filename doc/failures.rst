@@ -135,7 +135,25 @@ Benches
    1e-10 S or with rshunt (tt 0 C converged, ss 0 C failed), rshunt with gmin (both failed).
    Where the op converged at tt 0 C the deck put the 3.5 GHz code at 395, against 429 from the
    rail's first guess in the CI run, so the deck's code also depends on where its rails start.
-   Not fixed.
+   Cause and fix, found by taking the deck apart on that run's netlists:
+
+   - The operating point was a poor start as well as a fragile one. A stopped ring draws no
+     current, so the operating point put the rail 88 mV above the running ring's at tt 0 C, and a
+     12 ns run from it was still 0.2% fast after 10 ns, while a start from the guessed rail
+     settled within 0.25% in 1 ns. The 395 came from that offset. The operating point is gone.
+   - The first point from the guessed rail ended in NaN at ss 0 C while the gated ring's busy
+     node was free (its only pull-up is a weak long pmos), and converged with that node held at
+     vdd, its idle level, as with the busy cell taken out. The deck now holds it.
+   - Each later code's own first point, held at a rail extrapolated from code 512, ended in NaN
+     at code 200 on slow devices at 0 and 25 C. All four codes now run in one transient,
+     stepped through their bits' 1 kohm sources, with 1 ns of settling before the three
+     measured periods, so one first point serves the deck. A copy with 2.5 ns of settling moved
+     the tt 25 C code from 430.8 to 430.9.
+
+   Hand runs of the new deck on that run's netlists put the code for 3.5 GHz at 425, 431 and 452
+   at tt (0, 25 and 105 C), 716, 737 and 815 at ss and 210, 208 and 208 at ff, and at 988, 879,
+   637 and 337 on the four mismatch seeds at tt, with no solver fault (schematic). The deck
+   runs 10.6 ns in place of about 6.5 ns.
 
 Input stage
 -----------

@@ -3,30 +3,35 @@ ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
 .include cells.spice
 * no KLU: its operating point fails on slow devices at 0 C, and it saves this deck no time
 
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=0
 .param railic={0.45+0.1*(rfactor-1)}
 
-* supply and static code bits
+* codes 512, 200, 820 and 1023 in one transient, stepped at t1, t2 and t3. each code's rail
+* settles for 1 ns, then three ring periods are measured. one operating point serves
+* all four codes, because the operating points of later codes, held at a guessed rail, gave nan
+* on slow devices at 0 and 25 c
+.param t1=2.6n t2=6n t3=8.4n
+
+* supply and code bits in units of vdd
 Vsupply vdd 0 {vdd}
-Vb0 bit0 0 {b0*vdd}
+Vb0 bit0 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
 Rb0 bit0 code0 1k
-Vb1 bit1 0 {b1*vdd}
+Vb1 bit1 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
 Rb1 bit1 code1 1k
-Vb2 bit2 0 {b2*vdd}
+Vb2 bit2 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
 Rb2 bit2 code2 1k
-Vb3 bit3 0 {b3*vdd}
+Vb3 bit3 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {1*vdd} {t2} {1*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
 Rb3 bit3 code3 1k
-Vb4 bit4 0 {b4*vdd}
+Vb4 bit4 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
 Rb4 bit4 code4 1k
-Vb5 bit5 0 {b5*vdd}
+Vb5 bit5 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
 Rb5 bit5 code5 1k
-Vb6 bit6 0 {b6*vdd}
+Vb6 bit6 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {1*vdd} {t2} {1*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
 Rb6 bit6 code6 1k
-Vb7 bit7 0 {b7*vdd}
+Vb7 bit7 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {1*vdd} {t2} {1*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
 Rb7 bit7 code7 1k
-Vb8 bit8 0 {b8*vdd}
+Vb8 bit8 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
 Rb8 bit8 code8 1k
-Vb9 bit9 0 {b9*vdd}
+Vb9 bit9 0 pwl(0 {1*vdd} {t1} {1*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
 Rb9 bit9 code9 1k
 
 * gating pulse and late pulse held low
@@ -51,56 +56,35 @@ Cph6 ph6 0 1f
 Xreplica_load 0 vdd rlp rln 0 vdd 0 vdd replica vdd 0 ring_stage
 Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 
-* both rings start on a running state and their rails at the guessed value
-.ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
-.ic v(XD.m1p)=0 v(XD.m1n)={railic} v(XD.m2p)={railic} v(XD.m2n)=0 v(XD.m3p)=0 v(XD.m3n)={railic} v(XD.m4p)={railic} v(XD.m4n)=0 v(XD.master)={railic}
+* both rings start on a running state 20 mv inside their rails, at the guessed rail. at exactly 0
+* and the rail the internal drains of the off force devices leave the first point singular
+.ic v(XR.s1p)=0.02 v(XR.s1n)={railic-0.02} v(XR.s2p)={railic-0.02} v(XR.s2n)=0.02 v(XR.s3p)=0.02 v(XR.s3n)={railic-0.02} v(XR.s4p)={railic-0.02} v(XR.s4n)=0.02 v(rail)={railic}
+.ic v(XD.m1p)=0.02 v(XD.m1n)={railic-0.02} v(XD.m2p)={railic-0.02} v(XD.m2n)=0.02 v(XD.m3p)=0.02 v(XD.m3n)={railic-0.02} v(XD.m4p)={railic-0.02} v(XD.m4n)=0.02 v(XD.master)={railic}
+
+* the window logic starts idle. the busy node's only pull-up is weak, and without this the
+* first point is not solved on slow devices at 0 c
+.ic v(XR.XBUSY.x)={vdd}
 
 .control
-* the rails start near their settled value and settle within 0.3 ns, so each code runs once and
-* measures over three ring periods, its length set from the frequency expected at that code
-set slope = "0.135e-3"
-set gain = "2e6"
-set stop = "1.8e-9"
+* the segments of the .param line
+let settle = 1e-9
+compose starts values 0 2.6e-9 6e-9 8.4e-9
+compose ends values 2.6e-9 6e-9 8.4e-9 10.6e-9
+tran 1p 10.6n
 
-* the rails start from an operating point at code 512: a guess from rfactor alone, held by the
-* initial conditions, leaves the transient's first point unsolvable on a cold tt corner
-alterparam b9=1
-reset
-op
-let railop = v(rail)
-alterparam railic = $&railop
+let index = 0
 foreach code 512 200 820 1023
-  let c = $code
-  let k = 0
-  while k < 10
-    let bit = floor(c/2^k) - 2*floor(c/2^(k+1))
-    alterparam b$&k = $&bit
-    let k = k + 1
+  let from = starts[index] + settle
+  meas tran ta when v(ph0)=v(half) rise=1 td=$&from
+  meas tran tb when v(ph0)=v(half) rise=4 td=$&from
+  if tb ge ends[index]
+    echo "error: code $code ran slower than its segment allows"
   end
-  if $code ne 512
-    let start = $rail512 + ($slope)*(c - 512)
-    alterparam railic = $&start
-    let expected = $freq512*1e9 + ($gain)*(c - 512)
-    if expected lt 1.5e9
-      let expected = 1.5e9
-    end
-    let stop = 0.3e-9 + 4.5/expected
-    set stop = "$&stop"
-  end
-  reset
-  tran 1p $stop
-  meas tran t1 when v(ph0)=v(half) rise=1 td=0.3n
-  meas tran t4 when v(ph0)=v(half) rise=4 td=0.3n
-  meas tran mean avg v(rail) from=$&t1 to=$&t4
-  let freq = 3/(t4 - t1)/1e9
+  meas tran mean avg v(rail) from=$&ta to=$&tb
+  let freq = 3/(tb - ta)/1e9
   set freq$code = "$&freq"
   set rail$code = "$&mean"
-  if $code ne 512
-    let slope = (mean - $rail512)/(c - 512)
-    set slope = "$&slope"
-    let gain = (freq - $freq512)*1e9/(c - 512)
-    set gain = "$&gain"
-  end
+  let index = index + 1
 end
 
 let ring_freq_200_ghz = $freq200
