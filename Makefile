@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane logic fll training eye_scan plots channel clean
+.PHONY: test unit signoff lane lane_cases logic fll training eye_scan plots channel clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -18,6 +18,13 @@ signoff:
 lane:
 	signoff sim $(CONFIG) lane --corner tt
 	$(PYTHON) bench/plots.py build/plots
+
+# the lane at tt on burst B's own cases (arrival phases and a second PRBS7 seed), outside CI
+CASES_RUN := build/signoff/macgate_cases.sim.lane_cases/spec/lane_cases/tt/lane_cases
+
+lane_cases:
+	signoff sim bench/lane_cases.toml lane_cases --corner tt; status=$$?; \
+	cat $(CASES_RUN)/lane_cases.rst; exit $$status
 
 # the logic bench and the frequency loop at tt, each on its own
 logic:

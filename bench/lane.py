@@ -211,7 +211,8 @@ def _pad_latency(wave, bounds, sent):
                                    bit_rate=BIT_RATE)
 
 
-def measure(wave, plan, vdd):
+def measure(wave, plan, vdd, need_good_bit=True):
+    """Figures of burst B; with need_good_bit False a burst with no good bit gives first_good_bit None."""
     start_b, sent_b = plan["burst_b"]
     report, latency, bounds = burst_eye(wave, start_b, sent_b, vdd)
 
@@ -230,7 +231,7 @@ def measure(wave, plan, vdd):
     instants = np.array([d.time for d in decided])
     index = bitlib.bit_of_instant(instants, bounds, latency)
     good = bitlib.first_good_bit(index, np.array([d.bit for d in decided]), sent_b)
-    if good is None:
+    if good is None and need_good_bit:
         raise LaneError("the last decision of burst B is wrong, so no first good bit exists")
 
     window = (bounds[0] + latency, bounds[-1] + latency)

@@ -1,10 +1,9 @@
 """The lane's burst schedule, shared by the transistor lane (bench/lane.py) and the lane model.
 
 The line idles high for SETTLE UI, carries burst A (preamble and BURST_A_BITS bits of PRBS7 from
-seed 0x35), idles GAP UI, then carries burst B (preamble and the 127 bits of PRBS7) starting
-BURST_B_PHASE UI off burst A's bit grid, and idles TAIL UI. Times of the pieces are in UI from
-the start of the record; the plan's times (stop, burst starts) are in seconds.
-"""
+seed 0x35), idles GAP UI, then carries burst B (preamble and the 127 bits of PRBS7 from seed
+BURST_B_SEED) starting BURST_B_PHASE UI off burst A's bit grid, and idles TAIL UI. Times of the
+pieces are in UI from the start of the record; the plan's times (stop, burst starts) are in seconds."""
 
 import numpy as np
 
@@ -18,6 +17,7 @@ SETTLE = 30
 GAP = 24
 TAIL = 16
 BURST_B_PHASE = 0.37
+BURST_B_SEED = 0x7F
 BURST_A_BITS = 32
 
 
@@ -25,13 +25,19 @@ def burst_a_payload():
     return prbs.prbs7(seed=0x35)[:BURST_A_BITS]
 
 
-def schedule(with_burst_b=True):
-    """Source bit boundaries and levels: idle, burst A, idle gap, burst B, tail."""
+def schedule(with_burst_b=True, phase=BURST_B_PHASE, seed=BURST_B_SEED):
+    """Source bit boundaries and levels: idle, burst A, idle gap, burst B, tail.
+
+    phase (UI, 0 to below 1) places burst B off burst A's bit grid, and seed is the PRBS7 state
+    before burst B's first payload bit.
+    """
+    if not 0 <= phase < 1:
+        raise ValueError(f"burst B phase {phase} UI is outside 0 to 1")
     pieces = [(0.0, [1] * SETTLE)]
     a = prbs.burst(burst_a_payload())
     pieces.append((SETTLE, list(a)))
-    start_b = SETTLE + len(a) + GAP + BURST_B_PHASE
-    b = prbs.burst(prbs.prbs7())
+    start_b = SETTLE + len(a) + GAP + phase
+    b = prbs.burst(prbs.prbs7(seed=seed))
     if with_burst_b:
         pieces.append((SETTLE + len(a), [1] * GAP))
         pieces.append((start_b, list(b)))

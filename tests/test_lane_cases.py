@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from bench import lane, lane_cases
+from model import prbs
+from model.schedule import UI, schedule
+
+
+def test_intervals_of_a_steady_clock():
+    instants = UI * np.arange(20)
+    assert lane_cases.clock_intervals(instants, 0.0, 19 * UI) == pytest.approx((1.0, 1.0, 0))
+
+
+@pytest.mark.parametrize("place", [3, 15])
+def test_the_worst_intervals_wherever_they_fall(place):
+    steps = np.ones(20)
+    steps[place] = 0.5
+    steps[19 - place] = 1.5
+    instants = UI * np.concatenate([[0.0], np.cumsum(steps)])
+    shortest, longest, outside = lane_cases.clock_intervals(instants, 0.0, instants[-1])
+    assert shortest == pytest.approx(0.5) and longest == pytest.approx(1.5) and outside == 2
+
+
+def test_only_intervals_inside_the_window_count():
+    instants = UI * np.array([0.0, 0.3, 1.3, 2.3, 3.3, 5.8])
+    shortest, longest, outside = lane_cases.clock_intervals(instants, 1.0 * UI, 4.0 * UI)
+    assert (shortest, longest, outside) == (pytest.approx(1.0), pytest.approx(1.0), 0)
+
+
+def test_the_band_is_0p8_to_1p2_ui():
+    instants = UI * np.array([0.0, 0.81, 2.0, 3.0])
+    assert lane_cases.clock_intervals(instants, 0.0, 3.0 * UI)[2] == 0
+    instants = UI * np.array([0.0, 0.79, 1.79, 2.79])
+    assert lane_cases.clock_intervals(instants, 0.0, 4.0 * UI)[2] == 1
+    instants = UI * np.array([0.0, 1.0, 2.21, 3.21])
+    assert lane_cases.clock_intervals(instants, 0.0, 4.0 * UI)[2] == 1
+
+
+@pytest.mark.parametrize("instants", [[0.0, np.nan, 2 * UI], [2 * UI, 1 * UI, 3 * UI], [[0.0, UI]], [0.0]])
+def test_garbled_instants_raise(instants):
+    with pytest.raises(lane_cases.CaseError):
+        lane_cases.clock_intervals(instants, 0.0, 4 * UI)
+
+
+def test_an_empty_window_raises():
+    with pytest.raises(lane_cases.CaseError):
+        lane_cases.clock_intervals(UI * np.arange(5), 3 * UI, 3 * UI)
+
+
+def test_the_default_schedule_is_unchanged():
+    plan = schedule()
+    start_b, sent_b = plan["burst_b"]
+    assert start_b == pytest.approx((30 + 40 + 24 + 0.37) * UI)
+    assert plan["stop"] == pytest.approx((30 + 40 + 24 + 0.37 + 135 + 16) * UI)
+    assert list(sent_b) == list(prbs.burst(prbs.prbs7(seed=0x7F)))
+    assert [start for start, _ in plan["pieces"]] == pytest.approx([0, 30, 70, 94.37, 229.37])
+    a_only = schedule(with_burst_b=False)
+    assert a_only["stop"] == pytest.approx(78 * UI) and len(a_only["pieces"]) == 3
+
+
+def test_a_case_moves_and_reseeds_burst_b_alone():
+    base = schedule()
+    case = schedule(phase=0.75, seed=0x2D)
+    assert case["burst_b"][0] - base["burst_b"][0] == pytest.approx(0.38 * UI)
+    assert list(case["burst_b"][1][8:]) == list(prbs.prbs7(seed=0x2D))
+    assert list(case["burst_b"][1][8:]) != list(base["burst_b"][1][8:])
+    assert list(case["burst_a"][1]) == list(base["burst_a"][1])
+
+
+@pytest.mark.parametrize("phase", [-0.1, 1.0])
+def test_a_phase_outside_the_ui_raises(phase):
+    with pytest.raises(ValueError):
+        schedule(phase=phase)
+
+
+def test_a_failed_case_keeps_its_reason(monkeypatch, tmp_path):
+    def broken(folder, run_deck, plan, codes, vdd, rail):
+        raise lane_cases.BenchError("deck lane failed: timestep too small")
+
+    monkeypatch.setattr(lane, "simulate", broken)
+    row = lane_cases.one_case(tmp_path, {}, 0.7, 0.44, "phase_050", 0.5, 0x7F)
+    assert row["status"] == "failed" and "timestep too small" in row["reason"]
+    assert "errors" not in row
+    text = lane_cases.table([row])
+    assert "phase_050 failed: BenchError" in text and text.count("- failed") == 7
+
+
+def test_the_table_keeps_a_miss():
+    row = {"case": "phase_000", "phase_ui": 0.0, "seed": 0x7F, "status": "measured", "errors": 12,
+           "bits_checked": 127, "first_good_bit": None, "phase_error_ui": 0.21, "eye_width_ui": 0.1,
+           "interval_min_ui": 0.55, "interval_max_ui": 1.4, "intervals_outside": 3}
+    text = lane_cases.table([row])
+    assert "     - 12" in text and "     - none" in text and "0.55 to 1.40" in text and "0x7F" in text
