@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane logic fll training eye_scan plots channel clean
+.PHONY: test unit signoff lane logic fll training eye_scan plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -38,6 +38,11 @@ eye_scan:
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp
+
+# the datasheet's results table from the run that make signoff left, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet: name the run, e.g. RUN="signoff run of commit abc1234"'; exit 1; }
+	$(PYTHON) bench/datasheet_table.py build/signoff/macgate/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,1125 @@
+Macgate read-data receiver
+==========================
+
+Macgate is one DQ read receiver of a GDDR6-style memory-controller PHY. It receives 14 Gb/s
+single-ended pseudo-open-drain (POD) data from a DRAM that sends no strobe, so every read burst
+arrives at its own phase. A quarter-rate gated ring oscillator is pulled onto every data
+transition by an edge detector and recovers the clock within the first bits of each burst. Four
+StrongARM samplers and a 4:8 demultiplexer deliver eight bits per 1.75 GHz cycle, and the logic
+hands 16-bit words to the 875 MHz controller clock. Between bursts a frequency-locked loop (FLL)
+holds the free-running ring at 3.5 GHz through a current-steering DAC whose fine bits are dithered
+by a second-order MASH modulator. The slice is built on ASAP7 low-threshold FinFETs (nmos_lvt,
+pmos_lvt) and is a pre-layout design. The unit interval (UI) is 71.43 ps.
+
+The slice has two parts. ``macgate_rx`` is the transistor-level receiver, a SPICE subcircuit
+that connects one hand-written subcircuit per block (``spice/``). ``macgate_ctrl`` is the
+synthesisable SystemVerilog logic that runs it (``rtl/``).
+
+Function
+--------
+
+::
+
+    DRAM model        channel             pad_term           input_stage              sampler x4   demux          macgate_ctrl
+    40 ohm pull-down --trace + package--> 200 fF, 60 ohm --> diff pair vs vref --+--> SA0..SA3 --> 4:8 retime --> 8:16, FIFO --> word[15:0]
+    0.5 pF pad        7 dB at 7 GHz       to vddq (odt_en)        ^              |      ^ clk0..3      ^ clkdiv
+                                                              vref_dac           v      |              |
+                                                            (vref_code)    edge_detector --> gated_ring --> clock_trim (trim, phase_sel)
+                                                                            pulse, late          ^              ^
+                                                                                 ^               | ring rail    | trim rail
+                                                                                 | replica rail  |              |
+                                                                                 +----------------- ring_dac -----------------+
+                                                                                                        ^
+                                                                                            dac_code[9:0] <-- MASH2 <-- FLL on clk_ctrl
+
+The input stage compares the pad with Vref in three differential stages. It drives the samplers
+differentially and the edge detector at CMOS level. RC degeneration of its first pair places a
+zero at 3.8 GHz, which gives up to 3 dB of peaking against the channel's loss near 7 GHz. Its
+tails are biased from a constant-gm reference, so gain and peaking hold over process, supply and
+temperature.
+
+The edge detector makes a pulse of 0.25 UI on every slicer transition. The ring captures a
+Gray-coded window of its own phases at the pulse's edge, and a second (late) pulse one ring stage
+later holds the stage that is due to switch and forces the stage before it. The sampling phase
+that is due then lands a fixed delay after the data transition, whether the ring was early or
+late. The four windows cover the ring period without overlap, so a transition in any bit slot is
+taken by one stage and bit order is kept. A correction is at most 0.5 UI either way.
+
+The DAC pushes its current into a free-running master ring built of the gated ring's own stages.
+Drivers copy the master's rail voltage to the gated ring's rail (with 1 pF of decoupling), to the
+edge detector's replica rail and to the trim rail, so the edge and trim delays stay fixed
+fractions of a UI. clock_trim passes each sampling phase through a trim stage of 0.5 UI plus up
+to 15/32 UI, a restoring stage and, with phase_sel high, a further half-UI stage. The 32 phase
+positions (16 x phase_sel + trim) form a circle of one UI.
+
+The word aligner in ``macgate_ctrl`` finds the preamble (0000 0110, first bit first, after an
+idle high line). It places payload bit 0 after the preamble's closing 1-to-0 transition when that
+comes within three bits of the 0-to-1 transition, and three bits after the 0-to-1 transition
+otherwise. The first correction of a burst may decide a bit of the preamble's 11 twice or skip
+it, and this rule accepts both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Block
+     - Subcircuit
+     - Function
+   * - Termination
+     - pad_term
+     - 200 fF of pad and ESD, 60 ohm to vddq through a pmos leg enabled by odt_en
+   * - Vref DAC
+     - vref_dac
+     - resistor ladder and transmission-gate tree, 0.50 vdd to 0.894 vdd in 64 steps of 0.00625 vdd
+   * - Input stage
+     - input_stage
+     - three differential stages against Vref with source degeneration, outputs to the samplers and the edge detector
+   * - Edge detector
+     - edge_detector
+     - XOR of the data and a delayed copy on the replica rail, pulse and late pulse
+   * - Gated ring
+     - gated_ring, ring_cells
+     - four differential current-starved stages at 3.5 GHz, eight phases, Gray-coded window capture
+   * - Ring DAC
+     - ring_dac
+     - 31 thermometer units and 5 binary bits into a master ring, buffered copies of its rail voltage
+   * - Clock trim
+     - clock_trim
+     - 4-bit trim in 1/32 UI steps and a half-UI select, four sampling clocks and the divided clock
+   * - Sampler
+     - sampler
+     - StrongARM latch with an SR latch that holds each decision for a ring period, four instances
+   * - Demultiplexer
+     - demux
+     - retimes the four decisions and forms eight bits per clk_rx cycle
+
+Pins
+----
+
+macgate_rx
+~~~~~~~~~~
+
+Every digital input is a CMOS level at vdd driven from the clk_ctrl domain. trim, phase_sel and
+vref_code change only between bursts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 16 50
+
+   * - Name
+     - Direction
+     - Width
+     - Domain
+     - Description
+   * - pad
+     - inout
+     - 1
+     - analog
+     - DQ pad, POD data from the channel
+   * - vddq
+     - supply
+     - 1
+     - 0.70 V
+     - termination supply, kept apart from vdd so that the termination's power can be measured apart
+   * - vdd, vss
+     - supply
+     - 1 each
+     - 0.70 V
+     - core supply and ground
+   * - odt_en
+     - input
+     - 1
+     - clk_ctrl
+     - termination enable
+   * - vref_code[5:0]
+     - input
+     - 6
+     - clk_ctrl
+     - Vref select, 0.50 vdd at code 0, 0.70 vdd at code 32
+   * - dac_code[9:0]
+     - input
+     - 10
+     - clk_ctrl
+     - ring DAC code, dithered, changes every clk_ctrl cycle
+   * - trim[3:0]
+     - input
+     - 4
+     - clk_ctrl
+     - sampling phase within the half UI, 1/32 UI a step
+   * - phase_sel
+     - input
+     - 1
+     - clk_ctrl
+     - adds half a UI to the sampling phase
+   * - gate_en
+     - input
+     - 1
+     - clk_ctrl
+     - realignment enable, edge pulses reach the ring only while it is high
+   * - rxd[7:0]
+     - output
+     - 8
+     - clk_rx
+     - recovered bits, rxd[0] first
+   * - clk_rx
+     - output
+     - 1
+     - clk_rx
+     - recovered clock, 1.75 GHz, ring frequency divided by 2
+
+macgate_ctrl
+~~~~~~~~~~~~
+
+rst_n is asserted asynchronously and released synchronously in each clock domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 8 16 50
+
+   * - Name
+     - Direction
+     - Width
+     - Domain
+     - Description
+   * - clk_ctrl
+     - input
+     - 1
+     - clk_ctrl
+     - 875 MHz controller clock, the FLL's reference
+   * - rst_n
+     - input
+     - 1
+     - asynchronous
+     - reset, active low
+   * - clk_rx
+     - input
+     - 1
+     - clk_rx
+     - recovered clock from macgate_rx
+   * - rxd[7:0]
+     - input
+     - 8
+     - clk_rx
+     - recovered bits from macgate_rx
+   * - rd_expect
+     - input
+     - 1
+     - clk_ctrl
+     - a rising edge arms the receiver for one burst
+   * - word[15:0]
+     - output
+     - 16
+     - clk_ctrl
+     - received word, first bit in word[0]
+   * - word_valid
+     - output
+     - 1
+     - clk_ctrl
+     - word holds a new word
+   * - csr_addr[4:0]
+     - input
+     - 5
+     - clk_ctrl
+     - register address
+   * - csr_wdata[15:0]
+     - input
+     - 16
+     - clk_ctrl
+     - register write data
+   * - csr_we
+     - input
+     - 1
+     - clk_ctrl
+     - register write enable
+   * - csr_rdata[15:0]
+     - output
+     - 16
+     - clk_ctrl
+     - register read data, one cycle after csr_addr
+   * - dac_code[9:0], vref_code[5:0], trim[3:0], phase_sel, gate_en, odt_en
+     - output
+     - 23
+     - clk_ctrl
+     - to the inputs of the same names of macgate_rx
+   * - fll_lock
+     - output
+     - 1
+     - clk_ctrl
+     - the FLL has locked
+   * - train_done
+     - output
+     - 1
+     - clk_ctrl
+     - calibration has ended with a trained setting
+   * - cal_fail
+     - output
+     - 1
+     - clk_ctrl
+     - calibration has failed, gate_en is low
+   * - burst_timeout
+     - output
+     - 1
+     - clk_ctrl
+     - a burst has timed out since the last start
+
+Registers
+---------
+
+The register port runs on clk_ctrl. A write takes effect on the edge where csr_we is high, and
+csr_rdata carries the register at csr_addr one clk_ctrl cycle after the address. Unused bits and
+unused addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 6 8 62
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Function
+   * - 0x00
+     - control
+     - RW
+     - 0x0004
+     - bit 0 start calibration and bit 1 start training (write 1, one-cycle pulse, read 0), bit 2
+       odt_en, bit 3 gate override, bit 4 gate_en under override, bit 5 manual position and Vref
+   * - 0x01
+     - status
+     - RO
+     - 0x0000
+     - bit 0 fll_lock, bit 1 FLL searching, bit 2 FLL saturated, bit 3 train_done, bit 4 cal_fail,
+       bit 5 burst_timeout, bit 6 calibration running, bit 7 FIFO overflow, bits 15:8 preamble
+       fault count
+   * - 0x02
+     - fll_code
+     - RO
+     - 0x8000
+     - FLL code, 10 integer and 6 fraction bits
+   * - 0x03
+     - dac_code
+     - RO
+     - 0x0200
+     - dithered code at the DAC, bits 9:0
+   * - 0x04
+     - trained
+     - RO
+     - 0x2000
+     - bits 4:0 trained position (16 x phase_sel + trim), bits 13:8 trained Vref code
+   * - 0x05
+     - applied
+     - RO
+     - 0x2000
+     - bits 3:0 trim, bit 4 phase_sel, bits 13:8 vref_code, as driven to the receiver
+   * - 0x06
+     - burst_words
+     - RW
+     - 0x0008
+     - words per burst, 1 to 15, bits 3:0
+   * - 0x07
+     - check_bits
+     - RW
+     - 0x007F
+     - payload bits compared per burst, bits 7:0
+   * - 0x08
+     - prbs_seed
+     - RW
+     - 0x007F
+     - PRBS7 state before payload bit 0, bits 6:0
+   * - 0x09
+     - lock_timeout
+     - RW
+     - 0x1000
+     - FLL lock time-out in units of 16 clk_ctrl cycles (reset 65536 cycles, 74.9 us)
+   * - 0x0A
+     - acquisition_timeout
+     - RW
+     - 0x0080
+     - clk_ctrl cycles from rd_expect to the first word, and from the first word to the last,
+       before a burst time-out
+   * - 0x0B
+     - training_timeout
+     - RW
+     - 0x1000
+     - time-out of the whole training in units of 1024 clk_ctrl cycles (reset 4.19 M cycles,
+       4.79 ms)
+   * - 0x0C
+     - settle_cycles
+     - RW
+     - 0x0010
+     - clk_ctrl cycles that the receive logic stays in reset after a phase_sel change, bits 7:0
+   * - 0x0D
+     - burst_errors
+     - RO
+     - 0x0000
+     - bits 7:0 bit errors of the last completed burst (saturating at 255), bits 15:8 bits
+       compared in it
+   * - 0x0E
+     - manual
+     - RW
+     - 0x2000
+     - bits 4:0 position and bits 13:8 Vref code used while control bit 5 is set
+   * - 0x0F
+     - scan
+     - RW
+     - 0x0000
+     - bit 0 start the eye scan (write 1, one-cycle pulse, read 0), bit 1 trained row and column
+       only, bit 8 scan running, bit 9 scan done, bit 10 scan failed
+   * - 0x10
+     - scan_eye
+     - RO
+     - 0x0000
+     - bits 5:0 width, the longest passing arc of the trained row in positions, bits 14:8 height,
+       the longest passing run of Vref codes in the trained column
+   * - 0x11
+     - scan_edges
+     - RO
+     - 0x0000
+     - bits 4:0 first position of that arc, bits 13:8 lowest Vref code of that run
+   * - 0x12
+     - scan_row
+     - RO
+     - 0x0000
+     - bits 5:0 Vref code of the last completed row
+   * - 0x13
+     - scan_row_low
+     - RO
+     - 0x0000
+     - passing positions 15 to 0 of that row, one bit each
+   * - 0x14
+     - scan_row_high
+     - RO
+     - 0x0000
+     - passing positions 31 to 16 of that row
+
+Start calibration searches the FLL from scratch and starts the trainer once the loop has locked.
+Start training runs the trainer alone on a loop that has locked. burst_timeout and cal_fail are
+cleared by the next start. fll_lock stays set from the loop's check until the next start, or until
+tracking finds the DAC saturated, which also sets status bit 2 and cal_fail. The gate override
+sets gate_en directly for bench work, except after a failed calibration.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply, vdd and vddq
+     - 0.665 V to 0.735 V
+     - 0.70 V within 5%
+   * - Junction temperature
+     - 0 C to 105 C
+     -
+   * - Data rate
+     - 14 Gb/s
+     - UI 71.43 ps
+   * - Controller clock, clk_ctrl
+     - 875 MHz
+     - the ring runs at 4 x clk_ctrl
+   * - Pad levels
+     - vddq high, 0.40 vdd low (DC)
+     - 40 ohm driver against 60 ohm termination
+   * - Resistors and capacitors
+     - ideal, spread 15% over the corners
+     - scaled by rfactor and cfactor
+   * - Wire load
+     - 0.15 fF on every local net
+     - estimated, no layout
+   * - Threshold mismatch
+     - 12 mV sigma on every transistor
+     - fixed seeds, sampler offsets untrimmed
+
+The process corners are the following. The FLL rows are also run at 0 C and 105 C at each
+corner. The crossings that these ranges also allow (slow devices cold, fast devices hot at low
+supply, passives against transistors) have been run once outside sign-off, block by block, and
+are reported in *Crossed corners*. No crossing is a sign-off row yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd
+     - Temperature
+     - rfactor, cfactor
+   * - tt
+     - typical
+     - 0.70 V
+     - 25 C
+     - 1.00
+   * - ss
+     - slow
+     - 0.665 V
+     - 105 C
+     - 1.15
+   * - ff
+     - fast
+     - 0.735 V
+     - 0 C
+     - 0.85
+
+The far end is a DRAM output model, a 40 ohm pull-down behind a pre-driver whose 20 to 80% edges
+take about 0.25 UI, with 0.5 pF at its pad. The channel is the project's own RLGC ladder of a
+board trace and a DRAM package section with skin and dielectric loss. Its insertion loss between
+50 ohm ports is 7 dB at 7 GHz by design. ``bench/channel_check.py`` on commit 43cbb9e measured
+7.25 dB at 7 GHz in an ngspice AC run of the bench's ladder, equal to the ABCD model, and a pulse
+response within 0.06% of the model's. No compliance with any standard is claimed for the channel
+or the slice.
+
+Normal operation
+----------------
+
+Power-up
+~~~~~~~~
+
+vdd and vddq must be up and clk_ctrl running before rst_n is released. After reset odt_en is
+high, the receive logic on clk_rx is held in reset and gate_en is low. The ring runs free at the
+DAC's reset code (512) until the FLL is started. Note that no bench yet starts the DAC and ring
+from a supply ramp. Every bench starts them from the operating point.
+
+FLL lock
+~~~~~~~~
+
+Writing bit 0 of control starts calibration. The FLL counts clk_rx cycles against clk_ctrl in
+windows of M clk_ctrl cycles, where 2M are expected. It first searches the ten integer bits with
+windows of 256 cycles, then takes four proportional steps with windows of 4096 cycles, whose
+gain it measures from its own steps, and then checks with windows of 8192 cycles until the count
+is within two of its expected value (122 ppm). fll_lock is then set. The budget of this sequence
+is 32 us, and the specification's limit is 50 us (the fll_lock_time row). After lock the loop
+keeps tracking in 8192-cycle windows of idle time. It adds a count only when no read was expected
+or in progress on that clk_ctrl cycle and its neighbours, so closely spaced reads never corrupt
+it. The MASH2 dither is clamped to codes 0 to 1023, so a loop saturated at either end never wraps.
+If lock is not reached within lock_timeout, or the DAC saturates, calibration ends with cal_fail.
+
+Training
+~~~~~~~~
+
+Once the loop has locked the trainer starts. The controller must then issue training reads whose
+payload is PRBS7 (x^7 + x^6 + 1) from the state in prbs_seed, burst_words words long, each
+announced by a rising edge of rd_expect, until train_done or cal_fail is set. A setting passes when check_bits payload
+bits of its burst read no error. The trainer reads every phase position at Vref code 32 and takes
+the middle of the longest passing arc on the circular axis. It then reads every Vref code at that
+position and takes the middle of the passing range, and finally reads the phase positions again
+at that Vref. The result is in the trained register and is applied between bursts. A search with
+no passing setting, a saturated loop or the training_timeout ends calibration with cal_fail, gate_en
+low and the receive logic in reset.
+
+Burst reception
+~~~~~~~~~~~~~~~
+
+A rising edge of rd_expect arms the receiver for one burst. gate_en goes high and the FLL holds
+its code. The burst must start from the idle high level with the preamble 0000 0110. The first
+transition pulls the ring onto the data, and every later transition keeps it there. The
+demultiplexer delivers eight bits per clk_rx cycle, deser16 aligns them on the preamble and
+cuts burst_words 16-bit words, and the FIFO carries each word to clk_ctrl, where it appears on
+word with word_valid. Back-to-back bursts need no idle gap, because the aligner re-arms at the
+first 0 after a burst. A burst whose first word does not arrive within acquisition_timeout
+cycles of rd_expect, or whose last word does not arrive within as many cycles of the first, sets
+burst_timeout. A preamble whose run of 1s before the closing 0 is not two bits long is counted
+in status bits 15:8.
+
+trim, phase_sel and vref_code change only between bursts. After a phase_sel change the receive
+logic stays in reset for settle_cycles cycles while clk_rx settles.
+
+Eye scan
+~~~~~~~~
+
+Writing bit 0 of scan after calibration starts the built-in eye scan. It takes the trained
+position and Vref code as its centre and reads one training burst for each of the 64 Vref codes
+and, within each, the 32 phase positions (2048 bursts). With bit 1 set it reads only the trained
+row and column (95 bursts). A point passes when its burst reads no error, and a burst that times
+out counts as a failing point. The width in scan_eye is the longest passing arc of the trained
+row on the circular axis, and the height is the longest passing run of Vref codes in the trained
+column. The passing positions of the last completed row can be read while the scan runs. While
+it runs, the scan's setting replaces the trained one between bursts, and the trained setting
+returns when it ends. A position is nominally 1/32 UI, and the training bench converts a width to
+UI with the model's trim delays. A height converts to volts at 0.00625 vdd a code (4.375 mV at
+0.70 V). A scan started with the loop unlocked, during
+calibration or after cal_fail fails at once. One that loses lock or outlasts training_timeout
+fails too, and one with no passing point in the trained row or column ends with its fail flag.
+
+Manual control
+~~~~~~~~~~~~~~
+
+With bit 5 of control set, the position and Vref code of the manual register replace the trained
+ones, applied between bursts as always. The gate override (control bits 3 and 4) drives gate_en
+directly and is meant for bench work.
+
+Results
+-------
+
+Every transistor figure below comes from the schematic, simulated with estimated wire loads. No
+layout has been drawn or extracted. A lane run carries one burst of 127 PRBS7 bits at each
+corner, so it shows no low error rate, and ngspice's devices are silent in transient. The model's
+error rate is an estimate that assumes ring jitter from the stage's .noise, the channel's ISI and
+untrimmed sampler offsets from fixed seeds. The Source column says whether a figure comes from
+the model, the schematic or an extracted layout, and RTL marks logic run in Icarus. A row that
+was not measured in the run is marked so, with no figure.
+
+.. results table begin (generated by bench/datasheet_table.py)
+
+This table is generated by ``bench/datasheet_table.py`` from the ``spec/values.csv`` and ``report.json`` of one sign-off run, and the next run will rewrite it. Its figures come from the clean-clone .ci/run of commit 63b6ded (empty HOME, 55 minutes), whose blocks bench timed out at every corner and whose frequency-loop ring deck found no operating point at tt and ss at 0 C. That run ended ``SIGNOFF FAIL``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 8 16 8 8
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Other corners
+     - Source
+     - Status
+   * - Channel insertion loss at 7 GHz, 50 ohm ports (``channel_loss``)
+     - 7 to 7.5 dB
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - PRBS7 burst of 127 bits after an idle gap, bit errors, transistors, typical (``prbs7_errors_typical``)
+     - at most 0 bits
+     - 0 bits
+     - tt
+     - none
+     - schematic
+     - met
+   * - PRBS7 burst of 127 bits after an idle gap, bit errors, transistors (``prbs7_errors``)
+     - at most 0 bits
+     - 61 bits
+     - ss
+     - tt 0, ff 0
+     - schematic
+     - missed
+   * - Payload bits compared with those sent, transistors (``prbs7_bits_checked``)
+     - at least 127 bits
+     - 118 bits
+     - ss
+     - tt 127, ff 127
+     - schematic
+     - missed
+   * - First correct bit of a burst after its first transition, transistors (``first_good_bit``)
+     - at most 8
+     - 128
+     - ss
+     - tt 0, ff 0
+     - schematic
+     - missed
+   * - Sampling-phase error against eye centre at the slicer input after training, transistors (``phase_error``)
+     - at most 0.12 UI
+     - 0.053143 UI
+     - ff
+     - tt -0.061907, ss -0.077153
+     - schematic
+     - met
+   * - Energy per bit with ring, DAC and clock buffers, termination apart, transistors (``energy_per_bit``)
+     - at most 1 pJ/bit
+     - 0.1281 pJ/bit
+     - tt
+     - none
+     - schematic
+     - met
+   * - Termination energy per bit, reported apart, transistors (``termination_energy``)
+     - none
+     - 0.22261 pJ/bit
+     - ff
+     - tt 0.17749, ss 0.13746
+     - schematic
+     - measured (stretch)
+   * - PRBS7 burst, bit errors, worst of the fixed mismatch seeds, transistors (``prbs7_errors_mismatch``)
+     - at most 0 bits
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Sampling-phase error against eye centre, worst of the fixed mismatch seeds, transistors (``phase_error_mismatch``)
+     - at most 0.12 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Model against transistors, eye width at the slicer input (``eye_width_agreement``)
+     - at most 20 %
+     - 93.307 %
+     - ss
+     - tt 0.18946, ff 2.8944
+     - model and schematic
+     - missed
+   * - Model against transistors, timing margin (``margin_agreement``)
+     - at most 20 %
+     - 97.595 %
+     - ss
+     - tt 9.0854, ff 21.246
+     - model and schematic
+     - missed
+   * - Timing margin at an estimated 1e-12 error rate, model (``timing_margin``)
+     - at least 0.18 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Sampling point against eye centre after 64 identical bits at 0.665 V, FLL trained there, 300 ppm residual error, model (``cid64_sampling_error``)
+     - at most 0.25 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Ring within 300 ppm of 3.5 GHz, time from training start, model with the real logic (``fll_lock_time``)
+     - at most 50 us
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Ring frequency error 50 us after training start, model with the real logic (``fll_error``)
+     - at most 300 ppm
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Built-in eye scan width against the model's eye (``eyescan_width``)
+     - at most 20 %
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Built-in eye scan height against the model's eye (``eyescan_height``)
+     - at most 20 %
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Self-checking logic bench around the model, failed cases (``logic_failures``)
+     - at most 0
+     - 0
+     - tt
+     - none
+     - model and RTL
+     - met
+   * - Logic bench cases run, a calibration that cannot succeed among them (``logic_cases``)
+     - at least 6
+     - 9
+     - tt
+     - none
+     - RTL
+     - met
+   * - Outputs unknown after reset, Icarus (``reset_unknowns``)
+     - at most 0
+     - 0
+     - tt
+     - none
+     - RTL
+     - met
+   * - Routing violations of the logic, stock OpenROAD flow (``route_violations``)
+     - at most 0
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Setup slack, slow corner, 5% derate (``setup_slack_slow``)
+     - at least 0 ns
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Hold slack, slow corner, 5% derate (``hold_slack_slow``)
+     - at least 0 ns
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Setup slack, fast corner, 5% derate (``setup_slack_fast``)
+     - at least 0 ns
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Hold slack, fast corner, 5% derate (``hold_slack_fast``)
+     - at least 0 ns
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - PRBS7 at 16 Gb/s, bit errors, transistors, typical (``prbs7_errors_16g``)
+     - at most 0 bits
+     - none
+     - none
+     - none
+     - none
+     - not measured (stretch)
+   * - Sampling point after 64 identical bits, supply stepped 35 mV down after training with the FLL held, model (``cid64_supply_step``)
+     - at most 0.25 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured (stretch)
+   * - Timing margin after 128 identical bits, model (``cid128_margin``)
+     - at least 0.25 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured (stretch)
+   * - Smallest step of the 32-position phase axis, within 10% of 1/32 UI (``trim_step_min``)
+     - at least 0.028125 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Largest step of the 32-position phase axis, within 10% of 1/32 UI (``trim_step_max``)
+     - at most 0.034375 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Largest gap on the circular 32-position phase axis (``trim_gap``)
+     - at most 0.034375 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Ring frequency at one code with PRBS activity on the edge detector against an idle line (``ring_activity``)
+     - at most 300 ppm
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Demultiplexer setup margin (``demux_setup``)
+     - at least 0.3 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Demultiplexer hold margin (``demux_hold``)
+     - at least 0.3 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Ring frequency against vdd at a fixed code (``ring_supply``)
+     - at most 150 ppm/mV
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Largest correction of one transition, arrival swept over a ring period in 1/8 UI steps (``gating_correction``)
+     - at most 0.5 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Sampling phase after each transition against the locked phase (``gating_acquired``)
+     - at most 0.05 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Sampling phases keep their cyclic order through every correction (``gating_order``)
+     - at least 1
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Shortest sampling clock pulse through the corrections (``gating_pulse``)
+     - at least 1.5 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Shortest sampling-clock interval between corrections, gating deck (``gating_interval_min``)
+     - at least 0.95 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Longest sampling-clock interval between corrections, gating deck (``gating_interval_max``)
+     - at most 1.05 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Second transitions of a short bit whose correction took the far window, two-edge gating deck (``gating_far_window``)
+     - at most 0
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Slicer transitions with no edge pulse: 1010, isolated bits, PRBS7 through the channel and two short bits of about 0.55 UI (``edge_missed_pulses``)
+     - at most 0
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Shortest bit at the slicer over the PRBS7 burst of the edge deck, its deliberate short bits apart (``edge_shortest_bit``)
+     - at least 0.65 UI
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Width, first position, height and lowest code of the eye scan that differ from the model's own passing settings at the same bursts (``eyescan_logic``)
+     - at most 0
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Burst B read by the lane model with this corner's block figures, worst of 32 arrival phases (``model_errors``)
+     - at most 0 bits
+     - none
+     - none
+     - none
+     - none
+     - not measured
+   * - Elapsed time of the blocks bench at one corner (``blocks_elapsed``)
+     - none
+     - none
+     - none
+     - none
+     - none
+     - not measured (stretch)
+   * - Elapsed time of the lane bench at one corner (``lane_elapsed``)
+     - none
+     - 3160.4 s
+     - ff
+     - tt 3053.7, ss 2935.7
+     - schematic
+     - measured (stretch)
+
+.. results table end
+
+``make datasheet RUN="..."`` rewrites the table above from the ``build/signoff/macgate`` folder
+that ``make signoff`` leaves, and RUN must name that run (its commit and command).
+
+Eye scan against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The training bench runs the real ``macgate_ctrl`` in Icarus around the model's ring and lane at
+each corner. It takes the plan's corner-like model values, not the corner's deck figures. The
+figures below come from ``signoff sim signoff/macgate.toml training --corner NAME`` on commit
+ae09e49 (model with the real logic). The specification's limit on both errors is 20%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - scan width, positions (UI)
+     - 12 (0.375)
+     - 9 (0.281)
+     - 15 (0.469)
+   * - model eye width (UI)
+     - 0.368
+     - 0.294
+     - 0.471
+   * - width error (%)
+     - 1.9
+     - 4.5
+     - 0.6
+   * - scan height, codes (mV)
+     - 15 (65.6)
+     - 11 (45.7)
+     - 14 (64.3)
+   * - model eye height (mV)
+     - 70.5
+     - 50.9
+     - 83.0
+   * - height error (%)
+     - 6.9
+     - 10.1
+     - 22.5
+   * - scan results that differ from the model's own passing settings
+     - 0
+     - 0
+     - 0
+
+Energy per bit
+~~~~~~~~~~~~~~
+
+The lane bench measures the slice's supply and the termination's supply apart over burst B, and
+the results table gives both per bit. The energy per bit is not broken down by block yet. The
+block decks of the blocks bench print each block's own power, each under its own deck's stimulus
+rather than the lane's activity, so these figures do not add up to the lane's. The figures below
+were printed by those decks in the clean-clone run of commit 63b6ded (schematic). That run's blocks
+bench timed out before the edge detector and gated ring decks ended, so neither has a figure, and
+none of these was judged by sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block deck figure (mW)
+     - tt
+     - ss
+     - ff
+   * - input_stage_power_mw
+     - 0.942
+     - 0.856
+     - 1.145
+   * - ring_dac_power_mw
+     - 0.524
+     - 0.489
+     - 0.594
+   * - clock_trim_power_mw
+     - 0.142
+     - 0.148
+     - 0.163
+   * - vref_dac_power_mw
+     - 0.061
+     - 0.048
+     - 0.079
+   * - demux_power_mw
+     - 0.027
+     - 0.025
+     - 0.031
+   * - sampler_power_mw, one sampler
+     - 0.0070
+     - 0.0064
+     - 0.0079
+
+Plots
+~~~~~
+
+.. figure:: channel_loss.png
+
+   Insertion loss of the channel between 50 ohm ports, ngspice AC against the ABCD model, and its
+   pulse response. Made by ``bench/channel_check.py`` on commit d43d6d5. The channel has not
+   changed since.
+
+.. figure:: lane_eye_tt.png
+
+   Slicer input of the transistor lane over burst B's payload, folded on the recovered sampling
+   instants, at tt. Schematic, clean-clone run of commit fecf932 (``bench/plots.py``).
+
+.. figure:: phase_trace_tt.png
+
+   First sampling instant after each transition of burst B against the eye centre, model and
+   transistors, at tt. Clean-clone run of commit fecf932 (schematic and model).
+
+.. figure:: eye_scan_tt.png
+
+   Full eye scan of 2048 points at tt beside the model's eye. Model with the real logic, made by
+   ``python3 bench/eye_scan_plot.py doc/eye_scan_tt.png`` on commit 83092f2, where 139 points
+   pass.
+
+No plot of a training run (the FLL code and the trainer's settings against time) has been made
+yet.
+
+Open rows
+---------
+
+The rows below are not met, or have no figure, and are listed in ``signoff/pending``. The
+figures come from the clean-clone run of commit 63b6ded where it gave them, from ``signoff sim``
+runs of the lane and blocks benches on commit 170f4d6 (schematic, outside CI), from the
+clean-clone run of commit 6fd4c9a for the mismatch seeds, and from ``signoff sim`` of the
+training bench on commit ae09e49. The lane reads burst B without an error at tt and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Row
+     - Worst figure
+     - Cause
+   * - prbs7_errors
+     - 61 bit errors at ss (0 at tt and ff)
+     - the ss gating law does not lock with the 0.25 UI edge pulse
+   * - prbs7_bits_checked
+     - 118 bits at ss (127 at tt and ff)
+     - the word aligner found burst B nine bits late after that failure
+   * - first_good_bit
+     - bit 128 at ss, no good bit (0 at tt and ff)
+     - the same failure
+   * - prbs7_errors_mismatch, phase_error_mismatch
+     - no figure
+     - seed 12's ring deck and seed 14's clock-path deck found no operating point (63b6ded),
+       and in 6fd4c9a seeds 11 and 14 read 59 and 80 errors with phase errors of -0.104 and
+       0.238 UI
+   * - eye_width_agreement
+     - 93.3% at ss (0.19% at tt, 2.9% at ff)
+     - model 0.007 UI against 0.104 UI, both eyes nearly closed by the ss gating failure
+   * - margin_agreement
+     - 97.6% at ss, 21.2% at ff (9.1% at tt)
+     - model 0.001 UI against 0.048 UI at ss, 0.350 UI against 0.289 UI at ff
+   * - eyescan_height
+     - 22.5% at ff (6.9% at tt, 10.1% at ss)
+     - at Vref codes 27, 28, 43 and 44 some slicer bits are too short for an edge pulse, so the
+       scan's height includes clock recovery
+   * - timing_margin, model_errors, cid64_sampling_error
+     - no figure at ss (0.339 UI, 0 bits and 0.146 UI at tt, 0.272 UI, 0 bits and 0.186 UI at ff)
+     - the model finds no passing setting with the ss gating residual
+   * - trim_step_min
+     - 0.0276 UI at ss against 0.0281 UI
+     - one restoring stage before the split
+   * - trim_step_max, trim_gap
+     - 0.058 UI at tt and ss against 0.0344 UI
+     - the half-UI stage reads the restoring stage's skewed edges
+   * - ring_supply
+     - 412 ppm/mV at ss against 150 ppm/mV (79 at tt, 41 at ff)
+     - the master rail moves 54 uV/mV with the reference loop on a diode
+   * - gating_acquired
+     - residual 0.498 UI at ss against 0.05 UI (0.034 at tt, 0.044 at ff)
+     - the capture instant is set by gates at vdd, not by the replica rail
+   * - gating_far_window
+     - 6 of 27 pairs at ss, 2 at tt (0 at ff)
+     - the same capture instant, windows about 0.15 UI early at ss
+   * - route_violations and the four slack rows
+     - no figure
+     - the OpenROAD flow on the logic is not built
+
+Three attempts at the ss capture are recorded in *Design failures*.
+
+Not built yet
+-------------
+
+The following parts of the specification have not been built, and nothing in this datasheet
+stands in for them.
+
+* The report of every margin with all wire loads doubled.
+* The release check. ``signoff run --release`` has not been run, and it cannot pass while any
+  row above is open.
+* The stock OpenROAD flow on the logic, with its routing and slack rows.
+* The 16 Gb/s lane (stretch row prbs7_errors_16g).
+* The transistor lane on cases beyond burst B at one arrival phase.
+* The lane's codes from the real logic on the model. The lane takes its DAC code from the ring
+  deck's frequency sweep and Vref, trim and phase_sel from the clock-path deck.
+* Start-up of the DAC and ring from a supply ramp.
+* The model's clock-path latency from one transistor deck of the whole clock path, and a deck
+  for the edge path's jitter (the plan's 0.2 ps stands in).
+* Three of the four planted faults (two in circuits and one in the layout). The fault in the
+  logic is built.
+* A plot of a training run.

@@ -105,42 +105,15 @@ once, and one that loses lock or outlasts the training time-out fails too, so it
 
 ### Registers
 
-The register port runs on clk_ctrl. A write takes effect on the edge where csr_we is high, and
-csr_rdata carries the register at csr_addr one clk_ctrl cycle after the address. Unused bits and
-unused addresses read 0.
-
-| Address | Name | Access | Reset | Function |
-|---|---|---|---|---|
-| 0x00 | control | RW | 0x0004 | bit 0 start calibration and bit 1 start training (write 1, one-cycle pulse, read 0); bit 2 odt_en; bit 3 gate override; bit 4 gate_en under override; bit 5 manual position and Vref |
-| 0x01 | status | RO | 0x0000 | bit 0 fll_lock; bit 1 FLL searching; bit 2 FLL saturated; bit 3 train_done; bit 4 cal_fail; bit 5 burst_timeout; bit 6 calibration running; bit 7 FIFO overflow; bits 15:8 preamble fault count |
-| 0x02 | fll_code | RO | 0x8000 | FLL code, 10 integer and 6 fraction bits |
-| 0x03 | dac_code | RO | 0x0200 | dithered code at the DAC, bits 9:0 |
-| 0x04 | trained | RO | 0x2000 | bits 4:0 trained position (16 x phase_sel + trim); bits 13:8 trained Vref code |
-| 0x05 | applied | RO | 0x2000 | bits 3:0 trim, bit 4 phase_sel, bits 13:8 vref_code, as driven to the receiver |
-| 0x06 | burst_words | RW | 0x0008 | words per burst, 1 to 15, bits 3:0 |
-| 0x07 | check_bits | RW | 0x007F | payload bits compared per burst, bits 7:0 |
-| 0x08 | prbs_seed | RW | 0x007F | PRBS7 state before payload bit 0, bits 6:0 |
-| 0x09 | lock_timeout | RW | 0x1000 | FLL lock time-out in units of 16 clk_ctrl cycles (reset 65536 cycles, 74.9 us) |
-| 0x0A | acquisition_timeout | RW | 0x0080 | clk_ctrl cycles from rd_expect to the first word, and from the first word to the last, before a burst time-out |
-| 0x0B | training_timeout | RW | 0x1000 | time-out of the whole training in units of 1024 clk_ctrl cycles (reset 4.19 M cycles, 4.79 ms) |
-| 0x0C | settle_cycles | RW | 0x0010 | clk_ctrl cycles that the receive logic stays in reset after a phase_sel change, bits 7:0 |
-| 0x0D | burst_errors | RO | 0x0000 | bits 7:0 bit errors of the last completed burst (saturating at 255); bits 15:8 bits compared in it |
-| 0x0E | manual | RW | 0x2000 | bits 4:0 position and bits 13:8 Vref code used while control bit 5 is set |
-| 0x0F | scan | RW | 0x0000 | bit 0 start the eye scan (write 1, one-cycle pulse, read 0); bit 1 trained row and column only; bit 8 scan running; bit 9 scan done; bit 10 scan failed |
-| 0x10 | scan_eye | RO | 0x0000 | bits 5:0 width, the longest passing arc of the trained row in positions; bits 14:8 height, the longest passing run of Vref codes in the trained column |
-| 0x11 | scan_edges | RO | 0x0000 | bits 4:0 first position of that arc; bits 13:8 lowest Vref code of that run |
-| 0x12 | scan_row | RO | 0x0000 | bits 5:0 Vref code of the last completed row |
-| 0x13 | scan_row_low | RO | 0x0000 | passing positions 15 to 0 of that row, one bit each |
-| 0x14 | scan_row_high | RO | 0x0000 | passing positions 31 to 16 of that row |
-
-Start calibration searches the loop from scratch and starts the trainer once it has locked; start
-training runs the trainer alone after the loop has locked. burst_timeout and cal_fail are cleared
-by the next start. fll_lock stays set from the loop's check until the next start, or until
-tracking finds the DAC saturated, which also sets status bit 2 and cal_fail. The gate override
-sets gate_en directly for bench work, except after a failed calibration. trim, phase_sel and
-vref_code change only between bursts, whether from the trainer or from the manual register.
+The register map of `macgate_ctrl` (21 registers on clk_ctrl) is in the Registers section of the
+datasheet, `doc/datasheet.rst`. trim, phase_sel and vref_code change only between bursts,
+whether from the trainer or from the manual register.
 
 ## Results
+
+The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditions and normal
+operation of the slice, and a results table that `bench/datasheet_table.py` writes from a
+sign-off run (`make datasheet RUN="..."` after `make signoff`).
 
 The last clean-clone run, of commit 63b6ded (`.ci/run`, empty HOME, 55 minutes), ended SIGNOFF
 FAIL: its blocks bench passed its 40-minute time-out at all three corners while 14 simulator
@@ -245,6 +218,7 @@ make logic     # the logic bench: cocotb cases of macgate_ctrl around the model,
 make fll       # the frequency loop around the model's ring, tt devices and supply at 0 and 105 C
 make training  # the real logic trained on the model and the eye scan, at tt, ss and ff
 make eye_scan  # a full eye scan at tt, drawn as doc/eye_scan_tt.png
+make datasheet RUN="signoff run of commit abc1234"   # the datasheet's results table from build/signoff/macgate
 make test      # the unit tests, then signoff run signoff/macgate.toml, whole, then the pending list
 ```
 
@@ -265,5 +239,6 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `bench/training_bench.py`, `bench/eye_scan_plot.py` | the `training` bench (calibration and bist_scan on the model, the scan against the model's eye) and the full scan's picture |
 | `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), the eye scan's conversions and the model's eye (`eye_scan.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review, design failures, crossed corners, plots |
+| `bench/datasheet_table.py` | the datasheet's results table from a sign-off run's `spec/values.csv` and `report.json` |
+| `doc/` | datasheet, design review, design failures, crossed corners, plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
