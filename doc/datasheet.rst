@@ -1083,10 +1083,10 @@ training bench on commit ae09e49. The lane reads burst B without an error at tt 
      - no figure at ss (0.339 UI, 0 bits and 0.146 UI at tt, 0.272 UI, 0 bits and 0.186 UI at ff)
      - the model finds no passing setting with the ss gating residual
    * - trim_step_min
-     - 0.0276 UI at ss against 0.0281 UI
+     - 0.0276 UI at ss against 0.0281 UI (0.0286 at tt, 0.0299 at ff)
      - one restoring stage before the split
    * - trim_step_max, trim_gap
-     - 0.058 UI at tt and ss against 0.0344 UI
+     - 0.058 UI at tt and ss against 0.0344 UI (0.037 at ff)
      - the half-UI stage reads the restoring stage's skewed edges
    * - ring_supply
      - 412 ppm/mV at ss against 150 ppm/mV (79 at tt, 41 at ff)
@@ -1118,6 +1118,8 @@ stands in for them.
 * The lane's codes from the real logic on the model. The lane takes its DAC code from the ring
   deck's frequency sweep and Vref, trim and phase_sel from the clock-path deck.
 * Start-up of the DAC and ring from a supply ramp.
+* A bench that shows where the first correction of a burst lands, and that no runt clock reaches
+  a sampler then.
 * The model's clock-path latency from one transistor deck of the whole clock path, and a deck
   for the edge path's jitter (the plan's 0.2 ps stands in).
 * Three of the four planted faults (two in circuits and one in the layout). The fault in the
