@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane logic fll plots channel clean
+.PHONY: test unit signoff lane logic fll flow plots channel clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -25,6 +25,10 @@ logic:
 
 fll:
 	signoff sim $(CONFIG) fll --corner tt
+
+# the stock OpenROAD flow of the logic on asap7, routing violations and slack at slow and fast
+flow:
+	signoff sim $(CONFIG) flow
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

@@ -377,8 +377,10 @@ Lane model
 Logic and frequency loop
 ------------------------
 
-Timing figures below are estimates from placement only, on the ASAP7 slow Liberty corner with
-ideal clocks, made while the modules were written. The routed flow has not been run.
+The first two timing figures below are estimates from placement only, on the ASAP7 slow Liberty
+corner with ideal clocks, made while the modules were written. The later ones come from the routed
+flow of the flow bench (slow corner, 5% derate, propagated clocks), run by hand on working copies
+of commit fc25635 with the changes below applied in turn.
 
 #. **Word aligner too deep for clk_rx.** Finding the preamble's transitions among eight new bits,
    picking the first and starting the burst in one cycle did not fit 535 ps. Fix: three pipeline
@@ -387,6 +389,19 @@ ideal clocks, made while the modules were written. The routed flow has not been 
    code update in one cycle gave -1849 ps at 1143 ps. Fix: the evaluation is spread over several
    cycles and 16 cycles are skipped after each code change. The loop alone still reads -272 ps,
    on one unbuffered net of 55 loads, which the flow's repair is expected to fix.
+#. **Dither and clamp too deep for clk_ctrl.** mash2's two accumulators, the dither, the 10-bit
+   add and the clamp in one cycle gave -126.9 ps. Fix: the four clamped sums are formed from the
+   integer code beside the accumulators and the dither selects one, with no added latency.
+#. **Preamble fault count too deep for clk_rx.** The 8-bit saturating increment gave -33.5 ps at
+   535 ps. Fix: two nibbles with the carry between them registered, which fault_event allows
+   because it never comes on two cycles in a row.
+#. **FLL step too deep for clk_ctrl.** The gear's scaling of the product and the 17-bit add of
+   the step gave -35.7 ps. Fix: the scaled step is registered in a phase of its own (SCALE).
+#. **FLL secant test too deep for clk_ctrl.** The error's difference, its size and the secant
+   test steering the divider's registers gave -140.1 ps, and burst_seq's 26-bit training timer
+   -20.6 ps. Fix: the test is registered in a phase of its own (MEASURE), and the timer counts
+   blocks of 1024 cycles apart from the cycles within a block. The flow bench then gave +40.7 ps
+   of setup slack at the slow corner.
 #. **Ring deck at 0 C.** The ring deck's transient could not find its first point at tt and 0 C:
    its rails were held by initial conditions at a guess from rfactor (0.45 V against 0.536 V).
    Fix: the first code's rails start from an operating point at code 512, and the later codes'

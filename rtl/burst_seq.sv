@@ -40,11 +40,14 @@ module burst_seq (
 
   // calibration: fll lock, then the trainer, each against its own time-out
   logic [19:0] lock_timer;
-  logic [25:0] training_timer;
+  logic [9:0]  training_cycles;
+  logic [15:0] training_blocks;
   logic        lock_expired, training_expired;
 
+  // the training timer counts blocks of 1024 cycles, the time-out's unit, apart from the cycles
+  // within a block, because one 26-bit increment missed the clk cycle at the slow corner
   assign lock_expired = lock_timer >= {lock_timeout, 4'd0};
-  assign training_expired = training_timer >= {training_timeout, 10'd0};
+  assign training_expired = training_blocks >= training_timeout;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -52,7 +55,8 @@ module burst_seq (
       fll_start <= 1'b0;
       trainer_start <= 1'b0;
       lock_timer <= '0;
-      training_timer <= '0;
+      training_cycles <= '0;
+      training_blocks <= '0;
       train_done <= 1'b0;
       cal_fail <= 1'b0;
     end else begin
@@ -75,13 +79,16 @@ module burst_seq (
             end else if (!fll_start && fll_lock) begin
               cal_state <= CAL_TRAIN_START;
               trainer_start <= 1'b1;
-              training_timer <= '0;
+              training_cycles <= '0;
+              training_blocks <= '0;
             end
           end
 
           // the trainer's flags are levels from its last run until busy rises
           CAL_TRAIN_START, CAL_TRAIN: begin
-            training_timer <= training_timer + 26'd1;
+            training_cycles <= training_cycles + 10'd1;
+            if (training_cycles == 10'd1023)
+              training_blocks <= training_blocks + 16'd1;
             if (fll_fail || training_expired)
               cal_state <= CAL_FAIL;
             else if (cal_state == CAL_TRAIN_START && trainer_busy)

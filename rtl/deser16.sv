@@ -39,7 +39,7 @@ module deser16 (
   logic        final_cycle;
   logic [2:0]  offset;
   logic [7:0]  search_mask;
-  logic        fault_event;
+  logic        fault_event, fault_carry;
   logic        first_pending;
   logic        word_due;
   logic [23:0] window;
@@ -189,12 +189,21 @@ module deser16 (
     end
   end
 
-  // preamble faults
+  // preamble faults, a saturating count in two nibbles with the carry between them registered,
+  // because an 8-bit increment missed the 535 ps cycle at the slow corner. fault_event never
+  // comes on two cycles in a row (a burst start is followed by a receiving cycle), so the upper
+  // nibble has taken the carry before the next event.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+    if (!rst_n) begin
       preamble_faults <= '0;
-    else if (fault_event && preamble_faults != 8'hFF)
-      preamble_faults <= preamble_faults + 8'd1;
+      fault_carry <= 1'b0;
+    end else begin
+      fault_carry <= fault_event && preamble_faults[3:0] == 4'hF && preamble_faults[7:4] != 4'hF;
+      if (fault_event && preamble_faults != 8'hFF)
+        preamble_faults[3:0] <= preamble_faults[3:0] + 4'd1;
+      if (fault_carry)
+        preamble_faults[7:4] <= preamble_faults[7:4] + 4'd1;
+    end
   end
 
 endmodule

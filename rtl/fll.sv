@@ -83,7 +83,7 @@ module fll (
   end
 
   // window of the current gear
-  typedef enum logic [2:0] {COUNT, EVALUATE, PREPARE, DIVIDE, ADOPT, MULTIPLY, STEP, DECIDE} phase_t;
+  typedef enum logic [3:0] {COUNT, EVALUATE, MEASURE, PREPARE, DIVIDE, ADOPT, MULTIPLY, SCALE, STEP, DECIDE} phase_t;
 
   phase_t      phase;
   logic [13:0] window_length, window_size;
@@ -139,7 +139,7 @@ module fll (
   logic signed [10:0] error_moved;
   logic [10:0]        error_change;
   logic [15:0]        move_size;
-  logic               secant_usable;
+  logic               secant_usable, secant;
 
   assign error_moved = $signed({error[9], error}) - $signed({last_error[9], last_error});
   assign error_change = error_moved[10] ? 11'(-error_moved) : 11'(error_moved);
@@ -170,7 +170,7 @@ module fll (
 
   // shift-and-add product gain x |error|, then the step scaled to the gear's window
   logic [8:0]  multiplier;
-  logic [16:0] addend, product, step;
+  logic [16:0] addend, product, step, step_held;
   logic [16:0] code_raised, code_lowered;
   logic [15:0] code_next;
 
@@ -182,8 +182,10 @@ module fll (
     endcase
   end
 
-  assign code_raised = {1'b0, code} + step;
-  assign code_lowered = {1'b0, code} - step;
+  // the scaled step is registered a cycle ahead of the add, because the scaling and the
+  // 17-bit add missed the clk cycle together at the slow corner
+  assign code_raised = {1'b0, code} + step_held;
+  assign code_lowered = {1'b0, code} - step_held;
 
   // search: trial is the integer bit under test
   logic [9:0] trial, integer_kept;
@@ -221,6 +223,8 @@ module fll (
       multiplier <= '0;
       addend <= '0;
       product <= '0;
+      step_held <= '0;
+      secant <= 1'b0;
       code_next <= '0;
     end else if (start) begin
       state <= SEARCH;
@@ -267,11 +271,18 @@ module fll (
           if (state == SEARCH || state == FLOOR)
             phase <= DECIDE;
           else
-            phase <= PREPARE;
+            phase <= MEASURE;
+        end
+
+        // the secant test is registered before it steers the divider, because the error's
+        // difference, its size and the test missed the clk cycle together at the slow corner
+        MEASURE: begin
+          secant <= secant_usable;
+          phase <= PREPARE;
         end
 
         PREPARE: begin
-          if (secant_usable) begin
+          if (secant) begin
             dividend <= {move_size, 3'b000};
             divisor <= error_change[9:0];
             remainder <= '0;
@@ -317,7 +328,12 @@ module fll (
           addend <= addend << 1;
           bits_left <= bits_left - 5'd1;
           if (bits_left == 5'd1)
-            phase <= STEP;
+            phase <= SCALE;
+        end
+
+        SCALE: begin
+          step_held <= step;
+          phase <= STEP;
         end
 
         STEP: begin

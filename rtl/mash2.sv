@@ -12,15 +12,33 @@ module mash2 (
   logic        second_carry_last;
   logic [5:0]  first_next, second_next;
   logic        first_out, second_out;
-  logic signed [11:0] dither, unclamped;
+  logic signed [2:0] dither;
+  logic [9:0]  integer_code, below, above, above_two, dithered;
 
   // two cascaded first-order accumulators
   assign {first_out, first_next} = {1'b0, first_sum} + {1'b0, code[5:0]};
   assign {second_out, second_next} = {1'b0, second_sum} + {1'b0, first_next};
 
   // y = c1 + c2 - c2 delayed, one of -1, 0, +1, +2
-  assign dither = enable ? 12'(first_out) + 12'(second_out) - 12'(second_carry_last) : 12'sd0;
-  assign unclamped = $signed({2'b00, code[15:6]}) + dither;
+  assign dither = enable ? $signed({2'b00, first_out}) + $signed({2'b00, second_out})
+                           - $signed({2'b00, second_carry_last}) : 3'sd0;
+
+  // the four clamped sums are formed from the integer code beside the accumulators, and the
+  // dither only selects one, because an adder behind the accumulators missed the clk cycle at
+  // the slow corner. the clamp keeps the code from wrapping at either end of the dac.
+  assign integer_code = code[15:6];
+  assign below = (integer_code == 10'd0) ? 10'd0 : integer_code - 10'd1;
+  assign above = (integer_code == 10'd1023) ? 10'd1023 : integer_code + 10'd1;
+  assign above_two = (integer_code >= 10'd1022) ? 10'd1023 : integer_code + 10'd2;
+
+  always_comb begin
+    case (dither)
+      -3'sd1:  dithered = below;
+      3'sd1:   dithered = above;
+      3'sd2:   dithered = above_two;
+      default: dithered = integer_code;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -40,13 +58,7 @@ module mash2 (
         second_carry_last <= 1'b0;
       end
 
-      // the sum is clamped so that the code never wraps at either end of the dac
-      if (unclamped < 0)
-        dac_code <= '0;
-      else if (unclamped > 12'sd1023)
-        dac_code <= 10'd1023;
-      else
-        dac_code <= unclamped[9:0];
+      dac_code <= dithered;
     end
   end
 

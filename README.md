@@ -89,6 +89,25 @@ positions again at that Vref. A setting passes when its burst reads no error. A 
 saturates, a scan with no passing setting or a time-out ends calibration with cal_fail, gate_en
 low and the receive logic in reset, never a hang.
 
+### Flow
+
+`flow/flow_bench.py` takes `macgate_ctrl` through the stock OpenROAD-flow-scripts flow of the
+asap7 platform (`$FLOW_HOME`) with `flow/config.mk` and `flow/macgate_ctrl.sdc`, on two cores:
+synthesis in Yosys with read_slang at the slow corner, floorplan, placement, clock tree, global
+and detailed routing, then extraction and timing at the slow and fast corners (CORNERS = slow
+fast, the platform's WC and BC NLDM Liberty), where the flow also repairs. The SDC is in ps. It
+constrains clk_rx at 535 ps, the shortest cycle that a 0.5 UI realignment gives at 1.75 GHz, and
+clk_ctrl at 1143 ps, with 5% early and late derates on cells and nets. The crossings (the FIFO's
+and the FLL's Gray pointers, the fault count, the rx_run reset release, the quasi-static
+registers) are bounded to 535 ps with -ignore_clock_latency and are not timed for hold, and
+rst_n is bounded the same way. Inputs and outputs have 20% of their clock's period as maximum
+delay and 0 as minimum. After the final extraction `flow/corner_reports.tcl` writes the worst path
+of each group at each corner, and the `flow` bench prints the entries of the detailed router's
+DRC report as route_violations and the worst setup and hold slack at each corner in ns. Its run
+lives in signoff's folder (or `build/flow` by hand) and nothing of it is committed. The flow
+stops at its final report, so no GDS is written. The flow's `make lvs` fails as installed and
+is not run, so the routed logic has no LVS and no DRC beyond the router's own.
+
 ### Registers
 
 The register port runs on clk_ctrl. A write takes effect on the edge where csr_we is high, and
@@ -164,7 +183,8 @@ and phase_sel from the clock-path deck, not from the real logic on the model. `d
 ## Running it
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, python3
-with the packages in `requirements.txt` (cocotb among them), and `signoff`, the sign-off command installed on this machine.
+with the packages in `requirements.txt` (cocotb among them), OpenROAD-flow-scripts with its asap7 platform at
+`$FLOW_HOME` (with Yosys and OpenROAD on PATH) for the flow bench, and `signoff`, the sign-off command installed on this machine.
 Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -174,6 +194,7 @@ On a fresh machine, in a clone:
 make lane      # the transistor lane at tt; leaves build/plots/lane_eye.png and channel_loss.png
 make logic     # the logic bench: cocotb cases of macgate_ctrl around the model, and the reset test
 make fll       # the frequency loop around the model's ring, tt devices and supply at 0 and 105 C
+make flow      # the stock OpenROAD flow of the logic on asap7, routing violations and slack
 make test      # the unit tests, then signoff run signoff/macgate.toml, whole, then the pending list
 ```
 
@@ -191,6 +212,7 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `bench/lane.py`, `bench/gating.py`, `bench/edge_pulses.py`, `bench/sampler_offsets.py` | the lane and its clock-path deck, the gating and ring-activity decks, the edge deck, the sampler offsets from fixed mismatch seeds |
 | `bench/fll_bench.py`, `bench/fll_tb/` | the `fll` bench: the ring deck, then the real loop in Icarus around the model's ring |
 | `bench/logic_bench.py`, `bench/logic/` | the `logic` bench: cocotb cases of `macgate_ctrl` around the model's ring and lane, and the reset test |
+| `flow/` | the `flow` bench: the stock OpenROAD flow's configuration, SDC and per-corner reports |
 | `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design failures, crossed corners, plots |
