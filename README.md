@@ -108,6 +108,16 @@ lives in signoff's folder (or `build/flow` by hand) and nothing of it is committ
 stops at its final report, so no GDS is written. The flow's `make lvs` fails as installed and
 is not run, so the routed logic has no LVS and no DRC beyond the router's own.
 
+| Figure (flow bench, commit 1579ca5) | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 0.041 | 0.314 |
+| worst hold slack (ns) | 0.044 | 0.020 |
+
+The same run routed with no violation in 11 minutes on two cores. The planted fault
+`tests/faults/flow_clk_rx_period.patch` transposes the clk_rx period to 353 ps. Run by hand on a
+patched copy of that commit, it gave -0.108 ns of setup slack at the slow corner (fifo.full on
+clk_rx), while the other four figures still met their rows.
+
 ### Registers
 
 The register port runs on clk_ctrl. A write takes effect on the edge where csr_we is high, and
