@@ -15,9 +15,10 @@ create_clock -name clk_rx -period $rx_period [get_ports clk_rx]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# clock crossings: the rx_fifo and fll Gray pointers, the fault count and the rx_run reset
-# release. Each crossing is bounded to one clk_rx period with the clock tree ignored, so the
-# fifo entries settle before the Gray pointer that points at them, and hold is not timed across.
+# clock crossings are the rx_fifo and fll Gray pointers, the fault count, the rx_run reset
+# release and the burst length register. Each is bounded to one clk_rx period with the clock
+# tree ignored, so the fifo entries settle before the Gray pointer that points at them, and
+# hold is not timed across.
 set_max_delay $rx_period -ignore_clock_latency -from [get_clocks clk_rx] -to [get_clocks clk_ctrl]
 set_max_delay $rx_period -ignore_clock_latency -from [get_clocks clk_ctrl] -to [get_clocks clk_rx]
 set_false_path -hold -from [get_clocks clk_rx] -to [get_clocks clk_ctrl]
