@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane lane_cases logic fll training eye_scan plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training eye_scan plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -32,6 +32,10 @@ logic:
 
 fll:
 	signoff sim $(CONFIG) fll --corner tt
+
+# the stock OpenROAD flow of the logic on asap7, routing violations and slack at slow and fast
+flow:
+	signoff sim $(CONFIG) flow
 
 # the real logic trained on the model, and the eye scan against the model's eye, at each corner
 training:

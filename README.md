@@ -103,6 +103,35 @@ setting returns when it ends. A scan with no passing point in the trained row or
 its fail flag. A scan started with the loop unlocked, during calibration or after cal_fail fails at
 once, and one that loses lock or outlasts the training time-out fails too, so it never hangs.
 
+### Flow
+
+`flow/flow_bench.py` takes `macgate_ctrl` through the stock OpenROAD-flow-scripts flow of the
+asap7 platform (`$FLOW_HOME`) with `flow/config.mk` and `flow/macgate_ctrl.sdc`, on two cores:
+synthesis in Yosys with read_slang at the slow corner, floorplan, placement, clock tree, global
+and detailed routing, then extraction and timing at the slow and fast corners (CORNERS = slow
+fast, the platform's WC and BC NLDM Liberty), where the flow also repairs. The SDC is in ps. It
+constrains clk_rx at 535 ps, the shortest cycle that a 0.5 UI realignment gives at 1.75 GHz, and
+clk_ctrl at 1143 ps, with 5% early and late derates on cells and nets. The crossings (the FIFO's
+and the FLL's Gray pointers, the fault count, the rx_run reset release, the quasi-static
+registers) are bounded to 535 ps with -ignore_clock_latency and are not timed for hold, and
+rst_n is bounded the same way. Inputs and outputs have 20% of their clock's period as maximum
+delay and 0 as minimum. After the final extraction `flow/corner_reports.tcl` writes the worst path
+of each group at each corner, and the `flow` bench prints the entries of the detailed router's
+DRC report as route_violations and the worst setup and hold slack at each corner in ns. Its run
+lives in signoff's folder (or `build/flow` by hand) and nothing of it is committed. The flow
+stops at its final report, so no GDS is written. The flow's `make lvs` fails as installed and
+is not run, so the routed logic has no LVS and no DRC beyond the router's own.
+
+| Figure (flow bench, commit 1579ca5) | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 0.041 | 0.314 |
+| worst hold slack (ns) | 0.044 | 0.020 |
+
+The same run routed with no violation in 11 minutes on two cores. The planted fault
+`tests/faults/flow_clk_rx_period.patch` transposes the clk_rx period to 353 ps. Run by hand on a
+patched copy of that commit, it gave -0.108 ns of setup slack at the slow corner (fifo.full on
+clk_rx), while the other four figures still met their rows.
+
 ### Registers
 
 The register map of `macgate_ctrl` (21 registers on clk_ctrl) is in the Registers section of the
@@ -211,7 +240,8 @@ where 139 of the 2048 points pass.
 ## Running it
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, python3
-with the packages in `requirements.txt` (cocotb among them), and `signoff`, the sign-off command installed on this machine.
+with the packages in `requirements.txt` (cocotb among them), OpenROAD-flow-scripts with its asap7 platform at
+`$FLOW_HOME` (with Yosys and OpenROAD on PATH) for the flow bench, and `signoff`, the sign-off command installed on this machine.
 Only the last line of `signoff run`, `SIGNOFF PASS`, means signed off; `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -225,6 +255,7 @@ make fll       # the frequency loop around the model's ring, tt devices and supp
 make training  # the real logic trained on the model and the eye scan, at tt, ss and ff
 make eye_scan  # a full eye scan at tt, drawn as doc/eye_scan_tt.png
 make datasheet RUN="signoff run of commit abc1234"   # the datasheet's results table from build/signoff/macgate
+make flow      # the stock OpenROAD flow of the logic on asap7, routing violations and slack
 make test      # the unit tests, then signoff run signoff/macgate.toml, whole, then the pending list
 ```
 
@@ -244,6 +275,7 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `bench/fll_bench.py`, `bench/fll_tb/` | the `fll` bench: the ring deck, then the real loop in Icarus around the model's ring |
 | `bench/logic_bench.py`, `bench/logic/` | the `logic` bench: cocotb cases of `macgate_ctrl` around the model's ring and lane, and the reset test |
 | `bench/training_bench.py`, `bench/eye_scan_plot.py` | the `training` bench (calibration and bist_scan on the model, the scan against the model's eye) and the full scan's picture |
+| `flow/` | the `flow` bench: the stock OpenROAD flow's configuration, SDC and per-corner reports |
 | `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), the eye scan's conversions and the model's eye (`eye_scan.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
 | `bench/datasheet_table.py` | the datasheet's results table from a sign-off run's `spec/values.csv` and `report.json` |
