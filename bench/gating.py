@@ -66,7 +66,7 @@ cdummy trimrail 0 20f
 * every ring node starts on a running state, away from the metastable point
 .ic v(xring.s1p)=0 v(xring.s1n)={{railstart}} v(xring.s2p)={{railstart}} v(xring.s2n)=0
 .ic v(xring.s3p)=0 v(xring.s3n)={{railstart}} v(xring.s4p)={{railstart}} v(xring.s4n)=0
-.ic v(rail)={{railstart}} v(replica)={{railstart}} v(trimrail)={{railstart}}
+.ic v(rail)={{railstart}} v(replica)={{railstart}} v(trimrail)={{railstart}} v(xring.xbusy.x)={{vdd}}
 + v(xdac.m1p)=0.02 v(xdac.m1n)={{railstart-0.02}} v(xdac.m2p)={{railstart-0.02}} v(xdac.m2n)=0.02
 + v(xdac.m3p)=0.02 v(xdac.m3n)={{railstart-0.02}} v(xdac.m4p)={{railstart-0.02}} v(xdac.m4n)=0.02 v(xdac.master)={{railstart}}
 

@@ -80,7 +80,9 @@ def ring_start_cards(ring, dac, rails, rail_param):
     """Initial conditions of the gated ring, its rails and the DAC's master ring.
 
     Both rings start on a running state 20 mV inside the rails, because at exactly 0 and the
-    rail the internal drains of the off force devices leave the operating point singular.
+    rail the internal drains of the off force devices leave the operating point singular. The
+    window logic starts idle, its busy node at vdd: that node's only pull-up is weak, and left
+    free it made the first point of some lane decks diverge.
     """
     low, high = "0.02", f"{{{rail_param}-0.02}}"
     level = f"{{{rail_param}}}"
@@ -88,7 +90,8 @@ def ring_start_cards(ring, dac, rails, rail_param):
             f"+ v({ring}.s3p)={low} v({ring}.s3n)={high} v({ring}.s4p)={high} v({ring}.s4n)={low}\n"
             f"+ v({rails}rail)={level} v({rails}replica)={level} v({rails}trimrail)={level}\n"
             f"+ v({dac}.m1p)={low} v({dac}.m1n)={high} v({dac}.m2p)={high} v({dac}.m2n)={low}\n"
-            f"+ v({dac}.m3p)={low} v({dac}.m3n)={high} v({dac}.m4p)={high} v({dac}.m4n)={low} v({dac}.master)={level}\n")
+            f"+ v({dac}.m3p)={low} v({dac}.m3n)={high} v({dac}.m4p)={high} v({dac}.m4n)={low} v({dac}.master)={level}\n"
+            f"+ v({ring}.xbusy.x)={{vdd}}\n")
 
 
 def lane_deck(stop, rail):

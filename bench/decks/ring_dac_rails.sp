@@ -74,6 +74,7 @@ Itrim_step trim 0 pwl(0 0 1.2n 0 1.22n 40u)
 .ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
 .ic v(replica)={railic} v(trim)={railic}
 .ic v(XD.m1p)=0 v(XD.m1n)={railic} v(XD.m2p)={railic} v(XD.m2n)=0 v(XD.m3p)=0 v(XD.m3n)={railic} v(XD.m4p)={railic} v(XD.m4n)=0 v(XD.master)={railic}
+.ic v(XR.XBUSY.x)={vdd}
 
 .control
 tran 1p 2.2n

@@ -67,6 +67,7 @@ Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 * both rings start on a running state and their rails at the guessed value
 .ic v(XR.s1p)=0 v(XR.s1n)={railic} v(XR.s2p)={railic} v(XR.s2n)=0 v(XR.s3p)=0 v(XR.s3n)={railic} v(XR.s4p)={railic} v(XR.s4n)=0 v(rail)={railic}
 .ic v(XD.m1p)=0 v(XD.m1n)={railic} v(XD.m2p)={railic} v(XD.m2n)=0 v(XD.m3p)=0 v(XD.m3n)={railic} v(XD.m4p)={railic} v(XD.m4n)=0 v(XD.master)={railic}
+.ic v(XR.XBUSY.x)={vdd-dv}
 
 .control
 * the rails settle within 0.3 ns of the start, so one run at each supply measures three ring
