@@ -154,6 +154,14 @@ Benches
    at tt (0, 25 and 105 C), 716, 737 and 815 at ss and 210, 208 and 208 at ff, and at 988, 879,
    637 and 337 on the four mismatch seeds at tt, with no solver fault (schematic). The deck
    runs 10.6 ns in place of about 6.5 ns.
+#. **Lane deck's first point with the new ring code.** With the ring deck above, the tt lane's
+   DAC code moved from 429 to 431 and the lane deck's first point diverged (gmin and source
+   stepping failed, singular-matrix notes on the Vref DAC, the demultiplexer's buffer and the
+   edge detector), although the clock-path deck of the same slice had converged. A copy of its
+   first 3 ps with the gated ring's busy node held at vdd converged in 10 s. Fix: every transient
+   deck that starts the gated ring (lane, clock path, edge, gating, ring rails and ring supply)
+   holds that node at its idle level. The clock-path deck of mismatch seed 14 still diverges with
+   it (largest move at the input stage's sampler mirror), so that seed's cause lies elsewhere.
 
 Input stage
 -----------

@@ -34,16 +34,14 @@ module bist_scan (
   logic [25:0] timer;
   logic [31:0] row_building;
 
-  // longest passing arc of the centre row, kept as the trainer keeps it
-  logic [4:0]  run_start, best_start;
-  logic [6:0]  run_length, best_length, lead_length;
-  logic [6:0]  wrap_length;
-
-  // longest passing run of the centre column
-  logic [5:0]  column_start, column_best_start;
-  logic [6:0]  column_length, column_best_length;
-
   logic        wanted, centre_row, centre_column, passing, last_point;
+  logic        expired, judged;
+
+  // longest passing arc of the centre row and run of the centre column, kept as the trainer
+  // keeps its own
+  logic [5:0]  best_start, column_best_start;
+  logic [6:0]  run_length, best_length, lead_length, column_best_length;
+  logic [6:0]  wrap_length;
 
   assign centre_row = vref_code == centre_vref_held;
   assign centre_column = position == centre_position_held;
@@ -51,6 +49,18 @@ module bist_scan (
   assign passing = burst_done && burst_errors == 8'd0;
   assign last_point = position == 5'd31 && vref_code == 6'd63;
   assign wrap_length = run_length + lead_length;
+  assign expired = !ready || timer >= {time_limit, 10'd0};
+  assign judged = !start && busy && !expired && step == MEASURE && (burst_done || burst_timeout);
+
+  passing_run row_runs (
+    .clk, .rst_n, .clear(start), .judged(judged && centre_row), .passing, .index({1'b0, position}),
+    .best_start, .best_length, .run_length, .lead_length
+  );
+
+  passing_run column_runs (
+    .clk, .rst_n, .clear(start), .judged(judged && centre_column), .passing, .index(vref_code),
+    .best_start(column_best_start), .best_length(column_best_length), .run_length(), .lead_length()
+  );
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -60,15 +70,6 @@ module bist_scan (
       centre_vref_held <= '0;
       timer <= '0;
       row_building <= '0;
-      run_start <= '0;
-      run_length <= '0;
-      best_start <= '0;
-      best_length <= '0;
-      lead_length <= '0;
-      column_start <= '0;
-      column_length <= '0;
-      column_best_start <= '0;
-      column_best_length <= '0;
       position <= '0;
       vref_code <= '0;
       busy <= 1'b0;
@@ -89,13 +90,6 @@ module bist_scan (
       centre_vref_held <= centre_vref;
       timer <= '0;
       row_building <= '0;
-      run_length <= '0;
-      best_start <= '0;
-      best_length <= '0;
-      lead_length <= '0;
-      column_length <= '0;
-      column_best_start <= '0;
-      column_best_length <= '0;
       position <= '0;
       vref_code <= '0;
       busy <= ready;
@@ -105,7 +99,7 @@ module bist_scan (
       width_start <= '0;
       height <= '0;
       height_bottom <= '0;
-    end else if (busy && (!ready || timer >= {time_limit, 10'd0})) begin
+    end else if (busy && expired) begin
       // a lost lock, a failed calibration or reads that stop all end the scan
       step <= IDLE;
       busy <= 1'b0;
@@ -124,36 +118,6 @@ module bist_scan (
           if (burst_done || burst_timeout) begin
             step <= ADVANCE;
             row_building[position] <= passing;
-
-            if (centre_row) begin
-              if (passing) begin
-                if (run_length == 0)
-                  run_start <= position;
-                run_length <= run_length + 7'd1;
-                if (run_length + 7'd1 > best_length) begin
-                  best_start <= (run_length == 0) ? position : run_start;
-                  best_length <= run_length + 7'd1;
-                end
-                if (lead_length == {2'b0, position})
-                  lead_length <= lead_length + 7'd1;
-              end else begin
-                run_length <= '0;
-              end
-            end
-
-            if (centre_column) begin
-              if (passing) begin
-                if (column_length == 0)
-                  column_start <= vref_code;
-                column_length <= column_length + 7'd1;
-                if (column_length + 7'd1 > column_best_length) begin
-                  column_best_start <= (column_length == 0) ? vref_code : column_start;
-                  column_best_length <= column_length + 7'd1;
-                end
-              end else begin
-                column_length <= '0;
-              end
-            end
           end
         end
 
@@ -170,7 +134,7 @@ module bist_scan (
                 width_start <= 5'(7'd32 - run_length);
               end else begin
                 width <= 6'(best_length);
-                width_start <= best_start;
+                width_start <= best_start[4:0];
               end
             end
           end

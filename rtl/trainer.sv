@@ -26,8 +26,9 @@ module trainer (
   logic [5:0] index;
 
   // longest passing run so far, as clock_trim's search keeps it
-  logic [5:0] run_start, best_start;
+  logic [5:0] best_start;
   logic [6:0] run_length, best_length, lead_length;
+  logic       judged, clear;
 
   logic       circular;
   logic [6:0] settings;
@@ -45,6 +46,13 @@ module trainer (
   assign settings = circular ? 7'd32 : 7'd64;
   assign passing = burst_errors == 8'd0;
   assign last_setting = {1'b0, index} == settings - 7'd1;
+  assign judged = !start && !(busy && burst_timeout) && step == MEASURE && burst_done;
+  assign clear = start || (!(busy && burst_timeout) && step == CLOSE);
+
+  passing_run runs (
+    .clk, .rst_n, .clear, .judged, .passing, .index,
+    .best_start, .best_length, .run_length, .lead_length
+  );
 
   // The circular search's second lap can only lengthen the run that ends on the last
   // setting, by the passing run at the start, so it is done here in one step.
@@ -65,11 +73,6 @@ module trainer (
       step <= IDLE;
       scan <= PHASE_FIRST;
       index <= '0;
-      run_start <= '0;
-      run_length <= '0;
-      best_start <= '0;
-      best_length <= '0;
-      lead_length <= '0;
       arc_start_held <= '0;
       arc_length_held <= '0;
       position <= '0;
@@ -83,10 +86,6 @@ module trainer (
       step <= MEASURE;
       scan <= PHASE_FIRST;
       index <= '0;
-      run_length <= '0;
-      best_start <= '0;
-      best_length <= '0;
-      lead_length <= '0;
       position <= '0;
       vref_code <= VREF_NOMINAL;
       busy <= 1'b1;
@@ -102,22 +101,6 @@ module trainer (
       case (step)
         MEASURE: begin
           if (burst_done) begin
-            // passing runs
-            if (passing) begin
-              if (run_length == 0)
-                run_start <= index;
-              run_length <= run_length + 7'd1;
-              if (run_length + 7'd1 > best_length) begin
-                best_start <= (run_length == 0) ? index : run_start;
-                best_length <= run_length + 7'd1;
-              end
-              if (lead_length == {1'b0, index})
-                lead_length <= lead_length + 7'd1;
-            end else begin
-              run_length <= '0;
-            end
-
-            // next setting
             if (last_setting) begin
               step <= ARC;
             end else begin
@@ -138,10 +121,6 @@ module trainer (
 
         CLOSE: begin
           index <= '0;
-          run_length <= '0;
-          best_start <= '0;
-          best_length <= '0;
-          lead_length <= '0;
           if (arc_length_held == 0) begin
             step <= IDLE;
             position <= trained_position;

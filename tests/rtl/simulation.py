@@ -6,6 +6,9 @@ from cocotb_tools.runner import get_results, get_runner
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "rtl_tests"
 
+# modules that a toplevel instantiates
+SUBMODULES = {"trainer": ["passing_run"]}
+
 
 def simulate(toplevel, case):
     """Run one cocotb case of tests/rtl/cocotb_TOPLEVEL.py on rtl/TOPLEVEL.sv in Icarus."""
@@ -13,7 +16,8 @@ def simulate(toplevel, case):
 
     build_dir = BUILD / toplevel
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "rtl" / f"{toplevel}.sv"], hdl_toplevel=toplevel,
+    modules = [toplevel, *SUBMODULES.get(toplevel, [])]
+    runner.build(sources=[ROOT / "rtl" / f"{name}.sv" for name in modules], hdl_toplevel=toplevel,
                  build_dir=build_dir, timescale=("1ps", "1ps"))
     results = runner.test(test_module=f"tests.rtl.cocotb_{toplevel}", hdl_toplevel=toplevel,
                           test_filter=rf"\.{case}$", build_dir=build_dir, test_dir=build_dir / case)
