@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane logic fll training eye_scan plots channel clean
+.PHONY: test unit signoff lane logic fll training eye_scan drift plots channel clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -35,6 +35,13 @@ training:
 # a full eye scan of 2048 points at tt, drawn beside the model's eye
 eye_scan:
 	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
+
+# the trained sampling point held while temperature and supply move, each corner against its own
+# training; kept out of signoff/ so that CI never runs it
+DRIFT_CORNERS ?= tt ff ss
+
+drift:
+	for corner in $(DRIFT_CORNERS); do signoff sim bench/drift.toml drift --corner $$corner || exit 1; done
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

@@ -157,20 +157,30 @@ def position_scan(time, v, instants, bounds, latency, sent, first=8, positions=c
     return rows
 
 
-def centring_position(instants, bounds, latency, first=8, positions=clock_trim.POSITIONS):
-    """Trim position that moves the mean sampling phase to the middle of the bit.
+def mean_sampling_phase(instants, bounds, latency, first=8):
+    """Mean place of the payload's sampling instants within their bits at the slicer, and its spread.
 
     The phase of each instant from the payload's first bit on is its place within its bit at the
     slicer (0 at the bit's start, 1 at its end); the mean is taken on the circle, so instants on
-    either side of a bit boundary do not average to its middle.
+    either side of a bit boundary do not average to its middle. Returns the mean in [0, 1) and the
+    length of the mean phasor (1 when every instant has the same phase, near 0 when they spread
+    over the bit).
     """
     instants = np.asarray(instants, dtype=float)
+    if not np.all(np.isfinite(instants)):
+        raise LaneError("a sampling instant is not a finite time")
     unit = bounds[1] - bounds[0]
     inside = (instants >= bounds[first] + latency) & (instants < bounds[-1] + latency)
     if not inside.any():
         raise LaneError("no sampling instant falls within the payload")
     phase = (instants[inside] - bounds[0] - latency) / unit
-    mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+    phasor = np.mean(np.exp(2j * np.pi * phase))
+    return float((np.angle(phasor) / (2 * np.pi)) % 1.0), float(np.abs(phasor))
+
+
+def centring_position(instants, bounds, latency, first=8, positions=clock_trim.POSITIONS):
+    """Trim position that moves the mean sampling phase to the middle of the bit."""
+    mean, _ = mean_sampling_phase(instants, bounds, latency, first)
     return int(round(((0.5 - mean) % 1.0) * positions)) % positions
 
 
