@@ -56,6 +56,24 @@ def circular_shift(trained, moved):
     return wrapped(wrapped(moved) - wrapped(trained))
 
 
+def drift_figures(phases):
+    """Each condition's figures, its shift from the trained one, and the largest shift by magnitude."""
+    if "trained" not in phases or len(phases) < 2:
+        raise DriftError("the drift needs the trained condition and at least one other")
+    figures, shifts = {}, {}
+    for label, result in phases.items():
+        for name, value in result.items():
+            figures[f"{label}_{name}"] = value
+        if label != "trained":
+            shifts[label] = circular_shift(phases["trained"]["phase_ui"], result["phase_ui"])
+            figures[f"{label}_shift_ui"] = shifts[label]
+            figures[f"{label}_eye_shift_ui"] = (result["eye_phase_error_ui"]
+                                                - phases["trained"]["eye_phase_error_ui"])
+    worst = max(shifts, key=lambda label: abs(shifts[label]))
+    figures["drift_max_ui"] = abs(shifts[worst])
+    return figures
+
+
 def condition_header(text, temp, vdd):
     """signoff's header with its temperature and supply replaced."""
     text, temps = re.subn(r"(?m)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text)
@@ -128,15 +146,7 @@ def measure(folder):
                                       {**held, "dac_code": code}, new_vdd, ring["ring_rail_v"])
         phases = {label: job.result() for label, job in runs.items()}
 
-    for label, result in phases.items():
-        for name, value in result.items():
-            figures[f"{label}_{name}"] = value
-        if label != "trained":
-            figures[f"{label}_shift_ui"] = circular_shift(phases["trained"]["phase_ui"], result["phase_ui"])
-            figures[f"{label}_eye_shift_ui"] = (result["eye_phase_error_ui"]
-                                                 - phases["trained"]["eye_phase_error_ui"])
-    figures["drift_max_ui"] = max(abs(value) for name, value in figures.items()
-                                  if name.endswith("_shift_ui") and "_eye_" not in name)
+    figures.update(drift_figures(phases))
     return figures, {label: {"temp": new_temp, "vdd": new_vdd} for label, (new_temp, new_vdd, _) in runners.items()}
 
 
