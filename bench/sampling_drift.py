@@ -24,9 +24,9 @@ from model import eye  # noqa: E402
 # conditions that each corner's trained codes are held at, as (label, temperature, supply);
 # None keeps the corner's own value
 CONDITIONS = {
-    "tt": [("at_105c", 105.0, None), ("at_0v665", None, 0.665)],
-    "ff": [("at_105c", 105.0, None), ("at_0v700", None, 0.70)],
-    "ss": [("at_0c", 0.0, None), ("at_0v700", None, 0.70)],
+    "tt": [("at_105c", 105.0, None), ("at_0v665", None, 0.665), ("at_105c_0v665", 105.0, 0.665)],
+    "ff": [("at_105c", 105.0, None), ("at_0v700", None, 0.70), ("at_105c_0v700", 105.0, 0.70)],
+    "ss": [("at_0c", 0.0, None), ("at_0v700", None, 0.70), ("at_0c_0v700", 0.0, 0.70)],
 }
 
 # a mean phasor shorter than this means the instants spread over the bit and have no mean place

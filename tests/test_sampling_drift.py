@@ -113,6 +113,6 @@ def test_header_without_one_temperature_or_supply_raises():
 
 def test_conditions_hold_the_corner_values_they_do_not_move():
     assert conditions("tt", 25.0, 0.7) == [("trained", 25.0, 0.7), ("at_105c", 105.0, 0.7),
-                                           ("at_0v665", 25.0, 0.665)]
+                                           ("at_0v665", 25.0, 0.665), ("at_105c_0v665", 105.0, 0.665)]
     with pytest.raises(DriftError):
         conditions("sf", 25.0, 0.7)
