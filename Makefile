@@ -40,8 +40,16 @@ eye_scan:
 # training; kept out of signoff/ so that CI never runs it
 DRIFT_CORNERS ?= tt ff ss
 
+# each signoff sim empties the bench's folder, so every corner's log is copied to build/drift before
+# the next one starts, and a corner that fails fails the target once all have run
 drift:
-	for corner in $(DRIFT_CORNERS); do signoff sim bench/drift.toml drift --corner $$corner || exit 1; done
+	mkdir -p build/drift
+	failed=""; for corner in $(DRIFT_CORNERS); do \
+	  signoff sim bench/drift.toml drift --corner $$corner || failed="$$failed $$corner"; \
+	  cp build/signoff/macgate.sim.drift/spec/drift/$$corner/command.log build/drift/$$corner.log || failed="$$failed $$corner"; \
+	done; \
+	grep -H "_shift_ui = \|drift_max_ui = " build/drift/*.log; \
+	if [ -n "$$failed" ]; then echo "drift failed at:$$failed"; exit 1; fi
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp
