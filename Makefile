@@ -44,6 +44,7 @@ DRIFT_CORNERS ?= tt ff ss
 # the next one starts, and a corner that fails fails the target once all have run
 drift:
 	mkdir -p build/drift
+	rm -f build/drift/*.log
 	failed=""; for corner in $(DRIFT_CORNERS); do \
 	  signoff sim bench/drift.toml drift --corner $$corner || failed="$$failed $$corner"; \
 	  cp build/signoff/macgate.sim.drift/spec/drift/$$corner/command.log build/drift/$$corner.log || failed="$$failed $$corner"; \

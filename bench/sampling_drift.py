@@ -137,17 +137,31 @@ def measure(folder):
                         "trained_position_passes": found["position_passes"]})
 
         # burst A again at the held codes, at each condition
-        runs = {}
+        runs, faults = {}, {}
         for label, (_, new_vdd, deck) in runners.items():
-            code, ring = rings[label].result()
+            try:
+                code, ring = rings[label].result()
+            except (BenchError, lane.LaneError) as fault:
+                faults[label] = f"ring deck: {fault}"
+                continue
             figures[f"{label}_dac_code"] = code
             figures[f"{label}_ring_rail_v"] = ring["ring_rail_v"]
             runs[label] = pool.submit(burst_a_phase, folder / label / "clock_path", deck,
                                       {**held, "dac_code": code}, new_vdd, ring["ring_rail_v"])
-        phases = {label: job.result() for label, job in runs.items()}
+        phases = {}
+        for label, job in runs.items():
+            try:
+                phases[label] = job.result()
+            except (BenchError, lane.LaneError, DriftError, ValueError) as fault:
+                faults[label] = f"clock-path deck: {fault}"
 
-    figures.update(drift_figures(phases))
-    return figures, {label: {"temp": new_temp, "vdd": new_vdd} for label, (new_temp, new_vdd, _) in runners.items()}
+    # a condition that failed leaves the others on record, and the run still fails
+    if "trained" in phases and len(phases) > 1:
+        figures.update(drift_figures(phases))
+    elif "trained" in phases:
+        figures.update({f"trained_{name}": value for name, value in phases["trained"].items()})
+    held_at = {label: {"temp": new_temp, "vdd": new_vdd} for label, (new_temp, new_vdd, _) in runners.items()}
+    return figures, faults, held_at
 
 
 def main():
@@ -156,14 +170,17 @@ def main():
         return 2
     try:
         folder = environment() / "drift"
-        figures, held_at = measure(folder)
+        figures, faults, held_at = measure(folder)
     except (BenchError, lane.LaneError, DriftError, ValueError) as fault:
         # ValueError covers the eye and bit measures, which raise it on a waveform with no clock or crossing
         print(f"sampling_drift: {fault}", file=sys.stderr)
         return 1
     say(figures)
-    (folder / "drift_figures.json").write_text(json.dumps({"conditions": held_at, "figures": figures}, indent=1))
-    return 0
+    (folder / "drift_figures.json").write_text(json.dumps({"conditions": held_at, "figures": figures, "faults": faults},
+                                                                    indent=1))
+    for label, fault in faults.items():
+        print(f"sampling_drift: {label}: {fault}", file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":

@@ -116,3 +116,29 @@ def test_conditions_hold_the_corner_values_they_do_not_move():
                                            ("at_0v665", 25.0, 0.665), ("at_105c_0v665", 105.0, 0.665)]
     with pytest.raises(DriftError):
         conditions("sf", 25.0, 0.7)
+
+
+def test_a_condition_that_fails_leaves_the_others_and_is_reported(tmp_path, monkeypatch):
+    from bench import lane, sampling_drift
+
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    for name, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_TEMP", "25.0"), ("SIGNOFF_VDD", "0.7"),
+                        ("SIGNOFF_HEADER", str(header))):
+        monkeypatch.setenv(name, value)
+
+    def ring_code(folder, deck, text):
+        if "at_0v665" in str(folder) and "105c" not in str(folder):
+            raise lane.LaneError("the ring deck printed no ring_code_3g5")
+        return 430, {"ring_rail_v": 0.43}
+
+    shifts = {"trained": -0.02, "at_105c": 0.04, "at_105c_0v665": 0.09}
+    monkeypatch.setattr(lane, "ring_code", ring_code)
+    monkeypatch.setattr(lane, "calibrate", lambda *args: {"position": 6, "vref_code": 35, "position_passes": 1})
+    monkeypatch.setattr(sampling_drift, "burst_a_phase", lambda folder, *args: {
+        "phase_ui": shifts[folder.parent.name], "eye_phase_error_ui": shifts[folder.parent.name]})
+    figures, faults, _ = sampling_drift.measure(tmp_path / "drift")
+    assert list(faults) == ["at_0v665"]
+    assert figures["at_105c_shift_ui"] == pytest.approx(0.06)
+    assert figures["drift_max_ui"] == pytest.approx(0.11)
+    assert "at_0v665_shift_ui" not in figures
