@@ -415,9 +415,11 @@ not run.
        to ss. A slice trained at 25 C that reaches 105 C, or whose supply sags 5%, is estimated
        to sample 0.15 to 0.27 UI off centre, and burst_seq never retrains.
      - phase_error and timing_margin in service
-     - Not measured yet: the clock-path deck rerun at 105 C and at 0.665 V with the codes held;
-       periodic retraining between bursts if the shift exceeds 0.06 UI.
-     - Listed as drift_after_training in ``signoff/pending``.
+     - Measured with the codes held and the DAC retuned (Sampling drift after training): at tt
+       the point moves 0.057 UI late at 105 C, 0.060 UI at 0.665 V and 0.105 UI at both, and at
+       ff 0.092 UI from 0 C to 105 C. Periodic retraining between bursts, or tracking rails, is
+       not built.
+     - ``make drift``, outside CI; listed as retraining in ``signoff/pending``.
    * - T7
      - The input stage was biased by a resistor to vdd with resistor loads: its DC gain was 24.4,
        13.7 and 32.5 V/V at tt, ss and ff, and its tails lost headroom at 0.665 V.

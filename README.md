@@ -230,6 +230,17 @@ with the model's eye as a box and the scan's trained row and column as points). 
 the tree comes from `python3 bench/eye_scan_plot.py doc/eye_scan_tt.png` on commit 83092f2,
 where 139 of the 2048 points pass.
 
+### Sampling drift
+
+The gates at vdd in the clock path do not follow the UI, so the trained sampling point moves as
+the die's temperature and supply change after training. `make drift` runs the clock-path deck at
+each corner with Vref, trim and phase_sel held from its own training and the DAC retuned to
+3.5 GHz at the moved condition (schematic, burst A, outside CI). At tt the point moves late by
+0.057 UI at 105 C, 0.060 UI at 0.665 V and 0.105 UI at both, and at ff by 0.092 UI from 0 C to
+105 C. This exceeds the 0.06 UI at which the design needs periodic retraining between bursts or
+tracking rails, neither of which is built. The document on sampling drift in `doc/` gives every
+figure, and the conditions that failed.
+
 ## Running it
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog, python3
@@ -245,6 +256,7 @@ make logic     # the logic bench: cocotb cases of macgate_ctrl around the model,
 make fll       # the frequency loop around the model's ring, tt devices and supply at 0 and 105 C
 make training  # the real logic trained on the model and the eye scan, at tt, ss and ff
 make eye_scan  # a full eye scan at tt, drawn as doc/eye_scan_tt.png
+make drift     # the sampling point trained at tt, ff and ss, its codes held as temperature and supply move
 make test      # the unit tests, then signoff run signoff/macgate.toml, whole, then the pending list
 ```
 
@@ -265,5 +277,5 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `bench/training_bench.py`, `bench/eye_scan_plot.py` | the `training` bench (calibration and bist_scan on the model, the scan against the model's eye) and the full scan's picture |
 | `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), the eye scan's conversions and the model's eye (`eye_scan.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review, design failures, crossed corners, plots |
+| `doc/` | design review, design failures, crossed corners, sampling drift, plots |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
