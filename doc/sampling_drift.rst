@@ -58,10 +58,10 @@ and five clock-path decks, at most two ngspice runs at once).
 Results
 -------
 
-All figures are from schematic simulations with estimated wire loads, from burst A only. The tt
-figures come from ``make drift`` on commit 9b78def. The ff and ss figures come from
-``make drift DRIFT_CORNERS="ff ss"`` on commit 0c05081, which differs from 9b78def only in how a
-failed condition is reported.
+All figures are from schematic simulations with estimated wire loads, from burst A only. They
+come from ``make drift DRIFT_CORNERS=tt`` and ``make drift DRIFT_CORNERS="ff ss"`` on commit
+0c05081. An earlier run of tt on commit 9b78def, which differs only in how a failed condition is
+reported, gave the same figures to the last printed digit.
 
 A shift in bold is larger than 0.06 UI, and an eye phase error in bold is larger than the
 specification's 0.12 UI.
