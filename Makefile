@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training eye_scan plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training eye_scan drift plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -46,6 +46,22 @@ training:
 # a full eye scan of 2048 points at tt, drawn beside the model's eye
 eye_scan:
 	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
+
+# the trained sampling point held while temperature and supply move, each corner against its own
+# training; kept out of signoff/ so that CI never runs it
+DRIFT_CORNERS ?= tt ff ss
+
+# each signoff sim empties the bench's folder, so every corner's log is copied to build/drift before
+# the next one starts, and a corner that fails fails the target once all have run
+drift:
+	mkdir -p build/drift
+	rm -f build/drift/*.log
+	failed=""; for corner in $(DRIFT_CORNERS); do \
+	  signoff sim bench/drift.toml drift --corner $$corner || failed="$$failed $$corner"; \
+	  cp build/signoff/macgate.sim.drift/spec/drift/$$corner/command.log build/drift/$$corner.log || failed="$$failed $$corner"; \
+	done; \
+	grep -H "_shift_ui = \|drift_max_ui = " build/drift/*.log; \
+	if [ -n "$$failed" ]; then echo "drift failed at:$$failed"; exit 1; fi
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

@@ -162,6 +162,13 @@ Benches
    deck that starts the gated ring (lane, clock path, edge, gating, ring rails and ring supply)
    holds that node at its idle level. The clock-path deck of mismatch seed 14 still diverges with
    it (largest move at the input stage's sampler mirror), so that seed's cause lies elsewhere.
+#. **Ring deck at ff, 105 C and 0.70 V, and at ss, 0 C.** In the sampling-drift runs (``make
+   drift DRIFT_CORNERS="ff ss"``, commit 0c05081) the ring deck's transient at code 200 stopped
+   with "timestep too small" at ff at 105 C with 0.70 V, after the code-512 run had reached
+   4.4 GHz. The same deck ran at ff at 105 C with 0.735 V and at 0 C with 0.70 V. At ss at 0 C it
+   failed the same way at 0.665 and 0.70 V, as in the entry above. Those three conditions have no
+   DAC code and no drift figure. These runs used the ring deck from before the single-transient
+   change above, and the three conditions have not been rerun with it.
 
 Input stage
 -----------
