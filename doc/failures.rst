@@ -136,8 +136,8 @@ Benches
    Where the op converged at tt 0 C the deck put the 3.5 GHz code at 395, against 429 from the
    rail's first guess in the CI run, so the deck's code also depends on where its rails start.
    Not fixed.
-#. **Ring deck at ff, 105 C and 0.70 V, and at ss, 0 C.** In the sampling-drift runs (``make
-   drift DRIFT_CORNERS="ff ss"``, commit 0c05081) the ring deck's transient at code 200 stopped
+#. **Ring deck at ff, 105 C and 0.70 V, and at ss, 0 C.** In the sampling-drift run (``make
+   drift``, commit 29a2642) the ring deck's transient at code 200 stopped
    with "timestep too small" at ff at 105 C with 0.70 V, after the code-512 run had reached
    4.4 GHz. The same deck ran at ff at 105 C with 0.735 V and at 0 C with 0.70 V. At ss at 0 C it
    failed the same way at 0.665 and 0.70 V, as in the entry above. Those three conditions have no

@@ -59,9 +59,9 @@ Results
 -------
 
 All figures are from schematic simulations with estimated wire loads, from burst A only. They
-come from ``make drift DRIFT_CORNERS=tt`` and ``make drift DRIFT_CORNERS="ff ss"`` on commit
-0c05081. An earlier run of tt on commit 9b78def, which differs only in how a failed condition is
-reported, gave the same figures to the last printed digit.
+come from ``make drift`` on commit 29a2642, which exits 1 because of the three conditions with no
+figure below. Earlier runs of every corner on commit 0c05081, and of tt on commit 9b78def, gave
+the same figures to the last printed digit.
 
 A shift in bold is larger than 0.06 UI, and an eye phase error in bold is larger than the
 specification's 0.12 UI.
