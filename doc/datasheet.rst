@@ -479,7 +479,8 @@ Power-up
 vdd and vddq must be up and clk_ctrl running before rst_n is released. After reset odt_en is
 high, the receive logic on clk_rx is held in reset and gate_en is low. The ring runs free at the
 DAC's reset code (512) until the FLL is started. Note that no bench yet starts the DAC and ring
-from a supply ramp. Every bench starts them from the operating point.
+from a supply ramp. Every bench starts them running, with their rails at a measured or estimated
+level held as an initial condition.
 
 FLL lock
 ~~~~~~~~
