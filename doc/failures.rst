@@ -148,7 +148,7 @@ Benches
      at code 200 on slow devices at 0 and 25 C. All four codes now run in one transient,
      stepped through their bits' 1 kohm sources, with 1 ns of settling before the three
      measured periods, so one first point serves the deck. A copy with 2.5 ns of settling moved
-     the tt 25 C code from 430.8 to 430.9.
+     the tt 25 C code from 430.8 to 430.9 and the ss 105 C code from 815.2 to 813.5.
 
    Hand runs of the new deck on that run's netlists put the code for 3.5 GHz at 425, 431 and 452
    at tt (0, 25 and 105 C), 716, 737 and 815 at ss and 210, 208 and 208 at ff, and at 988, 879,

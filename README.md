@@ -144,44 +144,46 @@ The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditi
 operation of the slice, and a results table that `bench/datasheet_table.py` writes from a
 sign-off run (`make datasheet RUN="..."` after `make signoff`).
 
-The last clean-clone run, of commit 63b6ded (`.ci/run`, empty HOME, 55 minutes), ended SIGNOFF
-FAIL: its blocks bench passed its 40-minute time-out at all three corners while 14 simulator
-runs shared the 8 cores, and the frequency loop's ring deck found no operating point at tt and ss
-at 0 C (doc/failures.rst, Benches). The time-out is now 90 minutes; the operating point at 0 C
-is not mended. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model at the
-lane's codes (model estimates from the lane bench's own block decks):
+The last clean-clone run, of commit a35f919 (`.ci/run`, empty HOME, about 60 minutes on 8
+cores), printed every row. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model
+at the lane's codes (model estimates from the lane bench's own block decks):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors (bits read) | 0 (127) | 61 (118) | 0 (127) |
-| first good bit | 0 | none | 0 |
-| phase error, worst sampler (UI) | -0.062 | -0.077 | 0.053 |
-| eye width, all samplers (UI) | 0.72 | 0.005 | 0.68 |
-| energy per bit, termination apart (pJ) | 0.128 | 0.116 | 0.156 |
-| eye width at the decision instants, model and transistors (UI) | 0.723, 0.722 | 0.007, 0.104 | 0.701, 0.681 |
-| timing margin at the decision instants, model and transistors (UI) | 0.319, 0.350 | 0.001, 0.048 | 0.350, 0.289 |
-| eye_width_error_pct, margin_error_pct | 0.19, 9.1 | 93.3, 97.6 | 2.9, 21.2 |
-| DAC code, Vref code, trim, phase_sel | 429, 35, 6, 0 | 791, 37, 14, 1 | 210, 37, 7, 0 |
+| bit errors (bits read) | 0 (127) | 43 (124) | 0 (127) |
+| first good bit | 0 | 109 | 0 |
+| phase error, worst sampler (UI) | -0.037 | 0.127 | 0.053 |
+| eye width, all samplers (UI) | 0.72 | 0.09 | 0.68 |
+| energy per bit, termination apart (pJ) | 0.128 | 0.117 | 0.156 |
+| eye width at the decision instants, model and transistors (UI) | 0.721, 0.723 | 0.027, 0.093 | 0.701, 0.681 |
+| eye_width_error_pct, margin_error_pct | 0.33, 5.9 | 26.6, 205 | 2.9, 21.2 |
+| DAC code, Vref code, trim, phase_sel | 431, 35, 7, 0 | 815, 37, 15, 1 | 210, 37, 7, 0 |
 
-The block figures below come from `signoff sim signoff/macgate.toml blocks` at each corner on
-commit 170f4d6 with its two-edge deck fix (schematic, outside CI):
+Its blocks bench, schematic, with the model's rows from the same bench's decks:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| gating deck: residual (UI), largest correction (UI) | 0.034, 0.44 | 0.498, 0.375 | 0.044, 0.445 |
-| gating deck: shortest clock pulse (UI) | 1.588 | 1.652 | 1.679 |
-| two-edge deck: far-window choices of 27 | 2 | 6 | 0 |
+| gating deck: residual (UI), largest correction (UI) | 0.038, 0.44 | 0.482, 0.384 | 0.044, 0.445 |
+| gating deck: shortest clock pulse (UI) | 1.593 | 1.502 | 1.679 |
+| two-edge deck: far-window choices of 27 | 1 | 4 | 0 |
 | edge deck: missed pulses of 100, shortest PRBS7 bit at the slicer (UI) | 0, 0.840 | 0, 0.709 | 0, 0.831 |
 | input stage: DC gain (V/V), peaking (dB) | 23.7, 2.61 | 16.4, 2.90 | 27.4, 1.91 |
-| model: timing margin at 1e-12 (UI), sampling error after 64 equal bits (UI) | 0.339, 0.146 | none | 0.272, 0.186 |
+| model: timing margin at 1e-12 (UI), sampling error after 64 equal bits (UI) | 0.317, 0.167 | none | 0.281, 0.176 |
 | ring supply sensitivity (ppm/mV) | 79 | 412 | 41 |
+
+The frequency loop, the real logic on the model's ring from each corner's ring deck, locked
+within 3.4 to 12.8 us and 2.5 to 26.6 ppm at every corner at 0 and 105 C; the logic bench read 0
+failures in 12 cases and 0 unknowns after reset; the flow routed with no violation and
+0.0136 ns of setup slack at the slow corner (0.0218 ns of hold at the fast one).
 
 The lane reads burst B without an error at tt and ff. At ss the edge pulse, now 0.25 UI wide as
 designed, no longer gives the gated ring a correction that locks (the capture instant is still
 set by gates at vdd), so the ss lane and the model's ss rows fail; `signoff/pending` lists every
-open row. The lane still takes its DAC code from the ring deck's frequency sweep and Vref, trim
-and phase_sel from the clock-path deck, not from the real logic on the model. `doc/lane_eye_tt.png` and
-`doc/phase_trace_tt.png` come from the clean-clone run of fecf932 and have not been made again.
+open row. The mismatch lane gave no figure: seed 11's lane deck found no first point and seed
+14's samplers saw no threshold crossing. The lane still takes its DAC code from the ring deck's
+frequency sweep and Vref, trim and phase_sel from the clock-path deck, not from the real logic
+on the model. `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the clean-clone run
+of fecf932 and have not been made again.
 
 The lane's own burst cases (`make lane_cases`, outside CI, `doc/lane_cases.rst`) read burst B
 at tt with no error at arrival phases 0, 0.25, 0.37, 0.5 and 0.75 UI and from a second PRBS7 seed
