@@ -122,14 +122,15 @@ lives in signoff's folder (or `build/flow` by hand) and nothing of it is committ
 stops at its final report, so no GDS is written. The flow's `make lvs` fails as installed and
 is not run, so the routed logic has no LVS and no DRC beyond the router's own.
 
-| Figure (flow bench, commit 1579ca5) | slow | fast |
+| Figure (flow bench, clean-clone run of a35f919) | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.041 | 0.314 |
-| worst hold slack (ns) | 0.044 | 0.020 |
+| worst setup slack (ns) | 0.014 | 0.309 |
+| worst hold slack (ns) | 0.052 | 0.022 |
 
-The same run routed with no violation in 11 minutes on two cores. The planted fault
-`tests/faults/flow_clk_rx_period.patch` transposes the clk_rx period to 353 ps. Run by hand on a
-patched copy of that commit, it gave -0.108 ns of setup slack at the slow corner (fifo.full on
+That run routed with no violation, in about 11 minutes on two cores. The planted fault
+`tests/faults/flow_clk_rx_period.patch` transposes the clk_rx period to 353 ps, and signoff's
+faults check caught it in the same run. Run by hand on a patched copy of commit 1579ca5, before
+bist_scan joined the logic, it gave -0.108 ns of setup slack at the slow corner (fifo.full on
 clk_rx), while the other four figures still met their rows.
 
 ### Registers
@@ -144,7 +145,7 @@ The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditi
 operation of the slice, and a results table that `bench/datasheet_table.py` writes from a
 sign-off run (`make datasheet RUN="..."` after `make signoff`).
 
-The last clean-clone run, of commit a35f919 (`.ci/run`, empty HOME, about 60 minutes on 8
+The last clean-clone run, of commit a35f919 (`.ci/run`, empty HOME, 54 minutes on 8
 cores), printed every row. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model
 at the lane's codes (model estimates from the lane bench's own block decks):
 
