@@ -976,9 +976,8 @@ The lane bench measures the slice's supply and the termination's supply apart ov
 the results table gives both per bit. The energy per bit is not broken down by block yet. The
 block decks of the blocks bench print each block's own power, each under its own deck's stimulus
 rather than the lane's activity, so these figures do not add up to the lane's. The figures below
-were printed by those decks in the clean-clone run of commit 63b6ded (schematic). That run's blocks
-bench timed out before the edge detector and gated ring decks ended, so neither has a figure, and
-none of these was judged by sign-off.
+were printed by those decks in the clean-clone run of commit a35f919 (schematic). No deck prints
+the gated ring's own power, and none of these was judged by sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -1011,6 +1010,10 @@ none of these was judged by sign-off.
      - 0.0070
      - 0.0064
      - 0.0079
+   * - edge_power_mw
+     - 0.071
+     - 0.064
+     - 0.084
 
 Plots
 ~~~~~
