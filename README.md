@@ -145,8 +145,9 @@ The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditi
 operation of the slice, and a results table that `bench/datasheet_table.py` writes from a
 sign-off run (`make datasheet RUN="..."` after `make signoff`).
 
-The last clean-clone run, of commit a35f919 (`.ci/run`, empty HOME, 54 minutes on 8
-cores), printed every row. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model
+The last clean-clone run, of commit 871ffd5 (`.ci/run`, empty HOME, 49 minutes on 8 cores),
+ended SIGNOFF OPEN with every row printed and every unmet one in `signoff/pending`. Its figures
+are those of the run of a35f919 to the last digit, which the tables below name. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model
 at the lane's codes (model estimates from the lane bench's own block decks):
 
 | Figure | tt | ss | ff |
