@@ -13,25 +13,25 @@ ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
 
 * supply and code bits in units of vdd
 Vsupply vdd 0 {vdd}
-Vb0 bit0 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
+Vb0 bit0 0 pwl(0 0 {t1} 0 {t1+20p} 0 {t2} 0 {t2+20p} 0 {t3} 0 {t3+20p} {vdd})
 Rb0 bit0 code0 1k
-Vb1 bit1 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
+Vb1 bit1 0 pwl(0 0 {t1} 0 {t1+20p} 0 {t2} 0 {t2+20p} 0 {t3} 0 {t3+20p} {vdd})
 Rb1 bit1 code1 1k
-Vb2 bit2 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
+Vb2 bit2 0 pwl(0 0 {t1} 0 {t1+20p} 0 {t2} 0 {t2+20p} {vdd} {t3} {vdd} {t3+20p} {vdd})
 Rb2 bit2 code2 1k
-Vb3 bit3 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {1*vdd} {t2} {1*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
+Vb3 bit3 0 pwl(0 0 {t1} 0 {t1+20p} {vdd} {t2} {vdd} {t2+20p} 0 {t3} 0 {t3+20p} {vdd})
 Rb3 bit3 code3 1k
-Vb4 bit4 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
+Vb4 bit4 0 pwl(0 0 {t1} 0 {t1+20p} 0 {t2} 0 {t2+20p} {vdd} {t3} {vdd} {t3+20p} {vdd})
 Rb4 bit4 code4 1k
-Vb5 bit5 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
+Vb5 bit5 0 pwl(0 0 {t1} 0 {t1+20p} 0 {t2} 0 {t2+20p} {vdd} {t3} {vdd} {t3+20p} {vdd})
 Rb5 bit5 code5 1k
-Vb6 bit6 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {1*vdd} {t2} {1*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
+Vb6 bit6 0 pwl(0 0 {t1} 0 {t1+20p} {vdd} {t2} {vdd} {t2+20p} 0 {t3} 0 {t3+20p} {vdd})
 Rb6 bit6 code6 1k
-Vb7 bit7 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {1*vdd} {t2} {1*vdd} {t2+20p} {0*vdd} {t3} {0*vdd} {t3+20p} {1*vdd})
+Vb7 bit7 0 pwl(0 0 {t1} 0 {t1+20p} {vdd} {t2} {vdd} {t2+20p} 0 {t3} 0 {t3+20p} {vdd})
 Rb7 bit7 code7 1k
-Vb8 bit8 0 pwl(0 {0*vdd} {t1} {0*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
+Vb8 bit8 0 pwl(0 0 {t1} 0 {t1+20p} 0 {t2} 0 {t2+20p} {vdd} {t3} {vdd} {t3+20p} {vdd})
 Rb8 bit8 code8 1k
-Vb9 bit9 0 pwl(0 {1*vdd} {t1} {1*vdd} {t1+20p} {0*vdd} {t2} {0*vdd} {t2+20p} {1*vdd} {t3} {1*vdd} {t3+20p} {1*vdd})
+Vb9 bit9 0 pwl(0 {vdd} {t1} {vdd} {t1+20p} 0 {t2} 0 {t2+20p} {vdd} {t3} {vdd} {t3+20p} {vdd})
 Rb9 bit9 code9 1k
 
 * gating pulse and late pulse held low

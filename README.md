@@ -127,7 +127,11 @@ is not run, so the routed logic has no LVS and no DRC beyond the router's own.
 | worst setup slack (ns) | 0.014 | 0.309 |
 | worst hold slack (ns) | 0.052 | 0.022 |
 
-That run routed with no violation, in about 11 minutes on two cores. The planted fault
+That run routed with no violation, in about 11 minutes on two cores. The two-corner session
+warns that the XOR, XNOR and half-adder arcs of the fast libraries are not found in the slow ones
+(STA-1111); a one-corner OpenSTA run of the routed netlist and its SPEF with the slow libraries
+alone gave the same 13.6 ps of setup and 52.2 ps of hold slack, and one with the fast libraries
+alone 21.7 ps of hold slack against the flow's 21.8 ps (by hand, on that run's results). The planted fault
 `tests/faults/flow_clk_rx_period.patch` transposes the clk_rx period to 353 ps, and signoff's
 faults check caught it in the same run. Run by hand on a patched copy of commit 1579ca5, before
 bist_scan joined the logic, it gave -0.108 ns of setup slack at the slow corner (fifo.full on
