@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training eye_scan drift plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -42,6 +42,11 @@ training:
 	signoff sim $(CONFIG) training --corner tt
 	signoff sim $(CONFIG) training --corner ss
 	signoff sim $(CONFIG) training --corner ff
+
+# the lane bench's calibration of the real logic on the tt model, drawn from its record
+TRACE_RECORD ?= build/signoff/macgate.sim.lane/spec/lane/tt/lane/training/training.json
+training_trace:
+	$(PYTHON) bench/training_plot.py $(TRACE_RECORD) doc/training_trace_tt.png
 
 # a full eye scan of 2048 points at tt, drawn beside the model's eye
 eye_scan:

@@ -8,10 +8,14 @@ from model import bits as bitlib
 from model import clock_trim, energy, eye
 from model.schedule import (BIT_RATE, BURST_A_BITS, BURST_B_PHASE, GAP, SETTLE, TAIL, UI,  # noqa: F401
                             boundaries, burst_a_payload, clocks, schedule, slicer)
-from model.waveform import read_wrdata
+from model.waveform import crossings, read_wrdata
 
 EDGE = 8e-12
 SOURCE_OHM = 50
+
+# sampling-clock intervals outside this band, in UI, are counted over burst B
+INTERVAL_LOW = 0.8
+INTERVAL_HIGH = 1.2
 
 PIN_GROUPS = {"vref_code": 6, "dac_code": 10, "trim": 4}
 PROBES = (["v(pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.rail)", "v(xrx.pulse)"]
@@ -224,6 +228,55 @@ def _pad_latency(wave, bounds, sent):
                                    bit_rate=BIT_RATE)
 
 
+def clock_intervals(instants, start, stop, low=INTERVAL_LOW, high=INTERVAL_HIGH):
+    """Shortest and longest interval between successive sampling instants within start to stop, in
+    UI, and how many intervals fall outside low to high.
+
+    instants are the time-sorted rising crossings of all four sampling clocks.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
+        raise LaneError("sampling instants are not a list of finite times")
+    if np.any(np.diff(instants) < 0):
+        raise LaneError("sampling instants are not in time order")
+    if not stop > start:
+        raise LaneError(f"the window {start:.4g} to {stop:.4g} s is empty")
+    inside = instants[(instants >= start) & (instants <= stop)]
+    if inside.size < 2:
+        raise LaneError(f"{inside.size} sampling instants fall within burst B, too few for an interval")
+    intervals = np.diff(inside) / UI
+    outside = int(np.count_nonzero((intervals < low) | (intervals > high)))
+    return float(intervals.min()), float(intervals.max()), outside
+
+
+def shortest_clock_pulse(time, clock_waves, level, start, stop):
+    """Shortest high or low time, in UI, of any sampling clock whose pulse begins within start to stop.
+
+    A pulse that the window cuts at its end is measured whole, and one that has not ended when the
+    record does is left out.
+    """
+    widths = []
+    for values in clock_waves:
+        edges = np.sort(np.concatenate([crossings(time, values, level, "rise"), crossings(time, values, level, "fall")]))
+        begins = (edges[:-1] >= start) & (edges[:-1] <= stop)
+        widths.extend(np.diff(edges)[begins])
+    if not widths:
+        raise LaneError(f"no sampling-clock pulse begins between {start:.4g} s and {stop:.4g} s")
+    return float(min(widths)) / UI
+
+
+def burst_b_clocks(wave, plan, vdd, latency):
+    """Sampling-clock intervals and the shortest clock pulse over burst B at the slicer, from its first
+    bit, inside the preamble where the first correction lands, to the end of its last."""
+    start, sent = plan["burst_b"]
+    bounds = boundaries(start, len(sent))
+    first, last = bounds[0] + latency, bounds[-1] + latency
+    instants, _ = eye.sampling_instants(wave.time, clocks(wave), vdd)
+    shortest, longest, outside = clock_intervals(instants, first, last)
+    return {"interval_min_ui": shortest, "interval_max_ui": longest, "intervals_outside": outside,
+            "clock_pulse_min_ui": shortest_clock_pulse(wave.time, clocks(wave), vdd / 2, first, last)}
+
+
 def measure(wave, plan, vdd, need_good_bit=True):
     """Figures of burst B; with need_good_bit False a burst with no good bit gives first_good_bit None."""
     start_b, sent_b = plan["burst_b"]
@@ -252,6 +305,7 @@ def measure(wave, plan, vdd, need_good_bit=True):
     slice_energy = energy.energy_per_bit(wave.time, supply, wave["i(vslice)"], window, BIT_RATE)
     termination = energy.energy_per_bit(wave.time, supply, wave["i(vterm)"], window, BIT_RATE)
     return {
+        **burst_b_clocks(wave, plan, vdd, latency),
         "errors": result.errors,
         "bits_checked": result.bits_checked,
         "first_good_bit": good,
@@ -277,16 +331,22 @@ def ring_code(folder, run_deck, deck_text):
 
 
 def run(folder, run_deck, code, vdd, rail):
-    figures = {}
+    """The clock-path deck's calibration at the ring deck's code, then the lane at its codes."""
     found = calibrate(folder / "clock_path", run_deck, vdd, code, rail)
-
-    plan = schedule()
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
-             "phase_sel": found["position"] // 16, "gate_en": 1, "odt_en": 1}
-    wave = simulate(folder / "lane", run_deck, plan, codes, vdd, rail)
-    figures.update(measure(wave, plan, vdd))
-    figures.update({"dac_code": code, "vref_code": found["vref_code"], "trim": codes["trim"],
-                    "phase_sel": codes["phase_sel"], "clock_path_phase_error_ui": found["clock_phase_error_ui"],
+             "phase_sel": found["position"] // 16}
+    figures = run_at(folder, run_deck, codes, vdd, rail)
+    figures.update({"clock_path_phase_error_ui": found["clock_phase_error_ui"],
                     "clock_path_passing_positions": found["passing_positions"],
                     "clock_path_position_passes": found["position_passes"]})
+    return figures
+
+
+def run_at(folder, run_deck, codes, vdd, rail):
+    """Burst A and burst B through the lane at fixed control codes (dac_code, vref_code, trim,
+    phase_sel), with the gate and termination enabled."""
+    plan = schedule()
+    wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail)
+    figures = measure(wave, plan, vdd)
+    figures.update({name: codes[name] for name in ("dac_code", "vref_code", "trim", "phase_sel")})
     return figures

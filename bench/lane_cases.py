@@ -13,15 +13,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import lane  # noqa: E402
 from bench.macgate_bench import BenchError, deck_text, environment, run_deck, say  # noqa: E402
-from model import eye  # noqa: E402
-from model.schedule import BURST_B_PHASE, BURST_B_SEED, UI, boundaries, clocks, schedule  # noqa: E402
+from model.schedule import BURST_B_PHASE, BURST_B_SEED, schedule  # noqa: E402
 
 SECOND_SEED = 0x2D
 
@@ -38,54 +35,14 @@ CASES = [
 # at most four ngspice runs at once, one thread each
 JOBS = 4
 
-INTERVAL_LOW = 0.8
-INTERVAL_HIGH = 1.2
-
 FIELDS = ("errors", "bits_checked", "first_good_bit", "phase_error_ui", "eye_width_ui",
           "interval_min_ui", "interval_max_ui", "intervals_outside")
-
-
-class CaseError(RuntimeError):
-    pass
-
-
-def clock_intervals(instants, start, stop, low=INTERVAL_LOW, high=INTERVAL_HIGH):
-    """Shortest and longest interval between successive sampling instants within start to stop, in
-    UI, and how many intervals fall outside low to high.
-
-    instants are the time-sorted rising crossings of all four sampling clocks.
-    """
-    instants = np.asarray(instants, dtype=float)
-    if instants.ndim != 1 or not np.all(np.isfinite(instants)):
-        raise CaseError("sampling instants are not a list of finite times")
-    if np.any(np.diff(instants) < 0):
-        raise CaseError("sampling instants are not in time order")
-    if not stop > start:
-        raise CaseError(f"the window {start:.4g} to {stop:.4g} s is empty")
-    inside = instants[(instants >= start) & (instants <= stop)]
-    if inside.size < 2:
-        raise CaseError(f"{inside.size} sampling instants fall within burst B, too few for an interval")
-    intervals = np.diff(inside) / UI
-    outside = int(np.count_nonzero((intervals < low) | (intervals > high)))
-    return float(intervals.min()), float(intervals.max()), outside
-
-
-def burst_b_intervals(wave, plan, vdd):
-    """Sampling-clock intervals over burst B at the slicer, from its first bit to the end of its last."""
-    start, sent = plan["burst_b"]
-    latency = lane.burst_eye(wave, start, sent, vdd)[1]
-    bounds = boundaries(start, len(sent))
-    instants, _ = eye.sampling_instants(wave.time, clocks(wave), vdd)
-    return clock_intervals(instants, bounds[0] + latency, bounds[-1] + latency)
 
 
 def run_case(folder, codes, vdd, rail, phase, seed):
     plan = schedule(phase=phase, seed=seed)
     wave = lane.simulate(folder, run_deck, plan, codes, vdd, rail)
-    figures = lane.measure(wave, plan, vdd, need_good_bit=False)
-    shortest, longest, outside = burst_b_intervals(wave, plan, vdd)
-    figures.update({"interval_min_ui": shortest, "interval_max_ui": longest, "intervals_outside": outside})
-    return figures
+    return lane.measure(wave, plan, vdd, need_good_bit=False)
 
 
 def one_case(folder, codes, vdd, rail, name, phase, seed):

@@ -24,9 +24,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import edge_pulses, gating, lane, mismatch, sampler_offsets  # noqa: E402
+from bench import edge_pulses, gating, lane, mismatch, sampler_offsets, training_bench  # noqa: E402
 from model import agreement, clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
+from model.ring_frequency import RingFigureError, curve_from_figures  # noqa: E402
 from model.waveform import read_wrdata  # noqa: E402
 
 DECKS = ROOT / "bench" / "decks"
@@ -60,8 +61,9 @@ MODEL_DECKS = ["input_stage_ac.sp", "clock_trim_steps.sp", "sampler_aperture.sp"
 # which the lanes run alone
 BLOCK_JOBS = 2
 
-# the lane bench runs its clock-path and lane decks beside the model's block decks
-LANE_JOBS = 2
+# the lane bench runs the model's block decks three at a time: the gating deck, the two-edge
+# deck, and the edge deck after the short decks take about equally long
+MODEL_JOBS = 3
 
 # the four mismatch seeds run side by side, one ngspice run each
 MISMATCH_JOBS = 4
@@ -261,18 +263,46 @@ def ring_and_lane(folder, deck):
 
 
 def model_inputs(folder, code, found, vdd):
-    """The block decks behind the model's eye at this corner, one at a time, and the fitted input stage."""
+    """The block decks behind the model's eye at this corner, and the fitted input stage."""
     figures = dict(found)
-    for file_name in MODEL_DECKS:
-        figures.update(run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3]))
     vref_code = model_training({})[1].vref_code
-    for job in clock_path_jobs(folder, code, found, vdd, vref_code):
-        figures.update(job())
+    gating_law, pair_law, edge = clock_path_jobs(folder, code, found, vdd, vref_code)
+
+    def short_decks_then_edge():
+        results = {}
+        for file_name in MODEL_DECKS:
+            results.update(run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3]))
+        results.update(edge())
+        return results
+
+    with ThreadPoolExecutor(MODEL_JOBS) as pool:
+        jobs = [pool.submit(job) for job in (gating_law, pair_law, short_decks_then_edge)]
+        for job in jobs:
+            figures.update(job.result())
     try:
         figures.update(input_stage.model_figures(figures))
     except model_parameters.ParameterError as fault:
         raise BenchError(f"model: the input stage was not fitted: {fault}") from None
     return figures
+
+
+def logic_codes(folder, parameters, ring_figures, vdd):
+    """The real macgate_ctrl calibrates on the model of this corner: the FLL on the ring deck's
+    curve, the trainer on the model's lane. Returns the lane's codes and the figures of the run."""
+    try:
+        curve = curve_from_figures(ring_figures, vdd, supply_ppm_per_mv=0.0)
+        found = training_bench.simulate(folder, os.environ["SIGNOFF_CORNER"], lane=parameters, curve=curve,
+                                        scan=False)
+    except (RingFigureError, training_bench.TrainingBenchError) as fault:
+        raise BenchError(f"logic calibration on the model: {fault}") from None
+    figures = {"logic_cal_fail": found["cal_fail"], "logic_train_done": found["train_done"],
+               "logic_fll_code": found["fll_code"], "logic_training_reads": found["training_reads"]}
+    try:
+        codes = training_bench.lane_codes(found)
+    except training_bench.TrainingBenchError as fault:
+        return None, figures, str(fault)
+    figures.update({f"logic_{name}": value for name, value in codes.items()})
+    return codes, figures, None
 
 
 def lane_agreement(folder, lane_figures, block_figures):
@@ -289,20 +319,33 @@ def lane_agreement(folder, lane_figures, block_figures):
 
 
 def stage_lane(folder):
-    """The ring deck, then the clock-path deck and lane beside the model's block decks, then the
-    model against the lane."""
+    """The ring deck and the model's block decks, the real logic's calibration on the model, the
+    lane at the codes that it found, then the model against the lane.
+
+    Where the logic ends in cal_fail or the model's decks fail, the lane runs at the clock-path
+    deck's codes instead, so that its rows still have figures, and a note says so.
+    """
     started = time.time()
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, figures = lane.ring_code(folder / "ring", run_deck, deck_text)
-    with ThreadPoolExecutor(LANE_JOBS) as pool:
-        path = pool.submit(lane.run, folder / "lane", run_deck, code, vdd, figures["ring_rail_v"])
-        blocks = pool.submit(model_inputs, folder / "model", code, figures, vdd)
-        figures.update(path.result())
-        try:
-            block_figures = blocks.result()
-        except (BenchError, lane.LaneError, ValueError) as fault:
+    codes, reason, block_figures = None, None, None
+    try:
+        block_figures = model_inputs(folder / "model", code, figures, vdd)
+        codes, found, reason = logic_codes(folder / "training", corner_parameters(block_figures), figures, vdd)
+        figures.update(found)
+    except (BenchError, lane.LaneError, ValueError) as fault:
+        reason = str(fault)
+        if block_figures is None:
             print(f"macgate_bench: model against transistors not computed: {fault}", file=sys.stderr)
-            block_figures = None
+
+    if codes is not None:
+        figures.update(lane.run_at(folder / "lane", run_deck, codes, vdd, figures["ring_rail_v"]))
+        figures["lane_codes_from_logic"] = 1
+    else:
+        print(f"note: the lane runs at the clock-path deck's codes, because the real logic gave none on the "
+              f"model ({reason})", flush=True)
+        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"]))
+        figures["lane_codes_from_logic"] = 0
     if block_figures is not None:
         figures.update(lane_agreement(folder, figures, block_figures))
     figures["lane_elapsed_s"] = time.time() - started

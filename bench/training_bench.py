@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import clock_trim, eye_scan  # noqa: E402
 from model import lane as lane_model  # noqa: E402
-from model.parameters import ParameterError, corner_like  # noqa: E402
+from model.parameters import ParameterError, as_figures, corner_like  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 SOURCES = [*RTL, ROOT / "bench" / "fll_tb" / "bench_clocks.sv", ROOT / "bench" / "logic" / "macgate_tb.sv"]
@@ -43,26 +43,39 @@ def run_folder(corner):
     return folder
 
 
-def simulate(folder, corner, full_scan=False):
-    """cocotb on Icarus: calibration, then the scan; returns the record that the test wrote."""
+def simulate(folder, corner, full_scan=False, lane=None, curve=None, scan=True):
+    """cocotb on Icarus: calibration, then the scan; returns the record that the test wrote.
+
+    lane (LaneParameters) and curve (RingCurve) replace the corner-like values and the plan's
+    ring; with scan False the run ends after calibration.
+    """
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
     if not shutil.which("iverilog"):
         raise TrainingBenchError("iverilog is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
     record = folder / "training.json"
     if record.exists():
         record.unlink()
     log = folder / "simulation.log"
+    inputs = {"TRAINING_CORNER": corner, "TRAINING_RESULT": str(record),
+              "TRAINING_FULL_SCAN": "1" if full_scan else "0", "TRAINING_SCAN": "1" if scan else "0"}
+    if lane is not None:
+        inputs["TRAINING_PARAMETERS"] = str(folder / "lane_parameters.json")
+        (folder / "lane_parameters.json").write_text(json.dumps(as_figures(lane), indent=1))
+    if curve is not None:
+        inputs["TRAINING_RING"] = str(folder / "ring_curve.json")
+        (folder / "ring_curve.json").write_text(json.dumps(
+            {"codes": list(curve.codes), "frequencies": list(curve.frequencies), "vdd": curve.vdd,
+             "supply_ppm_per_mv": curve.supply_ppm_per_mv}, indent=1))
     runner = get_runner("icarus")
     try:
         runner.build(sources=SOURCES, hdl_toplevel="macgate_tb", build_dir=folder / "build", always=True,
                      log_file=folder / "build.log")
         results = runner.test(test_module="bench.logic.training", hdl_toplevel="macgate_tb",
                               build_dir=folder / "build", test_dir=folder, seed=1, log_file=log,
-                              extra_env={"PYTHONPATH": str(ROOT), "TRAINING_CORNER": corner,
-                                         "TRAINING_RESULT": str(record),
-                                         "TRAINING_FULL_SCAN": "1" if full_scan else "0"})
+                              extra_env={"PYTHONPATH": str(ROOT), **inputs})
         tests, failed = get_results(results)
     except (SystemExit, RuntimeError, OSError) as fault:
         raise TrainingBenchError(f"the training simulation did not run ({fault}), see {log}") from None
@@ -87,14 +100,23 @@ def read_record(path):
     return found
 
 
-def judged(found):
-    """The record once calibration trained and the scan found an eye, else the reason it failed."""
+def trained(found):
+    """The record once calibration trained, else the reason it did not."""
     if not found["calibration_ended"]:
         raise TrainingBenchError("calibration neither finished nor failed within the run")
     if found["cal_fail"]:
         raise TrainingBenchError("calibration failed (cal_fail)")
     if not found["train_done"]:
         raise TrainingBenchError("calibration ended without train_done")
+    missing = [name for name in ("trained_place", "trained_vref_code") if name not in found]
+    if missing:
+        raise TrainingBenchError(f"the record has no {', '.join(missing)}")
+    return found
+
+
+def judged(found):
+    """The record once calibration trained and the scan found an eye, else the reason it failed."""
+    found = trained(found)
     missing = [name for name in SCANNED if name not in found]
     if missing:
         raise TrainingBenchError(f"the record has no {', '.join(missing)}")
@@ -104,6 +126,23 @@ def judged(found):
         raise TrainingBenchError(f"bist_scan found no eye (width {found['scan_width']} positions, "
                                  f"height {found['scan_height']} codes)")
     return found
+
+
+def lane_codes(found):
+    """The lane's control codes from a calibration record: the FLL's code rounded to the DAC's
+    step, the trained position split into phase_sel and trim, and Vref."""
+    found = trained(found)
+    try:
+        place = eye_scan._whole("trained_place", found["trained_place"], 0, 31)
+        vref_code = eye_scan._whole("trained_vref_code", found["trained_vref_code"], 0, 63)
+    except eye_scan.EyeScanError as fault:
+        raise TrainingBenchError(str(fault)) from None
+    code = found.get("fll_code")
+    if isinstance(code, bool) or not isinstance(code, (int, float)) or not 0 <= code <= 1023:
+        raise TrainingBenchError(f"the record's fll_code ({code!r}) is no DAC code")
+    if not found.get("fll_lock"):
+        raise TrainingBenchError("calibration trained without fll_lock held")
+    return {"dac_code": int(round(code)), "vref_code": vref_code, "trim": place % 16, "phase_sel": place // 16}
 
 
 def passing_region(parameters, place, vref_code):

@@ -194,6 +194,14 @@ def from_figures(figures, base=None):
     return replace(base or LaneParameters(), **values)
 
 
+def as_figures(parameters):
+    """The figures from which from_figures() gives these parameters again."""
+    figures = {name: getattr(parameters, name) for name in SCALAR_FIGURES}
+    figures.update({f"clock_trim_delay_ui_{k}": value for k, value in enumerate(parameters.clock_trim_delay_ui)})
+    figures.update({f"sampler_offset_mv_{k}": value for k, value in enumerate(parameters.sampler_offset_mv)})
+    return figures
+
+
 def read_figures(path, base=None):
     """Parameters from a JSON object of block figures, as the benches write them."""
     path = Path(path)

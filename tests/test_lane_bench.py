@@ -1,21 +1,34 @@
 import pytest
 
 from bench import lane, macgate_bench
+from model.parameters import LaneParameters
+
+RING = {"ring_rail_v": 0.44, "ring_freq_200_ghz": 2.88, "ring_freq_512_ghz": 3.69, "ring_freq_820_ghz": 4.33,
+        "ring_freq_1023_ghz": 4.70, "ring_code_3g5": 431.0}
+
+TRAINED = {"dac_code": 430, "vref_code": 33, "trim": 12, "phase_sel": 1}
 
 
 @pytest.fixture
 def corner(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(lane, "ring_code", lambda folder, deck, text: (435, {"ring_rail_v": 0.44}))
+    monkeypatch.setattr(lane, "ring_code", lambda folder, deck, text: (435, dict(RING)))
     monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail:
-                        {"errors": 0, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code})
+                        {"errors": 3, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code})
+    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail: {"errors": 0, **codes})
+    monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd: {"ring_free_ghz": 3.5})
+    monkeypatch.setattr(macgate_bench, "corner_parameters", lambda figures: LaneParameters())
     return tmp_path
 
 
-def test_the_lane_merges_the_model_against_the_transistors(corner, monkeypatch):
+def logic(codes, reason=None):
+    return lambda folder, parameters, ring, vdd: (codes, {"logic_cal_fail": int(codes is None)}, reason)
+
+
+def test_the_lane_runs_at_the_logic_codes_and_merges_the_model(corner, monkeypatch):
     seen = {}
-    monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd: {"ring_free_ghz": 3.5})
+    monkeypatch.setattr(macgate_bench, "logic_codes", logic(dict(TRAINED)))
 
     def compare(folder, lane_figures, block_figures):
         seen.update(lane=lane_figures, blocks=block_figures)
@@ -23,9 +36,19 @@ def test_the_lane_merges_the_model_against_the_transistors(corner, monkeypatch):
 
     monkeypatch.setattr(macgate_bench, "lane_agreement", compare)
     figures = macgate_bench.stage_lane(corner / "lane")
-    assert figures["errors"] == 0 and figures["dac_code"] == 435
+    assert figures["errors"] == 0 and figures["dac_code"] == 430 and figures["lane_codes_from_logic"] == 1
     assert figures["eye_width_error_pct"] == 4.0 and figures["margin_error_pct"] == 9.0
-    assert seen["lane"]["trim"] == 7 and seen["blocks"] == {"ring_free_ghz": 3.5}
+    assert seen["lane"]["trim"] == 12 and seen["lane"]["phase_sel"] == 1
+    assert seen["blocks"] == {"ring_free_ghz": 3.5}
+
+
+def test_a_failed_calibration_runs_the_lane_at_the_clock_path_codes(corner, monkeypatch, capsys):
+    monkeypatch.setattr(macgate_bench, "logic_codes", logic(None, "calibration failed (cal_fail)"))
+    monkeypatch.setattr(macgate_bench, "lane_agreement", lambda folder, lane_figures, block_figures: {})
+    figures = macgate_bench.stage_lane(corner / "lane")
+    assert figures["errors"] == 3 and figures["dac_code"] == 435 and figures["lane_codes_from_logic"] == 0
+    assert figures["logic_cal_fail"] == 1
+    assert "clock-path deck's codes" in capsys.readouterr().out
 
 
 def test_a_failed_model_deck_leaves_the_lane_and_no_agreement(corner, monkeypatch, capsys):
@@ -34,9 +57,10 @@ def test_a_failed_model_deck_leaves_the_lane_and_no_agreement(corner, monkeypatc
 
     monkeypatch.setattr(macgate_bench, "model_inputs", broken)
     figures = macgate_bench.stage_lane(corner / "lane")
-    assert figures["errors"] == 0
+    assert figures["errors"] == 3 and figures["lane_codes_from_logic"] == 0
     assert "eye_width_error_pct" not in figures and "margin_error_pct" not in figures
-    assert "deck gating failed" in capsys.readouterr().err
+    captured = capsys.readouterr()
+    assert "deck gating failed" in captured.err and "deck gating failed" in captured.out
 
 
 def test_a_lane_without_its_waveform_prints_no_agreement(corner, capsys):

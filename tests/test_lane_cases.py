@@ -8,7 +8,7 @@ from model.schedule import UI, schedule
 
 def test_intervals_of_a_steady_clock():
     instants = UI * np.arange(20)
-    assert lane_cases.clock_intervals(instants, 0.0, 19 * UI) == pytest.approx((1.0, 1.0, 0))
+    assert lane.clock_intervals(instants, 0.0, 19 * UI) == pytest.approx((1.0, 1.0, 0))
 
 
 @pytest.mark.parametrize("place", [3, 15])
@@ -17,34 +17,54 @@ def test_the_worst_intervals_wherever_they_fall(place):
     steps[place] = 0.5
     steps[19 - place] = 1.5
     instants = UI * np.concatenate([[0.0], np.cumsum(steps)])
-    shortest, longest, outside = lane_cases.clock_intervals(instants, 0.0, instants[-1])
+    shortest, longest, outside = lane.clock_intervals(instants, 0.0, instants[-1])
     assert shortest == pytest.approx(0.5) and longest == pytest.approx(1.5) and outside == 2
 
 
 def test_only_intervals_inside_the_window_count():
     instants = UI * np.array([0.0, 0.3, 1.3, 2.3, 3.3, 5.8])
-    shortest, longest, outside = lane_cases.clock_intervals(instants, 1.0 * UI, 4.0 * UI)
+    shortest, longest, outside = lane.clock_intervals(instants, 1.0 * UI, 4.0 * UI)
     assert (shortest, longest, outside) == (pytest.approx(1.0), pytest.approx(1.0), 0)
 
 
 def test_the_band_is_0p8_to_1p2_ui():
     instants = UI * np.array([0.0, 0.81, 2.0, 3.0])
-    assert lane_cases.clock_intervals(instants, 0.0, 3.0 * UI)[2] == 0
+    assert lane.clock_intervals(instants, 0.0, 3.0 * UI)[2] == 0
     instants = UI * np.array([0.0, 0.79, 1.79, 2.79])
-    assert lane_cases.clock_intervals(instants, 0.0, 4.0 * UI)[2] == 1
+    assert lane.clock_intervals(instants, 0.0, 4.0 * UI)[2] == 1
     instants = UI * np.array([0.0, 1.0, 2.21, 3.21])
-    assert lane_cases.clock_intervals(instants, 0.0, 4.0 * UI)[2] == 1
+    assert lane.clock_intervals(instants, 0.0, 4.0 * UI)[2] == 1
 
 
 @pytest.mark.parametrize("instants", [[0.0, np.nan, 2 * UI], [2 * UI, 1 * UI, 3 * UI], [[0.0, UI]], [0.0]])
 def test_garbled_instants_raise(instants):
-    with pytest.raises(lane_cases.CaseError):
-        lane_cases.clock_intervals(instants, 0.0, 4 * UI)
+    with pytest.raises(lane.LaneError):
+        lane.clock_intervals(instants, 0.0, 4 * UI)
 
 
 def test_an_empty_window_raises():
-    with pytest.raises(lane_cases.CaseError):
-        lane_cases.clock_intervals(UI * np.arange(5), 3 * UI, 3 * UI)
+    with pytest.raises(lane.LaneError):
+        lane.clock_intervals(UI * np.arange(5), 3 * UI, 3 * UI)
+
+
+def square(time, period, high, delay=0.0):
+    return np.where(((time - delay) % period) < high, 0.7, 0.0)
+
+
+def test_the_shortest_clock_pulse_in_the_window():
+    time = np.arange(0, 40 * UI, UI / 200)
+    steady = square(time, 4 * UI, 2 * UI)
+    runt = steady.copy()
+    runt[(time > 22.5 * UI) & (time < 22.8 * UI)] = 0.7
+    assert lane.shortest_clock_pulse(time, [steady], 0.35, 2 * UI, 30 * UI) == pytest.approx(2.0, abs=0.01)
+    assert lane.shortest_clock_pulse(time, [steady, runt], 0.35, 2 * UI, 30 * UI) == pytest.approx(0.3, abs=0.01)
+    assert lane.shortest_clock_pulse(time, [runt, steady], 0.35, 23 * UI, 30 * UI) == pytest.approx(2.0, abs=0.01)
+
+
+def test_a_window_without_a_clock_pulse_raises():
+    time = np.arange(0, 40 * UI, UI / 200)
+    with pytest.raises(lane.LaneError):
+        lane.shortest_clock_pulse(time, [np.zeros_like(time)], 0.35, 0.0, 30 * UI)
 
 
 def test_the_default_schedule_is_unchanged():

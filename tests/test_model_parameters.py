@@ -1,8 +1,9 @@
 import json
+from dataclasses import replace
 
 import pytest
 
-from model.parameters import LaneParameters, ParameterError, corner_like, from_figures, read_figures
+from model.parameters import LaneParameters, ParameterError, as_figures, corner_like, from_figures, read_figures
 
 
 def test_defaults_are_the_plan():
@@ -68,6 +69,17 @@ def test_file_of_figures(tmp_path):
     parameters = read_figures(path)
     assert parameters.gating_dense_residual_max_ui == 0.136
     assert parameters.gating_sweep_residual_max_ui == 0.05
+
+
+def test_figures_give_the_parameters_again(tmp_path):
+    trim = tuple(k / 32 + (0.01 if k == 16 else 0) for k in range(32))
+    parameters = replace(corner_like("ss"), clock_trim_delay_ui=trim, sampler_offset_mv=(1.5, -2.0, 0.5, 3.0))
+    figures = as_figures(parameters)
+    assert figures["clock_trim_delay_ui_16"] == trim[16] and figures["sampler_offset_mv_1"] == -2.0
+    assert from_figures(figures) == parameters
+    path = tmp_path / "lane.json"
+    path.write_text(json.dumps(figures))
+    assert read_figures(path) == parameters
 
 
 @pytest.mark.parametrize("name, value, reason", [

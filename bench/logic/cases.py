@@ -49,6 +49,7 @@ class Bench:
         self.lane = lane_parameters() if lane is None else lane
         self.reads = 0
         self.words = []
+        self.settings = []
 
     async def start(self, cycles=RUN_CYCLES):
         dut = self.dut
@@ -110,6 +111,7 @@ class Bench:
 
     async def read_burst_b(self):
         place, vref_code = self.setting()
+        self.settings.append((len(self.ring.frequencies), place, vref_code))
         await self.send(lane_source.burst_b_decisions(self.lane, place, vref_code))
 
     async def cycles(self, count):
