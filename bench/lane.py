@@ -132,11 +132,14 @@ def simulate(folder, run_deck, plan, codes, vdd, rail):
     return read_wrdata(folder / "lane.txt")
 
 
-def burst_eye(wave, start, sent, vdd):
+def burst_eye(wave, start, sent, vdd, aperture_ps=0.0):
+    """The eye of a burst at the slicer input folded on the samplers' decision instants, each clock
+    crossing plus aperture_ps; an aperture of 0 folds it on the clock crossings."""
     bounds = boundaries(start, len(sent))
     v = slicer(wave)
     latency = bitlib.latency_estimate(wave.time, v, bounds, sent, bit_rate=BIT_RATE)
     instants, samplers = eye.sampling_instants(wave.time, clocks(wave), vdd)
+    instants = instants + aperture_ps * 1e-12
     window = (bounds[8] + latency, bounds[-1] + latency)
     report = eye.measure_eye(wave.time, v, instants, samplers, window=window, bit_rate=BIT_RATE)
     return report, latency, bounds
@@ -191,7 +194,7 @@ def centring_position(instants, bounds, latency, first=8, positions=clock_trim.P
     return int(round(((0.5 - mean) % 1.0) * positions)) % positions
 
 
-def calibrate(folder, run_deck, vdd, dac_code, rail):
+def calibrate(folder, run_deck, vdd, dac_code, rail, aperture_ps):
     """Clock-path deck: burst A at trim 0, from which Vref, trim and phase_sel follow.
 
     The position stands in for the trainer until the logic exists. It moves the mean sampling
@@ -205,9 +208,10 @@ def calibrate(folder, run_deck, vdd, dac_code, rail):
     codes = {"vref_code": 32, "dac_code": dac_code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
     wave = simulate(folder, run_deck, plan, codes, vdd, rail)
     start, sent = plan["burst_a"]
-    report, latency, bounds = burst_eye(wave, start, sent, vdd)
+    report, latency, bounds = burst_eye(wave, start, sent, vdd, aperture_ps)
 
     instants, _ = eye.sampling_instants(wave.time, clocks(wave), vdd)
+    instants = instants + aperture_ps * 1e-12
     scan = position_scan(wave.time, slicer(wave), instants, bounds, latency, sent)
     passing = [row == (0, 0, 0) for row in scan]
     position = centring_position(instants, bounds, latency)
@@ -277,10 +281,14 @@ def burst_b_clocks(wave, plan, vdd, latency):
             "clock_pulse_min_ui": shortest_clock_pulse(wave.time, clocks(wave), vdd / 2, first, last)}
 
 
-def measure(wave, plan, vdd, need_good_bit=True):
-    """Figures of burst B; with need_good_bit False a burst with no good bit gives first_good_bit None."""
+def measure(wave, plan, vdd, need_good_bit=True, aperture_ps=0.0):
+    """Figures of burst B; with need_good_bit False a burst with no good bit gives first_good_bit None.
+
+    The eye and phase error are taken at the decision instants, each clock crossing plus
+    aperture_ps; the clock intervals and pulses at the clock crossings.
+    """
     start_b, sent_b = plan["burst_b"]
-    report, latency, bounds = burst_eye(wave, start_b, sent_b, vdd)
+    report, latency, bounds = burst_eye(wave, start_b, sent_b, vdd, aperture_ps)
 
     # the word aligner reads from the middle of the settling run on, as deser16 stays in reset
     # until clk_rx has settled: the demultiplexer's first words hold its power-up state, which
@@ -330,23 +338,24 @@ def ring_code(folder, run_deck, deck_text):
     return code, figures
 
 
-def run(folder, run_deck, code, vdd, rail):
+def run(folder, run_deck, code, vdd, rail, aperture_ps):
     """The clock-path deck's calibration at the ring deck's code, then the lane at its codes."""
-    found = calibrate(folder / "clock_path", run_deck, vdd, code, rail)
+    found = calibrate(folder / "clock_path", run_deck, vdd, code, rail, aperture_ps)
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
              "phase_sel": found["position"] // 16}
-    figures = run_at(folder, run_deck, codes, vdd, rail)
+    figures = run_at(folder, run_deck, codes, vdd, rail, aperture_ps)
     figures.update({"clock_path_phase_error_ui": found["clock_phase_error_ui"],
                     "clock_path_passing_positions": found["passing_positions"],
                     "clock_path_position_passes": found["position_passes"]})
     return figures
 
 
-def run_at(folder, run_deck, codes, vdd, rail):
+def run_at(folder, run_deck, codes, vdd, rail, aperture_ps):
     """Burst A and burst B through the lane at fixed control codes (dac_code, vref_code, trim,
     phase_sel), with the gate and termination enabled."""
     plan = schedule()
     wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail)
-    figures = measure(wave, plan, vdd)
+    figures = measure(wave, plan, vdd, aperture_ps=aperture_ps)
+    figures["lane_aperture_ps"] = aperture_ps
     figures.update({name: codes[name] for name in ("dac_code", "vref_code", "trim", "phase_sel")})
     return figures

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import lane  # noqa: E402
-from bench.macgate_bench import BenchError, deck_text, environment, run_deck, say  # noqa: E402
+from bench.macgate_bench import BenchError, aperture_ps, deck_text, environment, run_deck, say  # noqa: E402
 from model.schedule import BURST_B_PHASE, BURST_B_SEED, schedule  # noqa: E402
 
 SECOND_SEED = 0x2D
@@ -39,17 +39,17 @@ FIELDS = ("errors", "bits_checked", "first_good_bit", "phase_error_ui", "eye_wid
           "interval_min_ui", "interval_max_ui", "intervals_outside")
 
 
-def run_case(folder, codes, vdd, rail, phase, seed):
+def run_case(folder, codes, vdd, rail, aperture, phase, seed):
     plan = schedule(phase=phase, seed=seed)
     wave = lane.simulate(folder, run_deck, plan, codes, vdd, rail)
-    return lane.measure(wave, plan, vdd, need_good_bit=False)
+    return lane.measure(wave, plan, vdd, need_good_bit=False, aperture_ps=aperture)
 
 
-def one_case(folder, codes, vdd, rail, name, phase, seed):
+def one_case(folder, codes, vdd, rail, aperture, name, phase, seed):
     started = time.time()
     row = {"case": name, "phase_ui": phase, "seed": seed}
     try:
-        row.update(run_case(folder / name, codes, vdd, rail, phase, seed))
+        row.update(run_case(folder / name, codes, vdd, rail, aperture, phase, seed))
         row["status"] = "measured"
     except Exception as fault:  # noqa: BLE001
         # every fault of a case is kept with its reason, so no case reads as a zero
@@ -60,12 +60,14 @@ def one_case(folder, codes, vdd, rail, name, phase, seed):
 
 
 def calibration(folder, vdd):
-    """Ring deck for the DAC code and rail, then the clock-path deck on burst A for Vref and trim."""
+    """Ring and aperture decks for the DAC code, rail and decision instants, then the clock-path deck
+    on burst A for Vref and trim."""
     code, ring = lane.ring_code(folder / "ring", run_deck, deck_text)
-    found = lane.calibrate(folder / "clock_path", run_deck, vdd, code, ring["ring_rail_v"])
+    aperture = aperture_ps(folder / "aperture", run_deck)
+    found = lane.calibrate(folder / "clock_path", run_deck, vdd, code, ring["ring_rail_v"], aperture)
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
              "phase_sel": found["position"] // 16, "gate_en": 1, "odt_en": 1}
-    return codes, ring["ring_rail_v"], found
+    return codes, ring["ring_rail_v"], aperture, found
 
 
 def cell(row, name):
@@ -108,17 +110,18 @@ def main():
     try:
         folder = environment() / "lane_cases"
         vdd = float(os.environ["SIGNOFF_VDD"])
-        codes, rail, found = calibration(folder, vdd)
+        codes, rail, aperture, found = calibration(folder, vdd)
     except (BenchError, lane.LaneError, ValueError) as fault:
         print(f"lane_cases: calibration failed, no case was run: {fault}", file=sys.stderr)
         return 1
 
     with ThreadPoolExecutor(JOBS) as pool:
-        jobs = [pool.submit(one_case, folder, codes, vdd, rail, *case) for case in CASES]
+        jobs = [pool.submit(one_case, folder, codes, vdd, rail, aperture, *case) for case in CASES]
     rows = [job.result() for job in jobs]
 
     figures = {"dac_code": codes["dac_code"], "vref_code": codes["vref_code"], "trim": codes["trim"],
-               "phase_sel": codes["phase_sel"], "clock_path_passing_positions": found["passing_positions"]}
+               "phase_sel": codes["phase_sel"], "aperture_ps": aperture,
+               "clock_path_passing_positions": found["passing_positions"]}
     for row in rows:
         figures[f"{row['case']}_ran"] = int(row["status"] == "measured")
         if row["status"] == "measured":

@@ -255,10 +255,24 @@ def model_timing(figures, parameters, eyes):
     return result
 
 
+def aperture_ps(folder, deck, figures=None):
+    """The samplers' decision instant after the clock crossing, from figures of the aperture deck
+    where they hold one, else from a run of that deck."""
+    if figures is None or "sampler_aperture_found" not in figures:
+        figures = deck(deck_text("sampler_aperture.sp"), folder, "sampler_aperture")
+    if figures.get("sampler_aperture_found") != 1 or "sampler_aperture_ps" not in figures:
+        raise BenchError("the aperture deck found no decision flip within 32 ps of the clock edge, so the lane's "
+                         "decision instants are unknown")
+    return figures["sampler_aperture_ps"]
+
+
 def ring_and_lane(folder, deck):
-    """The ring deck for the DAC code and rail level, then the clock-path deck and the lane, in series."""
+    """The ring deck for the DAC code and rail level and the aperture deck, then the clock-path deck
+    and the lane, in series."""
     code, figures = lane.ring_code(folder / "ring", deck, deck_text)
-    figures.update(lane.run(folder / "lane", deck, code, float(os.environ["SIGNOFF_VDD"]), figures["ring_rail_v"]))
+    aperture = aperture_ps(folder / "aperture", deck)
+    figures.update(lane.run(folder / "lane", deck, code, float(os.environ["SIGNOFF_VDD"]), figures["ring_rail_v"],
+                            aperture))
     return figures
 
 
@@ -338,13 +352,14 @@ def stage_lane(folder):
         if block_figures is None:
             print(f"macgate_bench: model against transistors not computed: {fault}", file=sys.stderr)
 
+    aperture = aperture_ps(folder / "aperture", run_deck, block_figures)
     if codes is not None:
-        figures.update(lane.run_at(folder / "lane", run_deck, codes, vdd, figures["ring_rail_v"]))
+        figures.update(lane.run_at(folder / "lane", run_deck, codes, vdd, figures["ring_rail_v"], aperture))
         figures["lane_codes_from_logic"] = 1
     else:
         print(f"note: the lane runs at the clock-path deck's codes, because the real logic gave none on the "
               f"model ({reason})", flush=True)
-        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"]))
+        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"], aperture))
         figures["lane_codes_from_logic"] = 0
     if block_figures is not None:
         figures.update(lane_agreement(folder, figures, block_figures))

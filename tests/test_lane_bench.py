@@ -6,6 +6,8 @@ from model.parameters import LaneParameters
 RING = {"ring_rail_v": 0.44, "ring_freq_200_ghz": 2.88, "ring_freq_512_ghz": 3.69, "ring_freq_820_ghz": 4.33,
         "ring_freq_1023_ghz": 4.70, "ring_code_3g5": 431.0}
 
+BLOCKS = {"ring_free_ghz": 3.5, "sampler_aperture_found": 1, "sampler_aperture_ps": 3.1}
+
 TRAINED = {"dac_code": 430, "vref_code": 33, "trim": 12, "phase_sel": 1}
 
 
@@ -14,10 +16,14 @@ def corner(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(lane, "ring_code", lambda folder, deck, text: (435, dict(RING)))
-    monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail:
-                        {"errors": 3, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code})
-    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail: {"errors": 0, **codes})
-    monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd: {"ring_free_ghz": 3.5})
+    monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail, aperture:
+                        {"errors": 3, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code,
+                         "lane_aperture_ps": aperture})
+    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail, aperture:
+                        {"errors": 0, "lane_aperture_ps": aperture, **codes})
+    monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd: dict(BLOCKS))
+    monkeypatch.setattr(macgate_bench, "run_deck", lambda text, folder, name: {"sampler_aperture_found": 1,
+                                                                                "sampler_aperture_ps": 2.5})
     monkeypatch.setattr(macgate_bench, "corner_parameters", lambda figures: LaneParameters())
     return tmp_path
 
@@ -37,9 +43,10 @@ def test_the_lane_runs_at_the_logic_codes_and_merges_the_model(corner, monkeypat
     monkeypatch.setattr(macgate_bench, "lane_agreement", compare)
     figures = macgate_bench.stage_lane(corner / "lane")
     assert figures["errors"] == 0 and figures["dac_code"] == 430 and figures["lane_codes_from_logic"] == 1
+    assert figures["lane_aperture_ps"] == 3.1
     assert figures["eye_width_error_pct"] == 4.0 and figures["margin_error_pct"] == 9.0
     assert seen["lane"]["trim"] == 12 and seen["lane"]["phase_sel"] == 1
-    assert seen["blocks"] == {"ring_free_ghz": 3.5}
+    assert seen["blocks"] == BLOCKS
 
 
 def test_a_failed_calibration_runs_the_lane_at_the_clock_path_codes(corner, monkeypatch, capsys):
@@ -57,7 +64,7 @@ def test_a_failed_model_deck_leaves_the_lane_and_no_agreement(corner, monkeypatc
 
     monkeypatch.setattr(macgate_bench, "model_inputs", broken)
     figures = macgate_bench.stage_lane(corner / "lane")
-    assert figures["errors"] == 3 and figures["lane_codes_from_logic"] == 0
+    assert figures["errors"] == 3 and figures["lane_codes_from_logic"] == 0 and figures["lane_aperture_ps"] == 2.5
     assert "eye_width_error_pct" not in figures and "margin_error_pct" not in figures
     captured = capsys.readouterr()
     assert "deck gating failed" in captured.err and "deck gating failed" in captured.out
@@ -67,3 +74,11 @@ def test_a_lane_without_its_waveform_prints_no_agreement(corner, capsys):
     found = macgate_bench.lane_agreement(corner, {"trim": 7, "phase_sel": 0, "vref_code": 35}, {})
     assert found == {}
     assert "not computed" in capsys.readouterr().err
+
+
+def test_an_aperture_deck_without_a_flip_stops_the_lane(corner, monkeypatch):
+    monkeypatch.setattr(macgate_bench, "logic_codes", logic(dict(TRAINED)))
+    monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd:
+                        {**BLOCKS, "sampler_aperture_found": 0})
+    with pytest.raises(macgate_bench.BenchError, match="decision flip"):
+        macgate_bench.stage_lane(corner / "lane")

@@ -82,3 +82,27 @@ def test_scan_counts_a_doubled_bit_and_a_skipped_bit():
     instants[11] = instants[10] + 0.3 * UI   # bit 10 decided twice, bit 11 never
     wrong, doubled, missing = position_scan(time, v, instants, bounds, LATENCY, sent)[0]
     assert (wrong, doubled, missing) == (0, 1, 1)
+
+
+def _lane_wave(sent, phase):
+    """Slicer input of a burst and four quarter-rate clocks that rise phase UI into every bit."""
+    from model.waveform import Waveform
+
+    time, v = _slicer(sent)
+    clocks = []
+    for k in range(4):
+        rise = LATENCY + (k + phase) * UI
+        clocks.append(np.where(((time - rise) % (4 * UI)) < 2 * UI, 0.7, 0.0))
+    names = ["time", "v(xrx.outp)", "v(xrx.outn)"] + [f"v(xrx.clk{k})" for k in range(4)]
+    return Waveform("synthetic", names, [time, v / 2, -v / 2] + clocks)
+
+
+def test_the_eye_is_folded_on_the_decision_instants():
+    from bench.lane import burst_eye
+
+    sent = [1, 0] * 4 + [1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1] * 3
+    wave = _lane_wave(sent, 0.3)
+    at_clock = burst_eye(wave, 0.0, sent, 0.7)[0].worst_phase_error_ui
+    at_decision = burst_eye(wave, 0.0, sent, 0.7, aperture_ps=0.1 * UI * 1e12)[0].worst_phase_error_ui
+    assert at_decision - at_clock == pytest.approx(0.1, abs=0.01)
+    assert abs(at_clock + 0.2) < 0.03

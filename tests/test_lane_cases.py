@@ -98,7 +98,7 @@ def test_a_failed_case_keeps_its_reason(monkeypatch, tmp_path):
         raise lane_cases.BenchError("deck lane failed: timestep too small")
 
     monkeypatch.setattr(lane, "simulate", broken)
-    row = lane_cases.one_case(tmp_path, {}, 0.7, 0.44, "phase_050", 0.5, 0x7F)
+    row = lane_cases.one_case(tmp_path, {}, 0.7, 0.44, 3.0, "phase_050", 0.5, 0x7F)
     assert row["status"] == "failed" and "timestep too small" in row["reason"]
     assert "errors" not in row
     text = lane_cases.table([row])
