@@ -7,8 +7,9 @@ bit grid as well as at the bench's own 0.37 UI, and a further case carries burst
 bits from PRBS7 seed 0x2D in place of 0x7F, at 0.37 UI. Everything else is the lane bench's: the
 DRAM driver model, the channel, the settling run, burst A, the idle gap of 24 UI and the tail.
 
-Calibration follows the lane bench's rule. The ring deck gives the DAC code for 3.5 GHz and the
-rail level, and the clock-path deck sets Vref, trim and phase_sel from burst A. Burst A is the
+The ring deck gives the DAC code for 3.5 GHz and the rail level, and the clock-path deck sets
+Vref, trim and phase_sel from burst A. This was the lane bench's own rule until the bench took its
+codes from the real logic trained on the model; the cases still calibrate the earlier way. Burst A is the
 same in every case, so both decks run once and every case reads burst B with the same codes.
 
 Running the cases

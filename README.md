@@ -186,10 +186,21 @@ The lane reads burst B without an error at tt and ff. At ss the edge pulse, now 
 designed, no longer gives the gated ring a correction that locks (the capture instant is still
 set by gates at vdd), so the ss lane and the model's ss rows fail; `signoff/pending` lists every
 open row. The mismatch lane gave no figure: seed 11's lane deck found no first point and seed
-14's samplers saw no threshold crossing. The lane still takes its DAC code from the ring deck's
-frequency sweep and Vref, trim and phase_sel from the clock-path deck, not from the real logic
-on the model. `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the clean-clone run
+14's samplers saw no threshold crossing. `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the clean-clone run
 of fecf932 and have not been made again.
+
+The lane bench calibrates as the slice does. After the ring deck it runs the block decks behind
+the model at its corner, three at a time, and the real macgate_ctrl then calibrates in Icarus on
+that model: the FLL on the ring deck's curve and the trainer on the model's decisions of burst B.
+The transistor lane then reads bursts A and B at the FLL's code, rounded to the DAC's step
+because the lane's code pins are static and carry no dither, and at the trained position and
+Vref. Where the logic ends in cal_fail, as it does on the ss model, the lane runs at the codes of
+the clock-path deck (burst A at trim 0) so that its rows keep their figures, and the bench prints
+a note and lane_codes_from_logic = 0. The eye and phase error are folded on the samplers' decision instants, each clock crossing
+plus the aperture deck's figure at that corner. The lane bench also prints the sampling-clock intervals and
+the shortest clock pulse over burst B, from its first bit in the preamble, where the first
+correction lands (project row lane_clock_pulse, 1.5 UI or more). `make training_trace` draws the
+calibration's record (`doc/training_trace_tt.png`).
 
 The lane's own burst cases (`make lane_cases`, outside CI, `doc/lane_cases.rst`) read burst B
 at tt with no error at arrival phases 0, 0.25, 0.37, 0.5 and 0.75 UI and from a second PRBS7 seed
