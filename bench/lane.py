@@ -168,24 +168,11 @@ def position_scan(time, v, instants, bounds, latency, sent, first=8, positions=c
 
 
 def mean_sampling_phase(instants, bounds, latency, first=8):
-    """Mean place of the payload's sampling instants within their bits at the slicer, and its spread.
-
-    The phase of each instant from the payload's first bit on is its place within its bit at the
-    slicer (0 at the bit's start, 1 at its end); the mean is taken on the circle, so instants on
-    either side of a bit boundary do not average to its middle. Returns the mean in [0, 1) and the
-    length of the mean phasor (1 when every instant has the same phase, near 0 when they spread
-    over the bit).
-    """
-    instants = np.asarray(instants, dtype=float)
-    if not np.all(np.isfinite(instants)):
-        raise LaneError("a sampling instant is not a finite time")
-    unit = bounds[1] - bounds[0]
-    inside = (instants >= bounds[first] + latency) & (instants < bounds[-1] + latency)
-    if not inside.any():
-        raise LaneError("no sampling instant falls within the payload")
-    phase = (instants[inside] - bounds[0] - latency) / unit
-    phasor = np.mean(np.exp(2j * np.pi * phase))
-    return float((np.angle(phasor) / (2 * np.pi)) % 1.0), float(np.abs(phasor))
+    """Mean place of the payload's sampling instants within their bits, and its spread (bits.mean_phase)."""
+    try:
+        return bitlib.mean_phase(instants, bounds, latency, first)
+    except bitlib.BitsError as fault:
+        raise LaneError(str(fault)) from None
 
 
 def centring_position(instants, bounds, latency, first=8, positions=clock_trim.POSITIONS):
@@ -194,19 +181,23 @@ def centring_position(instants, bounds, latency, first=8, positions=clock_trim.P
     return int(round(((0.5 - mean) % 1.0) * positions)) % positions
 
 
-def calibrate(folder, run_deck, vdd, dac_code, rail, aperture_ps):
-    """Clock-path deck: burst A at trim 0, from which Vref, trim and phase_sel follow.
-
-    The position stands in for the trainer until the logic exists. It moves the mean sampling
-    phase of burst A's payload, taken on the circle of the slicer's bit grid, to the middle of
-    the bit. The middle of burst A's passing arc (position_scan) is not used, because burst A's
-    32 bits hold no run longer than four against burst B's seven, so its arc reaches further
-    than burst B's. The scan still reports how many positions pass burst A and whether the
-    chosen one does.
-    """
+def clock_path(folder, run_deck, vdd, dac_code, rail):
+    """The clock-path deck: burst A alone through the lane at trim 0 and Vref code 32."""
     plan = schedule(with_burst_b=False)
     codes = {"vref_code": 32, "dac_code": dac_code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
-    wave = simulate(folder, run_deck, plan, codes, vdd, rail)
+    return simulate(folder, run_deck, plan, codes, vdd, rail)
+
+
+def calibrate(wave, vdd, aperture_ps):
+    """Vref, trim and phase_sel from the clock-path deck's burst A, and its mean sampling phase.
+
+    The position moves the mean sampling phase of burst A's payload, taken on the circle of the
+    slicer's bit grid, to the middle of the bit. The middle of burst A's passing arc
+    (position_scan) is not used, because burst A's 32 bits hold no run longer than four against
+    burst B's seven, so its arc reaches further than burst B's. The scan still reports how many
+    positions pass burst A and whether the chosen one does.
+    """
+    plan = schedule(with_burst_b=False)
     start, sent = plan["burst_a"]
     report, latency, bounds = burst_eye(wave, start, sent, vdd, aperture_ps)
 
@@ -214,6 +205,7 @@ def calibrate(folder, run_deck, vdd, dac_code, rail, aperture_ps):
     instants = instants + aperture_ps * 1e-12
     scan = position_scan(wave.time, slicer(wave), instants, bounds, latency, sent)
     passing = [row == (0, 0, 0) for row in scan]
+    mean, _ = mean_sampling_phase(instants, bounds, latency)
     position = centring_position(instants, bounds, latency)
 
     # vref midway between the lowest one and the highest zero at the pad's bit centres
@@ -222,7 +214,7 @@ def calibrate(folder, run_deck, vdd, dac_code, rail, aperture_ps):
     payload = np.asarray(sent[10:])
     middle = (pad[payload == 1].min() + pad[payload == 0].max()) / 2
     vref_code = int(np.clip(round((middle / vdd - 0.5) / 0.00625), 0, 63))
-    return {"position": position, "vref_code": vref_code, "latency": latency,
+    return {"position": position, "vref_code": vref_code, "latency": latency, "mean_phase": mean,
             "clock_phase_error_ui": report.overall.phase_error_ui, "passing_positions": sum(passing),
             "position_passes": int(passing[position])}
 
@@ -338,9 +330,12 @@ def ring_code(folder, run_deck, deck_text):
     return code, figures
 
 
-def run(folder, run_deck, code, vdd, rail, aperture_ps):
-    """The clock-path deck's calibration at the ring deck's code, then the lane at its codes."""
-    found = calibrate(folder / "clock_path", run_deck, vdd, code, rail, aperture_ps)
+def run(folder, run_deck, code, vdd, rail, aperture_ps, wave=None):
+    """The clock-path deck's calibration at the ring deck's code, then the lane at its codes; wave is
+    the clock-path deck's record where it has run already."""
+    if wave is None:
+        wave = clock_path(folder / "clock_path", run_deck, vdd, code, rail)
+    found = calibrate(wave, vdd, aperture_ps)
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
              "phase_sel": found["position"] // 16}
     figures = run_at(folder, run_deck, codes, vdd, rail, aperture_ps)

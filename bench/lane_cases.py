@@ -64,7 +64,8 @@ def calibration(folder, vdd):
     on burst A for Vref and trim."""
     code, ring = lane.ring_code(folder / "ring", run_deck, deck_text)
     aperture = aperture_ps(folder / "aperture", run_deck)
-    found = lane.calibrate(folder / "clock_path", run_deck, vdd, code, ring["ring_rail_v"], aperture)
+    wave = lane.clock_path(folder / "clock_path", run_deck, vdd, code, ring["ring_rail_v"])
+    found = lane.calibrate(wave, vdd, aperture)
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
              "phase_sel": found["position"] // 16, "gate_en": 1, "odt_en": 1}
     return codes, ring["ring_rail_v"], aperture, found

@@ -319,12 +319,12 @@ def logic_codes(folder, parameters, ring_figures, vdd):
     return codes, figures, None
 
 
-def lane_agreement(folder, lane_figures, block_figures):
+def lane_agreement(folder, lane_figures, parameters):
     """The model at the lane's codes and burst B's arrival phase against the transistor lane."""
     try:
         wave = read_wrdata(folder / "lane" / "lane" / "lane.txt")
         return agreement.lane_agreement(wave, lane.schedule(), float(os.environ["SIGNOFF_VDD"]),
-                                        corner_parameters(block_figures), int(lane_figures["trim"]),
+                                        parameters, int(lane_figures["trim"]),
                                         int(lane_figures["phase_sel"]), int(lane_figures["vref_code"]))
     except (ValueError, lane_model.LaneModelError) as fault:
         # no agreement figure is printed, so both rows fail with the reason in the log
@@ -332,9 +332,24 @@ def lane_agreement(folder, lane_figures, block_figures):
         return {}
 
 
+def matched_model(block_figures, wave, vdd, aperture):
+    """The model of this corner with its clock-path latency set by the clock-path deck: burst A's
+    mean decision phase at trim 0 is moved onto the transistors'."""
+    transistor_phase = lane.calibrate(wave, vdd, aperture)["mean_phase"]
+    parameters = corner_parameters(block_figures)
+    try:
+        composed = lane_model.burst_a_phase(parameters)
+        matched, shift_ps = lane_model.latency_matched(parameters, transistor_phase)
+    except lane_model.LaneModelError as fault:
+        raise BenchError(f"model: the clock-path latency was not matched: {fault}") from None
+    return matched, {"clock_path_mean_phase_ui": transistor_phase, "model_composed_phase_ui": composed,
+                     "model_latency_shift_ps": shift_ps}
+
+
 def stage_lane(folder):
-    """The ring deck and the model's block decks, the real logic's calibration on the model, the
-    lane at the codes that it found, then the model against the lane.
+    """The ring deck, then the model's block decks beside the clock-path deck, the real logic's
+    calibration on the model whose latency the clock-path deck sets, the lane at the codes that it
+    found, then the model against the lane.
 
     Where the logic ends in cal_fail or the model's decks fail, the lane runs at the clock-path
     deck's codes instead, so that its rows still have figures, and a note says so.
@@ -342,27 +357,36 @@ def stage_lane(folder):
     started = time.time()
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, figures = lane.ring_code(folder / "ring", run_deck, deck_text)
-    codes, reason, block_figures = None, None, None
-    try:
-        block_figures = model_inputs(folder / "model", code, figures, vdd)
-        codes, found, reason = logic_codes(folder / "training", corner_parameters(block_figures), figures, vdd)
-        figures.update(found)
-    except (BenchError, lane.LaneError, ValueError) as fault:
-        reason = str(fault)
-        if block_figures is None:
+    codes, reason, block_figures, parameters = None, None, None, None
+    with ThreadPoolExecutor(1) as side:
+        path = side.submit(lane.clock_path, folder / "lane" / "clock_path", run_deck, vdd, code, figures["ring_rail_v"])
+        try:
+            block_figures = model_inputs(folder / "model", code, figures, vdd)
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            reason = str(fault)
             print(f"macgate_bench: model against transistors not computed: {fault}", file=sys.stderr)
+        wave = path.result()
 
     aperture = aperture_ps(folder / "aperture", run_deck, block_figures)
+    if block_figures is not None:
+        try:
+            parameters, found = matched_model(block_figures, wave, vdd, aperture)
+            figures.update(found)
+            codes, found, reason = logic_codes(folder / "training", parameters, figures, vdd)
+            figures.update(found)
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            reason = str(fault)
+
     if codes is not None:
         figures.update(lane.run_at(folder / "lane", run_deck, codes, vdd, figures["ring_rail_v"], aperture))
         figures["lane_codes_from_logic"] = 1
     else:
         print(f"note: the lane runs at the clock-path deck's codes, because the real logic gave none on the "
               f"model ({reason})", flush=True)
-        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"], aperture))
+        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"], aperture, wave))
         figures["lane_codes_from_logic"] = 0
-    if block_figures is not None:
-        figures.update(lane_agreement(folder, figures, block_figures))
+    if parameters is not None:
+        figures.update(lane_agreement(folder, figures, parameters))
     figures["lane_elapsed_s"] = time.time() - started
     return figures
 

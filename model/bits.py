@@ -167,6 +167,27 @@ def latency_estimate(time, v, boundaries, sent, threshold=0.0, idle_level=1,
     return float(coarse + np.median(near - nearest))
 
 
+def mean_phase(instants, boundaries, latency, first=8):
+    """Mean place of the instants within their bits at the slicer, from bit first on, and its spread.
+
+    The phase of each instant is its place within its bit (0 at the bit's start, 1 at its end),
+    with the bits delayed by latency. The mean is taken on the circle, so instants either side of
+    a bit boundary do not average to its middle. Returns the mean in [0, 1) and the length of the
+    mean phasor (1 when every instant has the same phase, near 0 when they spread over the bit).
+    """
+    boundaries = _boundaries(boundaries)
+    instants = np.asarray(instants, dtype=float)
+    if not np.all(np.isfinite(instants)):
+        raise BitsError("a sampling instant is not a finite time")
+    unit = boundaries[1] - boundaries[0]
+    inside = (instants >= boundaries[first] + latency) & (instants < boundaries[-1] + latency)
+    if not inside.any():
+        raise BitsError("no sampling instant falls within the payload")
+    phase = (instants[inside] - boundaries[0] - latency) / unit
+    phasor = np.mean(np.exp(2j * np.pi * phase))
+    return float((np.angle(phasor) / (2 * np.pi)) % 1.0), float(np.abs(phasor))
+
+
 def first_good_bit(indices, bits, sent):
     """Smallest sent-bit index from which every decision of the burst is correct, or None.
 

@@ -163,6 +163,36 @@ class Training:
     codes: tuple
 
 
+def burst_a_phase(parameters, place=0, vref_code=32):
+    """Mean phase of the decision instants within burst A's payload bits at the slicer, on the
+    circle, as the clock-path deck of the transistor lane measures it (trim 0, Vref code 32)."""
+    run = simulate(parameters, lane_schedule.BURST_B_PHASE, place, vref_code)
+    start, sent = run.plan["burst_a"]
+    bounds = lane_schedule.boundaries(start, len(sent))
+    try:
+        latency = bitlib.latency_estimate(run.time, run.v, bounds, sent)
+        return bitlib.mean_phase(run.instants + parameters.sampler_aperture_ps * 1e-12, bounds, latency)[0]
+    except bitlib.BitsError as fault:
+        raise LaneModelError(f"burst A: {fault}") from None
+
+
+def latency_matched(parameters, phase, steps=2):
+    """Parameters whose clock-path latency puts burst A's mean decision phase where the transistor
+    clock-path deck measured it (phase, in UI of the bit at the slicer).
+
+    The difference, taken on the circle, is added to the input stage's data delay, which moves
+    every correction of the ring by the same time. The free-running ring before the first
+    transition does not move with it, so the step is repeated. Returns the parameters and the
+    total shift in ps.
+    """
+    matched, shift_ps = parameters, 0.0
+    for _ in range(steps):
+        residual = (phase - burst_a_phase(matched) + 0.5) % 1.0 - 0.5
+        shift_ps += residual * UNIT_INTERVAL * 1e12
+        matched = replace(parameters, input_stage_data_delay_ps=parameters.input_stage_data_delay_ps + shift_ps)
+    return matched, shift_ps
+
+
 def passing_places(parameters, vref_code, phase_ui):
     return tuple(burst_b_errors(simulate(parameters, phase_ui, place, vref_code)).errors == 0
                  for place in range(len(parameters.clock_trim_delay_ui)))

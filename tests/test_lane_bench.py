@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from bench import lane, macgate_bench
@@ -16,7 +18,7 @@ def corner(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(lane, "ring_code", lambda folder, deck, text: (435, dict(RING)))
-    monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail, aperture:
+    monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail, aperture, wave:
                         {"errors": 3, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code,
                          "lane_aperture_ps": aperture})
     monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail, aperture:
@@ -25,6 +27,11 @@ def corner(monkeypatch, tmp_path):
     monkeypatch.setattr(macgate_bench, "run_deck", lambda text, folder, name: {"sampler_aperture_found": 1,
                                                                                 "sampler_aperture_ps": 2.5})
     monkeypatch.setattr(macgate_bench, "corner_parameters", lambda figures: LaneParameters())
+    monkeypatch.setattr(lane, "clock_path", lambda folder, deck, vdd, code, rail: "clock-path wave")
+    monkeypatch.setattr(lane, "calibrate", lambda wave, vdd, aperture: {"mean_phase": 0.31})
+    monkeypatch.setattr(macgate_bench.lane_model, "burst_a_phase", lambda parameters: 0.27)
+    monkeypatch.setattr(macgate_bench.lane_model, "latency_matched", lambda parameters, phase:
+                        (replace(parameters, input_stage_data_delay_ps=12.9), 2.9))
     return tmp_path
 
 
@@ -46,7 +53,22 @@ def test_the_lane_runs_at_the_logic_codes_and_merges_the_model(corner, monkeypat
     assert figures["lane_aperture_ps"] == 3.1
     assert figures["eye_width_error_pct"] == 4.0 and figures["margin_error_pct"] == 9.0
     assert seen["lane"]["trim"] == 12 and seen["lane"]["phase_sel"] == 1
-    assert seen["blocks"] == BLOCKS
+    assert seen["blocks"].input_stage_data_delay_ps == 12.9
+    assert figures["clock_path_mean_phase_ui"] == 0.31 and figures["model_composed_phase_ui"] == 0.27
+    assert figures["model_latency_shift_ps"] == 2.9
+
+
+def test_the_logic_trains_on_the_latency_matched_model(corner, monkeypatch):
+    trained_on = {}
+
+    def logic_on(folder, parameters, ring, vdd):
+        trained_on["model"] = parameters
+        return dict(TRAINED), {}, None
+
+    monkeypatch.setattr(macgate_bench, "logic_codes", logic_on)
+    monkeypatch.setattr(macgate_bench, "lane_agreement", lambda folder, lane_figures, parameters: {})
+    macgate_bench.stage_lane(corner / "lane")
+    assert trained_on["model"].input_stage_data_delay_ps == 12.9
 
 
 def test_a_failed_calibration_runs_the_lane_at_the_clock_path_codes(corner, monkeypatch, capsys):

@@ -243,3 +243,21 @@ def test_plan_values_read_the_held_ring_wrong_only_at_ss(corner, clean):
     else:
         with pytest.raises(lane.clock_trim.TrainingError):
             lane.train(old)
+
+
+@pytest.mark.parametrize("offset", [0.1, -0.2, 0.45])
+def test_the_latency_match_moves_burst_a_onto_the_measured_phase(offset):
+    parameters = corner_like("tt")
+    composed = lane.burst_a_phase(parameters)
+    target = (composed + offset) % 1.0
+    matched, shift_ps = lane.latency_matched(parameters, target)
+    assert abs((lane.burst_a_phase(matched) - target + 0.5) % 1.0 - 0.5) < 0.005
+    assert shift_ps == pytest.approx(offset * 1e12 / 14e9, abs=0.5)
+    assert matched.input_stage_data_delay_ps == pytest.approx(parameters.input_stage_data_delay_ps + shift_ps)
+
+
+def test_the_latency_match_takes_the_short_way_round_the_circle():
+    parameters = corner_like("tt")
+    composed = lane.burst_a_phase(parameters)
+    _, shift_ps = lane.latency_matched(parameters, (composed + 0.9) % 1.0)
+    assert shift_ps == pytest.approx(-0.1 * 1e12 / 14e9, abs=0.5)
