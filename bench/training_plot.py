@@ -7,7 +7,6 @@ usage: training_plot.py RECORD PNG
 RECORD is the training.json that the lane bench writes for its codes (build/signoff/.../lane/
 training/training.json) or that the training bench writes.
 """
-import json
 import sys
 from pathlib import Path
 
@@ -20,6 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from bench import training_bench  # noqa: E402
 from bench.fll_tb.ring_clock import CONTROL_PERIOD  # noqa: E402
 from model.ring_frequency import TARGET_HZ  # noqa: E402
 
@@ -32,13 +32,10 @@ class PlotError(RuntimeError):
 
 
 def read_trace(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"no record {path}")
     try:
-        found = json.loads(path.read_text())
-    except json.JSONDecodeError as fault:
-        raise PlotError(f"{path} is not JSON ({fault})") from None
+        found = training_bench.read_record(path)
+    except training_bench.TrainingBenchError as fault:
+        raise PlotError(str(fault)) from None
     missing = [name for name in TRACE if name not in found]
     if missing:
         raise PlotError(f"{path} has no {', '.join(missing)}")

@@ -562,12 +562,16 @@ the model, the schematic or an extracted layout, and RTL marks logic run in Icar
 was not measured in the run is marked so, with no figure.
 
 The lane is calibrated as the slice is in service. The lane bench runs the block decks behind the
-model at its corner, and macgate_ctrl then calibrates in Icarus on that model: the FLL on the
-ring deck's curve, the trainer on the model's decisions of burst B. The transistor lane reads
+model at its corner and the clock-path deck, which carries burst A alone through the lane at trim
+0. The model's clock-path latency is set from that deck: burst A's mean decision phase in the
+model is moved onto the deck's by a change of the model's data delay. macgate_ctrl then
+calibrates in Icarus on that model: the FLL on the ring deck's curve, the trainer on the model's
+decisions of burst B. The transistor lane reads
 at the FLL's code, rounded to the DAC's step because its code pins are static and carry no
 dither, and at the trained position and Vref. Where the logic ends in cal_fail, the lane runs at
 the codes of its clock-path deck (burst A at trim 0) instead, so that its rows keep figures, and
-lane_codes_from_logic reads 0. The lane's eye and phase error are taken at the samplers' decision
+lane_codes_from_logic reads 0. The agreement rows compare the model, with its latency set on burst
+A, against the lane on burst B. The lane's eye and phase error are taken at the samplers' decision
 instants, each clock crossing plus the aperture that the aperture deck measures at the same
 corner.
 
@@ -1133,7 +1137,6 @@ stands in for them.
 * Start-up of the DAC and ring from a supply ramp.
 * Periodic retraining between bursts, or tracking rails, against the drift of the trained point
   (*Sampling drift after training*).
-* The model's clock-path latency from one transistor deck of the whole clock path, and a deck
-  for the edge path's jitter (the plan's 0.2 ps stands in).
+* A deck for the edge path's jitter (the plan's 0.2 ps stands in).
 * Two of the four planted faults, both in circuits. The faults in the logic and in the flow's
   inputs are built.

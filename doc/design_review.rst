@@ -52,10 +52,10 @@ Review of the plan
      - Model latency composed of five block decks gives about 3 ps of error.
      - breaks phase_error
      - Latency from one deck of the whole clock path at each corner.
-     - The real logic trains on the model of each corner, built from that corner's block decks,
-       and the transistor lane runs at the codes that it found. The lane's phase_error row and
-       the agreement rows then measure what the composed latency misses. The clock-path deck
-       (burst A at trim 0) stands in only where the logic ends in cal_fail.
+     - The lane bench sets the model's latency from its clock-path deck (burst A at trim 0, the
+       whole clock path in transistors) and the real logic trains on that model. The transistor
+       lane runs at the codes that it found, and its phase_error row and the agreement rows (on
+       burst B) measure what remains.
    * - R6
      - Demux window of 1 UI less a 20 ps clock-to-q spread.
      - costs margin

@@ -4,7 +4,7 @@ import pytest
 
 from bench import training_plot
 
-RECORD = {"corner": "tt", "trace_cycles": [0, 64, 128], "trace_frequency_hz": [None, 3.49e9, 3.5e9],
+RECORD = {"corner": "tt", "calibration_ended": 1, "train_done": 1, "cal_fail": 0, "trace_cycles": [0, 64, 128], "trace_frequency_hz": [None, 3.49e9, 3.5e9],
           "trace_dac_code": [512, 431, 430], "trace_reads": [[64, 0, 32], [128, 12, 33]], "trained_place": 12,
           "trained_vref_code": 33}
 

@@ -190,12 +190,16 @@ open row. The mismatch lane gave no figure: seed 11's lane deck found no first p
 of fecf932 and have not been made again.
 
 The lane bench calibrates as the slice does. After the ring deck it runs the block decks behind
-the model at its corner, three at a time, and the real macgate_ctrl then calibrates in Icarus on
-that model: the FLL on the ring deck's curve and the trainer on the model's decisions of burst B.
+the model at its corner, three at a time, beside the clock-path deck (burst A alone through the
+lane at trim 0 and Vref code 32). The model's clock-path latency is then set from that one deck of
+the whole clock path: the difference between burst A's mean decision phase in the deck and in the
+model is added to the model's data delay (model_latency_shift_ps). The real macgate_ctrl then
+calibrates in Icarus on that model: the FLL on the ring deck's curve and the trainer on the
+model's decisions of burst B.
 The transistor lane then reads bursts A and B at the FLL's code, rounded to the DAC's step
 because the lane's code pins are static and carry no dither, and at the trained position and
-Vref. Where the logic ends in cal_fail, as it does on the ss model, the lane runs at the codes of
-the clock-path deck (burst A at trim 0) so that its rows keep their figures, and the bench prints
+Vref. Where the logic ends in cal_fail, as it does on the ss model, the lane runs at the codes
+that the clock-path deck gives by centring burst A's mean phase, so that its rows keep their figures, and the bench prints
 a note and lane_codes_from_logic = 0. The eye and phase error are folded on the samplers' decision instants, each clock crossing
 plus the aperture deck's figure at that corner. The lane bench also prints the sampling-clock intervals and
 the shortest clock pulse over burst B, from its first bit in the preamble, where the first
