@@ -5,6 +5,7 @@ module burst_seq (
   input  logic        rst_n,
   input  logic        start_calibration,
   input  logic        start_training,
+  input  logic        start_retraining,
   input  logic        rd_expect,
   input  logic        fll_lock,
   input  logic        fll_fail,
@@ -19,21 +20,26 @@ module burst_seq (
   input  logic [15:0] acquisition_timeout,
   input  logic [15:0] training_timeout,
   input  logic [7:0]  settle_cycles,
+  input  logic [15:0] retrain_interval,
   output logic        fll_start,
   output logic        fll_hold,
   output logic        gate_en,
   output logic        rx_run,
   output logic        trainer_start,
+  output logic        trainer_track,
   output logic        between_bursts,
   output logic        burst_timeout,
   output logic        timeout_seen,
   output logic        calibrating,
+  output logic        retraining,
+  output logic        retrain_due,
   output logic        train_done,
   output logic        cal_fail
 );
 
   typedef enum logic [1:0] {IDLE, ARMED, RECEIVING, DONE} burst_state_t;
-  typedef enum logic [2:0] {CAL_IDLE, CAL_LOCK, CAL_TRAIN_START, CAL_TRAIN, CAL_DONE, CAL_FAIL} cal_state_t;
+  typedef enum logic [2:0] {CAL_IDLE, CAL_LOCK, CAL_TRAIN_START, CAL_TRAIN, CAL_DONE, CAL_FAIL,
+                            CAL_RETRAIN_START, CAL_RETRAIN} cal_state_t;
 
   burst_state_t burst_state;
   cal_state_t   cal_state;
@@ -49,11 +55,15 @@ module burst_seq (
   assign lock_expired = lock_timer >= {lock_timeout, 4'd0};
   assign training_expired = training_blocks >= training_timeout;
 
+  // once trained, the same timer counts the retraining interval
+  assign retrain_due = cal_state == CAL_DONE && retrain_interval != '0 && training_blocks >= retrain_interval;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cal_state <= CAL_IDLE;
       fll_start <= 1'b0;
       trainer_start <= 1'b0;
+      trainer_track <= 1'b0;
       lock_timer <= '0;
       training_cycles <= '0;
       training_blocks <= '0;
@@ -62,6 +72,7 @@ module burst_seq (
     end else begin
       fll_start <= 1'b0;
       trainer_start <= 1'b0;
+      trainer_track <= 1'b0;
 
       if (start_calibration || start_training) begin
         cal_state <= CAL_LOCK;
@@ -85,7 +96,7 @@ module burst_seq (
           end
 
           // the trainer's flags are levels from its last run until busy rises
-          CAL_TRAIN_START, CAL_TRAIN: begin
+          CAL_TRAIN_START, CAL_TRAIN, CAL_RETRAIN_START, CAL_RETRAIN: begin
             training_cycles <= training_cycles + 10'd1;
             if (training_cycles == 10'd1023)
               training_blocks <= training_blocks + 16'd1;
@@ -93,17 +104,30 @@ module burst_seq (
               cal_state <= CAL_FAIL;
             else if (cal_state == CAL_TRAIN_START && trainer_busy)
               cal_state <= CAL_TRAIN;
-            else if (cal_state == CAL_TRAIN && trainer_fail)
+            else if (cal_state == CAL_RETRAIN_START && trainer_busy)
+              cal_state <= CAL_RETRAIN;
+            else if ((cal_state == CAL_TRAIN || cal_state == CAL_RETRAIN) && trainer_fail)
               cal_state <= CAL_FAIL;
-            else if (cal_state == CAL_TRAIN && trainer_done) begin
+            else if ((cal_state == CAL_TRAIN || cal_state == CAL_RETRAIN) && trainer_done) begin
               cal_state <= CAL_DONE;
               train_done <= 1'b1;
+              training_cycles <= '0;
+              training_blocks <= '0;
             end
           end
 
           CAL_DONE: begin
-            if (fll_fail)
+            training_cycles <= training_cycles + 10'd1;
+            if (training_cycles == 10'd1023 && training_blocks != '1)
+              training_blocks <= training_blocks + 16'd1;
+            if (fll_fail) begin
               cal_state <= CAL_FAIL;
+            end else if (start_retraining) begin
+              cal_state <= CAL_RETRAIN_START;
+              trainer_track <= 1'b1;
+              training_cycles <= '0;
+              training_blocks <= '0;
+            end
           end
 
           default: ;
@@ -116,6 +140,7 @@ module burst_seq (
   end
 
   assign calibrating = cal_state == CAL_LOCK || cal_state == CAL_TRAIN_START || cal_state == CAL_TRAIN;
+  assign retraining = cal_state == CAL_RETRAIN_START || cal_state == CAL_RETRAIN;
 
   // clk_rx settles after a phase_sel change before the receive logic runs again
   logic [7:0] settle;

@@ -10,6 +10,7 @@ module csr (
 
   output logic        start_calibration,
   output logic        start_training,
+  output logic        start_retraining,
   output logic        odt_en,
   output logic        gate_override,
   output logic        gate_force,
@@ -25,6 +26,7 @@ module csr (
   output logic [5:0]  manual_vref,
   output logic        start_scan,
   output logic        scan_cross,
+  output logic [15:0] retrain_interval,
 
   input  logic        fll_lock,
   input  logic        fll_busy,
@@ -52,7 +54,10 @@ module csr (
   input  logic [6:0]  scan_height,
   input  logic [5:0]  scan_height_bottom,
   input  logic [5:0]  scan_row_code,
-  input  logic [31:0] scan_row_passing
+  input  logic [31:0] scan_row_passing,
+  input  logic        retrain_due,
+  input  logic        retraining,
+  input  logic        retrain_fell_back
 );
 
   localparam logic [4:0] CONTROL = 5'h00;
@@ -76,12 +81,15 @@ module csr (
   localparam logic [4:0] SCAN_ROW = 5'h12;
   localparam logic [4:0] SCAN_ROW_LOW = 5'h13;
   localparam logic [4:0] SCAN_ROW_HIGH = 5'h14;
+  localparam logic [4:0] RETRAIN_INTERVAL = 5'h15;
+  localparam logic [4:0] RETRAIN = 5'h16;
 
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start_calibration <= 1'b0;
       start_training <= 1'b0;
+      start_retraining <= 1'b0;
       odt_en <= 1'b1;
       gate_override <= 1'b0;
       gate_force <= 1'b0;
@@ -97,9 +105,11 @@ module csr (
       manual_vref <= 6'd32;
       start_scan <= 1'b0;
       scan_cross <= 1'b0;
+      retrain_interval <= '0;
     end else begin
       start_calibration <= 1'b0;
       start_training <= 1'b0;
+      start_retraining <= 1'b0;
       start_scan <= 1'b0;
       if (write_enable) begin
         case (address)
@@ -110,6 +120,7 @@ module csr (
             gate_override <= write_data[3];
             gate_force <= write_data[4];
             manual <= write_data[5];
+            start_retraining <= write_data[6];
           end
           BURST_WORDS:         burst_words <= write_data[3:0];
           CHECK_BITS:          check_bits <= write_data[7:0];
@@ -118,6 +129,7 @@ module csr (
           ACQUISITION_TIMEOUT: acquisition_timeout <= write_data;
           TRAINING_TIMEOUT:    training_timeout <= write_data;
           SETTLE_CYCLES:       settle_cycles <= write_data[7:0];
+          RETRAIN_INTERVAL:    retrain_interval <= write_data;
           MANUAL: begin
             manual_position <= write_data[4:0];
             manual_vref <= write_data[13:8];
@@ -160,6 +172,8 @@ module csr (
         SCAN_ROW:            read_data <= {10'd0, scan_row_code};
         SCAN_ROW_LOW:        read_data <= scan_row_passing[15:0];
         SCAN_ROW_HIGH:       read_data <= scan_row_passing[31:16];
+        RETRAIN_INTERVAL:    read_data <= retrain_interval;
+        RETRAIN:             read_data <= {13'd0, retrain_fell_back, retraining, retrain_due};
         default:             read_data <= '0;
       endcase
     end

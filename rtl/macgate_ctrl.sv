@@ -43,7 +43,8 @@ module macgate_ctrl (
   end
 
   // registers
-  logic        start_calibration, start_training;
+  logic        start_calibration, start_training, start_retraining;
+  logic [15:0] retrain_interval;
   logic        gate_override, gate_force, manual;
   logic [3:0]  burst_words;
   logic [7:0]  check_bits;
@@ -101,7 +102,7 @@ module macgate_ctrl (
   logic       burst_done;
   logic [4:0] train_position, trained_position;
   logic [5:0] train_vref, trained_vref;
-  logic       trainer_start, trainer_busy, trainer_done, trainer_fail;
+  logic       trainer_start, trainer_track, trainer_busy, trainer_done, trainer_fail, trainer_fell_back;
   logic       timeout_pulse;
 
   prbs7 checking (
@@ -111,10 +112,10 @@ module macgate_ctrl (
   );
 
   trainer training (
-    .clk(clk_ctrl), .rst_n(ctrl_rst_n), .start(trainer_start),
+    .clk(clk_ctrl), .rst_n(ctrl_rst_n), .start(trainer_start), .track(trainer_track),
     .burst_done(burst_done), .burst_errors(burst_errors), .burst_timeout(timeout_pulse),
     .position(train_position), .vref_code(train_vref),
-    .busy(trainer_busy), .done(trainer_done), .fail(trainer_fail),
+    .busy(trainer_busy), .done(trainer_done), .fail(trainer_fail), .fell_back(trainer_fell_back),
     .trained_position(trained_position), .trained_vref(trained_vref)
   );
 
@@ -134,19 +135,22 @@ module macgate_ctrl (
 
   // sequencer
   logic seq_gate_en, between_bursts, calibrating, phase_changed;
+  logic retraining, retrain_due;
+  logic scan_busy;
 
   burst_seq sequencer (
     .clk(clk_ctrl), .rst_n(ctrl_rst_n),
     .start_calibration(start_calibration), .start_training(start_training),
-    .rd_expect(rd_expect), .fll_lock(fll_lock), .fll_fail(fll_fail),
+    .start_retraining(start_retraining && !scan_busy), .rd_expect(rd_expect), .fll_lock(fll_lock), .fll_fail(fll_fail),
     .word_valid(read_valid), .word_first(fifo_first), .word_last(fifo_last),
     .trainer_busy(trainer_busy), .trainer_done(trainer_done), .trainer_fail(trainer_fail),
     .phase_changed(phase_changed),
     .lock_timeout(lock_timeout), .acquisition_timeout(acquisition_timeout),
-    .training_timeout(training_timeout), .settle_cycles(settle_cycles),
+    .training_timeout(training_timeout), .settle_cycles(settle_cycles), .retrain_interval(retrain_interval),
     .fll_start(fll_start), .fll_hold(fll_hold), .gate_en(seq_gate_en), .rx_run(rx_run),
-    .trainer_start(trainer_start), .between_bursts(between_bursts),
+    .trainer_start(trainer_start), .trainer_track(trainer_track), .between_bursts(between_bursts),
     .burst_timeout(timeout_pulse), .timeout_seen(burst_timeout), .calibrating(calibrating),
+    .retraining(retraining), .retrain_due(retrain_due),
     .train_done(train_done), .cal_fail(cal_fail)
   );
 
@@ -155,11 +159,11 @@ module macgate_ctrl (
   logic [5:0]  scan_vref, scan_width, scan_height_bottom, scan_row_code;
   logic [6:0]  scan_height;
   logic [31:0] scan_row_passing;
-  logic        scan_busy, scan_done, scan_fail;
+  logic        scan_done, scan_fail;
 
   bist_scan scanning (
     .clk(clk_ctrl), .rst_n(ctrl_rst_n), .start(start_scan), .cross_only(scan_cross),
-    .ready(fll_lock && !cal_fail && !calibrating),
+    .ready(fll_lock && !cal_fail && !calibrating && !retraining),
     .centre_position(trained_position), .centre_vref(trained_vref), .time_limit(training_timeout),
     .burst_done(burst_done), .burst_errors(burst_errors), .burst_timeout(timeout_pulse),
     .position(scan_position), .vref_code(scan_vref),
@@ -195,12 +199,12 @@ module macgate_ctrl (
     .clk(clk_ctrl), .rst_n(ctrl_rst_n),
     .address(csr_addr), .write_data(csr_wdata), .write_enable(csr_we), .read_data(csr_rdata),
     .start_calibration(start_calibration), .start_training(start_training),
-    .odt_en(odt_en), .gate_override(gate_override), .gate_force(gate_force), .manual(manual),
+    .start_retraining(start_retraining), .odt_en(odt_en), .gate_override(gate_override), .gate_force(gate_force), .manual(manual),
     .burst_words(burst_words), .check_bits(check_bits), .prbs_seed(prbs_seed),
     .lock_timeout(lock_timeout), .acquisition_timeout(acquisition_timeout),
     .training_timeout(training_timeout), .settle_cycles(settle_cycles),
     .manual_position(manual_position), .manual_vref(manual_vref),
-    .start_scan(start_scan), .scan_cross(scan_cross),
+    .start_scan(start_scan), .scan_cross(scan_cross), .retrain_interval(retrain_interval),
     .fll_lock(fll_lock), .fll_busy(fll_busy), .fll_fail(fll_fail), .train_done(train_done),
     .cal_fail(cal_fail), .burst_timeout(burst_timeout), .calibrating(calibrating),
     .fifo_overflow(read_overflow), .preamble_faults(faults_sync), .fll_code(fll_code),
@@ -210,7 +214,8 @@ module macgate_ctrl (
     .scan_busy(scan_busy), .scan_done(scan_done), .scan_fail(scan_fail),
     .scan_width(scan_width), .scan_width_start(scan_width_start),
     .scan_height(scan_height), .scan_height_bottom(scan_height_bottom),
-    .scan_row_code(scan_row_code), .scan_row_passing(scan_row_passing)
+    .scan_row_code(scan_row_code), .scan_row_passing(scan_row_passing),
+    .retrain_due(retrain_due), .retraining(retraining), .retrain_fell_back(trainer_fell_back)
   );
 
 endmodule

@@ -17,15 +17,27 @@ CONTROL = 0x00
 STATUS = 0x01
 TRAINED = 0x04
 CHECK_BITS = 0x07
+TRAINING_TIMEOUT = 0x0B
+RETRAIN_INTERVAL = 0x15
+RETRAIN = 0x16
 
 START_CALIBRATION = 1 << 0
 ODT_EN = 1 << 2
+START_RETRAINING = 1 << 6
+
+RETRAIN_DUE = 1 << 0
+RETRAINING = 1 << 1
+RETRAIN_FELL_BACK = 1 << 2
 
 # clk_ctrl cycles from the start of calibration that any case may take: the lock limit of 50 us
 # and a training search of 128 bursts
 RUN_CYCLES = 60000
 READ_SPACING = 96
 READ_LEAD = 8
+
+# the tracking step reads eight positions around each edge of the trained arc
+TRACKING_BURSTS = 16
+BLOCK = 1024
 
 # the ring of the plan: 3.5 GHz near mid-code, 4.0 GHz reachable
 PLAN_RING = RingCurve((200, 512, 820, 1023), (2.95e9, 3.5e9, 4.0e9, 4.3e9), 0.70)
@@ -138,6 +150,45 @@ class Bench:
     async def trained(self):
         value = await self.read(TRAINED)
         return value & 0x1F, (value >> 8) & 0x3F
+
+    async def retrain(self, reads=200):
+        """Start a retrain and serve training reads while it runs; the reads served, or None if
+        it still runs after them."""
+        dut = self.dut
+        await self.write(CONTROL, START_RETRAINING | ODT_EN)
+        await self.cycles(4)
+        for served in range(reads + 1):
+            if not await self.read(RETRAIN) & RETRAINING:
+                return served
+            if served < reads:
+                await self.read_burst_b()
+                await self.cycles(READ_SPACING)
+        return None
+
+
+class Edges:
+    """clk_ctrl cycles at which internal flags of macgate_ctrl rise and fall."""
+
+    def __init__(self, dut, names):
+        self.dut = dut
+        self.rises = {name: [] for name in names}
+        self.falls = {name: [] for name in names}
+        self.cycle = 0
+        cocotb.start_soon(self._watch())
+
+    async def _watch(self):
+        last = dict.fromkeys(self.rises, 0)
+        while True:
+            await RisingEdge(self.dut.clk_ctrl)
+            self.cycle += 1
+            for name in self.rises:
+                value = getattr(self.dut.dut, name).value
+                value = int(value) if value.is_resolvable else 0
+                if value and not last[name]:
+                    self.rises[name].append(self.cycle)
+                if last[name] and not value:
+                    self.falls[name].append(self.cycle)
+                last[name] = value
 
 
 def expected_training(parameters):
@@ -328,3 +379,143 @@ async def scan_before_lock_fails(dut):
     status = await bench.read(SCAN)
     assert status & SCAN_FAIL and not status & SCAN_BUSY
     assert int(dut.gate_en.value) == 0
+
+
+def circular_distance(first, second):
+    return min((first - second) % 32, (second - first) % 32)
+
+
+@cocotb.test()
+async def retrain_due_after_the_interval(dut):
+    """retrain due rises exactly the interval after training and after a retrain, never with interval 0."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 30000)
+    edges = Edges(dut, ("train_done", "retrain_due", "retraining"))
+    interval = 3
+    await bench.write(RETRAIN_INTERVAL, interval)
+    assert await bench.read(RETRAIN_INTERVAL) == interval
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1 and int(dut.cal_fail.value) == 0
+    trained_at = edges.rises["train_done"][-1]
+
+    await bench.cycles(interval * BLOCK + 64)
+    assert len(edges.rises["retrain_due"]) == 1, "retrain due did not rise once after the interval"
+    wait = edges.rises["retrain_due"][0] - trained_at
+    assert interval * BLOCK <= wait <= interval * BLOCK + 4, f"retrain due {wait} cycles after training"
+    assert await bench.read(RETRAIN) & RETRAIN_DUE
+
+    # a retrain clears it, and the interval starts again when the retrain ends
+    served = await bench.retrain()
+    assert served == TRACKING_BURSTS, f"the retrain took {served} reads"
+    assert not await bench.read(RETRAIN) & RETRAIN_DUE
+    assert len(edges.falls["retrain_due"]) == 1 and len(edges.falls["retraining"]) == 1
+    assert edges.falls["retrain_due"][0] <= edges.rises["retraining"][0]
+    retrained_at = edges.falls["retraining"][0]
+    await bench.cycles(interval * BLOCK + 64)
+    assert len(edges.rises["retrain_due"]) == 2
+    wait = edges.rises["retrain_due"][1] - retrained_at
+    assert interval * BLOCK <= wait <= interval * BLOCK + 4, f"retrain due {wait} cycles after the retrain"
+
+    # interval 0 turns it off at once and for good
+    await bench.write(RETRAIN_INTERVAL, 0)
+    assert not await bench.read(RETRAIN) & RETRAIN_DUE
+    await bench.cycles(8 * BLOCK)
+    assert len(edges.rises["retrain_due"]) == 2, "retrain due with interval 0"
+    assert not await bench.read(RETRAIN) & RETRAIN_DUE
+
+
+@cocotb.test()
+async def retrain_never_due_at_reset(dut):
+    """With the interval left at its reset value of 0, training is never followed by retrain due."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 20000)
+    edges = Edges(dut, ("retrain_due",))
+    assert await bench.read(RETRAIN_INTERVAL) == 0
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    await bench.cycles(16 * BLOCK)
+    assert edges.rises["retrain_due"] == []
+    assert await bench.read(RETRAIN) == 0
+
+
+async def moved_eye(dut, shift_ui):
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 20000)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1 and int(dut.cal_fail.value) == 0
+    first = await bench.trained()
+    assert first == expected_training(bench.lane)
+
+    bench.lane = lane_parameters(lock_shift_ui=shift_ui)
+    moved = expected_training(bench.lane)
+    served = await bench.retrain()
+    assert served is not None, "the retrain still runs after 200 reads"
+    place, vref_code = await bench.trained()
+    assert int(dut.cal_fail.value) == 0 and int(dut.train_done.value) == 1
+    status = await bench.read(RETRAIN)
+    return bench, first, moved, served, status, (place, vref_code)
+
+
+@cocotb.test()
+async def retrain_follows_an_eye_moved_early(dut):
+    """The model's eye moves 3/32 UI after training: the tracking step alone moves the trained position to the new one."""
+    bench, first, moved, served, status, retrained = await moved_eye(dut, 3 / 32)
+    assert circular_distance(moved[0], first[0]) >= 3, f"the model's trained position moved from {first} to {moved} only"
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK
+    assert circular_distance(retrained[0], moved[0]) <= 1, f"retrained at {retrained}, the model trains at {moved}"
+    assert retrained[1] == first[1], "a tracking step changed the Vref code"
+    await bench.cycles(64)
+    assert bench.setting() == retrained, "the retrained setting is not applied"
+
+
+@cocotb.test()
+async def retrain_follows_an_eye_moved_late(dut):
+    """The model's eye moves 3/32 UI the other way: the tracking step alone follows it."""
+    bench, first, moved, served, status, retrained = await moved_eye(dut, -3 / 32)
+    assert circular_distance(moved[0], first[0]) >= 3, f"the model's trained position moved from {first} to {moved} only"
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK
+    assert circular_distance(retrained[0], moved[0]) <= 1, f"retrained at {retrained}, the model trains at {moved}"
+
+
+@cocotb.test()
+async def retrain_falls_back_after_a_large_move(dut):
+    """An eye moved 8/32 UI leaves both edges outside their windows: the whole search finds the new setting."""
+    bench, first, moved, served, status, retrained = await moved_eye(dut, 8 / 32)
+    assert status & RETRAIN_FELL_BACK, "no fall-back to the whole search"
+    assert served > TRACKING_BURSTS
+    assert retrained == moved, f"retrained at {retrained}, the model trains at {moved}"
+
+
+@cocotb.test()
+async def retrain_finds_no_passing_point(dut):
+    """The line closes after training: the retrain falls back to the whole search and ends with cal_fail."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 20000)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1 and int(dut.cal_fail.value) == 0
+    bench.lane = lane_parameters(sampler_offset_mv=(900.0, 900.0, 900.0, 900.0))
+    served = await bench.retrain()
+    assert served is not None, "the retrain hung with no passing setting"
+    # the low edge's window already finds no edge, so the whole search starts after its reads
+    assert served == TRACKING_BURSTS // 2 + 32, f"the retrain ended after {served} reads"
+    status = await bench.read(RETRAIN)
+    assert status & RETRAIN_FELL_BACK and not status & RETRAINING
+    assert int(dut.cal_fail.value) == 1
+    await bench.cycles(64)
+    assert int(dut.gate_en.value) == 0
+
+
+@cocotb.test()
+async def retrain_without_reads_times_out(dut):
+    """A retrain that gets no training reads ends with cal_fail at the training time-out."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 20000)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    await bench.write(TRAINING_TIMEOUT, 2)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(8)
+    assert await bench.read(RETRAIN) & RETRAINING
+    await bench.cycles(3 * BLOCK)
+    assert not await bench.read(RETRAIN) & RETRAINING
+    assert int(dut.cal_fail.value) == 1

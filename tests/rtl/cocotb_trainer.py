@@ -4,7 +4,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge
 
-from model.clock_trim import TrainingError, arc_midpoint, range_midpoint
+from model.clock_trim import TrainingError, _longest_run, arc_midpoint, range_midpoint
 
 POSITIONS = 32
 VREF_CODES = 64
@@ -13,6 +13,7 @@ BURST_CYCLES = 4
 # at the end of a scan the next setting is out two cycles after the one that takes burst_done
 SETTLE_CYCLES = 2
 TIMEOUT_CYCLES = 20
+EDGE_WINDOW = 8
 
 
 def reference(passing):
@@ -30,6 +31,33 @@ def reference(passing):
         return None, None, settings
 
 
+def edges(passing, vref):
+    """First and last position of the longest passing arc at one Vref code."""
+    start, length = _longest_run([passing(place, vref) for place in range(POSITIONS)], circular=True)
+    return start % POSITIONS, (start + length - 1) % POSITIONS
+
+
+def tracking_reference(passing, low, high, vref):
+    """The tracking step from the edges low and high: position, Vref code, settings, fell back."""
+    low_window = [((low - 4 + index) % POSITIONS, vref) for index in range(EDGE_WINDOW)]
+    settings = list(low_window)
+    trailing = 0
+    for setting in low_window:
+        trailing = trailing + 1 if passing(*setting) else 0
+    if 0 < trailing < EDGE_WINDOW:
+        low = (low + 4 - trailing) % POSITIONS
+        high_window = [((high - 3 + index) % POSITIONS, vref) for index in range(EDGE_WINDOW)]
+        settings += high_window
+        leading = 0
+        while leading < EDGE_WINDOW and passing(*high_window[leading]):
+            leading += 1
+        if 0 < leading < EDGE_WINDOW:
+            high = (high + leading - 4) % POSITIONS
+            return (low + ((high - low) % POSITIONS) // 2) % POSITIONS, vref, settings, False
+    position, vref, searched = reference(passing)
+    return position, vref, settings + searched, True
+
+
 def window(positions=range(POSITIONS), codes=range(VREF_CODES)):
     positions, codes = set(positions), set(codes)
     return lambda place, code: place in positions and code in codes
@@ -39,6 +67,7 @@ async def start_trainer(dut):
     Clock(dut.clk, 1143, unit="ps", period_high=571).start()
     dut.rst_n.value = 0
     dut.start.value = 0
+    dut.track.value = 0
     dut.burst_done.value = 0
     dut.burst_errors.value = 0
     dut.burst_timeout.value = 0
@@ -48,17 +77,19 @@ async def start_trainer(dut):
     await FallingEdge(dut.clk)
 
 
-async def train(dut, passing, answered=None, errors=17):
+async def train(dut, passing, answered=None, errors=17, tracking=False):
     """Answer each training burst by its setting until the trainer stops; a time-out follows
     the last answered burst when answered is given."""
-    dut.start.value = 1
+    pulse = dut.track if tracking else dut.start
+    pulse.value = 1
     await FallingEdge(dut.clk)
-    dut.start.value = 0
+    pulse.value = 0
     assert dut.busy.value == 1
 
     settings = []
+    limit = POSITIONS + VREF_CODES + POSITIONS + (2 * EDGE_WINDOW if tracking else 0)
     while dut.busy.value:
-        assert len(settings) <= POSITIONS + VREF_CODES + POSITIONS, "trainer never stops"
+        assert len(settings) <= limit, "trainer never stops"
         setting = (int(dut.position.value), int(dut.vref_code.value))
         if answered is not None and len(settings) == answered:
             await ClockCycles(dut.clk, TIMEOUT_CYCLES, rising=False)
@@ -189,11 +220,91 @@ async def random_maps(dut):
         await check(dut, lambda place, code: table[place][code], f"trial {trial}")
 
 
+async def check_tracking(dut, trained_passing, passing, label):
+    """Train on one map, then run the tracking step on another and compare with the reference."""
+    trained_position, trained_vref = await check(dut, trained_passing, f"{label}: training")
+    low, high = edges(trained_passing, trained_vref)
+    settings = await train(dut, passing, tracking=True)
+    position, vref, expected_settings, fell_back = tracking_reference(passing, low, high, trained_vref)
+
+    assert settings == expected_settings, f"{label}: settings read"
+    assert dut.busy.value == 0
+    assert int(dut.fell_back.value) == fell_back, f"{label}: fall-back"
+    if position is None:
+        assert (dut.done.value, dut.fail.value) == (0, 1), f"{label}: should fail"
+        assert int(dut.trained_position.value) == trained_position
+        assert int(dut.trained_vref.value) == trained_vref
+    else:
+        assert (dut.done.value, dut.fail.value) == (1, 0), f"{label}: should pass"
+        assert int(dut.trained_position.value) == position, f"{label}: position"
+        assert int(dut.trained_vref.value) == vref, f"{label}: Vref"
+        assert (int(dut.position.value), int(dut.vref_code.value)) == (position, vref)
+    return position, fell_back
+
+
+@cocotb.test()
+async def tracking_follows_small_moves(dut):
+    await start_trainer(dut)
+    codes = range(20, 45)
+    for shift in (0, 1, -1, 2, -2, 3, -3):
+        for centre in (12, 0, 30):
+            label = f"centre {centre} moved by {shift}"
+            moved = (centre + shift) % POSITIONS
+            assert await check_tracking(dut, window(arc(centre, 5), codes), window(arc(moved, 5), codes),
+                                        label) == (moved, False), label
+
+
+@cocotb.test()
+async def tracking_follows_a_moved_edge(dut):
+    await start_trainer(dut)
+    codes = range(20, 45)
+    # one edge moves, the centre moves by half of it, the lower middle taken
+    assert await check_tracking(dut, window(arc(12, 5), codes), window(range(7, 20), codes), "wider") == (13, False)
+    assert await check_tracking(dut, window(arc(12, 5), codes), window(range(9, 18), codes), "narrower") == (13, False)
+
+
+@cocotb.test()
+async def tracking_falls_back_to_the_search(dut):
+    await start_trainer(dut)
+    codes = range(20, 45)
+    assert await check_tracking(dut, window(arc(12, 5), codes), window(arc(20, 5), codes), "moved by 8") == (20, True)
+    assert await check_tracking(dut, window(arc(12, 5), codes), window(arc(8, 5), codes), "moved by -4") == (8, True)
+    assert await check_tracking(dut, window(arc(12, 5), codes), window(codes=codes), "all pass") == (0, True)
+    assert await check_tracking(dut, window(arc(12, 5), codes), window(positions=[]), "none pass") == (None, True)
+
+
+@cocotb.test()
+async def tracking_burst_time_out(dut):
+    await start_trainer(dut)
+    passing = window(arc(9, 4), range(20, 44))
+    assert await check(dut, passing, "training") == (9, 31)
+    for answered in (0, 5, 12):
+        settings = await train(dut, passing, answered=answered, tracking=True)
+        assert len(settings) == answered
+        assert (dut.busy.value, dut.done.value, dut.fail.value) == (0, 0, 1)
+        assert (int(dut.trained_position.value), int(dut.trained_vref.value)) == (9, 31)
+        assert (int(dut.position.value), int(dut.vref_code.value)) == (9, 31)
+
+
+@cocotb.test()
+async def tracking_random_maps(dut):
+    await start_trainer(dut)
+    generator = random.Random(11)
+    for trial in range(40):
+        centre, half_width = generator.randrange(POSITIONS), generator.randrange(2, 9)
+        low, high = generator.randrange(10, 30), generator.randrange(34, 54)
+        trained = window(arc(centre, half_width), range(low, high))
+        moved = arc((centre + generator.randrange(-5, 6)) % POSITIONS, half_width + generator.randrange(-1, 2))
+        noise = {generator.randrange(POSITIONS) for _ in range(generator.choice([0, 0, 2]))}
+        passing = window(set(moved) ^ noise, range(low, high))
+        await check_tracking(dut, trained, passing, f"trial {trial}")
+
+
 @cocotb.test()
 async def outputs_known_after_reset(dut):
     await start_trainer(dut)
     values = {dut.position: 0, dut.vref_code: NOMINAL_VREF, dut.busy: 0, dut.done: 0,
-              dut.fail: 0, dut.trained_position: 0, dut.trained_vref: NOMINAL_VREF}
+              dut.fail: 0, dut.fell_back: 0, dut.trained_position: 0, dut.trained_vref: NOMINAL_VREF}
     for output, value in values.items():
         assert output.value.is_resolvable, f"{output._name} is unknown after reset"
         assert int(output.value) == value
