@@ -282,8 +282,9 @@ unused addresses read 0.
      - control
      - RW
      - 0x0004
-     - bit 0 start calibration and bit 1 start training (write 1, one-cycle pulse, read 0), bit 2
-       odt_en, bit 3 gate override, bit 4 gate_en under override, bit 5 manual position and Vref
+     - bit 0 start calibration, bit 1 start training and bit 6 start retraining (write 1,
+       one-cycle pulse, read 0), bit 2 odt_en, bit 3 gate override, bit 4 gate_en under override,
+       bit 5 manual position and Vref
    * - 0x01
      - status
      - RO
@@ -391,10 +392,22 @@ unused addresses read 0.
      - RO
      - 0x0000
      - passing positions 31 to 16 of that row
+   * - 0x15
+     - retrain_interval
+     - RW
+     - 0x0000
+     - time from the end of training or a retrain to retrain due, in units of 1024 clk_ctrl
+       cycles (1.17 us, up to 76.7 ms), 0 for never
+   * - 0x16
+     - retrain
+     - RO
+     - 0x0000
+     - bit 0 retrain due, bit 1 retrain running, bit 2 the last retrain went on to the whole
+       training search
 
 Start calibration searches the FLL from scratch and starts the trainer once the loop has locked.
 Start training runs the trainer alone on a loop that has locked. burst_timeout and cal_fail are
-cleared by the next start. fll_lock stays set from the loop's check until the next start, or until
+cleared by the next start of calibration or training. fll_lock stays set from the loop's check until the next start, or until
 tracking finds the DAC saturated, which also sets status bit 2 and cal_fail. The gate override
 sets gate_en directly for bench work, except after a failed calibration.
 
@@ -509,6 +522,38 @@ at that Vref. The result is in the trained register and is applied between burst
 no passing setting, a saturated loop or the training_timeout ends calibration with cal_fail, gate_en
 low and the receive logic in reset.
 
+Retraining
+~~~~~~~~~~
+
+The trained point moves with the die's temperature and supply after training, by up to 0.105 UI
+at tt (*Sampling drift after training*), so the slice is retrained between bursts. The slice
+cannot retrain by itself, because only the controller can make the DRAM send training bursts.
+With a non-zero retrain_interval, the time since training or the last retrain ended is counted in
+clk_ctrl cycles, bursts and idle time alike. When it reaches the interval, retrain due (bit 0 of
+retrain) is set, and it stays set until a retrain starts. The reset value of 0 turns the flag
+off, and writing 0 clears it.
+
+The controller starts a retrain with bit 6 of control while the bus is idle, and then issues
+training reads as in training while retrain running (bit 1 of retrain) is set. The start is
+taken only after a completed training with no eye scan running, and is ignored otherwise.
+train_done stays set throughout.
+
+A retrain is a tracking step on the two edges of the trained arc, at the trained Vref code. The
+trainer keeps the first and last passing positions of its final phase pass. It reads the eight
+positions from the first passing position minus 4 to plus 3, then the eight from the last passing
+position minus 3 to plus 4, modulo 32, one training burst each. The new first position is the
+start of the passing run that ends the first window, and the new last position is the end of the
+run that starts the second. An edge that has moved by up to 3 positions (0.094 UI) either way is
+found. The trained position becomes the middle of the two edges, the lower of two middles as in
+training, and is applied between bursts. The Vref code is kept, because the ladder is a fraction
+of vdd. A step takes 16 bursts.
+
+A window in which that run is empty or fills the whole window holds no edge. The retrain then goes on to the whole
+training search, which reads from the next burst, and sets bit 2 of retrain. That search ends as
+training does, with a new trained setting or with cal_fail when no setting passes. A burst
+time-out, a saturated loop or the training_timeout, counted from the start of the retrain, also
+ends it with cal_fail, so a retrain takes at most 144 bursts and never hangs.
+
 Burst reception
 ~~~~~~~~~~~~~~~
 
@@ -540,14 +585,15 @@ it runs, the scan's setting replaces the trained one between bursts, and the tra
 returns when it ends. A position is nominally 1/32 UI, and the training bench converts a width to
 UI with the model's trim delays. A height converts to volts at 0.00625 vdd a code (4.375 mV at
 0.70 V). A scan started with the loop unlocked, during
-calibration or after cal_fail fails at once. One that loses lock or outlasts training_timeout
+calibration or a retrain, or after cal_fail fails at once. One that loses lock or outlasts training_timeout
 fails too, and one with no passing point in the trained row or column ends with its fail flag.
 
 Manual control
 ~~~~~~~~~~~~~~
 
 With bit 5 of control set, the position and Vref code of the manual register replace the trained
-ones, applied between bursts as always. The gate override (control bits 3 and 4) drives gate_en
+ones, applied between bursts as always. Training and retraining read at the applied setting, so
+they must be run with bit 5 clear. The gate override (control bits 3 and 4) drives gate_en
 directly and is meant for bench work.
 
 Results
@@ -1118,8 +1164,8 @@ stands in for them.
   deck's frequency sweep and Vref, trim and phase_sel from the clock-path deck, and the training
   bench runs the real logic on the model's corner-like values, not the corner's deck figures.
 * Start-up of the DAC and ring from a supply ramp.
-* Periodic retraining between bursts, or tracking rails, against the drift of the trained point
-  (*Sampling drift after training*).
+* Tracking rails against the drift of the trained point (*Sampling drift after training*).
+  Retraining is built, but no bench has retrained the transistor lane at a moved condition.
 * A bench that shows where the first correction of a burst lands, and that no runt clock reaches
   a sampler then.
 * The model's clock-path latency from one transistor deck of the whole clock path, and a deck

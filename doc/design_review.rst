@@ -417,8 +417,8 @@ not run.
      - phase_error and timing_margin in service
      - Measured with the codes held and the DAC retuned (Sampling drift after training): at tt
        the point moves 0.057 UI late at 105 C, 0.060 UI at 0.665 V and 0.105 UI at both, and at
-       ff 0.092 UI from 0 C to 105 C. Periodic retraining between bursts, or tracking rails, is
-       not built.
+       ff 0.092 UI from 0 C to 105 C. Periodic retraining between bursts is built in the logic
+       and run on the model in the logic bench, and tracking rails are not built.
      - ``make drift``, outside CI; listed as retraining in ``signoff/pending``.
    * - T7
      - The input stage was biased by a resistor to vdd with resistor loads: its DC gain was 24.4,

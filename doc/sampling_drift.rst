@@ -7,8 +7,8 @@ follow the DAC, and the frequency loop retunes the DAC as temperature and supply
 delays stay fixed in UI. The rest of the path is about 17 to 20 gates at vdd (the input stage's
 converter to CMOS, the edge detector's entry, shifters, XOR and NAND, the ring's event gates and
 ring_shift, clock_trim's shifter and buffers), 1.3 to 1.5 UI at tt, whose delay does not follow
-the UI. Training sets trim, phase_sel and Vref once, and burst_seq does not retrain, so a change
-of those gates' delay after training moves every sampling instant against the eye.
+the UI. Training sets trim, phase_sel and Vref, and until the next retrain a change of those gates'
+delay moves every sampling instant against the eye.
 
 Measurement
 -----------
@@ -222,46 +222,28 @@ against the eye's centre). The ring deck failed at ss at 0 C and at ff at 105 C 
 
 Burst B was not run at the moved conditions, so no bit-error figure is given there.
 
-What the design would add
--------------------------
+Retraining and tracking rails
+-----------------------------
 
-Neither of the following is built.
-
-**Periodic retraining between bursts.** burst_seq would rerun the trainer's last pass, the 32
-phase positions at the trained Vref code, once every interval held in a new register, and take
-the middle of the passing arc as before. Vref needs no retraining because the ladder is a
-fraction of vdd. The pass needs known data, so the slice would raise a request and the
-controller would answer with 32 training bursts of PRBS7 between its reads. A pass that finds no
-passing position keeps the previous setting and sets a status bit, never cal_fail, and a new
-setting is applied between bursts as every trim change is.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 15 65
-
-   * - Name
-     - Access
-     - Function
-   * - retrain, bits 13:0
-     - RW
-     - interval between retraining passes in units of 1024 clk_ctrl cycles (1.17 us, up to
-       19 ms), 0 turns retraining off
-   * - retrain, bit 14
-     - RO
-     - a retraining pass is running
-   * - retrain, bit 15
-     - RO
-     - the last retraining pass found no passing position and kept the previous setting
+**Periodic retraining between bursts** is built in the logic and is described in the
+datasheet's Retraining section (*Macgate read-data receiver*, Normal operation). A retrain reads
+eight positions around each edge of the trained arc at the trained Vref code, 16 training bursts
+in all, and takes the middle of the two edges it finds. Vref needs no retraining because the
+ladder is a fraction of vdd. The slice raises retrain due once the interval has run out, and the
+controller answers with training bursts of PRBS7 between its reads. A retrain that finds no edge
+goes on to the whole training search, which ends with cal_fail when nothing passes. It has been
+run on the model's lane in the logic bench only, and not on the transistor lane at a moved
+condition.
 
 At tt the point moves about 0.0007 UI per degree and 0.0017 UI per millivolt of supply, and at
-ff 0.0009 UI per degree. Within the budget's 0.015 UI, a pass is due after about 17 C of change
-in die temperature or 9 mV of supply, and the interval would be set from the product's rate of
+ff 0.0009 UI per degree. Within the budget's 0.015 UI, a retrain is due after about 17 C of
+change in die temperature or 9 mV of supply, and the interval is set from the product's rate of
 temperature change. Supply moves faster than any interval that still leaves time for reads, so
 retraining covers only slow supply changes and leaves fast droop to the tracking rails below.
 
-**Tracking rails.** The gates at vdd in the clock path would move onto a rail that a driver holds
-at a level set from the DAC's master ring, as the replica and trim rails are, so that their delays
-follow the ring in UI. The ring rail sits between 0.37 and 0.50 V over the corners, so these gates
+**Tracking rails** are not built. The gates at vdd in the clock path would move onto a rail
+that a driver holds at a level set from the DAC's master ring, as the replica and trim rails
+are, so that their delays follow the ring in UI. The ring rail sits between 0.37 and 0.50 V over the corners, so these gates
 would need a scaled copy of their own, high enough for full-swing logic, with a driver for their
 switching current and its own decoupling. Where the path meets logic at vdd (the samplers' clocks
 and the demultiplexer) level shifters remain, and each of them keeps a gate at vdd in the path.

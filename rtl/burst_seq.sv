@@ -56,7 +56,8 @@ module burst_seq (
   assign training_expired = training_blocks >= training_timeout;
 
   // once trained, the same timer counts the retraining interval
-  assign retrain_due = cal_state == CAL_DONE && retrain_interval != '0 && training_blocks >= retrain_interval;
+  assign retrain_due = cal_state == CAL_DONE && retrain_interval != '0
+                       && training_blocks >= retrain_interval;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

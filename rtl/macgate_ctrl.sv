@@ -102,7 +102,8 @@ module macgate_ctrl (
   logic       burst_done;
   logic [4:0] train_position, trained_position;
   logic [5:0] train_vref, trained_vref;
-  logic       trainer_start, trainer_track, trainer_busy, trainer_done, trainer_fail, trainer_fell_back;
+  logic       trainer_start, trainer_track, trainer_busy, trainer_done, trainer_fail;
+  logic       trainer_fell_back;
   logic       timeout_pulse;
 
   prbs7 checking (
@@ -141,12 +142,14 @@ module macgate_ctrl (
   burst_seq sequencer (
     .clk(clk_ctrl), .rst_n(ctrl_rst_n),
     .start_calibration(start_calibration), .start_training(start_training),
-    .start_retraining(start_retraining && !scan_busy), .rd_expect(rd_expect), .fll_lock(fll_lock), .fll_fail(fll_fail),
+    .start_retraining(start_retraining && !scan_busy),
+    .rd_expect(rd_expect), .fll_lock(fll_lock), .fll_fail(fll_fail),
     .word_valid(read_valid), .word_first(fifo_first), .word_last(fifo_last),
     .trainer_busy(trainer_busy), .trainer_done(trainer_done), .trainer_fail(trainer_fail),
     .phase_changed(phase_changed),
     .lock_timeout(lock_timeout), .acquisition_timeout(acquisition_timeout),
-    .training_timeout(training_timeout), .settle_cycles(settle_cycles), .retrain_interval(retrain_interval),
+    .training_timeout(training_timeout), .settle_cycles(settle_cycles),
+    .retrain_interval(retrain_interval),
     .fll_start(fll_start), .fll_hold(fll_hold), .gate_en(seq_gate_en), .rx_run(rx_run),
     .trainer_start(trainer_start), .trainer_track(trainer_track), .between_bursts(between_bursts),
     .burst_timeout(timeout_pulse), .timeout_seen(burst_timeout), .calibrating(calibrating),
@@ -199,7 +202,8 @@ module macgate_ctrl (
     .clk(clk_ctrl), .rst_n(ctrl_rst_n),
     .address(csr_addr), .write_data(csr_wdata), .write_enable(csr_we), .read_data(csr_rdata),
     .start_calibration(start_calibration), .start_training(start_training),
-    .start_retraining(start_retraining), .odt_en(odt_en), .gate_override(gate_override), .gate_force(gate_force), .manual(manual),
+    .start_retraining(start_retraining),
+    .odt_en(odt_en), .gate_override(gate_override), .gate_force(gate_force), .manual(manual),
     .burst_words(burst_words), .check_bits(check_bits), .prbs_seed(prbs_seed),
     .lock_timeout(lock_timeout), .acquisition_timeout(acquisition_timeout),
     .training_timeout(training_timeout), .settle_cycles(settle_cycles),

@@ -76,9 +76,9 @@ module trainer (
                     : (arc_length_held == settings) ? 6'd0
                     : {1'b0, middle[4:0]};
 
-  // The low window reads low_edge - 4 to low_edge + 3 and the high window high_edge - 3 to
+  // the low window reads low_edge - 4 to low_edge + 3 and the high window high_edge - 3 to
   // high_edge + 4, so an edge moved by up to 3 positions either way still has a failing and a
-  // passing position beside it in its window.
+  // passing position beside it in its window
   assign low_found = run_length != 0 && run_length != EDGE_WINDOW;
   assign high_found = lead_length != 0 && lead_length != EDGE_WINDOW;
   assign tracked_low = 5'(low_edge + 5'd4 - run_length[4:0]);

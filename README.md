@@ -89,6 +89,14 @@ positions again at that Vref. A setting passes when its burst reads no error. A 
 saturates, a scan with no passing setting or a time-out ends calibration with cal_fail, gate_en
 low and the receive logic in reset, never a hang.
 
+Between bursts the slice is retrained on the controller's request. Once `retrain_interval` (in
+units of 1024 clk_ctrl cycles, 0 for never) has run out since training or the last retrain,
+`burst_seq` sets retrain due. The controller then starts a retrain from the control register and
+issues training reads. The trainer reads eight positions around each edge of the trained arc at
+the trained Vref code and moves the trained position to the middle of the edges it finds, so an
+edge that moved by up to 3 positions is followed in 16 bursts. A window with no edge sends the
+retrain on to the whole search, which ends with cal_fail when nothing passes.
+
 `bist_scan` measures the eye around the trained setting on the same training bursts, judged by
 the same error count. It is started from the scan register after calibration, takes the trained
 position and Vref code as its centre, and steps through the 64 Vref codes and, within each, the 32
@@ -139,7 +147,7 @@ clk_rx), while the other four figures still met their rows.
 
 ### Registers
 
-The register map of `macgate_ctrl` (21 registers on clk_ctrl) is in the Registers section of the
+The register map of `macgate_ctrl` (23 registers on clk_ctrl) is in the Registers section of the
 datasheet, `doc/datasheet.rst`. trim, phase_sel and vref_code change only between bursts,
 whether from the trainer or from the manual register.
 
@@ -253,7 +261,7 @@ each corner with Vref, trim and phase_sel held from its own training and the DAC
 3.5 GHz at the moved condition (schematic, burst A, outside CI). At tt the point moves late by
 0.057 UI at 105 C, 0.060 UI at 0.665 V and 0.105 UI at both, and at ff by 0.092 UI from 0 C to
 105 C. This exceeds the 0.06 UI at which the design needs periodic retraining between bursts or
-tracking rails, neither of which is built. The document on sampling drift in `doc/` gives every
+tracking rails. Retraining is built in the logic (above) and tracking rails are not. The document on sampling drift in `doc/` gives every
 figure, and the conditions that failed.
 
 ## Running it
