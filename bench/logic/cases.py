@@ -453,6 +453,8 @@ async def moved_eye(dut, shift_ui):
     place, vref_code = await bench.trained()
     assert int(dut.cal_fail.value) == 0 and int(dut.train_done.value) == 1
     status = await bench.read(RETRAIN)
+    dut._log.info(f"trained at {first}, the moved model trains at {moved}, retrained at {(place, vref_code)} "
+                  f"after {served} reads, retrain register {status:#x}")
     return bench, first, moved, served, status, (place, vref_code)
 
 
