@@ -534,9 +534,10 @@ retrain) is set, and it stays set until a retrain starts. The reset value of 0 t
 off, and writing 0 clears it.
 
 The controller starts a retrain with bit 6 of control while the bus is idle, and then issues
-training reads as in training while retrain running (bit 1 of retrain) is set. The start is
-taken only after a completed training with no eye scan running, and is ignored otherwise.
-train_done stays set throughout.
+training reads as in training while retrain running (bit 1 of retrain) is set. Every burst in
+that time is judged as a training burst, so no other read may be issued until the bit clears.
+The start is taken only after a completed training with no eye scan running, and is ignored
+otherwise. train_done stays set throughout.
 
 A retrain is a tracking step on the two edges of the trained arc, at the trained Vref code. The
 trainer keeps the first and last passing positions of its final phase pass. It reads the eight
@@ -548,11 +549,12 @@ found. The trained position becomes the middle of the two edges, the lower of tw
 training, and is applied between bursts. The Vref code is kept, because the ladder is a fraction
 of vdd. A step takes 16 bursts.
 
-A window in which that run is empty or fills the whole window holds no edge. The retrain then goes on to the whole
-training search, which reads from the next burst, and sets bit 2 of retrain. That search ends as
-training does, with a new trained setting or with cal_fail when no setting passes. A burst
-time-out, a saturated loop or the training_timeout, counted from the start of the retrain, also
-ends it with cal_fail, so a retrain takes at most 144 bursts and never hangs.
+A window in which that run is empty or fills the whole window holds no edge. The retrain then
+goes on to the whole training search from the next burst and sets bit 2 of retrain. That search
+ends as training does, with a new trained setting or with cal_fail when no setting passes. A
+burst time-out, a saturated loop or the training_timeout, counted from the start of the retrain,
+also ends it with cal_fail, so a retrain takes at most 144 bursts and never hangs. After cal_fail
+gate_en stays low and the slice must be calibrated again.
 
 Burst reception
 ~~~~~~~~~~~~~~~
