@@ -554,7 +554,7 @@ goes on to the whole training search from the next burst and sets bit 2 of retra
 ends as training does, with a new trained setting or with cal_fail when no setting passes. A
 burst time-out, a saturated loop or the training_timeout, counted from the start of the retrain,
 also ends it with cal_fail, so a retrain takes at most 144 bursts and never hangs. After cal_fail
-gate_en stays low and the slice must be calibrated again.
+gate_en stays low until calibration or training is started again.
 
 Burst reception
 ~~~~~~~~~~~~~~~
