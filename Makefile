@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift crossed plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -51,6 +51,19 @@ training_trace:
 # a full eye scan of 2048 points at tt, drawn beside the model's eye
 eye_scan:
 	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
+
+# the blocks bench once at each crossing that the specification's ranges allow, outside CI:
+# A slow and cold, B fast and hot at low supply, C and D passives against the devices
+CROSSED ?= A B C D
+CROSSED_A = --corner ss --at temp=0
+CROSSED_B = --corner ff --at vdd=0.665 --at temp=105
+CROSSED_C = --corner ss --at rfactor=0.85 --at cfactor=0.85
+CROSSED_D = --corner ff --at rfactor=1.15 --at cfactor=1.15
+crossed:
+	mkdir -p build
+	failed=""; $(foreach crossing,$(CROSSED),signoff sim $(CONFIG) blocks $(CROSSED_$(crossing)) \
+	  --out build/signoff/crossed_$(crossing) > build/crossed_$(crossing).log 2>&1 || failed="$$failed $(crossing)";) \
+	test -z "$$failed" || { echo "crossed: failed at$$failed"; exit 1; }
 
 # the trained sampling point held while temperature and supply move, each corner against its own
 # training; kept out of signoff/ so that CI never runs it

@@ -13,6 +13,10 @@ from model.waveform import crossings, read_wrdata
 EDGE = 8e-12
 SOURCE_OHM = 50
 
+# clk_ctrl at 875 MHz, and the edge of a control pin driven from a flop in its domain
+CONTROL_PERIOD = 1 / 875e6
+CONTROL_EDGE = 20e-12
+
 # sampling-clock intervals outside this band, in UI, are counted over burst B
 INTERVAL_LOW = 0.8
 INTERVAL_HIGH = 1.2
@@ -46,11 +50,32 @@ def pwl_card(name, node, points):
     return f"{name} {node} 0 pwl(\n{body}\n+ )\n"
 
 
-def control_cards(codes):
-    """Static control pins, each behind 1 kohm from vdd or ground."""
+def dither_pwl(sequence, bit, stop, vdd):
+    """PWL points of one dac_code bit that follows the logic's dac_code, one value per clk_ctrl
+    cycle from time 0, each change a ramp of CONTROL_EDGE."""
+    if len(sequence) * CONTROL_PERIOD < stop:
+        raise LaneError(f"{len(sequence)} dac_code values cover {len(sequence) * CONTROL_PERIOD * 1e9:.1f} ns, "
+                        f"not the deck's {stop * 1e9:.1f} ns")
+    level = (sequence[0] >> bit) & 1
+    points = [(0.0, level * vdd)]
+    for cycle, code in enumerate(sequence[1:], start=1):
+        new = (code >> bit) & 1
+        if new != level:
+            points += [(cycle * CONTROL_PERIOD, level * vdd), (cycle * CONTROL_PERIOD + CONTROL_EDGE, new * vdd)]
+            level = new
+    return points
+
+
+def control_cards(codes, dither=None, stop=None, vdd=None):
+    """Control pins, each behind 1 kohm: static from vdd or ground, and where dither holds the
+    logic's dac_code for each clk_ctrl cycle, the DAC's code bits from sources that follow it."""
     cards = ["vhigh high 0 {vdd}"]
     for group, width in PIN_GROUPS.items():
         for bit in range(width):
+            if group == "dac_code" and dither is not None:
+                cards.append(pwl_card(f"vdither{bit}", f"dither{bit}", dither_pwl(dither, bit, stop, vdd)).rstrip())
+                cards.append(f"rc_{group}{bit} {group}{bit} dither{bit} 1k")
+                continue
             level = (codes[group] >> bit) & 1
             cards.append(f"rc_{group}{bit} {group}{bit} {'high' if level else '0'} 1k")
     for pin in ("phase_sel", "gate_en", "odt_en"):
@@ -125,9 +150,9 @@ crxd {rxd.split()[0]} 0 1f
 {transient(stop, "lane.txt", PROBES, lane_max_step())}"""
 
 
-def simulate(folder, run_deck, plan, codes, vdd, rail):
+def simulate(folder, run_deck, plan, codes, vdd, rail, dither=None):
     files = {"pattern.spice": pwl_card("vsource", "src", source_pwl(plan["pieces"], vdd)),
-             "controls.spice": control_cards(codes)}
+             "controls.spice": control_cards(codes, dither, plan["stop"], vdd)}
     run_deck(lane_deck(plan["stop"], rail), folder, "lane", files)
     return read_wrdata(folder / "lane.txt")
 
@@ -345,12 +370,17 @@ def run(folder, run_deck, code, vdd, rail, aperture_ps, wave=None):
     return figures
 
 
-def run_at(folder, run_deck, codes, vdd, rail, aperture_ps):
+def run_at(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None):
     """Burst A and burst B through the lane at fixed control codes (dac_code, vref_code, trim,
-    phase_sel), with the gate and termination enabled."""
+    phase_sel), with the gate and termination enabled; dither, where given, drives the DAC's code
+    bits with the logic's dac_code of each clk_ctrl cycle in place of dac_code."""
     plan = schedule()
-    wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail)
+    wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail, dither)
     figures = measure(wave, plan, vdd, aperture_ps=aperture_ps)
     figures["lane_aperture_ps"] = aperture_ps
+    if dither is not None:
+        cycles = int(np.ceil(plan["stop"] / CONTROL_PERIOD))
+        figures["lane_dither_mean_code"] = float(np.mean(dither[:cycles]))
+        figures["lane_dither_span"] = int(max(dither[:cycles]) - min(dither[:cycles]))
     figures.update({name: codes[name] for name in ("dac_code", "vref_code", "trim", "phase_sel")})
     return figures

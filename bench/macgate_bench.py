@@ -315,7 +315,7 @@ def logic_codes(folder, parameters, ring_figures, vdd):
         codes = training_bench.lane_codes(found)
     except training_bench.TrainingBenchError as fault:
         return None, figures, str(fault)
-    figures.update({f"logic_{name}": value for name, value in codes.items()})
+    figures.update({f"logic_{name}": value for name, value in codes.items() if name != "dither"})
     return codes, figures, None
 
 
@@ -378,7 +378,9 @@ def stage_lane(folder):
             reason = str(fault)
 
     if codes is not None:
-        figures.update(lane.run_at(folder / "lane", run_deck, codes, vdd, figures["ring_rail_v"], aperture))
+        static = {name: value for name, value in codes.items() if name != "dither"}
+        figures.update(lane.run_at(folder / "lane", run_deck, static, vdd, figures["ring_rail_v"], aperture,
+                                   codes["dither"]))
         figures["lane_codes_from_logic"] = 1
     else:
         print(f"note: the lane runs at the clock-path deck's codes, because the real logic gave none on the "

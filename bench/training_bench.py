@@ -130,7 +130,8 @@ def judged(found):
 
 def lane_codes(found):
     """The lane's control codes from a calibration record: the FLL's code rounded to the DAC's
-    step, the trained position split into phase_sel and trim, and Vref."""
+    step, the trained position split into phase_sel and trim, Vref, and the dithered dac_code of
+    the cycles after training."""
     found = trained(found)
     try:
         place = eye_scan._whole("trained_place", found["trained_place"], 0, 31)
@@ -142,7 +143,13 @@ def lane_codes(found):
         raise TrainingBenchError(f"the record's fll_code ({code!r}) is no DAC code")
     if not found.get("fll_lock"):
         raise TrainingBenchError("calibration trained without fll_lock held")
-    return {"dac_code": int(round(code)), "vref_code": vref_code, "trim": place % 16, "phase_sel": place // 16}
+    dither = found.get("dither_codes")
+    if (not isinstance(dither, list) or len(dither) < 16
+            or not all(isinstance(value, int) and not isinstance(value, bool) and 0 <= value <= 1023
+                       for value in dither)):
+        raise TrainingBenchError("the record holds no run of dac_code values after training (dither_codes)")
+    return {"dac_code": int(round(code)), "vref_code": vref_code, "trim": place % 16, "phase_sel": place // 16,
+            "dither": dither}
 
 
 def passing_region(parameters, place, vref_code):

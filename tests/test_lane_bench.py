@@ -10,7 +10,7 @@ RING = {"ring_rail_v": 0.44, "ring_freq_200_ghz": 2.88, "ring_freq_512_ghz": 3.6
 
 BLOCKS = {"ring_free_ghz": 3.5, "sampler_aperture_found": 1, "sampler_aperture_ps": 3.1}
 
-TRAINED = {"dac_code": 430, "vref_code": 33, "trim": 12, "phase_sel": 1}
+TRAINED = {"dac_code": 430, "vref_code": 33, "trim": 12, "phase_sel": 1, "dither": [430, 431] * 32}
 
 
 @pytest.fixture
@@ -21,8 +21,8 @@ def corner(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail, aperture, wave:
                         {"errors": 3, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code,
                          "lane_aperture_ps": aperture})
-    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail, aperture:
-                        {"errors": 0, "lane_aperture_ps": aperture, **codes})
+    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail, aperture, dither:
+                        {"errors": 0, "lane_aperture_ps": aperture, "lane_dither": dither, **codes})
     monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd: dict(BLOCKS))
     monkeypatch.setattr(macgate_bench, "run_deck", lambda text, folder, name: {"sampler_aperture_found": 1,
                                                                                 "sampler_aperture_ps": 2.5})
@@ -50,7 +50,8 @@ def test_the_lane_runs_at_the_logic_codes_and_merges_the_model(corner, monkeypat
     monkeypatch.setattr(macgate_bench, "lane_agreement", compare)
     figures = macgate_bench.stage_lane(corner / "lane")
     assert figures["errors"] == 0 and figures["dac_code"] == 430 and figures["lane_codes_from_logic"] == 1
-    assert figures["lane_aperture_ps"] == 3.1
+    assert figures["lane_aperture_ps"] == 3.1 and figures["lane_dither"] == [430, 431] * 32
+    assert "dither" not in figures and "logic_dither" not in figures
     assert figures["eye_width_error_pct"] == 4.0 and figures["margin_error_pct"] == 9.0
     assert seen["lane"]["trim"] == 12 and seen["lane"]["phase_sel"] == 1
     assert seen["blocks"].input_stage_data_delay_ps == 12.9

@@ -111,3 +111,27 @@ def test_the_table_keeps_a_miss():
            "interval_min_ui": 0.55, "interval_max_ui": 1.4, "intervals_outside": 3}
     text = lane_cases.table([row])
     assert "     - 12" in text and "     - none" in text and "0.55 to 1.40" in text and "0x7F" in text
+
+
+def test_a_dac_bit_follows_the_dithered_code():
+    period, edge = lane.CONTROL_PERIOD, lane.CONTROL_EDGE
+    points = lane.dither_pwl([431, 432, 432, 431], 0, 3 * period, 0.7)
+    assert points == [(0.0, 0.7), (period, 0.7), (period + edge, 0.0), (3 * period, 0.0),
+                      (3 * period + edge, 0.7)]
+    assert lane.dither_pwl([431, 432, 432, 431], 4, 3 * period, 0.7) == [(0.0, 0.0), (period, 0.0),
+                                                                        (period + edge, 0.7),
+                                                                        (3 * period, 0.7),
+                                                                        (3 * period + edge, 0.0)]
+
+
+def test_a_dither_shorter_than_the_deck_raises():
+    with pytest.raises(lane.LaneError, match="dac_code values"):
+        lane.dither_pwl([431, 432], 0, 3 * lane.CONTROL_PERIOD, 0.7)
+
+
+def test_the_dac_pins_follow_the_dither_and_the_rest_stay_static():
+    codes = {"vref_code": 33, "dac_code": 431, "trim": 4, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
+    cards = lane.control_cards(codes, [431, 432] * 8, 10e-9, 0.7)
+    assert cards.count("pwl(") == 10 and "rc_dac_code0 dac_code0 dither0 1k" in cards
+    assert "rc_vref_code0 vref_code0 high 1k" in cards and "rc_trim2 trim2 high 1k" in cards
+    assert lane.control_cards(codes).count("pwl(") == 0

@@ -153,20 +153,25 @@ def test_records_read_from_file(tmp_path):
             training_bench.read_record(tmp_path / name)
 
 
+DITHER = [431, 431, 430, 432] * 16
+
 CALIBRATED = {"corner": "tt", "calibration_ended": 1, "train_done": 1, "cal_fail": 0, "training_reads": 128,
-              "fll_code": 430.84375, "fll_lock": 1, "trained_place": 21, "trained_vref_code": 33}
+              "fll_code": 430.84375, "fll_lock": 1, "trained_place": 21, "trained_vref_code": 33,
+              "dither_codes": DITHER}
 
 
 def test_lane_codes_of_a_calibration():
     assert training_bench.lane_codes(dict(CALIBRATED)) == {"dac_code": 431, "vref_code": 33, "trim": 5,
-                                                           "phase_sel": 1}
+                                                           "phase_sel": 1, "dither": DITHER}
     low = training_bench.lane_codes({**CALIBRATED, "fll_code": 430.4, "trained_place": 15})
     assert (low["dac_code"], low["trim"], low["phase_sel"]) == (430, 15, 0)
 
 
 @pytest.mark.parametrize("change", [{"cal_fail": 1}, {"train_done": 0}, {"calibration_ended": 0}, {"fll_lock": 0},
                                     {"fll_code": 1024.5}, {"fll_code": -1}, {"fll_code": None},
-                                    {"trained_place": 32}, {"trained_vref_code": 64}])
+                                    {"trained_place": 32}, {"trained_vref_code": 64}, {"dither_codes": None},
+                                    {"dither_codes": DITHER[:8]}, {"dither_codes": DITHER[:-1] + [1024]},
+                                    {"dither_codes": DITHER[:-1] + [430.5]}])
 def test_lane_codes_of_a_failed_calibration_raise(change):
     with pytest.raises(training_bench.TrainingBenchError):
         training_bench.lane_codes({**CALIBRATED, **change})

@@ -16,6 +16,9 @@ SCAN_POINT_CYCLES = SCAN_SPACING + 80
 # the ring's averaged frequency and dac_code go into the record every 64 cycles
 TRACE_STEP = 64
 
+# dac_code of every cycle after training, which the transistor lane's code pins then follow
+DITHER_CYCLES = 64
+
 
 def trace(bench, cycles):
     """The calibration's record against clk_ctrl cycles: the ring, dac_code and each read's setting."""
@@ -61,6 +64,8 @@ async def training_and_scan(dut):
     found.update(trace(bench, found["calibration_cycles"]))
     if found["train_done"] and not found["cal_fail"]:
         found["trained_place"], found["trained_vref_code"] = await bench.trained()
+        await bench.cycles(DITHER_CYCLES)
+        found["dither_codes"] = bench.ring.dac_codes[-DITHER_CYCLES:]
         if scan:
             result = await run_scan(bench, cross_only=not full)
             found.update(result.as_dict())
