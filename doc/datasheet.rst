@@ -614,10 +614,10 @@ model at its corner and the clock-path deck, which carries burst A alone through
 0. The model's clock-path latency is set from that deck: burst A's mean decision phase in the
 model is moved onto the deck's by a change of the model's data delay. macgate_ctrl then
 calibrates in Icarus on that model: the FLL on the ring deck's curve, the trainer on the model's
-decisions of burst B. The transistor lane reads
-at the FLL's code, rounded to the DAC's step because its code pins are static and carry no
-dither, and at the trained position and Vref. Where the logic ends in cal_fail, the lane runs at
-the codes of its clock-path deck (burst A at trim 0) instead, so that its rows keep figures, and
+decisions of burst B. The transistor lane reads at the trained position and Vref, and the DAC's
+code pins follow the logic's dithered dac_code of each clk_ctrl cycle after training. Where the
+logic ends in cal_fail, the lane runs at the ring deck's code, held static, and at the Vref and
+position that its clock-path deck (burst A at trim 0) gives, so that its rows keep figures, and
 lane_codes_from_logic reads 0. The agreement rows compare the model, with its latency set on burst
 A, against the lane on burst B. The lane's eye and phase error are taken at the samplers' decision
 instants, each clock crossing plus the aperture that the aperture deck measures at the same

@@ -204,10 +204,12 @@ the whole clock path: the difference between burst A's mean decision phase in th
 model is added to the model's data delay (model_latency_shift_ps). The real macgate_ctrl then
 calibrates in Icarus on that model: the FLL on the ring deck's curve and the trainer on the
 model's decisions of burst B.
-The transistor lane then reads bursts A and B at the FLL's code, rounded to the DAC's step
-because the lane's code pins are static and carry no dither, and at the trained position and
-Vref. Where the logic ends in cal_fail, as it does on the ss model, the lane runs at the codes
-that the clock-path deck gives by centring burst A's mean phase, so that its rows keep their figures, and the bench prints
+The transistor lane then reads bursts A and B at the trained position and Vref, with the DAC's
+code pins following the logic's dithered dac_code, one value per clk_ctrl cycle, taken from the
+cycles after training (lane_dither_mean_code and lane_dither_span). Where the logic ends in
+cal_fail, as it does on the ss model, the lane runs at the ring deck's code, held static, and at
+the Vref and position that the clock-path deck gives by centring burst A's mean phase, so that
+its rows keep their figures, and the bench prints
 a note and lane_codes_from_logic = 0. The eye and phase error are folded on the samplers' decision instants, each clock crossing
 plus the aperture deck's figure at that corner. The lane bench also prints the sampling-clock intervals and
 the shortest clock pulse over burst B, from its first bit in the preamble, where the first
