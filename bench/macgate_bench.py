@@ -50,10 +50,11 @@ BLOCK_DECKS = [
     "dram_edge.sp",
     "ring_stage_noise.sp",
     "sampler_aperture.sp",
+    "edge_path_noise.sp",
 ]
 
 # block decks whose figures the lane model needs besides the gating and edge decks
-MODEL_DECKS = ["input_stage_ac.sp", "clock_trim_steps.sp", "sampler_aperture.sp"]
+MODEL_DECKS = ["input_stage_ac.sp", "clock_trim_steps.sp", "sampler_aperture.sp", "edge_path_noise.sp"]
 
 # signoff runs the three corners of both benches at once: three lanes of one ngspice run at a time
 # and three block benches of two make nine runs on the 8 cores until the block benches end, after

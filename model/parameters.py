@@ -80,7 +80,7 @@ class LaneParameters:
     sampler_offset_sigma_mv: spread of the sampler offset over the mismatch seeds, 10 mV in the plan.
     ring_stage_jitter_ps: random timing jitter of one ring stage from its .noise, 0.1 ps in the plan.
     edge_path_jitter_ps: random jitter that the input stage and edge detector add to a correction,
-        0.2 ps in the plan; no deck measures it yet.
+        from the edge_path_noise deck (.noise over slope); 0.2 ps in the plan.
     ring_dac_lsb_ppm: ring frequency step of one DAC code, 1000 ppm or less in the plan.
     ring_supply_ppm_per_mv: ring frequency against supply at a fixed code, 150 ppm/mV in the plan.
     """
