@@ -604,10 +604,27 @@ Results
 Every transistor figure below comes from the schematic, simulated with estimated wire loads. No
 layout has been drawn or extracted. A lane run carries one burst of 127 PRBS7 bits at each
 corner, so it shows no low error rate, and ngspice's devices are silent in transient. The model's
-error rate is an estimate that assumes ring jitter from the stage's .noise, the channel's ISI and
-untrimmed sampler offsets from fixed seeds. The Source column says whether a figure comes from
-the model, the schematic or an extracted layout, and RTL marks logic run in Icarus. A row that
-was not measured in the run is marked so, with no figure.
+error rate is an estimate that assumes ring jitter from the stage's .noise, edge-path jitter from
+the edge_path_noise deck, the channel's ISI and untrimmed sampler offsets from fixed seeds. The
+Source column says whether a figure comes from the model, the schematic or an extracted layout,
+and RTL marks logic run in Icarus. A row that was not measured in the run is marked so, with no
+figure.
+
+The edge_path_noise block deck gives the model its edge_path_jitter_ps, the random jitter that
+the input stage and the edge detector add to each correction of the ring. Jitter at a threshold
+crossing is the node's rms noise over its slope there, and independent shares add root-sum-square.
+The input stage's share is its differential output noise at balance from 1 MHz to 1 THz (pad at
+Vref behind the driver and termination, Vref from the ladder) over the lowest slope of outp-outn
+at a crossing of the input_stage_step pattern through the channel. Each gate from the converter's
+inverters to late has its own share: a copy of each kind of gate is held at its switching point
+by a DC source, loaded as in the detector, and its .noise above 1/(2 pi^2 t), t its delay (as
+ring_stage_noise takes a ring stage's), is divided by the slope of each node of that kind on the
+path. The path counted is the one that ends the late pulse, where the ring is released: 16 gates
+through the a chain for falling data and 17 through the b chain for rising data, the larger sum
+taken. The converter's differential amplifier has no share of its own, and the gated ring's
+event drivers are left to the ring. Run by hand at commit 822b180 on the blocks bench's netlist, the deck gave
+0.386 ps at tt (0.295 ps input stage, 0.249 ps gates), 0.498 ps at ss (0.314 and 0.386) and
+0.374 ps at ff (0.300 and 0.223), in 35, 32 and 43 seconds on one core, against the plan's 0.2 ps.
 
 The lane is calibrated as the slice is in service. The lane bench runs the block decks behind the
 model at its corner and the clock-path deck, which carries burst A alone through the lane at trim
@@ -1185,6 +1202,5 @@ stands in for them.
 * Start-up of the DAC and ring from a supply ramp.
 * Tracking rails against the drift of the trained point (*Sampling drift after training*).
   Retraining is built, but no bench has retrained the transistor lane at a moved condition.
-* A deck for the edge path's jitter (the plan's 0.2 ps stands in).
 * Two of the four planted faults, both in circuits. The faults in the logic and in the flow's
   inputs are built.
