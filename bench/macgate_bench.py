@@ -164,6 +164,7 @@ def stage_blocks(folder):
         jobs = ([pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
                 + [pool.submit(offsets)])
         code, found = ring.result()
+        path = pool.submit(lane.clock_path, folder / "clock_path", run_deck, vdd, code, found["ring_rail_v"])
         jobs += [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
@@ -175,7 +176,12 @@ def stage_blocks(folder):
               "so sampler_aperture_ps is left out", file=sys.stderr)
         for name in ("sampler_aperture_ps", "sampler_aperture_rise_ps", "sampler_aperture_fall_ps"):
             figures.pop(name, None)
-    figures.update(stage_model(figures))
+    try:
+        wave = path.result()
+    except (BenchError, lane.LaneError, ValueError) as fault:
+        print(f"macgate_bench: clock-path deck: {fault}", file=sys.stderr)
+        wave = None
+    figures.update(stage_model(figures, wave))
     figures["blocks_elapsed_s"] = time.time() - started
     return figures
 
@@ -195,18 +201,36 @@ def corner_parameters(figures):
     return replace(model_parameters.from_figures(figures, base), vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
-def model_training(figures):
-    """Model parameters from this corner's figures over its plan values, and the trainer's result."""
+def model_training(figures, clock_path_phase=None):
+    """Model parameters from this corner's figures over its plan values, and the trainer's result.
+
+    With clock_path_phase, burst A's mean decision phase in the clock-path deck, the model's
+    clock-path latency is set from it (lane_model.latency_matched).
+    """
     parameters = corner_parameters(figures)
     try:
+        if clock_path_phase is not None:
+            parameters, _ = lane_model.latency_matched(parameters, clock_path_phase)
         return parameters, lane_model.train(parameters)
     except clock_trim.TrainingError as fault:
         raise BenchError(f"model: {fault}") from None
+    except lane_model.LaneModelError as fault:
+        raise BenchError(f"model: the clock-path latency was not matched: {fault}") from None
 
 
-def stage_model(figures):
-    """The lane model with this corner's block figures: trained, then burst B at 32 arrival phases,
-    and the timing rows from the same runs."""
+def clock_path_phase(wave, figures):
+    """Burst A's mean decision phase in the clock-path deck, and the figures that report it."""
+    if wave is None:
+        raise BenchError("the clock-path deck gave no record")
+    if "sampler_aperture_ps" not in figures:
+        raise BenchError("no sampler_aperture_ps for the decision instants")
+    phase = lane.calibrate(wave, float(os.environ["SIGNOFF_VDD"]), figures["sampler_aperture_ps"])["mean_phase"]
+    return phase, {"clock_path_mean_phase_ui": phase}
+
+
+def stage_model(figures, wave):
+    """The lane model with this corner's block figures and the clock-path deck's latency: trained,
+    then burst B at 32 arrival phases, and the timing rows from the same runs."""
     try:
         fitted = input_stage.model_figures(figures)
     except model_parameters.ParameterError as fault:
@@ -214,8 +238,12 @@ def stage_model(figures):
         return {"model_training_passing_places": 0}
     figures = {**figures, **fitted}
     try:
-        parameters, found = model_training(figures)
-    except BenchError as fault:
+        phase, measured = clock_path_phase(wave, figures)
+        fitted.update(measured)
+        parameters, found = model_training(figures, phase)
+        composed = corner_parameters(figures).input_stage_data_delay_ps
+        fitted["model_latency_shift_ps"] = parameters.input_stage_data_delay_ps - composed
+    except (BenchError, lane.LaneError) as fault:
         # no model_errors_max is printed, so its row fails with the reason in the log
         print(f"macgate_bench: {fault}", file=sys.stderr)
         print(f"macgate_bench: {', '.join(margin.INPUTS)} not computed: the model found no trained setting",

@@ -105,3 +105,12 @@ def test_an_aperture_deck_without_a_flip_stops_the_lane(corner, monkeypatch):
                         {**BLOCKS, "sampler_aperture_found": 0})
     with pytest.raises(macgate_bench.BenchError, match="decision flip"):
         macgate_bench.stage_lane(corner / "lane")
+
+
+def test_the_blocks_model_needs_the_clock_path_record_and_the_aperture(corner):
+    with pytest.raises(macgate_bench.BenchError, match="no record"):
+        macgate_bench.clock_path_phase(None, {"sampler_aperture_ps": 3.0})
+    with pytest.raises(macgate_bench.BenchError, match="sampler_aperture_ps"):
+        macgate_bench.clock_path_phase("clock-path wave", {})
+    assert macgate_bench.clock_path_phase("clock-path wave", {"sampler_aperture_ps": 3.0}) == (
+        0.31, {"clock_path_mean_phase_ui": 0.31})
