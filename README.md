@@ -301,6 +301,8 @@ make eye_scan  # a full eye scan at tt, drawn as doc/eye_scan_tt.png
 make datasheet RUN="signoff run of commit abc1234"   # the datasheet's results table from build/signoff/macgate
 make flow      # the stock OpenROAD flow of the logic on asap7, routing violations and slack
 make drift     # the sampling point trained at tt, ff and ss, its codes held as temperature and supply move
+make crossed   # the blocks bench at the four crossings of process, supply, temperature and passives
+make training_trace  # the lane bench's calibration record at tt, drawn as doc/training_trace_tt.png
 make test      # the unit tests, then signoff run signoff/macgate.toml, whole, then the pending list
 ```
 
@@ -319,7 +321,7 @@ make test      # the unit tests, then signoff run signoff/macgate.toml, whole, t
 | `bench/lane_cases.py`, `bench/lane_cases.toml` | the lane's burst cases at tt, by their own configuration outside `signoff/` so that CI does not run them |
 | `bench/fll_bench.py`, `bench/fll_tb/` | the `fll` bench: the ring deck, then the real loop in Icarus around the model's ring |
 | `bench/logic_bench.py`, `bench/logic/` | the `logic` bench: cocotb cases of `macgate_ctrl` around the model's ring and lane, and the reset test |
-| `bench/training_bench.py`, `bench/eye_scan_plot.py` | the `training` bench (calibration and bist_scan on the model, the scan against the model's eye) and the full scan's picture |
+| `bench/training_bench.py`, `bench/eye_scan_plot.py`, `bench/training_plot.py` | the `training` bench (calibration and bist_scan on the model, the scan against the model's eye), the full scan's picture and the calibration trace |
 | `flow/` | the `flow` bench: the stock OpenROAD flow's configuration, SDC and per-corner reports |
 | `model/` | the lane model (pad, input stage, edge detector, gated ring, trim, samplers, `lane.py`), the ring's frequency against code (`ring_frequency.py`), the timing rows (`margin.py`), the eye scan's conversions and the model's eye (`eye_scan.py`), channel by ABCD matrices, waveform reading, bit comparison, eye and energy measures |
 | `signoff/` | configuration, locked limits, pending list |
