@@ -286,6 +286,18 @@ def shortest_clock_pulse(time, clock_waves, level, start, stop):
     return float(min(widths)) / UI
 
 
+def first_correction(instants, start, bits=8):
+    """Bit of burst B, counted from start (its first bit at the slicer), at which the sampling
+    interval that is farthest from 1 UI within its first bits ends, and that interval in UI."""
+    instants = np.asarray(instants, dtype=float)
+    inside = instants[(instants >= start - UI) & (instants <= start + bits * UI)]
+    if inside.size < 2:
+        raise LaneError(f"{inside.size} sampling instants fall within burst B's first {bits} bits")
+    intervals = np.diff(inside) / UI
+    farthest = int(np.argmax(np.abs(intervals - 1.0)))
+    return int(np.floor((inside[farthest + 1] - start) / UI)), float(intervals[farthest])
+
+
 def burst_b_clocks(wave, plan, vdd, latency):
     """Sampling-clock intervals and the shortest clock pulse over burst B at the slicer, from its first
     bit, inside the preamble where the first correction lands, to the end of its last."""
@@ -294,7 +306,9 @@ def burst_b_clocks(wave, plan, vdd, latency):
     first, last = bounds[0] + latency, bounds[-1] + latency
     instants, _ = eye.sampling_instants(wave.time, clocks(wave), vdd)
     shortest, longest, outside = clock_intervals(instants, first, last)
+    landing_bit, landing_interval = first_correction(instants, first)
     return {"interval_min_ui": shortest, "interval_max_ui": longest, "intervals_outside": outside,
+            "first_correction_bit": landing_bit, "first_correction_interval_ui": landing_interval,
             "clock_pulse_min_ui": shortest_clock_pulse(wave.time, clocks(wave), vdd / 2, first, last)}
 
 

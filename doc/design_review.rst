@@ -317,14 +317,16 @@ preamble and to the cases below by a script that was not kept, and the unit test
      - The first correction landing at bit 7 or later (4.6 UI after the pulse plus the pulse's
        1 UI latency, 25% more at a slow corner).
      - Both rules fail.
-     - The clock path is shortened by 0.5 UI; the slip's place at every corner is not yet
-       printed by a bench (listed under ``training`` in ``signoff/pending``).
+     - The clock path is shortened by 0.5 UI. The lane bench prints the bit of burst B at which
+       the first correction lands (first_correction_bit, the interval farthest from 1 UI within
+       the preamble) at every corner.
 
-The review's further conditions stand in ``signoff/pending`` under ``logic``: a register and a
-bench count of bursts whose run of 1s is not two bits long, no runt clock at a sampler during the
-first correction, the re-arming of the aligner after a burst and the shortest idle gap, bursts
-that start at each of the 16 places of the 8:16 word, and back-to-back bursts with gaps of 0, 1,
-2 and 4 bits.
+The review's further conditions are covered as follows. The count of bursts whose run of 1s is
+not two bits long, the re-arming of the aligner after a burst, bursts at each of the 16 places of
+the 8:16 word and back-to-back bursts with gaps of 0, 1, 2 and 4 bits are deser16's unit cases
+(preamble_fault_count, rearm_after_burst, every_place_in_the_word, back_to_back_bursts). The
+shortest clock pulse at the samplers over burst B, its first correction included, is the lane's
+project row lane_clock_pulse.
 
 Review of the trained lane
 --------------------------

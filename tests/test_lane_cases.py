@@ -135,3 +135,15 @@ def test_the_dac_pins_follow_the_dither_and_the_rest_stay_static():
     assert cards.count("pwl(") == 10 and "rc_dac_code0 dac_code0 dither0 1k" in cards
     assert "rc_vref_code0 vref_code0 high 1k" in cards and "rc_trim2 trim2 high 1k" in cards
     assert lane.control_cards(codes).count("pwl(") == 0
+
+
+def test_the_first_correction_is_the_interval_farthest_from_one_ui():
+    instants = UI * np.array([-0.6, 0.4, 1.4, 2.4, 3.4, 4.95, 5.95, 6.95, 7.95, 8.95])
+    assert lane.first_correction(instants, 0.0) == (4, pytest.approx(1.55))
+    early = UI * np.array([0.4, 1.4, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0])
+    assert lane.first_correction(early, 0.0) == (2, pytest.approx(0.6))
+
+
+def test_a_burst_without_instants_has_no_first_correction():
+    with pytest.raises(lane.LaneError):
+        lane.first_correction(UI * np.array([20.0, 21.0]), 0.0)
