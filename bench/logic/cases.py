@@ -6,7 +6,8 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from bench.fll_tb.ring_clock import RingClock
 from bench.logic import lane_source
-from bench.logic.scan import CROSS_POINTS, SCAN, SCAN_BUSY, SCAN_FAIL, START_SCAN, run_scan
+from bench.logic.scan import (CROSS_ONLY, CROSS_POINTS, SCAN, SCAN_BUSY, SCAN_DONE, SCAN_FAIL, SCAN_SPACING,
+                              START_SCAN, run_scan)
 from model import clock_trim
 from model import lane as lane_model
 from model import parameters as model_parameters
@@ -18,11 +19,13 @@ STATUS = 0x01
 TRAINED = 0x04
 CHECK_BITS = 0x07
 TRAINING_TIMEOUT = 0x0B
+MANUAL = 0x0E
 RETRAIN_INTERVAL = 0x15
 RETRAIN = 0x16
 
 START_CALIBRATION = 1 << 0
 ODT_EN = 1 << 2
+MANUAL_MODE = 1 << 5
 START_RETRAINING = 1 << 6
 
 RETRAIN_DUE = 1 << 0
@@ -130,10 +133,13 @@ class Bench:
         for _ in range(count):
             await RisingEdge(self.dut.clk_ctrl)
 
-    async def calibrate(self):
+    async def calibrate(self, control=START_CALIBRATION | ODT_EN):
         """Start calibration and serve training reads until it ends, within the run's length."""
         dut = self.dut
-        await self.write(CONTROL, START_CALIBRATION | ODT_EN)
+        await self.write(CONTROL, control)
+
+        # train_done of an earlier training clears only on the cycle after the start pulse
+        await self.cycles(4)
         spent = 0
         while spent < RUN_CYCLES - 2 * READ_SPACING:
             if int(dut.cal_fail.value) or int(dut.train_done.value):
@@ -151,12 +157,14 @@ class Bench:
         value = await self.read(TRAINED)
         return value & 0x1F, (value >> 8) & 0x3F
 
-    async def retrain(self, reads=200):
+    async def retrain(self, reads=200, control=ODT_EN):
         """Start a retrain and serve training reads while it runs; the reads served, or None if
         it still runs after them."""
-        dut = self.dut
-        await self.write(CONTROL, START_RETRAINING | ODT_EN)
+        await self.write(CONTROL, START_RETRAINING | control)
         await self.cycles(4)
+        return await self.serve_retrain(reads)
+
+    async def serve_retrain(self, reads=200):
         for served in range(reads + 1):
             if not await self.read(RETRAIN) & RETRAINING:
                 return served
@@ -438,15 +446,16 @@ async def retrain_never_due_at_reset(dut):
     assert await bench.read(RETRAIN) == 0
 
 
-async def moved_eye(dut, shift_ui):
-    bench = Bench(dut)
+async def moved_eye(dut, shift_ui, lane=None):
+    bench = Bench(dut, lane=lane)
     await bench.start(RUN_CYCLES + 20000)
     assert await bench.calibrate()
     assert int(dut.train_done.value) == 1 and int(dut.cal_fail.value) == 0
     first = await bench.trained()
     assert first == expected_training(bench.lane)
 
-    bench.lane = lane_parameters(lock_shift_ui=shift_ui)
+    bench.lane = lane_parameters(lock_shift_ui=shift_ui) if lane is None else replace(
+        lane, gating_lock_ui=lane.gating_lock_ui + shift_ui)
     moved = expected_training(bench.lane)
     served = await bench.retrain()
     assert served is not None, "the retrain still runs after 200 reads"
@@ -521,3 +530,334 @@ async def retrain_without_reads_times_out(dut):
     await bench.cycles(3 * BLOCK)
     assert not await bench.read(RETRAIN) & RETRAINING
     assert int(dut.cal_fail.value) == 1
+
+
+@cocotb.test()
+async def retrain_ignored_before_training(dut):
+    """A retrain started before any training is ignored, and no retrain becomes due."""
+    bench = Bench(dut)
+    await bench.start(4 * BLOCK)
+    edges = Edges(dut, ("retraining", "retrain_due", "trainer_busy"))
+    await bench.write(RETRAIN_INTERVAL, 1)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(2 * BLOCK + 64)
+    assert edges.rises["retraining"] == [] and edges.rises["trainer_busy"] == [], "retrain taken before training"
+    assert edges.rises["retrain_due"] == []
+    assert await bench.read(RETRAIN) == 0
+    assert int(dut.train_done.value) == 0 and int(dut.gate_en.value) == 0
+
+
+@cocotb.test()
+async def retrain_ignored_after_cal_fail(dut):
+    """After a failed calibration no retrain becomes due, a start is ignored and the bus stays released."""
+    lane = lane_parameters(sampler_offset_mv=(900.0, 900.0, 900.0, 900.0))
+    bench = Bench(dut, lane=lane)
+    await bench.start(RUN_CYCLES + 8 * BLOCK)
+    edges = Edges(dut, ("retraining", "retrain_due"))
+    await bench.write(RETRAIN_INTERVAL, 1)
+    assert await bench.calibrate()
+    assert int(dut.cal_fail.value) == 1
+    await bench.cycles(2 * BLOCK + 64)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(64)
+    assert edges.rises["retraining"] == [] and edges.rises["retrain_due"] == []
+    assert await bench.read(RETRAIN) == 0
+    assert int(dut.cal_fail.value) == 1 and int(dut.gate_en.value) == 0
+
+
+@cocotb.test()
+async def calibration_and_retrain_in_one_write(dut):
+    """Start calibration and start retraining in the same write: calibration runs and no retrain starts."""
+    bench = Bench(dut)
+    await bench.start(2 * RUN_CYCLES)
+    edges = Edges(dut, ("retraining",))
+    assert await bench.calibrate(START_CALIBRATION | START_RETRAINING | ODT_EN)
+    assert int(dut.cal_fail.value) == 0 and int(dut.train_done.value) == 1
+    assert await bench.trained() == expected_training(bench.lane)
+
+    # once trained, the same write calibrates again
+    bench.lane = lane_parameters(lock_shift_ui=8 / 32)
+    assert await bench.calibrate(START_CALIBRATION | START_RETRAINING | ODT_EN)
+    assert int(dut.cal_fail.value) == 0 and int(dut.train_done.value) == 1
+    assert await bench.trained() == expected_training(bench.lane)
+    assert edges.rises["retraining"] == [], "a retrain started with calibration"
+    assert not await bench.read(RETRAIN) & RETRAIN_FELL_BACK
+
+
+@cocotb.test()
+async def retrain_interval_rewritten_during_the_count(dut):
+    """An interval written during the count is held against the time since training, and retrain due
+    stays set until a retrain starts, unless 0 is written."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 12 * BLOCK)
+    edges = Edges(dut, ("train_done", "retrain_due"))
+    await bench.write(RETRAIN_INTERVAL, 6)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1 and int(dut.cal_fail.value) == 0
+    trained_at = edges.rises["train_done"][-1]
+
+    # shorter interval written after two blocks
+    await bench.cycles(2 * BLOCK)
+    await bench.write(RETRAIN_INTERVAL, 3)
+    await bench.cycles(BLOCK + 64)
+    assert len(edges.rises["retrain_due"]) == 1, "retrain due did not rise after the shortened interval"
+    wait = edges.rises["retrain_due"][0] - trained_at
+    assert 3 * BLOCK <= wait <= 3 * BLOCK + 4, f"retrain due {wait} cycles after training"
+
+    # 0 clears it, and an interval already passed sets it again at once
+    await bench.write(RETRAIN_INTERVAL, 0)
+    assert not await bench.read(RETRAIN) & RETRAIN_DUE
+    await bench.write(RETRAIN_INTERVAL, 2)
+    assert await bench.read(RETRAIN) & RETRAIN_DUE, "an interval already passed did not set retrain due"
+
+    # a longer interval leaves it set, because only a retrain or a write of 0 clears it
+    await bench.write(RETRAIN_INTERVAL, 40)
+    await bench.cycles(16)
+    assert await bench.read(RETRAIN) & RETRAIN_DUE, "writing a longer interval cleared retrain due"
+
+
+@cocotb.test()
+async def retrain_due_at_the_top_of_the_count(dut):
+    """With the largest interval the count stops at its top: retrain due rises there and holds."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 10 * BLOCK)
+    edges = Edges(dut, ("retrain_due",))
+    await bench.write(RETRAIN_INTERVAL, 0xFFFF)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1 and int(dut.cal_fail.value) == 0
+
+    # 65535 blocks are 77 ms, so the block count is set two below its top
+    await FallingEdge(dut.clk_ctrl)
+    dut.dut.sequencer.training_blocks.value = 0xFFFD
+    await bench.cycles(2 * BLOCK + 64)
+    assert len(edges.rises["retrain_due"]) == 1, "retrain due did not rise at the largest interval"
+    await bench.cycles(4 * BLOCK)
+    assert edges.falls["retrain_due"] == [], "the count wrapped and cleared retrain due"
+    assert int(dut.dut.sequencer.training_blocks.value) == 0xFFFF
+    assert await bench.read(RETRAIN) & RETRAIN_DUE
+
+
+@cocotb.test()
+async def retrain_follows_two_moves(dut):
+    """Two moves of 3/32 UI in turn are each followed by a tracking step from the edges of the last one."""
+    bench, first, moved, served, status, retrained = await moved_eye(dut, 3 / 32)
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK
+    assert circular_distance(retrained[0], moved[0]) <= 1
+
+    bench.lane = lane_parameters(lock_shift_ui=6 / 32)
+    moved_again = expected_training(bench.lane)
+    assert circular_distance(moved_again[0], first[0]) >= 5
+    served = await bench.retrain()
+    status = await bench.read(RETRAIN)
+    place, vref_code = await bench.trained()
+    dut._log.info(f"second move: the model trains at {moved_again}, retrained at {(place, vref_code)} "
+                  f"after {served} reads, retrain register {status:#x}")
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK, "the second step did not track"
+    assert circular_distance(place, moved_again[0]) <= 1
+    assert vref_code == first[1]
+
+
+@cocotb.test()
+async def retrain_low_edge_through_position_0(dut):
+    """The eye spans 1 to 12 and moves 3/32 UI early: the low edge's window runs through 31 and 0."""
+    lane = lane_parameters(lock_shift_ui=6 / 32)
+    bench, first, moved, served, status, retrained = await moved_eye(dut, 3 / 32, lane)
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK
+    assert circular_distance(retrained[0], moved[0]) <= 1, f"retrained at {retrained}, the model trains at {moved}"
+
+
+@cocotb.test()
+async def retrain_high_edge_through_position_0(dut):
+    """The eye spans 18 to 30 and moves 3/32 UI late: the high edge's window runs through 31 and 0."""
+    lane = lane_parameters(lock_shift_ui=-12 / 32)
+    bench, first, moved, served, status, retrained = await moved_eye(dut, -3 / 32, lane)
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK
+    assert circular_distance(retrained[0], moved[0]) <= 1, f"retrained at {retrained}, the model trains at {moved}"
+
+
+@cocotb.test()
+async def retrain_of_a_narrow_eye(dut):
+    """An eye of six positions (input stage at 5.3 GHz) moved 3/32 UI early is found by the tracking step."""
+    lane = lane_parameters(input_stage_bw_ghz=5.3)
+    bench, first, moved, served, status, retrained = await moved_eye(dut, 3 / 32, lane)
+    assert circular_distance(moved[0], first[0]) == 3
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK, (
+        f"an edge moved by 3 positions was not found in a six-position eye ({served} reads)")
+    assert circular_distance(retrained[0], moved[0]) <= 1
+
+
+@cocotb.test()
+async def retrain_and_scan_exclude_each_other(dut):
+    """A retrain started during an eye scan is ignored, and a scan started during a retrain fails at once."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 160 * 240)
+    edges = Edges(dut, ("retraining",))
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    trained = await bench.trained()
+
+    # retrain start during the scan
+    await bench.write(SCAN, START_SCAN | CROSS_ONLY)
+    for _ in range(10):
+        await bench.read_burst_b()
+        await bench.cycles(SCAN_SPACING)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(8)
+    assert edges.rises["retraining"] == [], "a retrain started during the scan"
+    served = 10
+    while await bench.read(SCAN) & SCAN_BUSY and served < CROSS_POINTS + 8:
+        await bench.read_burst_b()
+        await bench.cycles(SCAN_SPACING)
+        served += 1
+    status = await bench.read(SCAN)
+    assert status & SCAN_DONE and not status & SCAN_FAIL, f"scan register {status:#x}"
+    assert edges.rises["retraining"] == []
+    assert await bench.trained() == trained
+
+    # scan start during the retrain
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(4)
+    for _ in range(2):
+        await bench.read_burst_b()
+        await bench.cycles(READ_SPACING)
+    await bench.write(SCAN, START_SCAN | CROSS_ONLY)
+    status = await bench.read(SCAN)
+    assert status & SCAN_FAIL and not status & SCAN_BUSY, f"scan register {status:#x} during a retrain"
+    served = await bench.serve_retrain()
+    assert served == TRACKING_BURSTS - 2 and not await bench.read(RETRAIN) & RETRAIN_FELL_BACK
+    assert await bench.trained() == trained and int(dut.cal_fail.value) == 0
+
+
+@cocotb.test()
+async def retrain_burst_timeout(dut):
+    """A read with no burst in the middle of a retrain ends it with cal_fail and a released bus."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 20000)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    trained = await bench.trained()
+    await bench.write(RETRAIN_INTERVAL, 1)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(4)
+    for _ in range(5):
+        await bench.read_burst_b()
+        await bench.cycles(READ_SPACING)
+
+    await FallingEdge(dut.clk_ctrl)
+    dut.rd_expect.value = 1
+    await FallingEdge(dut.clk_ctrl)
+    dut.rd_expect.value = 0
+    await bench.cycles(400)
+    assert int(dut.burst_timeout.value) == 1
+    assert int(dut.cal_fail.value) == 1, "a burst time-out did not end the retrain with cal_fail"
+    assert not await bench.read(RETRAIN) & RETRAINING
+    assert await bench.trained() == trained
+    dut._log.info(f"after the time-out train_done {int(dut.train_done.value)}, cal_fail {int(dut.cal_fail.value)}")
+    await bench.cycles(2 * BLOCK)
+    assert await bench.read(RETRAIN) == 0
+    assert int(dut.gate_en.value) == 0
+
+
+@cocotb.test()
+async def retrain_started_during_a_burst(dut):
+    """A start that lands while a burst is received must not judge that burst as a tracking read."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 20000)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    first = await bench.trained()
+    bench.lane = lane_parameters(lock_shift_ui=3 / 32)
+    moved = expected_training(bench.lane)
+
+    # the start is written while the burst's words arrive
+    reading = cocotb.start_soon(bench.read_burst_b())
+    await bench.cycles(READ_LEAD + 6)
+    assert int(dut.gate_en.value) == 1
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await reading
+    await bench.cycles(READ_SPACING)
+    served = await bench.serve_retrain()
+    status = await bench.read(RETRAIN)
+    place, vref_code = await bench.trained()
+    dut._log.info(f"trained at {first}, the moved model trains at {moved}, retrained at {(place, vref_code)} "
+                  f"after {served} further reads, retrain register {status:#x}")
+    assert served == TRACKING_BURSTS and not status & RETRAIN_FELL_BACK, "the burst in progress was judged"
+    assert circular_distance(place, moved[0]) <= 1
+
+
+@cocotb.test()
+async def retrain_in_manual_mode(dut):
+    """A retrain started with manual mode on must not replace the trained setting with a failing one."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 30000)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    first = await bench.trained()
+    await bench.write(MANUAL, first[1] << 8 | first[0])
+    await bench.write(CONTROL, ODT_EN | MANUAL_MODE)
+    await bench.cycles(64)
+    assert bench.setting() == first
+
+    served = await bench.retrain(control=ODT_EN | MANUAL_MODE)
+    assert served is not None
+    await bench.write(CONTROL, ODT_EN)
+    place, vref_code = await bench.trained()
+    passing = lane_model.passing_places(bench.lane, vref_code, lane_model.lane_schedule.BURST_B_PHASE)
+    dut._log.info(f"trained at {first}, after a retrain in manual mode {(place, vref_code)} after {served} reads, "
+                  f"cal_fail {int(dut.cal_fail.value)}")
+    assert int(dut.cal_fail.value) == 1 or passing[place], (
+        f"the retrain in manual mode left {(place, vref_code)}, which fails, with no cal_fail")
+
+
+@cocotb.test()
+async def reset_in_the_middle_of_a_retrain(dut):
+    """A reset during a retrain clears every retrain flag and the interval, and needs a new calibration."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 10 * BLOCK)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    await bench.write(RETRAIN_INTERVAL, 1)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(4)
+    for _ in range(4):
+        await bench.read_burst_b()
+        await bench.cycles(READ_SPACING)
+    assert await bench.read(RETRAIN) & RETRAINING
+
+    await FallingEdge(dut.clk_ctrl)
+    dut.rst_n.value = 0
+    await bench.cycles(8)
+    dut.rst_n.value = 1
+    await bench.cycles(8)
+    edges = Edges(dut, ("retraining", "retrain_due", "trainer_busy"))
+    assert await bench.read(RETRAIN) == 0 and await bench.read(RETRAIN_INTERVAL) == 0
+    assert int(dut.train_done.value) == 0 and int(dut.cal_fail.value) == 0 and int(dut.gate_en.value) == 0
+    await bench.write(RETRAIN_INTERVAL, 1)
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(2 * BLOCK + 64)
+    assert edges.rises == {"retraining": [], "retrain_due": [], "trainer_busy": []}
+    assert await bench.read(RETRAIN) == 0
+
+
+@cocotb.test()
+async def retrain_loses_lock(dut):
+    """The ring slows beyond the DAC's range while a retrain waits for reads: cal_fail once the loop saturates."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 42 * 8192)
+    assert await bench.calibrate()
+    assert int(dut.train_done.value) == 1
+    await bench.write(CONTROL, START_RETRAINING | ODT_EN)
+    await bench.cycles(8)
+    assert await bench.read(RETRAIN) & RETRAINING
+    bench.ring.curve = shifted(PLAN_RING, 0.75)
+
+    # tracking moves dac_code about 17 a window, so the top is some 30 windows away
+    for window in range(40):
+        await bench.cycles(8192)
+        if int(dut.cal_fail.value):
+            break
+    dut._log.info(f"cal_fail after {window + 1} windows of 8192 cycles, dac_code {int(dut.dac_code.value)}")
+    assert int(dut.fll_lock.value) == 0, "the loop kept lock with the ring out of range"
+    assert int(dut.cal_fail.value) == 1, "lost lock did not end the retrain with cal_fail"
+    assert not await bench.read(RETRAIN) & RETRAINING
+    assert int(dut.gate_en.value) == 0
