@@ -22,6 +22,7 @@ def test_unreadable_results_fail(name):
 def test_failures_and_listed_misses_are_counted_apart(monkeypatch):
     outcomes = {"a": True, "b": False, "c": False}
     reset = {"reset_checks": 65, "reset_unknowns": 0}
+    monkeypatch.setattr(logic_bench, "LISTED_MISSES", {})
     figures, failed, missed = logic_bench.figures_of(outcomes, reset)
     assert (figures["failures"], figures["cases"], figures["listed_misses"]) == (2, 3, 0)
     assert failed == ["b", "c"] and missed == []

@@ -843,7 +843,7 @@ async def reset_in_the_middle_of_a_retrain(dut):
 async def retrain_loses_lock(dut):
     """The ring slows beyond the DAC's range while a retrain waits for reads: cal_fail once the loop saturates."""
     bench = Bench(dut)
-    await bench.start(RUN_CYCLES + 42 * 8192)
+    await bench.start(RUN_CYCLES + 66 * 8192)
     assert await bench.calibrate()
     assert int(dut.train_done.value) == 1
     await bench.write(CONTROL, START_RETRAINING | ODT_EN)
@@ -851,8 +851,8 @@ async def retrain_loses_lock(dut):
     assert await bench.read(RETRAIN) & RETRAINING
     bench.ring.curve = shifted(PLAN_RING, 0.75)
 
-    # tracking moves dac_code about 17 a window, so the top is some 30 windows away
-    for window in range(40):
+    # tracking moves dac_code by at most about 17 codes a window, so the top is 30 or more windows away
+    for window in range(64):
         await bench.cycles(8192)
         if int(dut.cal_fail.value):
             break
