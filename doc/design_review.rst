@@ -443,3 +443,124 @@ not run.
      - a slice that does not start from its supply
      - Not made yet: a start-up path for the reference and cascode loops.
      - Listed as dac_startup in ``signoff/pending``.
+
+Review of the retraining change
+-------------------------------
+
+Periodic retraining adds the retrain_interval register, the retrain due flag and a start bit in
+control. A retrain tracks the two edges of the trained arc in windows of eight positions and goes
+on to the whole training search when a window holds no edge. The change was reviewed against the
+specification and the change alone (its RTL, its cases and its Retraining section of the
+datasheet). Every case below runs in the logic bench, on commit 466e4b3. A case that fails is kept
+as a listed miss with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 36 24
+
+   * - No.
+     - Case
+     - Result
+     - Covered by
+   * - RT1
+     - A retrain started before the first training, with an interval of 1 block.
+     - Pass. The start is ignored, the trainer stays idle and no retrain becomes due.
+     - ``retrain_ignored_before_training``
+   * - RT2
+     - Retrain due and a start after a failed calibration, and retrain due after a retrain
+       ended by a burst time-out.
+     - Pass. Retrain due stays clear, the start is ignored and gate_en stays low.
+     - ``retrain_ignored_after_cal_fail``, ``retrain_burst_timeout``
+   * - RT3
+     - Start calibration and start retraining in the same write, from reset and on a trained
+       slice whose eye has moved 8 positions.
+     - Pass. Calibration runs and trains at the model's setting, and no retrain starts.
+     - ``calibration_and_retrain_in_one_write``
+   * - RT4
+     - The interval rewritten during the count: 6 blocks shortened to 3 after 2 blocks, then 0,
+       then 2, then 40 while retrain due is set.
+     - Fail. The shortened interval, the write of 0 and an interval already passed behave as the
+       datasheet states. Writing 40 clears retrain due, although the datasheet keeps it set until
+       a retrain starts or 0 is written, because the flag is a compare of the count with the
+       interval and is not held.
+     - ``retrain_interval_rewritten_during_the_count`` (listed miss)
+   * - RT5
+     - The count at its top with an interval of 65535 blocks (76.7 ms). The block count is set
+       to 65533 after training, because the full interval is too long to simulate.
+     - Pass. Retrain due rises and holds for 4 more blocks, and the count stops at 65535.
+     - ``retrain_due_at_the_top_of_the_count``
+   * - RT6
+     - Edges through position 0: an eye on positions 1 to 12 moved 3 early (low window 29 to 4),
+       and an eye on 18 to 30 moved 3 late (high window 27 to 2).
+     - Pass. Both are tracked in 16 bursts to the model's setting, (3, 33) and (27, 32).
+     - ``retrain_low_edge_through_position_0``, ``retrain_high_edge_through_position_0``
+   * - RT7
+     - Two moves of 3 positions in turn, so that the second step starts from edges that the
+       first step found.
+     - Pass. The trained position goes from 12 to 9 to 6, 16 bursts each, with the Vref code
+       kept.
+     - ``retrain_follows_two_moves``
+   * - RT8
+     - An eye narrower than the windows: 6 positions wide (the model's input stage at 5.3 GHz),
+       trained at 11 and moved 3 early.
+     - Fail. The low window (positions 5 to 12) ends on a failing position, so the retrain falls
+       back and takes 136 bursts, with the right setting (8, 32). A move of d positions is found
+       only in an eye of 4 + d positions or more, so the datasheet's move of 3 needs 7 positions
+       (0.22 UI).
+     - ``retrain_of_a_narrow_eye`` (listed miss)
+   * - RT9
+     - An eye moved by more than 3 positions.
+     - Pass. A move of 4 or more leaves the window all failing or all passing, so the step falls
+       back. An edge that a window does find is an edge of the one eye in the UI, so tracking
+       cannot settle on a wrong point.
+     - ``retrain_falls_back_after_a_large_move`` (8 positions)
+   * - RT10
+     - A retrain started during an eye scan, and a scan started during a retrain.
+     - Pass. The retrain start is ignored and the scan completes with the trained setting kept.
+       The scan fails at once and the retrain completes in its 16 bursts.
+     - ``retrain_and_scan_exclude_each_other``
+   * - RT11
+     - A read with no burst after 5 of the 16 tracking reads.
+     - Pass. The retrain ends with burst_timeout and cal_fail, gate_en is low and the trained
+       register is unchanged. Note that train_done stays set beside cal_fail, a pair that a
+       failed calibration never shows, and the datasheet does not state the pins after a failed
+       retrain.
+     - ``retrain_burst_timeout``
+   * - RT12
+     - A retrain started while a burst is received, with the eye moved 3 early.
+     - Fail. The burst in progress is judged as the first read of the low window although it was
+       read at the old trained position, so the window passes throughout and the retrain falls
+       back (135 further reads). The datasheet requires an idle bus, but the start is neither
+       deferred nor ignored.
+     - ``retrain_started_during_a_burst`` (listed miss)
+   * - RT13
+     - An ordinary read issued during a retrain.
+     - Not exercised. The logic cannot tell it from a training read, and the datasheet forbids
+       it. A failing burst inside a window's passing run would move the found edge by up to 3
+       positions with no fall-back.
+     - None.
+   * - RT14
+     - A retrain started with manual mode on, at the trained setting.
+     - Fail. Every read is taken at the manual setting, so the low window passes throughout,
+       the retrain falls back, and the whole search trains at (0, 31) with no cal_fail. That
+       setting fails once manual mode is cleared.
+       The datasheet requires bit 5 clear, but the start is not ignored as it is during a scan.
+     - ``retrain_in_manual_mode`` (listed miss)
+   * - RT15
+     - Reset after 4 of the 16 tracking reads.
+     - Pass. The retrain register, the interval, train_done, cal_fail and gate_en all clear, and
+       a later start with an interval of 1 block is ignored.
+     - ``reset_in_the_middle_of_a_retrain``
+   * - RT16
+     - The FLL losing lock during a retrain: the ring slowed to 0.75 of the plan's curve while
+       the retrain waits for reads.
+     - Pass. Tracking walks dac_code up by 17 codes or fewer per window of 8192 cycles and
+       saturates after 44 windows (0.41 ms) in the bench run, which ends the retrain with
+       cal_fail, fll_lock low and gate_en low. With reads at the training rate the loop gets no
+       idle window, so only the training_timeout bounds a retrain on a ring that has drifted
+       away.
+     - ``retrain_loses_lock``
+   * - RT17
+     - A retrain that gets no training reads.
+     - Pass. The training_timeout, counted from the start of the retrain, ends it with cal_fail.
+     - ``retrain_without_reads_times_out``
