@@ -26,14 +26,8 @@ CLOCKS = ROOT / "bench" / "fll_tb" / "bench_clocks.sv"
 
 # cases that fail on the present design, kept in with their reason
 LISTED_MISSES = {
-    "retrain_interval_rewritten_during_the_count":
-        "retrain due is a compare of the count with the interval, so a longer interval clears it before any retrain",
     "retrain_of_a_narrow_eye":
         "the edge windows need an eye of 7 positions or more to find a move of 3, so this eye falls back to the whole search",
-    "retrain_started_during_a_burst":
-        "a start during a burst judges that burst as the low window's first read, so the step falls back",
-    "retrain_in_manual_mode":
-        "a start in manual mode is taken, and the whole search on the manual setting trains at (0, 31) with no cal_fail",
 }
 
 

@@ -536,8 +536,9 @@ off, and writing 0 clears it.
 The controller starts a retrain with bit 6 of control while the bus is idle, and then issues
 training reads as in training while retrain running (bit 1 of retrain) is set. Every burst in
 that time is judged as a training burst, so no other read may be issued until the bit clears.
-The start is taken only after a completed training with no eye scan running, and is ignored
-otherwise. train_done stays set throughout.
+The start is taken only after a completed training, with no eye scan running and manual mode
+off, and is ignored otherwise. A start written while a burst is received waits for the end of
+that burst, so that burst is never judged as a tracking read. train_done stays set throughout.
 
 A retrain is a tracking step on the two edges of the trained arc, at the trained Vref code. The
 trainer keeps the first and last passing positions of its final phase pass. It reads the eight
@@ -545,7 +546,8 @@ positions from the first passing position minus 4 to plus 3, then the eight from
 position minus 3 to plus 4, modulo 32, one training burst each. The new first position is the
 start of the passing run that ends the first window, and the new last position is the end of the
 run that starts the second. An edge that has moved by up to 3 positions (0.094 UI) either way is
-found. The trained position becomes the middle of the two edges, the lower of two middles as in
+found when the eye is 7 positions or more wide; in a narrower eye both edges can fall in one
+window, which then holds no edge of its own, and the retrain falls back to the whole search. The trained position becomes the middle of the two edges, the lower of two middles as in
 training, and is applied between bursts. The Vref code is kept, because the ladder is a fraction
 of vdd. A step takes 16 bursts.
 

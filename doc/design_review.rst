@@ -483,7 +483,7 @@ as a listed miss with its reason.
        datasheet states. Writing 40 clears retrain due, although the datasheet keeps it set until
        a retrain starts or 0 is written, because the flag is a compare of the count with the
        interval and is not held.
-     - ``retrain_interval_rewritten_during_the_count`` (listed miss)
+     - ``retrain_interval_rewritten_during_the_count``
    * - RT5
      - The count at its top with an interval of 65535 blocks (76.7 ms). The block count is set
        to 65533 after training, because the full interval is too long to simulate.
@@ -532,7 +532,7 @@ as a listed miss with its reason.
        read at the old trained position, so the window passes throughout and the retrain falls
        back (135 further reads). The datasheet requires an idle bus, but the start is neither
        deferred nor ignored.
-     - ``retrain_started_during_a_burst`` (listed miss)
+     - ``retrain_started_during_a_burst``
    * - RT13
      - An ordinary read issued during a retrain.
      - Not exercised. The logic cannot tell it from a training read, and the datasheet forbids
@@ -545,7 +545,7 @@ as a listed miss with its reason.
        the retrain falls back, and the whole search trains at (0, 31) with no cal_fail. That
        setting fails once manual mode is cleared.
        The datasheet requires bit 5 clear, but the start is not ignored as it is during a scan.
-     - ``retrain_in_manual_mode`` (listed miss)
+     - ``retrain_in_manual_mode``
    * - RT15
      - Reset after 4 of the 16 tracking reads.
      - Pass. The retrain register, the interval, train_done, cal_fail and gate_en all clear, and
@@ -564,3 +564,11 @@ as a listed miss with its reason.
      - A retrain that gets no training reads.
      - Pass. The training_timeout, counted from the start of the retrain, ends it with cal_fail.
      - ``retrain_without_reads_times_out``
+
+RT4, RT12 and RT14 were mended in the logic after the review. Retrain due is now held until a
+retrain starts, the interval is written 0 or calibration leaves the trained state; a start written
+during a burst waits until the bus has been idle for three cycles, after the checker has judged
+that burst; and a start in manual mode is ignored, as during an eye scan. Their cases pass in the
+logic bench. RT8 is a limit of the tracking step, which the datasheet now states: a move of 3
+positions is found in an eye of 7 positions or more, and a narrower eye falls back to the whole
+search. Its case stays in as a listed miss.

@@ -49,15 +49,39 @@ module burst_seq (
   logic [9:0]  training_cycles;
   logic [15:0] training_blocks;
   logic        lock_expired, training_expired;
+  logic        retrain_waiting;
 
   // the training timer counts blocks of 1024 cycles, the time-out's unit, apart from the cycles
   // within a block, because one 26-bit increment missed the clk cycle at the slow corner
   assign lock_expired = lock_timer >= {lock_timeout, 4'd0};
   assign training_expired = training_blocks >= training_timeout;
 
-  // once trained, the same timer counts the retraining interval
+  // once trained, the same timer counts the retraining interval; the flag holds until a retrain
+  // starts, the interval is written 0 or calibration leaves the trained state
+  logic due_held;
+
   assign retrain_due = cal_state == CAL_DONE && retrain_interval != '0
-                       && training_blocks >= retrain_interval;
+                       && (training_blocks >= retrain_interval || due_held);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      due_held <= 1'b0;
+    else
+      due_held <= retrain_due;
+  end
+
+  // a waiting retrain starts once the bus has been idle for a few cycles, after the checker has
+  // judged the last burst
+  logic [1:0] idle_cycles;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      idle_cycles <= '0;
+    else if (!between_bursts)
+      idle_cycles <= '0;
+    else if (idle_cycles != 2'd3)
+      idle_cycles <= idle_cycles + 2'd1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -70,6 +94,7 @@ module burst_seq (
       training_blocks <= '0;
       train_done <= 1'b0;
       cal_fail <= 1'b0;
+      retrain_waiting <= 1'b0;
     end else begin
       fll_start <= 1'b0;
       trainer_start <= 1'b0;
@@ -81,6 +106,7 @@ module burst_seq (
         lock_timer <= '0;
         train_done <= 1'b0;
         cal_fail <= 1'b0;
+        retrain_waiting <= 1'b0;
       end else begin
         case (cal_state)
           CAL_LOCK: begin
@@ -123,11 +149,16 @@ module burst_seq (
               training_blocks <= training_blocks + 16'd1;
             if (fll_fail) begin
               cal_state <= CAL_FAIL;
-            end else if (start_retraining) begin
+            end else if ((start_retraining || retrain_waiting) && idle_cycles == 2'd3) begin
               cal_state <= CAL_RETRAIN_START;
+              retrain_waiting <= 1'b0;
               trainer_track <= 1'b1;
               training_cycles <= '0;
               training_blocks <= '0;
+            end else if (start_retraining) begin
+              // a start during a burst waits for its end, so that burst is never judged as a
+              // tracking read
+              retrain_waiting <= 1'b1;
             end
           end
 

@@ -142,7 +142,7 @@ module macgate_ctrl (
   burst_seq sequencer (
     .clk(clk_ctrl), .rst_n(ctrl_rst_n),
     .start_calibration(start_calibration), .start_training(start_training),
-    .start_retraining(start_retraining && !scan_busy),
+    .start_retraining(start_retraining && !scan_busy && !manual),
     .rd_expect(rd_expect), .fll_lock(fll_lock), .fll_fail(fll_fail),
     .word_valid(read_valid), .word_first(fifo_first), .word_last(fifo_last),
     .trainer_busy(trainer_busy), .trainer_done(trainer_done), .trainer_fail(trainer_fail),
