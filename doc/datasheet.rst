@@ -1126,7 +1126,8 @@ Plots
    Calibration of the real logic on the tt model in the lane bench: the ring's frequency (mean
    over 256 clk_ctrl cycles) and dac_code under the FLL, then the phase position and Vref code of
    every training read. Model with the real logic, drawn by ``make training_trace`` from the
-   record of the lane bench's run named in the results table.
+   record of a hand run of the lane bench at tt on commit 9fe0b16
+   (``signoff sim signoff/macgate.toml lane --corner tt``).
 
 Open rows
 ---------
