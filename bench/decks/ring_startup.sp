@@ -24,6 +24,10 @@ ring_startup: dac and gated ring from a supply ramp, frequency at the lock code 
 .param tramp=100n
 .param railic={held*(0.45+0.1*(rfactor-1))}
 
+* largest step of the ramp run, 3 ps, and 2 ps on fast devices (see the control block)
+.param tmaxstep={rfactor < 0.9 ? 2e-12 : 3e-12}
+.csparam tmaxstep={tmaxstep}
+
 * the bench's supply, and code bits that follow it as the logic's outputs would
 Vsupply vdd 0 pwl(0 {held*vdd} {tramp} {vdd})
 Eb0 bit0 0 vdd 0 {b0}
@@ -74,17 +78,18 @@ Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 
 .control
 * ramp run: vdd ramps for tramp, stays at the corner's vdd for tsettle, then eight ring periods
-* are measured. the largest step is 3 ps for the whole run. these bsim-cmg devices give ngspice no
-* truncation-error estimate that shortens the step (every step of the ramp is the largest step),
-* so the step is the run's accuracy: 3 ps puts the ring deck's frequency 0.08% from its 1 ps value,
-* while 5 to 20 ps stopped the run with no convergence once the rings' level shifters began to flip
-* (at 130 ns at tt). reltol and abstol are ngspice's defaults
+* are measured. these bsim-cmg devices give ngspice no truncation-error estimate that shortens the
+* step (every step of the ramp is the largest step), so the largest step is the run's accuracy: 3 ps
+* puts the ring's frequency about 0.05% below its 1 ps value at tt, while 5 to 20 ps stopped the run
+* with no convergence once the rings' level shifters began to flip (130 ns at tt). at ff, 3 ps stopped
+* a run at 268 ns with every loop settled, as faster devices need shorter steps in the lane too, so
+* ff takes 2 ps (tmaxstep above). reltol and abstol are ngspice's defaults
 let tramp = 100e-9
 let tsettle = 200e-9
 let tend = tramp + tsettle
 let tstop = tend + 3e-9
 save vdd rail replica trim ph0 half xd.master xd.vgp xd.vcas xd.vcasref xd.na xd.nb xd.vo xd.vbn xd.st xd.cpo xd.sub xd.subc
-tran 1p $&tstop 0 3p uic
+tran 1p $&tstop 0 $&tmaxstep uic
 rusage elapsed
 meas tran ta when v(ph0)=v(half) rise=1 td=$&tend
 meas tran tb when v(ph0)=v(half) rise=9 td=$&tend
