@@ -84,6 +84,7 @@ Xtrim_load 0 vdd tlp tln 0 vdd 0 vdd trim vdd 0 ring_stage
 * with no convergence once the rings' level shifters began to flip (130 ns at tt). at ff, 3 ps stopped
 * a run at 268 ns with every loop settled, as faster devices need shorter steps in the lane too, so
 * ff takes 2 ps (tmaxstep above). reltol and abstol are ngspice's defaults
+* tramp here and in the .param line above are the same ramp
 let tramp = 100e-9
 let tsettle = 200e-9
 let tend = tramp + tsettle
