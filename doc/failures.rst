@@ -491,6 +491,20 @@ of commit fc25635 with the changes below applied in turn.
    failed at ff in a clean-clone run of commit 6fd4c9a. Fix: KLU is kept and the degenerated
    stage's two tail nodes start near their idle levels (a nodeset), with which copies of the
    deck's first 20 ps converge at tt, ss and ff.
+#. **Retraining, found by the review of the change** (logic bench, commit 466e4b3). Writing a
+   longer retrain_interval while retrain due was set cleared the flag, because the flag was a
+   compare of the count with the interval. A retrain started during a burst judged that burst,
+   read at the old position, as the first tracking read, and fell back to the whole search. A
+   retrain started in manual mode read every burst at the manual setting and trained at (0, 31)
+   with no cal_fail. Fix: the flag is held until a retrain starts, 0 is written or calibration
+   leaves the trained state; a start during a burst waits until the bus has been idle for three
+   cycles, after the checker has judged the burst; a start in manual mode is ignored. A first
+   version of the wait, on the burst state alone, still let the checker's result of that burst
+   reach the trainer after the step had begun.
+#. **Edge deck at slow devices and 0 C** (``make crossed``, crossing A, commit ea9dea5). The
+   operating point was not found under KLU, nor in a copy without it, after dynamic and true gmin
+   and source stepping; the first singular nodes lie in the Vref ladder's inverter, the edge
+   detector and the gated ring's busy node. Not fixed; listed under crossed_corners.
 
 Training and eye scan
 ---------------------
