@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift crossed startup plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift crossed plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -80,21 +80,6 @@ drift:
 	done; \
 	grep -H "_shift_ui = \|drift_max_ui = " build/drift/*.log; \
 	if [ -n "$$failed" ]; then echo "drift failed at:$$failed"; exit 1; fi
-
-# the DAC and gated ring from a 100 ns supply ramp at each corner, and at tt on the four mismatch
-# seeds (bench/ring_startup.py); 24 to 28 CPU minutes a run, so CI never runs it. Results in
-# doc/ring_startup.rst; every corner's log is copied to build/startup as drift does
-STARTUP_CORNERS ?= tt ss ff
-
-startup:
-	mkdir -p build/startup
-	rm -f build/startup/*.log
-	failed=""; for corner in $(STARTUP_CORNERS); do \
-	  signoff sim bench/startup.toml startup --corner $$corner || failed="$$failed $$corner"; \
-	  cp build/signoff/macgate.sim.startup/spec/startup/$$corner/command.log build/startup/$$corner.log || failed="$$failed $$corner"; \
-	done; \
-	grep -H "ring_startup_ghz = \|ring_startup_ref_ghz = \|ring_startup_error_pct = " build/startup/*.log; \
-	if [ -n "$$failed" ]; then echo "startup failed at:$$failed"; exit 1; fi
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

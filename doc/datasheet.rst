@@ -491,14 +491,9 @@ Power-up
 
 vdd and vddq must be up and clk_ctrl running before rst_n is released. After reset odt_en is
 high, the receive logic on clk_rx is held in reset and gate_en is low. The ring runs free at the
-DAC's reset code (512) until the FLL is started. Every bench of sign-off starts the DAC and ring
-running, with their rails at a measured or estimated level held as an initial condition. The
-start-up deck ``ring_startup`` ramps vdd from 0 in 100 ns with every node at 0 V. It runs with
-``make startup``, outside CI because it takes 26 to 39 CPU minutes a corner. It reads the ring
-frequency at the lock code 200 ns after the ramp, against the operating-point start at the same
-code: 0.09% off at tt and ff, and 0.27% off at ss, schematic (``doc/ring_startup.rst``). A
-comparator of the reference's diode against its resistor holds a start-up path on the reference
-and cascode loops until the reference carries about 90% of its current.
+DAC's reset code (512) until the FLL is started. Note that no bench yet starts the DAC and ring
+from a supply ramp. Every bench starts them running, with their rails at a measured or estimated
+level held as an initial condition.
 
 FLL lock
 ~~~~~~~~
@@ -1207,8 +1202,7 @@ stands in for them.
 * The 16 Gb/s lane (stretch row prbs7_errors_16g).
 * The training bench's eye scan on the corner's deck figures. It runs the real logic on the
   model's corner-like values; the lane bench's own calibration takes the corner's deck figures.
-* Start-up of the DAC and ring from a supply ramp as a row of sign-off. The deck runs outside CI
-  (``make startup``), and only at the three corners and four seeds of ``doc/ring_startup.rst``.
+* Start-up of the DAC and ring from a supply ramp.
 * Tracking rails against the drift of the trained point (*Sampling drift after training*).
   Retraining is built, but no bench has retrained the transistor lane at a moved condition.
 * Two of the four planted faults, both in circuits. The faults in the logic and in the flow's

@@ -441,13 +441,8 @@ not run.
      - With vdd ramped from 0 in 500 ps the ring rail fell to 0.22 V and the ring stopped; at ss
        and 0 C the ring deck's operating points needed source stepping.
      - a slice that does not start from its supply
-     - A comparator of na against nb (1 against 4 fins, about 50 mV) holds a start-up path
-       until the reference carries about 90% of its current: a pmos charges the reference
-       loop's capacitor and the cascode gate sits on a diode at the replica bias's density. The
-       loops had started before, but their 2 uA amplifiers slewed for hundreds of ns.
-     - ``ring_startup`` deck (vdd from 0 in 100 ns, every node from 0 V, frequency at the lock
-       code 200 ns later against the operating-point start): 0.09% at tt and ff, 0.27% at ss.
-       ``make startup``, outside CI at 26 to 39 CPU minutes a corner (``doc/ring_startup.rst``).
+     - Not made yet: a start-up path for the reference and cascode loops.
+     - Listed as dac_startup in ``signoff/pending``.
 
 Review of the retraining change
 -------------------------------

@@ -295,50 +295,8 @@ Lane
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.
 #. **DAC does not start on a supply ramp.** With vdd ramped from 0 in 500 ps the ring rail fell
-   to 0.22 V and the ring stopped. The ramp deck ``ring_startup`` (vdd from 0 in 100 ns, every
-   node from 0 V, ``make startup``, ``doc/ring_startup.rst``) showed the cause: the loops do start,
-   but their amplifiers' tails of about 2 uA slew the reference loop's 2 pF at 0.85 mV/ns and the
-   cascode loop's 1 pF at 1.5 mV/ns, while the ramp drags the cascode gate up with vdd, and the
-   old start-up let go once na passed 0.35 V, with a twentieth of the loop's current. At tt, 80 ns
-   after the ramp, the loop's output stood at 0.08 V of its 0.47 V and the rail at 0.29 V of its
-   0.43 V, with another 460 ns or so of slewing ahead (run stopped at 188 ns by its 20 ps step).
-   The deck itself (3 ps step) on main's circuit read the rail at 0.33 V and the loop's output at
-   0.17 V 200 ns after the ramp. The ring, below 2.7 GHz, did not make eight periods in the
-   deck's window, so the deck printed no figure.
-   Attempts, all outside signoff, on main's netlist with ``ring_dac`` replaced:
-
-   * An inverter on nb (switching near 0.3 V, about 60% of the loop's current) that charged the
-     loop's capacitor through a pmos and tied the cascode gate to the replica cascode bias. The tie
-     did not hold against the ramp: the replica bias can sink only its 3 uA, and the cascode gate
-     was still 0.2 V high at the end of the ramp. Runs stopped at 130 ns with 5, 10 and 20 ps steps
-     (see the deck's step below), with the loop still slewing.
-   * The same with a 2-fin tie and a second 3 uA sink, 3 ps steps: 0.36% at tt, 0.12% at ff, but
-     4.61% at ss 200 ns after the ramp, the rail 15 mV low and still moving 39 mV in 100 ns. At ss
-     the inverter let go at 58% of the current, and the amplifier then slewed at 0.45 mV/ns.
-
-   Fix (commit e4fb8f7): a comparator of na against nb, its pair 1 against 4 fins, reads high
-   while the reference carries less than about 90% of its current (na - nb above about 50 mV).
-   While it does, a pmos charges the loop's capacitor at about 10 mV/ns, and the cascode gate sits
-   on a diode at the replica bias's density with an 18 uA sink. Three inverters give clean gate
-   levels. That took three more attempts, each checked on the reference run's operating point:
-
-   * The comparator's low output, 0.2 V, on the sink's switch pulled vcas 27 mV low at tt.
-   * After one inverter, whose high output sat 37 mV below vdd at ss, the preset diode lifted
-     vcas by 4 mV.
-   * After a third inverter the lift was 1.3 mV; 60 nm switches leave 0.45 mV.
-
-   Results 200 ns after the ramp, against the operating-point start at the same code: 0.09% at tt,
-   0.27% at ss (its loops still settling in their linear range, the rail 0.66 mV low) and 0.09%
-   at ff. On the four mismatch seeds at tt: 0.054, 0.098 and 0.0005%, and seed 14 settled at
-   3.341 GHz, but its reference run found no operating point.
-
-   The operating point and the ring deck's 3.5 GHz code at tt are unchanged (430.805 against
-   430.797, rail within 0.001 mV). The deck's own step sets its cost, 26 to 28 CPU minutes a
-   corner and 39 at ff. The BSIM-CMG devices give ngspice no truncation estimate that shortens
-   the step, so every step is the largest step, and 5 ps or more stopped the run once the rings'
-   level shifters began to flip. A 3 ps run at ff also stopped, at 268 ns, after every loop had
-   settled, so ff takes 2 ps. For these reasons the deck runs outside CI and no project row is
-   kept.
+   to 0.22 V and the ring stopped. Not fixed: the lane starts from its operating point, and the
+   start-up circuit is listed in ``signoff/pending``.
 
 #. **Burst B with 67 errors at tt and 66 at ss** (run of commit 6cc26e3). The slicer input is
    clean, about 400 mV either side, but folded on the recovered sampling instants its transitions

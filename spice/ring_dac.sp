@@ -243,39 +243,6 @@ Nkick vgp st vss vss nmos_lvt l=20n nfin=1 $ only conducts before the loop has c
 Nkickc vcasref st vss vss nmos_lvt l=20n nfin=1 $ opens the replica cascodes
 Cw_st st vss {wirecap*cfactor}
 
-* start-up of the two slow loop nodes. the ota tails of about 2 ua slew co and cvcas at 0.5 to 2
-* mv/ns, so from a supply ramp the loops took hundreds of ns to reach their operating point, and na
-* passes 0.35 v with a twentieth of the loop's current. a comparator of na against nb, with a pair of
-* 1 against 4 fins, reads high while na - nb exceeds about 50 mv, that is while the reference
-* carries less than about 90% of its current. while it does, a pmos charges co and the unit cascode
-* gate sits on a diode of the replica cascode bias's density; both release once the loop has current
-Ncpt cpt vbn vss vss nmos_lvt l=20n nfin=2 $ comparator tail, 2 ua like the loop ota's
-Ncpa1 cpd na cpt vss nmos_lvt l=60n nfin=1 $ na side, one fin
-Ncpa2 cpd na cpt vss nmos_lvt l=60n nfin=1 $ second instance halves the offset spread
-Ncpb1 cpo nb cpt vss nmos_lvt l=60n nfin=4 $ nb side, four times na's fins: about 50 mv of built-in offset, 4 sigma of the pair's mismatch
-Ncpb2 cpo nb cpt vss nmos_lvt l=60n nfin=4 $ second instance halves the offset spread
-Ncpl1 cpd cpd vdd vdd pmos_lvt l=60n nfin=1 $ mirror load
-Ncpl2 cpo cpd vdd vdd pmos_lvt l=60n nfin=1 $ mirror load, cpo high while na's side carries more
-Nsup2 sub cpo vdd vdd pmos_lvt l=20n nfin=1 $ inverter, sub low while starting
-Nsdn2 sub cpo vss vss nmos_lvt l=20n nfin=1 $ inverter
-Nsup3 sun sub vdd vdd pmos_lvt l=20n nfin=1 $ second inverter: cpo sits near 0.2 v at the operating point, too high for an nmos switch
-Nsdn3 sun sub vss vss nmos_lvt l=20n nfin=1 $ second inverter
-Nsup4 subc sun vdd vdd pmos_lvt l=20n nfin=1 $ third inverter: sub sits 37 mv below vdd at ss, where it let the preset diode lift vcas by 4 mv
-Nsdn4 subc sun vss vss nmos_lvt l=20n nfin=1 $ third inverter
-Nboost vo subc vdd vdd pmos_lvt l=40n nfin=1 $ charges co at about 10 mv/ns, slow enough that co passes its level by a few mv only
-Npsw pdx subc vdd vdd pmos_lvt l=60n nfin=8 $ switch of the preset diode, wide so it drops a few mv, long so its leakage at ss does not lift vcas
-Npd vcas vcas pdx vdd pmos_lvt l=60n nfin=24 $ preset diode at nvc's density for the sink below
-Npsn vcas sun psx vss nmos_lvt l=60n nfin=2 $ switch of the preset sink, long for low leakage
-Npsk psx vbn vss vss nmos_lvt l=20n nfin=18 $ about 18 ua, more than the ramp pulls through cvcas and the cascode gates
-Cw_cpt cpt vss {wirecap*cfactor}
-Cw_cpd cpd vss {wirecap*cfactor}
-Cw_cpo cpo vss {wirecap*cfactor}
-Cw_sub sub vss {wirecap*cfactor}
-Cw_sun sun vss {wirecap*cfactor}
-Cw_subc subc vss {wirecap*cfactor}
-Cw_pdx pdx vss {wirecap*cfactor}
-Cw_psx psx vss {wirecap*cfactor}
-
 * bias for ota tails and the replica cascodes
 * a resistor feeds this diode rather than a copy of the reference, because a tail current taken from the reference loop gives it a second, high-current operating point
 Rbias vdd vbn {55k*rfactor}
