@@ -295,8 +295,18 @@ Lane
    clock_trim's loads, transistors with drain, source and body on one node. Fix: those loads
    keep a real drain connection.
 #. **DAC does not start on a supply ramp.** With vdd ramped from 0 in 500 ps the ring rail fell
-   to 0.22 V and the ring stopped. Not fixed: the lane starts from its operating point, and the
-   start-up circuit is listed in ``signoff/pending``.
+   to 0.22 V and the ring stopped. A deck that ramps vdd from 0 in 100 ns (``ring_startup``,
+   commit e4fb8f7) showed why on the unchanged circuit: the loops start, but their amplifiers'
+   2 uA tails slew the 2 pF and 1 pF loop capacitors at 1 to 2 mV/ns, and the old start-up lets
+   go once the reference carries a twentieth of its current, so 200 ns after the ramp the rail
+   was still at 0.33 V. Attempt: a comparator of na against nb (1 against 4 fins) held a pmos
+   charging the reference loop's capacitor and a preset of the cascode gate until the reference
+   carried about 90% of its current; the ring then ran within 0.09% (tt, ff) and 0.27% (ss) of
+   its operating-point start 200 ns after the ramp (hand runs, commits e4fb8f7 and 9d7eb31). In
+   the clean-clone run of commit ed46165 the same circuit left the transient operating points of
+   the held-rail decks unsolved (gating and clock-path decks at tt, DAC rails and edge decks at
+   ss, ring deck at ff and at ss 0 C), so it was taken out again (commit b4163c5). Not fixed;
+   listed as dac_startup in ``signoff/pending``.
 
 #. **Burst B with 67 errors at tt and 66 at ss** (run of commit 6cc26e3). The slicer input is
    clean, about 400 mV either side, but folded on the recovered sampling instants its transitions
