@@ -130,12 +130,13 @@ lives in signoff's folder (or `build/flow` by hand) and nothing of it is committ
 stops at its final report, so no GDS is written. The flow's `make lvs` fails as installed and
 is not run, so the routed logic has no LVS and no DRC beyond the router's own.
 
-| Figure (flow bench, clean-clone run of a35f919) | slow | fast |
+| Figure (flow bench, clean-clone run of b4163c5, with the retraining logic) | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.014 | 0.309 |
-| worst hold slack (ns) | 0.052 | 0.022 |
+| worst setup slack (ns) | 0.045 | 0.309 |
+| worst hold slack (ns) | 0.052 | 0.021 |
 
-That run routed with no violation, in about 11 minutes on two cores. The two-corner session
+That run routed with no violation, in about 11 minutes on two cores. The one-corner OpenSTA check
+below was made on the run of a35f919, before the retraining logic. The two-corner session
 warns that the XOR, XNOR and half-adder arcs of the fast libraries are not found in the slow ones
 (STA-1111); a one-corner OpenSTA run of the routed netlist and its SPEF with the slow libraries
 alone gave the same 13.6 ps of setup and 52.2 ps of hold slack, and one with the fast libraries
@@ -157,23 +158,27 @@ The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditi
 operation of the slice, and a results table that `bench/datasheet_table.py` writes from a
 sign-off run (`make datasheet RUN="..."` after `make signoff`).
 
-The last clean-clone run, of commit 871ffd5 (`.ci/run`, empty HOME, 49 minutes on 8 cores),
-ended SIGNOFF OPEN with every row printed and every unmet one in `signoff/pending`. Its figures
-are those of the run of a35f919 to the last digit, which the tables below name. Its lane bench, schematic, burst B of 127 PRBS7 bits, with the model
-at the lane's codes (model estimates from the lane bench's own block decks):
+The last clean-clone run, of commit b4163c5 (`.ci/run`, empty HOME, 54 minutes on 8 cores),
+ended SIGNOFF OPEN with every row printed and every unmet one in `signoff/pending`. Its lane bench,
+schematic, burst B of 127 PRBS7 bits at the codes that the real logic found on each corner's
+model (at ss, where the logic ends in cal_fail, at the clock-path deck's codes), with the model
+at the lane's codes:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors (bits read) | 0 (127) | 43 (124) | 0 (127) |
-| first good bit | 0 | 109 | 0 |
-| phase error, worst sampler (UI) | -0.037 | 0.127 | 0.053 |
-| eye width, all samplers (UI) | 0.72 | 0.09 | 0.68 |
-| energy per bit, termination apart (pJ) | 0.128 | 0.117 | 0.156 |
-| eye width at the decision instants, model and transistors (UI) | 0.721, 0.723 | 0.027, 0.093 | 0.701, 0.681 |
-| eye_width_error_pct, margin_error_pct | 0.33, 5.9 | 26.6, 205 | 2.9, 21.2 |
-| DAC code, Vref code, trim, phase_sel | 431, 35, 7, 0 | 815, 37, 15, 1 | 210, 37, 7, 0 |
+| bit errors (bits read) | 0 (127) | 42 (124) | 0 (127) |
+| first good bit | 1 | 109 | 1 |
+| phase error at the decision instants, worst sampler (UI) | -0.070 | 0.106 | -0.069 |
+| eye width, all samplers (UI) | 0.769 | 0.101 | 0.770 |
+| energy per bit, termination apart (pJ) | 0.128 | 0.116 | 0.155 |
+| eye width at the decision instants, model and transistors (UI) | 0.795, 0.769 | 0.013, 0.101 | 0.747, 0.770 |
+| eye_width_error_pct, margin_error_pct | 3.4, 11.6 | 86.8, 97.6 | 3.1, 9.6 |
+| codes: dac_code (mean of the dither), Vref code, trim, phase_sel | 430.9, 33, 4, 0 | 815 static, 37, 13, 1 | 209.8, 35, 4, 0 |
+| model latency set from the clock-path deck (ps) | +5.4 | -43.2 | +4.7 |
+| first correction: bit of burst B, interval (UI); shortest clock pulse (UI) | 4, 1.52; 1.77 | 5, 0.84; 1.51 | 4, 1.50; 1.61 |
 
-Its blocks bench, schematic, with the model's rows from the same bench's decks:
+Its blocks bench, schematic, with the model's rows from the same bench's decks and its own
+clock-path deck:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -181,21 +186,28 @@ Its blocks bench, schematic, with the model's rows from the same bench's decks:
 | gating deck: shortest clock pulse (UI) | 1.593 | 1.502 | 1.679 |
 | two-edge deck: far-window choices of 27 | 1 | 4 | 0 |
 | edge deck: missed pulses of 100, shortest PRBS7 bit at the slicer (UI) | 0, 0.840 | 0, 0.709 | 0, 0.831 |
+| edge path jitter from the edge_path_noise deck (ps rms) | 0.386 | 0.498 | 0.374 |
 | input stage: DC gain (V/V), peaking (dB) | 23.7, 2.61 | 16.4, 2.90 | 27.4, 1.91 |
-| model: timing margin at 1e-12 (UI), sampling error after 64 equal bits (UI) | 0.317, 0.167 | none | 0.281, 0.176 |
+| model: timing margin at 1e-12 (UI), sampling error after 64 equal bits (UI) | 0.322, 0.155 | none | 0.274, 0.176 |
 | ring supply sensitivity (ppm/mV) | 79 | 412 | 41 |
 
 The frequency loop, the real logic on the model's ring from each corner's ring deck, locked
 within 3.4 to 12.8 us and 2.5 to 26.6 ppm at every corner at 0 and 105 C; the logic bench read 0
-failures in 12 cases and 0 unknowns after reset; the flow routed with no violation and
-0.0136 ns of setup slack at the slow corner (0.0218 ns of hold at the fast one).
+failures in 34 cases, one listed miss (retrain_of_a_narrow_eye) and 0 unknowns after reset; the
+flow routed with no violation, 0.045 ns of setup slack at the slow corner and 0.021 ns of
+hold slack at the fast one.
 
-The lane reads burst B without an error at tt and ff. At ss the edge pulse, now 0.25 UI wide as
-designed, no longer gives the gated ring a correction that locks (the capture instant is still
-set by gates at vdd), so the ss lane and the model's ss rows fail; `signoff/pending` lists every
-open row. The mismatch lane gave no figure: seed 11's lane deck found no first point and seed
-14's samplers saw no threshold crossing. `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the clean-clone run
-of fecf932 and have not been made again.
+The lane reads burst B without an error at tt and ff at the codes that the real logic trained on
+the model. The trainer takes the middle of the model's passing arc. In the lane bench's model
+at tt (hand run on commit de221cb, with the same latency shift of 5.4 ps) that arc runs from
+position 24 through 0 to 16, while the model's own phase error is smallest near position 6, so
+the lane samples about 0.05 UI early of the eye centre (phase error -0.070 UI, worst sampler). At ss
+the edge pulse no longer gives the gated ring a correction that locks (the capture instant is
+still set by gates at vdd), so the model passes nowhere, the logic ends in cal_fail, and the ss
+lane, run at the clock-path deck's codes, reads 42 errors; `signoff/pending` lists every open
+row. The mismatch lane gave no figure: seeds 11, 12 and 13 read 63, 7 and 77 errors and seed 14's
+lane deck found no first point. `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the
+clean-clone run of fecf932 and have not been made again.
 
 The lane bench calibrates as the slice does. After the ring deck it runs the block decks behind
 the model at its corner, three at a time, beside the clock-path deck (burst A alone through the
