@@ -57,13 +57,13 @@ BLOCK_DECKS = [
 # block decks whose figures the lane model needs besides the gating and edge decks
 MODEL_DECKS = ["input_stage_ac.sp", "clock_trim_steps.sp", "sampler_aperture.sp", "edge_path_noise.sp"]
 
-# signoff runs the three corners of both benches at once: three lanes of one ngspice run at a time
-# and three block benches of two make nine runs on the 8 cores until the block benches end, after
-# which the lanes run alone
+# signoff runs the three corners of both benches at once, beside the mismatch lane and the loop's
+# benches; two runs per block bench keep the block benches about as long as the lanes
 BLOCK_JOBS = 2
 
-# the lane bench runs the model's block decks three at a time: the gating deck, the two-edge
-# deck, and the edge deck after the short decks take about equally long
+# the lane bench runs the model's block decks three at a time beside its clock-path deck: the
+# gating deck, the two-edge deck, and the edge deck after the short decks take about equally long,
+# and the lane itself then runs alone
 MODEL_JOBS = 3
 
 # the four mismatch seeds run side by side, one ngspice run each
