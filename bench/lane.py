@@ -278,7 +278,7 @@ def shortest_clock_pulse(time, clock_waves, level, start, stop):
     """
     widths = []
     for values in clock_waves:
-        edges = np.sort(np.concatenate([crossings(time, values, level, "rise"), crossings(time, values, level, "fall")]))
+        edges = crossings(time, values, level)
         begins = (edges[:-1] >= start) & (edges[:-1] <= stop)
         widths.extend(np.diff(edges)[begins])
     if not widths:

@@ -201,31 +201,17 @@ def corner_parameters(figures):
     return replace(model_parameters.from_figures(figures, base), vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
-def model_training(figures, clock_path_phase=None):
-    """Model parameters from this corner's figures over its plan values, and the trainer's result.
+def model_training(figures):
+    """Model parameters from this corner's figures over its plan values, and the trainer's result."""
+    return trained(corner_parameters(figures))
 
-    With clock_path_phase, burst A's mean decision phase in the clock-path deck, the model's
-    clock-path latency is set from it (lane_model.latency_matched).
-    """
-    parameters = corner_parameters(figures)
+
+def trained(parameters):
+    """The parameters and the model trainer's result on them."""
     try:
-        if clock_path_phase is not None:
-            parameters, _ = lane_model.latency_matched(parameters, clock_path_phase)
         return parameters, lane_model.train(parameters)
     except clock_trim.TrainingError as fault:
         raise BenchError(f"model: {fault}") from None
-    except lane_model.LaneModelError as fault:
-        raise BenchError(f"model: the clock-path latency was not matched: {fault}") from None
-
-
-def clock_path_phase(wave, figures):
-    """Burst A's mean decision phase in the clock-path deck, and the figures that report it."""
-    if wave is None:
-        raise BenchError("the clock-path deck gave no record")
-    if "sampler_aperture_ps" not in figures:
-        raise BenchError("no sampler_aperture_ps for the decision instants")
-    phase = lane.calibrate(wave, float(os.environ["SIGNOFF_VDD"]), figures["sampler_aperture_ps"])["mean_phase"]
-    return phase, {"clock_path_mean_phase_ui": phase}
 
 
 def stage_model(figures, wave):
@@ -238,11 +224,10 @@ def stage_model(figures, wave):
         return {"model_training_passing_places": 0}
     figures = {**figures, **fitted}
     try:
-        phase, measured = clock_path_phase(wave, figures)
+        parameters, measured = matched_model(figures, wave, float(os.environ["SIGNOFF_VDD"]),
+                                             figures.get("sampler_aperture_ps"))
         fitted.update(measured)
-        parameters, found = model_training(figures, phase)
-        composed = corner_parameters(figures).input_stage_data_delay_ps
-        fitted["model_latency_shift_ps"] = parameters.input_stage_data_delay_ps - composed
+        parameters, found = trained(parameters)
     except (BenchError, lane.LaneError) as fault:
         # no model_errors_max is printed, so its row fails with the reason in the log
         print(f"macgate_bench: {fault}", file=sys.stderr)
@@ -364,6 +349,10 @@ def lane_agreement(folder, lane_figures, parameters):
 def matched_model(block_figures, wave, vdd, aperture):
     """The model of this corner with its clock-path latency set by the clock-path deck: burst A's
     mean decision phase at trim 0 is moved onto the transistors'."""
+    if wave is None:
+        raise BenchError("the clock-path deck gave no record")
+    if aperture is None:
+        raise BenchError("no sampler_aperture_ps for the decision instants")
     transistor_phase = lane.calibrate(wave, vdd, aperture)["mean_phase"]
     parameters = corner_parameters(block_figures)
     try:

@@ -107,10 +107,12 @@ def test_an_aperture_deck_without_a_flip_stops_the_lane(corner, monkeypatch):
         macgate_bench.stage_lane(corner / "lane")
 
 
-def test_the_blocks_model_needs_the_clock_path_record_and_the_aperture(corner):
+def test_the_matched_model_needs_the_clock_path_record_and_the_aperture(corner):
     with pytest.raises(macgate_bench.BenchError, match="no record"):
-        macgate_bench.clock_path_phase(None, {"sampler_aperture_ps": 3.0})
+        macgate_bench.matched_model({}, None, 0.7, 3.0)
     with pytest.raises(macgate_bench.BenchError, match="sampler_aperture_ps"):
-        macgate_bench.clock_path_phase("clock-path wave", {})
-    assert macgate_bench.clock_path_phase("clock-path wave", {"sampler_aperture_ps": 3.0}) == (
-        0.31, {"clock_path_mean_phase_ui": 0.31})
+        macgate_bench.matched_model({}, "clock-path wave", 0.7, None)
+    parameters, figures = macgate_bench.matched_model({}, "clock-path wave", 0.7, 3.0)
+    assert parameters.input_stage_data_delay_ps == 12.9
+    assert figures == {"clock_path_mean_phase_ui": 0.31, "model_composed_phase_ui": 0.27,
+                       "model_latency_shift_ps": 2.9}
