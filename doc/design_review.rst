@@ -569,6 +569,6 @@ RT4, RT12 and RT14 were mended in the logic after the review. Retrain due is now
 retrain starts, the interval is written 0 or calibration leaves the trained state; a start written
 during a burst waits until the bus has been idle for three cycles, after the checker has judged
 that burst; and a start in manual mode is ignored, as during an eye scan. Their cases pass in the
-logic bench. RT8 is a limit of the tracking step, which the datasheet now states: a move of 3
+logic bench of the clean-clone run of commit b4163c5 (0 failures in 34 cases). RT8 is a limit of the tracking step, which the datasheet now states: a move of 3
 positions is found in an eye of 7 positions or more, and a narrower eye falls back to the whole
 search. Its case stays in as a listed miss.
