@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/macgate.toml
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift crossed plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift startup crossed plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -51,6 +51,21 @@ training_trace:
 # a full eye scan of 2048 points at tt, drawn beside the model's eye
 eye_scan:
 	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
+
+# the DAC and gated ring from a 100 ns supply ramp at each corner, and at tt on the four mismatch
+# seeds (bench/ring_startup.py); 24 to 39 CPU minutes a run, so CI never runs it. every corner's
+# log is copied to build/startup as drift does
+STARTUP_CORNERS ?= tt ss ff
+
+startup:
+	mkdir -p build/startup
+	rm -f build/startup/*.log
+	failed=""; for corner in $(STARTUP_CORNERS); do \
+	  signoff sim bench/startup.toml startup --corner $$corner || failed="$$failed $$corner"; \
+	  cp build/signoff/macgate.sim.startup/spec/startup/$$corner/command.log build/startup/$$corner.log || failed="$$failed $$corner"; \
+	done; \
+	grep -H "ring_startup_ghz = \|ring_startup_ref_ghz = \|ring_startup_error_pct = " build/startup/*.log; \
+	if [ -n "$$failed" ]; then echo "startup failed at:$$failed"; exit 1; fi
 
 # the blocks bench once at each crossing that the specification's ranges allow, outside CI:
 # A slow and cold, B fast and hot at low supply, C and D passives against the devices

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Command bench of the Macgate slice, run by signoff at one corner.
 
-usage: macgate_bench.py blocks|lane|lane_mismatch
+usage: macgate_bench.py blocks|lane|lane_mismatch|dac_mismatch
 
 signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER, and
 SPICE_USERINIT_DIR, whose start-up file loads the device models and finds the
@@ -24,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench import edge_pulses, gating, lane, mismatch, sampler_offsets, training_bench  # noqa: E402
+from bench import dac_codes, edge_pulses, gating, lane, mismatch, sampler_offsets, training_bench  # noqa: E402
 from model import agreement, clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 from model.ring_frequency import RingFigureError, curve_from_figures  # noqa: E402
@@ -411,24 +411,27 @@ def stage_lane(folder):
     return figures
 
 
-def stage_lane_mismatch(folder):
-    """ring_and_lane once for each fixed mismatch seed, side by side, and the worst seed."""
-    started = time.time()
+def seeded_deck_runner(folder, netlist, header, seed):
+    """run_deck on the seed's own copies of the header and the mismatched netlist."""
+    seed_folder = folder / f"seed_{seed}"
+    seed_folder.mkdir(parents=True, exist_ok=True)
+    (seed_folder / "seed_header.spice").write_text(mismatch.seeded_header(header, seed))
+    (seed_folder / "seed_cells.spice").write_text(netlist)
+    return seed_folder, functools.partial(run_deck, header=str(seed_folder / "seed_header.spice"),
+                                          netlist=str(seed_folder / "seed_cells.spice"))
+
+
+def over_seeds(folder, measure, what):
+    """measure(seed_folder, deck) on every fixed mismatch seed side by side; the runs and their faults."""
     netlist, devices = mismatch.mismatched_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
     def one(seed):
-        seed_folder = folder / f"seed_{seed}"
-        seed_folder.mkdir(parents=True, exist_ok=True)
-        (seed_folder / "seed_header.spice").write_text(mismatch.seeded_header(header, seed))
-        (seed_folder / "seed_cells.spice").write_text(netlist)
-        deck = functools.partial(run_deck, header=str(seed_folder / "seed_header.spice"),
-                                 netlist=str(seed_folder / "seed_cells.spice"))
         try:
-            return ring_and_lane(seed_folder, deck)
+            return measure(*seeded_deck_runner(folder, netlist, header, seed))
         except (BenchError, lane.LaneError, ValueError) as fault:
-            # ValueError covers the eye and bit measures, which raise it when a seed's lane has no clock
-            raise BenchError(f"mismatch seed {seed}: {fault}") from None
+            # ValueError covers the eye and bit measures and the DAC's code steps, which raise it when a seed's lane has no clock
+            raise BenchError(f"{what} seed {seed}: {fault}") from None
 
     with ThreadPoolExecutor(MISMATCH_JOBS) as pool:
         jobs = {seed: pool.submit(one, seed) for seed in mismatch.SEEDS}
@@ -438,7 +441,13 @@ def stage_lane_mismatch(folder):
             runs[seed] = job.result()
         except BenchError as fault:
             faults.append(str(fault))
+    return runs, faults, devices
 
+
+def stage_lane_mismatch(folder):
+    """ring_and_lane once for each fixed mismatch seed, side by side, and the worst seed."""
+    started = time.time()
+    runs, faults, devices = over_seeds(folder, ring_and_lane, "mismatch")
     figures = {"mismatch_devices": devices, "mismatch_seeds": len(runs)}
     for seed, found in runs.items():
         for name in ("errors", "bits_checked", "first_good_bit", "phase_error_ui", "eye_width_ui", "dac_code"):
@@ -456,7 +465,38 @@ def stage_lane_mismatch(folder):
     return figures
 
 
-STAGES = {"blocks": stage_blocks, "lane": stage_lane, "lane_mismatch": stage_lane_mismatch}
+def dac_on_seed(folder, deck):
+    """The ring deck's code for 3.5 GHz and the DAC's steps over every code, on one seed."""
+    figures = deck(deck_text("ring_freq_code.sp"), folder / "ring", "ring_freq_code")
+    figures.update(dac_codes.step_figures(deck(deck_text("ring_dac_codes.sp"), folder / "codes", "ring_dac_codes")))
+    for name in ("ring_code_3g5", "ring_dac_step_min_lsb", "ring_dac_step_max_lsb"):
+        if name not in figures:
+            raise BenchError(f"no {name} printed")
+    return figures
+
+
+def stage_dac_mismatch(folder):
+    """The DAC's code for 3.5 GHz and its smallest and largest code step on every mismatch seed."""
+    started = time.time()
+    runs, faults, devices = over_seeds(folder, dac_on_seed, "DAC")
+    figures = {"mismatch_devices": devices, "mismatch_seeds": len(runs)}
+    for seed, found in runs.items():
+        for name in ("ring_code_3g5", "ring_dac_step_min_lsb", "ring_dac_step_min_code", "ring_dac_step_max_lsb",
+                     "ring_dac_full_scale_ua"):
+            figures[f"seed_{seed}_{name}"] = found[name]
+    if faults:
+        say(figures)
+        raise BenchError("; ".join(faults))
+    codes = [found["ring_code_3g5"] for found in runs.values()]
+    figures.update({"dac_code_3g5_min": min(codes), "dac_code_3g5_max": max(codes),
+                    "dac_step_min_lsb": min(found["ring_dac_step_min_lsb"] for found in runs.values()),
+                    "dac_step_max_lsb": max(found["ring_dac_step_max_lsb"] for found in runs.values()),
+                    "dac_mismatch_elapsed_s": time.time() - started})
+    return figures
+
+
+STAGES = {"blocks": stage_blocks, "lane": stage_lane, "lane_mismatch": stage_lane_mismatch,
+          "dac_mismatch": stage_dac_mismatch}
 
 
 def main():

@@ -78,29 +78,38 @@ Cw_src src vss {wirecap*cfactor}
 Cw_x x vss {wirecap*cfactor}
 .ends ring_dac_source
 
-* eight parallel sources behind one cascode, where the current ratio to the units must hold
+* four source instances, the building block of the banks
+.subckt ring_dac_quad src vgp vdd fins=1
+Nsrc1 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of four
+Nsrc2 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of four
+Nsrc3 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of four
+Nsrc4 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of four
+.ends ring_dac_quad
+
+* 32 parallel sources behind one cascode, where the current ratio to the units must hold
+* the sources run near weak inversion, where 12 mv of threshold moves an instance by about 30%,
+* so a bank that sets half the dac's current averages its draws over 32 instances
 .subckt ring_dac_bank on off vgp vcas out src vdd vss fins=1 sw=1
-Nsrc1 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight, the instances average their mismatch
-Nsrc2 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Nsrc3 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Nsrc4 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Nsrc5 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Nsrc6 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Nsrc7 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Nsrc8 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of eight
-Ncas x vcas src vdd pmos_lvt l=60n nfin={8*fins} $ same density as the sources
+Xq1 src vgp vdd ring_dac_quad fins={fins}
+Xq2 src vgp vdd ring_dac_quad fins={fins}
+Xq3 src vgp vdd ring_dac_quad fins={fins}
+Xq4 src vgp vdd ring_dac_quad fins={fins}
+Xq5 src vgp vdd ring_dac_quad fins={fins}
+Xq6 src vgp vdd ring_dac_quad fins={fins}
+Xq7 src vgp vdd ring_dac_quad fins={fins}
+Xq8 src vgp vdd ring_dac_quad fins={fins}
+Ncas x vcas src vdd pmos_lvt l=60n nfin={32*fins} $ same density as the sources
 Nout out on x vdd pmos_lvt l=20n nfin={sw} $ switch in deep triode, a few mv of drop
 Ndump vss off x vdd pmos_lvt l=20n nfin={sw} $ dump switch, matches the units' path
 Cw_src src vss {wirecap*cfactor}
 Cw_x x vss {wirecap*cfactor}
 .ends ring_dac_bank
 
-* thermometer unit, 32 lsb in two instances
+* thermometer unit, 32 lsb in four instances
 .subckt ring_dac_unit gt ge bj vgp vcas out vdd vss
 Xsel ge bj gt tb vdd vss ring_dac_aoi21
 Xinv tb t vdd vss ring_dac_inv
-Nsrc1 src vgp vdd vdd pmos_lvt l=60n nfin=16 $ half the unit, two instances average their mismatch
-Nsrc2 src vgp vdd vdd pmos_lvt l=60n nfin=16 $ half the unit
+Xsrc src vgp vdd ring_dac_quad fins=8
 Ncas x vcas src vdd pmos_lvt l=60n nfin=32 $ same density as the sources
 Nout out tb x vdd pmos_lvt l=20n nfin=3 $ switch in deep triode, 3 fins keep its drop near 5 mv at ss
 Ndump vss t x vdd pmos_lvt l=20n nfin=1 $ dump switch, keeps the source running while off
@@ -110,22 +119,68 @@ Cw_src src vss {wirecap*cfactor}
 Cw_x x vss {wirecap*cfactor}
 .ends ring_dac_unit
 
-* five transistor ota, nmos pair
-.subckt ring_dac_ota inp inn out vbn vdd vss tail=2 pair=1 load=2 loadlength=40n
+* five transistor ota of the rail copies, nmos pair. an offset here moves a rail against the
+* master's, which at tt moves the ring by about 0.6% a mv, so the pair and the mirror are built of
+* 1-fin and 2-fin instances whose draws average: pair fins over eight instances a side and load
+* fins over six
+.subckt ring_dac_ota inp inn out vbn vdd vss tail=2 pair=8 load=12 loadlength=40n
 Nt tail vbn vss vss nmos_lvt l=20n nfin={tail} $ one fin per microamp at the bias density
-Nin1a d1 inp tail vss nmos_lvt l=60n nfin={pair} $ long for gain, input near the rail voltage
-Nin1b d1 inp tail vss nmos_lvt l=60n nfin={pair} $ second instance halves the offset spread
-Nin2a out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1a
-Nin2b out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1b
-Nl1 d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load} $ mirror load, long for gain
-Nl2 out d1 vdd vdd pmos_lvt l={loadlength} nfin={load} $ matched to nl1
+Xin1 d1 inp tail vss ring_dac_nquad fins={pair/8} $ four of eight, long for gain
+Xin1b d1 inp tail vss ring_dac_nquad fins={pair/8} $ four of eight
+Xin2 out inn tail vss ring_dac_nquad fins={pair/8} $ matched to xin1
+Xin2b out inn tail vss ring_dac_nquad fins={pair/8} $ matched to xin1b
+Nl1a d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ mirror load, one of six
+Nl1b d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ one of six
+Nl1c d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ one of six
+Nl1d d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ one of six
+Nl1e d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ one of six
+Nl1f d1 d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ one of six
+Nl2a out d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ matched to nl1a
+Nl2b out d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ matched to nl1b
+Nl2c out d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ matched to nl1c
+Nl2d out d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ matched to nl1d
+Nl2e out d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ matched to nl1e
+Nl2f out d1 vdd vdd pmos_lvt l={loadlength} nfin={load/6} $ matched to nl1f
 Cw_tail tail vss {wirecap*cfactor}
 Cw_d1 d1 vss {wirecap*cfactor}
 .ends ring_dac_ota
 
+* four nmos input instances of an ota side
+.subckt ring_dac_nquad d g s vss fins=1
+Nin1 d g s vss nmos_lvt l=60n nfin={fins} $ one of four
+Nin2 d g s vss nmos_lvt l=60n nfin={fins} $ one of four
+Nin3 d g s vss nmos_lvt l=60n nfin={fins} $ one of four
+Nin4 d g s vss nmos_lvt l=60n nfin={fins} $ one of four
+.ends ring_dac_nquad
+
+* five transistor ota of the dac's two bias loops, whose offsets move the dac's current. each
+* side takes four input instances and a load of four long instances, at the density of the
+* ota above, so that the draws average
+.subckt ring_dac_loop_ota inp inn out vbn vdd vss tail=2 pair=1 loadlength=80n
+Nt tail vbn vss vss nmos_lvt l=20n nfin={tail} $ one fin per microamp at the bias density
+Nin1a d1 inp tail vss nmos_lvt l=60n nfin={pair} $ one of four, long for gain
+Nin1b d1 inp tail vss nmos_lvt l=60n nfin={pair} $ one of four
+Nin1c d1 inp tail vss nmos_lvt l=60n nfin={pair} $ one of four
+Nin1d d1 inp tail vss nmos_lvt l=60n nfin={pair} $ one of four
+Nin2a out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1a
+Nin2b out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1b
+Nin2c out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1c
+Nin2d out inn tail vss nmos_lvt l=60n nfin={pair} $ matched to nin1d
+Nl1a d1 d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ one of four, length sets the load's density
+Nl1b d1 d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ one of four
+Nl1c d1 d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ one of four
+Nl1d d1 d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ one of four
+Nl2a out d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ matched to nl1a
+Nl2b out d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ matched to nl1b
+Nl2c out d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ matched to nl1c
+Nl2d out d1 vdd vdd pmos_lvt l={loadlength} nfin=1 $ matched to nl1d
+Cw_tail tail vss {wirecap*cfactor}
+Cw_d1 d1 vss {wirecap*cfactor}
+.ends ring_dac_loop_ota
+
 * unity-gain copy of the master rail
 .subckt ring_dac_buffer ref out vbn vdd vss
-Xota out ref gate vbn vdd vss ring_dac_ota tail=40 pair=4 load=12
+Xota out ref gate vbn vdd vss ring_dac_ota tail=40 pair=8 load=12
 Npass out gate vdd vdd pmos_lvt l=40n nfin=40 $ mirror density at a 25 ua mean load, wide so the gate stays above the ota tail at ss
 Nbleed out vbn vss vss nmos_lvt l=20n nfin=40 $ 40 ua keeps the pass device fast with the load idle and halves its gate swing over the load range
 Cout out zero {1p*cfactor} $ dominant pole of the loop
@@ -138,13 +193,14 @@ Cw_zero zero vss {wirecap*cfactor}
 * the ota runs at twice the copies' current with short loads, so its gain stays near 6 and
 * the pole at the pass gate stays well above the crossover that 1 pf on the rail sets
 .subckt ring_dac_driver ref out vbn vdd vss
-Xota out ref gate vbn vdd vss ring_dac_ota tail=80 pair=4 load=12 loadlength=20n
+Xota out ref gate vbn vdd vss ring_dac_ota tail=80 pair=8 load=12 loadlength=20n
 Npass out gate vdd vdd pmos_lvt l=40n nfin=96 $ wide enough to stay out of triode at ss, where 40 fins put 0.2 mv on the rail per mv of supply
 Nbleed out vbn vss vss nmos_lvt l=20n nfin=40 $ pulls the rail down after a code step
 Cw_gate gate vss {wirecap*cfactor}
 .ends ring_dac_driver
 
-.subckt ring_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 rail replica trim vdd vss
+* code decode, sources, reference and cascode loops; the current leaves at master
+.subckt ring_dac_core code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 master vbn vdd vss
 
 * code inputs
 Xi0 code0 code0_b vdd vss ring_dac_inv
@@ -216,19 +272,19 @@ Xs3 code3_b code3_t vgp vcas master vdd vss ring_dac_source fins=8 sw=3
 Xs4 code4_b code4_t vgp vcas master vdd vss ring_dac_source fins=16 sw=3
 
 * offset, so that one lsb stays below 1000 ppm of frequency
-Xoffset vss vdd vgp vcas master offset_src vdd vss ring_dac_bank fins=56 sw=44 $ switch at the units' density, so its source sees the units' drain
+Xoffset vss vdd vgp vcas master offset_src vdd vss ring_dac_bank fins=14 sw=44 $ switch at the units' density, so its source sees the units' drain
 
 * reference: the loop sets i r = vgs(i) on replicas of the units
-Xra vss vdd vgp vcasref na diode_src vdd vss ring_dac_bank fins=41 sw=30
-Xrb vss vdd vgp vcasref nb replica_src vdd vss ring_dac_bank fins=41 sw=30
+Xra vss vdd vgp vcasref na diode_src vdd vss ring_dac_bank fins=10 sw=30 $ 320 fins, the unit density
+Xrb vss vdd vgp vcasref nb replica_src vdd vss ring_dac_bank fins=10 sw=30 $ matched to xra
 Nref1 na na vss vss nmos_lvt l=60n nfin=1 $ 10 ua per fin, where its vgs over r follows the ring's current need
 Nref2 na na vss vss nmos_lvt l=60n nfin=1 $ second instance halves the offset spread
-Rref nb vss {22.7k*rfactor} $ centres the codes for 3.5 ghz between the fast and slow corners
+Rref nb vss {23.1k*rfactor} $ centres the codes for 3.5 ghz between the fast and slow corners
 * the ota drives a current into a wide diode rather than the source gates themselves: with vgp on
 * the ota's high-impedance output the operating point of the loop was not found by gmin or source
 * stepping once the lane's other blocks were in the deck, and the diode keeps vgp a low-impedance node
 * that follows the supply
-Xloop na nb vo vbn vdd vss ring_dac_ota tail=2 pair=1 load=2
+Xloop na nb vo vbn vdd vss ring_dac_loop_ota tail=2 pair=1 loadlength=80n $ four 1-fin 80 nm loads, the density of 2 fins at 40 nm
 Co vo vss {2p*cfactor} $ dominant pole of the reference loop
 Ntr vgp vo vss vss nmos_lvt l=60n nfin=2 $ turns the ota output into the diode current
 Nd vgp vgp vdd vdd pmos_lvt l=60n nfin=320 $ ten units' worth, keeps the vgp pole far above the loop bandwidth
@@ -261,27 +317,10 @@ Nfa shift_ref replica_src vdd vss nmos_lvt l=60n nfin=2 $ follower, brings the s
 Nfb shift_out offset_src vdd vss nmos_lvt l=60n nfin=2 $ matched to nfa
 Nsa shift_ref vbn vss vss nmos_lvt l=20n nfin=1 $ follower bias
 Nsb shift_out vbn vss vss nmos_lvt l=20n nfin=1 $ follower bias
-Xcas shift_ref shift_out vcas vbn vdd vss ring_dac_ota tail=2 pair=1 load=1 loadlength=60n $ one-fin load puts the mirror node near vcas
+Xcas shift_ref shift_out vcas vbn vdd vss ring_dac_loop_ota tail=2 pair=1 loadlength=240n $ the density of one fin at 60 nm puts the mirror node near vcas
 Cvcas vcas vdd {1p*cfactor} $ dominant pole, holds the cascode gate through code steps
 Cw_shift_ref shift_ref vss {wirecap*cfactor}
 Cw_shift_out shift_out vss {wirecap*cfactor}
-
-* master ring, loaded like the gated ring with its force inputs held inactive
-* the dac current sets this rail, and the drivers copy its voltage, so a hold or force in the
-* gated ring changes the current it draws but not its rail
-Xm1 m4p m4n m1p m1n vss vdd vss vdd master vdd vss ring_stage
-Xm2 m1n m1p m2p m2n vss vdd vss vdd master vdd vss ring_stage
-Xm3 m2n m2p m3p m3n vss vdd vss vdd master vdd vss ring_stage
-Xm4 m3n m3p m4p m4n vss vdd vss vdd master vdd vss ring_stage
-Xml1 m1p m1n mph0 mph4 vdd vss ring_shift
-Xml2 m2p m2n mph5 mph1 vdd vss ring_shift
-Xml3 m3p m3n mph2 mph6 vdd vss ring_shift
-Xml4 m4p m4n mph7 mph3 vdd vss ring_shift
-
-* rails copied from the master ring
-Xring master rail vbn vdd vss ring_dac_driver
-Xreplica master replica vbn vdd vss ring_dac_buffer
-Xtrim master trim vbn vdd vss ring_dac_buffer
 
 Cw_code0_b code0_b vss {wirecap*cfactor}
 Cw_code1_b code1_b vss {wirecap*cfactor}
@@ -314,6 +353,28 @@ Cw_vcasref vcasref vss {wirecap*cfactor}
 Cw_offset_src offset_src vss {wirecap*cfactor}
 Cw_diode_src diode_src vss {wirecap*cfactor}
 Cw_replica_src replica_src vss {wirecap*cfactor}
+.ends ring_dac_core
+
+.subckt ring_dac code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 rail replica trim vdd vss
+Xcore code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 master vbn vdd vss ring_dac_core
+
+* master ring, loaded like the gated ring with its force inputs held inactive
+* the dac current sets this rail, and the drivers copy its voltage, so a hold or force in the
+* gated ring changes the current it draws but not its rail
+Xm1 m4p m4n m1p m1n vss vdd vss vdd master vdd vss ring_stage
+Xm2 m1n m1p m2p m2n vss vdd vss vdd master vdd vss ring_stage
+Xm3 m2n m2p m3p m3n vss vdd vss vdd master vdd vss ring_stage
+Xm4 m3n m3p m4p m4n vss vdd vss vdd master vdd vss ring_stage
+Xml1 m1p m1n mph0 mph4 vdd vss ring_shift
+Xml2 m2p m2n mph5 mph1 vdd vss ring_shift
+Xml3 m3p m3n mph2 mph6 vdd vss ring_shift
+Xml4 m4p m4n mph7 mph3 vdd vss ring_shift
+
+* rails copied from the master ring
+Xring master rail vbn vdd vss ring_dac_driver
+Xreplica master replica vbn vdd vss ring_dac_buffer
+Xtrim master trim vbn vdd vss ring_dac_buffer
+
 Cw_master master vss {wirecap*cfactor}
 Cw_m1p m1p vss {wirecap*cfactor}
 Cw_m1n m1n vss {wirecap*cfactor}
