@@ -53,19 +53,11 @@ eye_scan:
 	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
 
 # the DAC and gated ring from a 100 ns supply ramp at each corner, and at tt on the four mismatch
-# seeds (bench/ring_startup.py); 24 to 39 CPU minutes a run, so CI never runs it. every corner's
-# log is copied to build/startup as drift does
+# seeds (bench/ring_startup.py); 24 to 39 CPU minutes a run, so CI never runs it
 STARTUP_CORNERS ?= tt ss ff
 
 startup:
-	mkdir -p build/startup
-	rm -f build/startup/*.log
-	failed=""; for corner in $(STARTUP_CORNERS); do \
-	  signoff sim bench/startup.toml startup --corner $$corner || failed="$$failed $$corner"; \
-	  cp build/signoff/macgate.sim.startup/spec/startup/$$corner/command.log build/startup/$$corner.log || failed="$$failed $$corner"; \
-	done; \
-	grep -H "ring_startup_ghz = \|ring_startup_ref_ghz = \|ring_startup_error_pct = " build/startup/*.log; \
-	if [ -n "$$failed" ]; then echo "startup failed at:$$failed"; exit 1; fi
+	$(call corner_runs,startup,$(STARTUP_CORNERS),ring_startup_ghz = \|ring_startup_ref_ghz = \|ring_startup_error_pct = )
 
 # the blocks bench once at each crossing that the specification's ranges allow, outside CI:
 # A slow and cold, B fast and hot at low supply, C and D passives against the devices
@@ -84,17 +76,22 @@ crossed:
 # training; kept out of signoff/ so that CI never runs it
 DRIFT_CORNERS ?= tt ff ss
 
-# each signoff sim empties the bench's folder, so every corner's log is copied to build/drift before
-# the next one starts, and a corner that fails fails the target once all have run
-drift:
-	mkdir -p build/drift
-	rm -f build/drift/*.log
-	failed=""; for corner in $(DRIFT_CORNERS); do \
-	  signoff sim bench/drift.toml drift --corner $$corner || failed="$$failed $$corner"; \
-	  cp build/signoff/macgate.sim.drift/spec/drift/$$corner/command.log build/drift/$$corner.log || failed="$$failed $$corner"; \
+# a bench of its own configuration bench/NAME.toml at each corner given. each signoff sim empties
+# the bench's folder, so every corner's log is copied to build/NAME before the next one starts, and
+# a corner that fails fails the target once all have run
+define corner_runs
+	mkdir -p build/$(1)
+	rm -f build/$(1)/*.log
+	failed=""; for corner in $(2); do \
+	  signoff sim bench/$(1).toml $(1) --corner $$corner || failed="$$failed $$corner"; \
+	  cp build/signoff/macgate.sim.$(1)/spec/$(1)/$$corner/command.log build/$(1)/$$corner.log || failed="$$failed $$corner"; \
 	done; \
-	grep -H "_shift_ui = \|drift_max_ui = " build/drift/*.log; \
-	if [ -n "$$failed" ]; then echo "drift failed at:$$failed"; exit 1; fi
+	grep -H "$(3)" build/$(1)/*.log; \
+	if [ -n "$$failed" ]; then echo "$(1) failed at:$$failed"; exit 1; fi
+endef
+
+drift:
+	$(call corner_runs,drift,$(DRIFT_CORNERS),_shift_ui = \|drift_max_ui = )
 
 channel:
 	$(PYTHON) -m model.channel --write bench/models/channel.sp

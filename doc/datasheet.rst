@@ -491,9 +491,14 @@ Power-up
 
 vdd and vddq must be up and clk_ctrl running before rst_n is released. After reset odt_en is
 high, the receive logic on clk_rx is held in reset and gate_en is low. The ring runs free at the
-DAC's reset code (512) until the FLL is started. Note that no bench yet starts the DAC and ring
-from a supply ramp. Every bench starts them running, with their rails at a measured or estimated
-level held as an initial condition.
+DAC's reset code (512) until the FLL is started. Note that the slice does not yet start from its
+supply in time. With vdd ramped from 0 in 100 ns at tt, the ring ran at 1.747 GHz 200 ns after the
+ramp against 3.518 GHz from the operating point, because the reference loop's amplifier slews its
+2 pF capacitor at about 1 mV/ns (``make startup``, schematic, hand run of the start-up deck on the
+working tree before commit f3deb0d). At that slew rate the loop needs roughly another 300 ns, an
+estimate that no run has checked, so the FLL should be started no earlier than 1 us after vdd is
+up. Every sign-off bench starts the DAC and ring running, with their
+rails at a measured or estimated level held as an initial condition.
 
 FLL lock
 ~~~~~~~~
@@ -1165,6 +1170,13 @@ run of a35f919. The lane reads burst B without an error at tt and ff.
      - no figure
      - seed 14's lane deck found no first point; seeds 11, 12 and 13 read 63, 7 and 77 errors at
        DAC codes 988, 879 and 637 against 431, the DAC's range under mismatch
+   * - dac_code_mismatch_low, dac_code_mismatch_high
+     - 163.7 at tt and 1113.7 at ss against codes 200 to 820 (dac_mismatch bench, schematic,
+       hand run of commit f3deb0d)
+     - the sources near weak inversion and the offsets of the rail copies and the bias loops
+   * - dac_monotonic
+     - -18.8 LSB at tt, -14.4 LSB at ss (same run)
+     - unit carries under mismatch: a unit and the binary sources spread by several LSB each
    * - eye_width_agreement
      - 86.8% at ss (3.4% at tt, 3.1% at ff)
      - model 0.013 UI against 0.101 UI, both eyes nearly closed by the ss gating failure
@@ -1208,7 +1220,8 @@ stands in for them.
 * The 16 Gb/s lane (stretch row prbs7_errors_16g).
 * The training bench's eye scan on the corner's deck figures. It runs the real logic on the
   model's corner-like values; the lane bench's own calibration takes the corner's deck figures.
-* Start-up of the DAC and ring from a supply ramp.
+* A start-up path that brings the DAC and ring to their operating point within 200 ns of a
+  supply ramp. The start-up deck is built (``make startup``) and reads the ring 50.3% low at tt.
 * Tracking rails against the drift of the trained point (*Sampling drift after training*).
   Retraining is built, but no bench has retrained the transistor lane at a moved condition.
 * Two of the four planted faults, both in circuits. The faults in the logic and in the flow's

@@ -400,11 +400,15 @@ not run.
        the ring deck with chosen threshold draws set to zero placed most of the spread in the
        unit, binary and bank sources, which run near weak inversion.
      - breaks prbs7_errors_mismatch, phase_error_mismatch
-     - Not made yet: sources in strong inversion with headroom at 0.665 V, units of more
-       instances, loop amplifiers of parallel instances, and a coarse range set first by the
-       loop's search, or a wider DAC.
-     - Not built yet: the ring deck on the four seeds at tt and ss (code for 3.5 GHz between 200
-       and 820) and a DC sweep of every code for monotonicity (``signoff/pending``).
+     - Attempt 1 (*Design failures*, Ring DAC under mismatch): banks and reference replicas of
+       32 instances, units of 4, and loop and rail-copy amplifiers of parallel instances. The
+       spread at tt fell by a fifth only, because the rail copies' offsets, the bias devices and
+       the sources near weak inversion each move the code by about 50 to 120 codes on one seed.
+       Sources in strong inversion have no headroom at 0.665 V beside their cascodes. Not made
+       yet: a coarse range set first by the loop's search, or a wider DAC.
+     - The ``dac_mismatch`` bench at tt and ss: the ring deck on the four seeds
+       (dac_code_mismatch_low and dac_code_mismatch_high, codes 200 to 820) and the current
+       into the held rail at every code (dac_monotonic), both listed in ``signoff/pending``.
    * - T5
      - The ring moves 412 ppm per mV of supply at ss (79 at tt, 1111 at ss with passives -15%),
        because the sources run in triode, vgp comes from a diode to vdd and the rail driver's gain
@@ -441,8 +445,10 @@ not run.
      - With vdd ramped from 0 in 500 ps the ring rail fell to 0.22 V and the ring stopped; at ss
        and 0 C the ring deck's operating points needed source stepping.
      - a slice that does not start from its supply
-     - Not made yet: a start-up path for the reference and cascode loops.
-     - Listed as dac_startup in ``signoff/pending``.
+     - One attempt, taken out (*Design failures*): a comparator-held start-up path started the
+       ring, but left the held-rail decks' first points unsolved.
+     - ``make startup`` ramps vdd from 0 in 100 ns at tt, ss and ff and on the four seeds at tt,
+       outside CI; listed as dac_startup in ``signoff/pending``.
 
 Review of the retraining change
 -------------------------------

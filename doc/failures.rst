@@ -305,8 +305,12 @@ Lane
    its operating-point start 200 ns after the ramp (hand runs, commits e4fb8f7 and 9d7eb31). In
    the clean-clone run of commit ed46165 the same circuit left the transient operating points of
    the held-rail decks unsolved (gating and clock-path decks at tt, DAC rails and edge decks at
-   ss, ring deck at ff and at ss 0 C), so it was taken out again (commit b4163c5). Not fixed;
-   listed as dac_startup in ``signoff/pending``.
+   ss, ring deck at ff and at ss 0 C), so it was taken out again (commit b4163c5). The deck is
+   kept as ``make startup``. On the averaged DAC (working tree before commit f3deb0d, with the
+   reference resistor at 23.0 kohm, tt, ``tools/devrun.py``) the ring ran at 1.747 GHz 200 ns
+   after the ramp against 3.518 GHz from the operating point, 50.3% low, with the loop output vo
+   at 0.197 V of its 0.475 V and still rising 18 mV in 20 ns. Not fixed; listed as dac_startup in
+   ``signoff/pending``.
 
 #. **Burst B with 67 errors at tt and 66 at ss** (run of commit 6cc26e3). The slicer input is
    clean, about 400 mV either side, but folded on the recovered sampling instants its transitions
@@ -383,6 +387,34 @@ Blocks
    all 32 positions, and a wider bit-3 switch.
 #. **Rail buffer offset 12.5 mV at ss.** Fix: a wider pass device, a 40 uA bleed and a longer
    input pair: 4.6 mV at tt.
+
+Ring DAC under mismatch
+-----------------------
+
+#. **The code for 3.5 GHz spread over most of the DAC (open).** The review placed the spread in
+   the sources. Reruns of the ring deck at tt with the threshold draws of chosen subcircuits
+   multiplied by zero (every device keeps its place in the random sequence) showed four causes
+   of similar size on the netlist after the attempt below, on seed 22 of a wider set: the
+   unit, bank and reference sources (-124 codes), the rail copies' amplifiers (-58), the DAC's
+   own bias devices, mainly the reference diodes and the cascode loop's followers (-54), and
+   the two loop amplifiers (-39). The sources run near weak inversion, about 60 nA a fin at
+   tt, where the current of one 1-fin instance spread by 40% (sigma of its logarithm, 200
+   instances at the source bias). An offset between a rail copy and the master moves the ring
+   by about 0.6% a mV. Attempt 1: the banks and the reference replicas of 32 instances (8
+   before), the units of 4 (2 before), the loop amplifiers of four input and four load
+   instances a side, and the rail copies' amplifiers of eight input and six load instances a
+   side with their fins unchanged. Over twelve seeds at tt (the bench's four and 21 to 28, ring
+   deck on the whole netlist through ``tools/devrun.py``) the code's standard deviation fell
+   from 263 to 211 and its mean from 581 to 395, against nominal codes of 431 and 439. Seed 12's
+   ring deck then found no first point, so the second figure is over eleven seeds. The ``dac_mismatch`` bench (its own netlist of ring_dac and
+   gated_ring, commit f3deb0d) reads 267, 694, 164 and 534 at tt and 614, 1114, 470 and 935 at
+   ss on seeds 11 to 14, against 200 to 820. Not fixed. The ring needs 0.50 V at ss from 0.665
+   V, so a source in strong inversion has no headroom beside its cascode. The range left is a
+   coarse setting that the loop's search takes first, or a wider DAC.
+#. **Code steps under mismatch.** On the same seeds the smallest step between adjacent codes is
+   -18.8 LSB at tt (code 383 to 384, a unit carry) and -14.4 LSB at ss, and the largest 22.5
+   LSB. A unit of four instances spreads by about 6 LSB and the five binary sources, one
+   instance each, by about 7 LSB together, so the carries into the units fall. Not fixed.
 
 Lane model
 ----------
