@@ -430,7 +430,8 @@ def over_seeds(folder, measure, what):
         try:
             return measure(*seeded_deck_runner(folder, netlist, header, seed))
         except (BenchError, lane.LaneError, ValueError) as fault:
-            # ValueError covers the eye and bit measures and the DAC's code steps, which raise it when a seed's lane has no clock
+            # ValueError covers the eye and bit measures, which raise it when a seed's lane has no clock,
+            # and the DAC's code steps
             raise BenchError(f"{what} seed {seed}: {fault}") from None
 
     with ThreadPoolExecutor(MISMATCH_JOBS) as pool:

@@ -87,7 +87,7 @@ Nsrc4 src vgp vdd vdd pmos_lvt l=60n nfin={fins} $ one of four
 .ends ring_dac_quad
 
 * 32 parallel sources behind one cascode, where the current ratio to the units must hold
-* the sources run near weak inversion, where 12 mv of threshold moves an instance by about 30%,
+* the sources run near weak inversion, where 12 mv of threshold moves an instance by about 40%,
 * so a bank that sets half the dac's current averages its draws over 32 instances
 .subckt ring_dac_bank on off vgp vcas out src vdd vss fins=1 sw=1
 Xq1 src vgp vdd ring_dac_quad fins={fins}
