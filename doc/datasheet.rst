@@ -1147,7 +1147,9 @@ Open rows
 The rows below are not met, or have no figure, and are listed in ``signoff/pending``. The
 figures come from the clean-clone run of commit b4163c5 (schematic, and the model where the row
 is the model's), apart from the training bench's rows, whose figures that run printed as in the
-run of a35f919. The lane reads burst B without an error at tt and ff.
+run of a35f919. The DAC rows come from the later clean-clone run of commit f3deb0d,
+after the DAC's instances were averaged. That run's figures for the other rows are in
+``signoff/pending``. The lane reads burst B without an error at tt and ff.
 
 .. list-table::
    :header-rows: 1
@@ -1172,7 +1174,7 @@ run of a35f919. The lane reads burst B without an error at tt and ff.
        DAC codes 988, 879 and 637 against 431, the DAC's range under mismatch
    * - dac_code_mismatch_low, dac_code_mismatch_high
      - 163.7 at tt and 1113.7 at ss against codes 200 to 820 (dac_mismatch bench, schematic,
-       hand run of commit f3deb0d)
+       clean-clone run of commit f3deb0d)
      - the sources near weak inversion and the offsets of the rail copies and the bias loops
    * - dac_monotonic
      - -18.8 LSB at tt, -14.4 LSB at ss (same run)

@@ -158,8 +158,14 @@ The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditi
 operation of the slice, and a results table that `bench/datasheet_table.py` writes from a
 sign-off run (`make datasheet RUN="..."` after `make signoff`).
 
-The last clean-clone run, of commit b4163c5 (`.ci/run`, empty HOME, 54 minutes on 8 cores),
-ended SIGNOFF OPEN with every row printed and every unmet one in `signoff/pending`. Its lane bench,
+The tables below come from the clean-clone run of commit b4163c5 (`.ci/run`, empty HOME, 54
+minutes on 8 cores), which ended SIGNOFF OPEN with every row printed and every unmet one in
+`signoff/pending`. A later clean-clone run, of commit f3deb0d after the DAC's instances were
+averaged (65 minutes), also ended SIGNOFF OPEN. `signoff/pending` carries its figures, and these
+tables have not been rewritten from it. Its ring deck put the code for 3.5 GHz at 429.9, 814.6 and
+209.1 at tt, ss and ff, its lane read 0, 40 and 0 errors, and its ring supply sensitivity was 69,
+400 and 29 ppm/mV. Its `dac_mismatch` bench read codes of 164 to 694 at tt and 470 to 1114 at ss
+over the four seeds, and a smallest code step of -18.8 LSB. The b4163c5 run's lane bench,
 schematic, burst B of 127 PRBS7 bits at the codes that the real logic found on each corner's
 model (at ss, where the logic ends in cal_fail, at the clock-path deck's codes), with the model
 at the lane's codes:
@@ -206,7 +212,8 @@ the edge pulse no longer gives the gated ring a correction that locks (the captu
 still set by gates at vdd), so the model passes nowhere, the logic ends in cal_fail, and the ss
 lane, run at the clock-path deck's codes, reads 42 errors; `signoff/pending` lists every open
 row. The mismatch lane gave no figure: seeds 11, 12 and 13 read 63, 7 and 77 errors and seed 14's
-lane deck found no first point. `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the
+lane deck found no first point (in the run of f3deb0d, seeds 11 and 13 read 68 and 74 errors and
+seeds 12 and 14 found no first point). `doc/lane_eye_tt.png` and `doc/phase_trace_tt.png` come from the
 clean-clone run of fecf932 and have not been made again.
 
 The lane bench calibrates as the slice does. After the ring deck it runs the block decks behind
