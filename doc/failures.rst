@@ -407,7 +407,7 @@ Ring DAC under mismatch
    deck on the whole netlist through ``tools/devrun.py``) the code's standard deviation fell
    from 263 to 211 and its mean from 581 to 395, against nominal codes of 431 and 439. Seed 12's
    ring deck then found no first point, so the second figure is over eleven seeds. The ``dac_mismatch`` bench (its own netlist of ring_dac and
-   gated_ring, commit f3deb0d) reads 267, 694, 164 and 534 at tt and 614, 1114, 470 and 935 at
+   gated_ring, commit f3deb0d) reads 267, 693, 164 and 534 at tt and 614, 1114, 470 and 935 at
    ss on seeds 11 to 14, against 200 to 820. Not fixed. The ring needs 0.50 V at ss from 0.665
    V, so a source in strong inversion has no headroom beside its cascode. The range left is a
    coarse setting that the loop's search takes first, or a wider DAC.

@@ -164,7 +164,7 @@ minutes on 8 cores), which ended SIGNOFF OPEN with every row printed and every u
 averaged (65 minutes), also ended SIGNOFF OPEN. `signoff/pending` carries its figures, and these
 tables have not been rewritten from it. Its ring deck put the code for 3.5 GHz at 429.9, 814.6 and
 209.1 at tt, ss and ff, its lane read 0, 40 and 0 errors, and its ring supply sensitivity was 69,
-400 and 29 ppm/mV. Its `dac_mismatch` bench read codes of 164 to 694 at tt and 470 to 1114 at ss
+400 and 29 ppm/mV. Its `dac_mismatch` bench read codes of 164 to 693 at tt and 470 to 1114 at ss
 over the four seeds, and a smallest code step of -18.8 LSB. The b4163c5 run's lane bench,
 schematic, burst B of 127 PRBS7 bits at the codes that the real logic found on each corner's
 model (at ss, where the logic ends in cal_fail, at the clock-path deck's codes), with the model
