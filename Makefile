@@ -1,62 +1,70 @@
-PYTHON ?= python3
 CONFIG := signoff/macgate.toml
+
+# every target runs in the project's own environment, made from requirements.txt on first use,
+# because signoff's benches call python3 from PATH and need cocotb and matplotlib
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON := $(shell command -v python3)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift startup crossed plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(VENV)/ready
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending: rows and parts not yet met ---"
 	@cat signoff/pending
 
 # the lane at the typical corner, with its eye and the channel's loss as PNGs in build/plots
-lane:
+lane: $(VENV)/ready
 	signoff sim $(CONFIG) lane --corner tt
 	$(PYTHON) bench/plots.py build/plots
 
 # the lane at tt on burst B's own cases (arrival phases and a second PRBS7 seed), outside CI
 CASES_RUN := build/signoff/macgate_cases.sim.lane_cases/spec/lane_cases/tt/lane_cases
 
-lane_cases:
+lane_cases: $(VENV)/ready
 	signoff sim bench/lane_cases.toml lane_cases --corner tt; status=$$?; \
 	cat $(CASES_RUN)/lane_cases.rst; exit $$status
 
 # the logic bench and the frequency loop at tt, each on its own
-logic:
+logic: $(VENV)/ready
 	signoff sim $(CONFIG) logic
 
-fll:
+fll: $(VENV)/ready
 	signoff sim $(CONFIG) fll --corner tt
 
 # the stock OpenROAD flow of the logic on asap7, routing violations and slack at slow and fast
-flow:
+flow: $(VENV)/ready
 	signoff sim $(CONFIG) flow
 
 # the real logic trained on the model, and the eye scan against the model's eye, at each corner
-training:
+training: $(VENV)/ready
 	signoff sim $(CONFIG) training --corner tt
 	signoff sim $(CONFIG) training --corner ss
 	signoff sim $(CONFIG) training --corner ff
 
 # the lane bench's calibration of the real logic on the tt model, drawn from its record
 TRACE_RECORD ?= build/signoff/macgate.sim.lane/spec/lane/tt/lane/training/training.json
-training_trace:
+training_trace: $(VENV)/ready
 	$(PYTHON) bench/training_plot.py $(TRACE_RECORD) doc/training_trace_tt.png
 
 # a full eye scan of 2048 points at tt, drawn beside the model's eye
-eye_scan:
+eye_scan: $(VENV)/ready
 	$(PYTHON) bench/eye_scan_plot.py doc/eye_scan_tt.png
 
 # the DAC and gated ring from a 100 ns supply ramp at each corner, and at tt on the four mismatch
 # seeds (bench/ring_startup.py); 24 to 39 CPU minutes a run, so CI never runs it
 STARTUP_CORNERS ?= tt ss ff
 
-startup:
+startup: $(VENV)/ready
 	$(call corner_runs,startup,$(STARTUP_CORNERS),ring_startup_ghz = \|ring_startup_ref_ghz = \|ring_startup_error_pct = )
 
 # the blocks bench once at each crossing that the specification's ranges allow, outside CI:
@@ -66,7 +74,7 @@ CROSSED_A = --corner ss --at temp=0
 CROSSED_B = --corner ff --at vdd=0.665 --at temp=105
 CROSSED_C = --corner ss --at rfactor=0.85 --at cfactor=0.85
 CROSSED_D = --corner ff --at rfactor=1.15 --at cfactor=1.15
-crossed:
+crossed: $(VENV)/ready
 	mkdir -p build
 	failed=""; $(foreach crossing,$(CROSSED),signoff sim $(CONFIG) blocks $(CROSSED_$(crossing)) \
 	  --out build/signoff/crossed_$(crossing) > build/crossed_$(crossing).log 2>&1 || failed="$$failed $(crossing)";) \
@@ -90,16 +98,23 @@ define corner_runs
 	if [ -n "$$failed" ]; then echo "$(1) failed at:$$failed"; exit 1; fi
 endef
 
-drift:
+drift: $(VENV)/ready
 	$(call corner_runs,drift,$(DRIFT_CORNERS),_shift_ui = \|drift_max_ui = )
 
-channel:
+channel: $(VENV)/ready
 	$(PYTHON) -m model.channel --write bench/models/channel.sp
 
 # the datasheet's results table from the run that make signoff left, named by RUN
-datasheet:
+datasheet: $(VENV)/ready
 	@test -n "$(RUN)" || { echo 'make datasheet: name the run, e.g. RUN="signoff run of commit abc1234"'; exit 1; }
 	$(PYTHON) bench/datasheet_table.py build/signoff/macgate/spec/values.csv --run "$(RUN)"
+
+# the environment; remade when requirements.txt changes
+$(VENV)/ready: requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo 'make: python3 is not on PATH'; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build
