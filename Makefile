@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training training_trace eye_scan drift startup crossed plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_plan training_trace eye_scan drift startup crossed plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -45,11 +45,13 @@ fll: $(VENV)/ready
 flow: $(VENV)/ready
 	signoff sim $(CONFIG) flow
 
-# the real logic trained on the model, and the eye scan against the model's eye, at each corner
+# the real logic calibrated on each corner's deck-fed model, and the eye scan against the model's eye
 training: $(VENV)/ready
-	signoff sim $(CONFIG) training --corner tt
-	signoff sim $(CONFIG) training --corner ss
-	signoff sim $(CONFIG) training --corner ff
+	signoff sim $(CONFIG) training --corner tt,ss,ff -j 2
+
+# the same on the plan's corner-like model values, in seconds a corner, outside CI
+training_plan: $(VENV)/ready
+	for corner in tt ss ff; do $(PYTHON) bench/training_bench.py --corner $$corner || exit 1; done
 
 # the lane bench's calibration of the real logic on the tt model, drawn from its record
 TRACE_RECORD ?= build/signoff/macgate.sim.lane/spec/lane/tt/lane/training/training.json

@@ -154,11 +154,12 @@ def lane_codes(found):
 
 def passing_region(parameters, place, vref_code):
     """The model's own passing settings at the scan's bursts: the longest arc of the trained row
-    and the longest run of the trained column, each as (first, length)."""
+    and the longest run of the trained column, each as (first, length). The edge path stays at
+    the trained Vref code through the column, as the logic holds it."""
     phase_ui = lane_model.lane_schedule.BURST_B_PHASE
     row = lane_model.passing_places(parameters, vref_code, phase_ui)
-    column = tuple(lane_model.burst_b_errors(lane_model.simulate(parameters, phase_ui, place, code)).errors == 0
-                   for code in range(64))
+    column = tuple(lane_model.burst_b_errors(lane_model.simulate(parameters, phase_ui, place, code, vref_code)).errors
+                   == 0 for code in range(64))
     try:
         arc_start, arc_length = clock_trim._longest_run(row, circular=True)
         run_bottom, run_length = clock_trim._longest_run(column, circular=False)

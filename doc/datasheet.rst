@@ -20,23 +20,25 @@ Function
 
 ::
 
-    DRAM model        channel             pad_term           input_stage              sampler x4   demux          macgate_ctrl
-    40 ohm pull-down --trace + package--> 200 fF, 60 ohm --> diff pair vs vref --+--> SA0..SA3 --> 4:8 retime --> 8:16, FIFO --> word[15:0]
-    0.5 pF pad        7 dB at 7 GHz       to vddq (odt_en)        ^              |      ^ clk0..3      ^ clkdiv
-                                                              vref_dac           v      |              |
-                                                            (vref_code)    edge_detector --> gated_ring --> clock_trim (trim, phase_sel)
-                                                                            pulse, late          ^              ^
-                                                                                 ^               | ring rail    | trim rail
-                                                                                 | replica rail  |              |
-                                                                                 +----------------- ring_dac -----------------+
-                                                                                                        ^
-                                                                                            dac_code[9:0] <-- MASH2 <-- FLL on clk_ctrl
+    DRAM model        channel             pad_term          input_stage                 sampler x4   demux          macgate_ctrl
+    40 ohm pull-down --trace + package--> 200 fF, 60 ohm -+-> pad vs vref ------------> SA0..SA3 --> 4:8 retime --> 8:16, FIFO --> word[15:0]
+    0.5 pF pad        7 dB at 7 GHz       to vddq (odt_en) |      ^ vref_dac (vref_code) ^ clk0..3      ^ clkdiv
+                                                           |                            |              |
+                                                           +-> pad vs vref_edge --> edge_detector --> gated_ring --> clock_trim (trim, phase_sel)
+                                                                  ^ vref_dac          pulse, late          ^              ^
+                                                                  (edge_vref_code)       ^                 | ring rail    | trim rail
+                                                                                         | replica rail    |              |
+                                                                                         +----------------- ring_dac -----+
+                                                                                                               ^
+                                                                                                   dac_code[9:0] <-- MASH2 <-- FLL on clk_ctrl
 
-The input stage compares the pad with Vref in three differential stages. It drives the samplers
-differentially and the edge detector at CMOS level. RC degeneration of its first pair places a
-zero at 3.8 GHz, which gives up to 3 dB of peaking against the channel's loss near 7 GHz. Its
-tails are biased from a constant-gm reference, so gain and peaking hold over process, supply and
-temperature.
+The input stage compares the pad with Vref in three differential stages and drives the samplers
+differentially. RC degeneration of its first pair places a zero at 3.8 GHz, which gives up to
+3 dB of peaking against the channel's loss near 7 GHz. Its tails are biased from a constant-gm
+reference, so gain and peaking hold over process, supply and temperature. A second copy of the
+input stage, on its own Vref DAC at edge_vref_code, drives the edge detector at CMOS level, so
+the edge path has the data path's gain and delay and keeps its threshold while the eye scan moves
+the samplers' Vref.
 
 The edge detector makes a pulse of 0.25 UI on every slicer transition. The ring captures a
 Gray-coded window of its own phases at the pulse's edge, and a second (late) pulse one ring stage
@@ -99,8 +101,8 @@ Pins
 macgate_rx
 ~~~~~~~~~~
 
-Every digital input is a CMOS level at vdd driven from the clk_ctrl domain. trim, phase_sel and
-vref_code change only between bursts.
+Every digital input is a CMOS level at vdd driven from the clk_ctrl domain. trim, phase_sel,
+vref_code and edge_vref_code change only between bursts.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +137,12 @@ vref_code change only between bursts.
      - input
      - 6
      - clk_ctrl
-     - Vref select, 0.50 vdd at code 0, 0.70 vdd at code 32
+     - Vref select of the samplers' input stage, 0.50 vdd at code 0, 0.70 vdd at code 32
+   * - edge_vref_code[5:0]
+     - input
+     - 6
+     - clk_ctrl
+     - Vref select of the edge path's input stage, the same levels
    * - dac_code[9:0]
      - input
      - 10
@@ -236,9 +243,9 @@ rst_n is asserted asynchronously and released synchronously in each clock domain
      - 16
      - clk_ctrl
      - register read data, one cycle after csr_addr
-   * - dac_code[9:0], vref_code[5:0], trim[3:0], phase_sel, gate_en, odt_en
+   * - dac_code[9:0], vref_code[5:0], edge_vref_code[5:0], trim[3:0], phase_sel, gate_en, odt_en
      - output
-     - 23
+     - 29
      - clk_ctrl
      - to the inputs of the same names of macgate_rx
    * - fll_lock
@@ -404,6 +411,12 @@ unused addresses read 0.
      - 0x0000
      - bit 0 retrain due, bit 1 retrain running, bit 2 the last retrain went on to the whole
        training search
+   * - 0x17
+     - edge_vref
+     - RO
+     - 0x0020
+     - bits 5:0 edge_vref_code, as driven to the receiver: the trained or manual Vref code, held
+       there while an eye scan runs
 
 Start calibration searches the FLL from scratch and starts the trainer once the loop has locked.
 Start training runs the trainer alone on a loop that has locked. burst_timeout and cal_fail are
@@ -591,7 +604,9 @@ out counts as a failing point. The width in scan_eye is the longest passing arc 
 row on the circular axis, and the height is the longest passing run of Vref codes in the trained
 column. The passing positions of the last completed row can be read while the scan runs. While
 it runs, the scan's setting replaces the trained one between bursts, and the trained setting
-returns when it ends. A position is nominally 1/32 UI, and the training bench converts a width to
+returns when it ends. edge_vref_code stays at the trained (or manual) code throughout, so the edge
+detector keeps pulling the ring onto the data while the samplers' Vref moves, and the height is
+that of the data eye at the samplers. A position is nominally 1/32 UI, and the training bench converts a width to
 UI with the model's trim delays. A height converts to volts at 0.00625 vdd a code (4.375 mV at
 0.70 V). A scan started with the loop unlocked, during
 calibration or a retrain, or after cal_fail fails at once. One that loses lock or outlasts training_timeout

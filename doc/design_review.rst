@@ -578,3 +578,113 @@ that burst; and a start in manual mode is ignored, as during an eye scan. Their 
 logic bench of the clean-clone run of commit b4163c5 (0 failures in 34 cases). RT8 is a limit of the tracking step, which the datasheet now states: a move of 3
 positions is found in an eye of 7 positions or more, and a narrower eye falls back to the whole
 search. Its case stays in as a listed miss.
+
+Review of the lane at the corners
+---------------------------------
+
+The clean-clone run of commit a61395c (SIGNOFF OPEN, 15 of 25 binding rows met) was read row by
+row with the netlists of gated_ring, edge_detector, ring_cells and ring_dac and the gating,
+two-edge, demultiplexer and dac_mismatch decks. The gating and two-edge decks of that run's netlist
+were also run with the late pulse taken from edge detector cells 5 and 9 (0.5 UI) in place of 5
+and 7, at tt, ss and ff. A second reviewer then tried to break the proposed fixes of C1 to C3, and
+its findings are folded into C1, C2 and C8. Findings marked open are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss the correction is cut short by the event: the gating deck at code 815 leaves a
+       single-transition residual of 0.447 UI and a dense one of 0.475 UI (0.031 and 0.038 at tt),
+       so the model finds no passing setting, the logic ends in cal_fail and the lane reads 40
+       errors with a first good bit of 110. A 0.5 UI late pulse cuts the ss residuals to 0.009 and
+       0.067 UI, but 9 of 99 late pulses of 0.6 UI pairs merge, 9 of 27 pairs take the far window
+       at tt and ss, and the event runs 0.73 to 1.27 UI. With a longer event and today's busy tail
+       (0.5 UI at tt, 0.9 UI at ss past the event) busy lasts about 1.9 UI at ss, so the second
+       edge of a two-bit run after a long run (1.75 to 1.80 UI apart) takes window k+1.
+     - prbs7_errors, prbs7_bits_checked, first_good_bit, timing_margin, cid64_sampling_error,
+       eye_width_agreement, margin_agreement at ss
+     - Open. Each stage's hold and force last a fixed length in UI from replica-rail cells,
+       started by the late pulse with that stage's window; the late pulse stays short, the capture
+       comes at most 0.6 UI before it, and capture-to-late plus the event plus a replica-timed busy
+       tail stays at most 1.6 UI at every corner.
+     - gating_acquired and gating_far_window at every corner; the two-edge deck extended to
+       spacings of 1.6 to 2.2 UI; the ss lane. Pending.
+   * - C2
+     - The windows are not centred on the locked edge: the far-window boundary is 0.58, 0.40 and
+       0.63 UI at tt, ss and ff (0.5 UI for ideal windows). Moving a tap along the replica chain
+       moves every corner alike (ss stays 0.18 UI below tt, ff 0.23 UI above ss), because the
+       spread lives in the vdd gates that differ between the capture path and the release path.
+     - margin against ISI and jitter inside a burst; the far-window choices of the crossings
+     - Open. Capture and release paths matched gate for gate, or the window read by a latch on the
+       rail; the boundary measured at tt, ss, ff and the crossings and placed at their midpoint;
+       the hold reach, the clk_rx constraint and the clock-pulse bound derived again from it.
+     - A project row on gating_far_window_ui within 0.4 to 0.6 UI at every corner. Pending.
+   * - C3
+     - The DAC fights mismatch with accuracy where it needs range: the dac_mismatch bench reads a
+       full scale of 74.8 to 124.7 uA over the four seeds at tt and codes for 3.5 GHz of 164 to
+       693 at tt and 470 to 1114 at ss. At ss the ring rail needs 0.50 V at 0.665 V, which leaves
+       165 mV for source, cascode and switch.
+     - prbs7_errors_mismatch, phase_error_mismatch, dac_code_mismatch_low and _high
+     - Open. A coarse range in overlapping bands that the FLL sets before its fine search, a fine
+       DAC monotonic within a band by construction, and headroom from a ring stage sized for
+       3.5 GHz at about 0.42 V at ss.
+     - The dac_mismatch rows and the mismatch lane; a logic case of the band search. Pending.
+   * - C4
+     - The eye scan's model ran on plan values (``model.parameters.corner_like``), so the
+       eyescan rows did not come from each corner's block simulations.
+     - eyescan_width, eyescan_height
+     - The training bench now runs the lane bench's calibration on the same deck-fed model (ring
+       deck, the model's block decks beside the clock-path deck, latency matched from that deck),
+       then the real logic's calibration and bist_scan in Icarus. The plan-value run stays as
+       ``make training_plan``, outside CI.
+     - The eyescan rows from the training bench at every corner.
+   * - C5
+     - The eye scan measured the clock recovery at the edge of its height: eyescan_height was
+       22.5% at ff, because at Vref codes 27, 28, 43 and 44 the edge detector, which shared the
+       samplers' threshold, saw 16 to 20 of burst B's slicer transitions too short for a pulse.
+     - eyescan_height at ff
+     - The edge path compares the pad against its own Vref DAC at edge_vref_code, which the logic
+       holds at the trained or manual code while a scan moves vref_code; the model takes its
+       edge crossings at that code. Its own review is the next table.
+     - eyescan_height at every corner; the logic case scan_of_a_wrapped_eye checks the held code
+       at every read of a scan; the model's unit test test_edge_path_held_at_the_trained_vref.
+   * - C6
+     - The demultiplexer's margins were its stimulus: demux_setup and demux_hold read 0.8 UI at
+       every corner, the cap of the deck's bank search, and the retime figures were the deck's own
+       clock offsets, so a doubled wire load could not move them.
+     - demux_setup, demux_hold, the wire-load report
+     - The data-to-clock offset of each retiming stage is swept to its failing point by
+       bisection to 0.01 UI, and the margins so found are printed.
+     - demux_setup and demux_hold at every corner; a known-answer test of the search.
+   * - C7
+     - The README reached its results after about 150 lines, and its tables came from commit
+       b4163c5 while ``signoff/pending`` carried f3deb0d.
+     - a reader cannot find the figures
+     - The README opens with the slice, its block diagram and one results table that
+       ``bench/datasheet_table.py`` writes from the last clean-clone run and that names it; the
+       description moved to ``doc/design.rst``.
+     - Read. The generator's tests in ``tests/test_datasheet_table.py``.
+   * - C8
+     - The replica rail's offset against the ring rail: the ring driver and the replica and trim
+       buffers are separate copy amplifiers of the master rail, each about 6 to 9 mV sigma, 8.5 to
+       12.9 mV between two copies, which at about 0.6% a mV scales every replica delay by 5 to 8%
+       sigma: 0.04 to 0.08 UI sigma on the boundary and the same share of the trim step.
+     - the window boundary, the event length and the trim step on a real die
+     - Open. Copy amplifiers with 2 mV sigma or less, or a per-die calibration of the replica rail
+       against the ring by the FLL's counter.
+     - The gating and trim decks on the four mismatch seeds at tt as a make target with recorded
+       results; the lane_mismatch rows. Pending.
+   * - C9
+     - On a fresh clone ``make lane`` ran the benches with the machine's python3, which has no
+       cocotb, so the lane bench failed at the logic's calibration after half an hour of decks.
+     - a newcomer's first run fails
+     - The Makefile makes the virtual environment from ``requirements.txt`` on first use and runs
+       every target in it; ``.ci/run`` calls ``make test``.
+     - A clean clone with an empty HOME and no environment.

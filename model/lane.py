@@ -61,16 +61,24 @@ class Run:
     bits: np.ndarray
 
 
-def simulate(parameters, phase_ui, place, vref_code):
-    """Event simulation of the lane's schedule at one arrival phase, trim place and Vref code."""
+def simulate(parameters, phase_ui, place, vref_code, edge_vref_code=None):
+    """Event simulation of the lane's schedule at one arrival phase, trim place and Vref code.
+
+    The edge path compares the pad with its own Vref, edge_vref_code, which is vref_code unless
+    an eye scan moves the samplers' Vref away from the trained one.
+    """
     schedule, time, pad_volts, filtered = front_end(parameters, phase_ui)
     v = input_stage.slicer(filtered, input_stage.vref(vref_code, parameters.vdd), parameters)
-    return Run(schedule, time, pad_volts, v, *recover(time, v, parameters, place, schedule["stop"]))
+    edge_v = None
+    if edge_vref_code is not None and edge_vref_code != vref_code:
+        edge_v = input_stage.slicer(filtered, input_stage.vref(edge_vref_code, parameters.vdd), parameters)
+    return Run(schedule, time, pad_volts, v, *recover(time, v, parameters, place, schedule["stop"], edge_v))
 
 
-def recover(time, v, parameters, place, stop):
-    """Slicer crossings, those that made a pulse, sampling instants, samplers and decisions."""
-    found = crossings(time, v, 0.0)
+def recover(time, v, parameters, place, stop, edge_v=None):
+    """Slicer crossings of the edge path (edge_v, else v), those that made a pulse, sampling
+    instants, samplers and decisions on v."""
+    found = crossings(time, v if edge_v is None else edge_v, 0.0)
     passed = edge_detector.passed(found, UNIT_INTERVAL, parameters)
     instants, samplers = gated_ring.sampling_instants(
         passed, gated_ring.law(parameters, place), parameters.sampling_interval, start=time[0], stop=stop)

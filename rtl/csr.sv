@@ -44,6 +44,7 @@ module csr (
   input  logic [3:0]  trim,
   input  logic        phase_sel,
   input  logic [5:0]  vref_code,
+  input  logic [5:0]  edge_vref_code,
   input  logic [7:0]  burst_errors,
   input  logic [7:0]  bits_checked,
   input  logic        scan_busy,
@@ -83,6 +84,7 @@ module csr (
   localparam logic [4:0] SCAN_ROW_HIGH = 5'h14;
   localparam logic [4:0] RETRAIN_INTERVAL = 5'h15;
   localparam logic [4:0] RETRAIN = 5'h16;
+  localparam logic [4:0] EDGE_VREF = 5'h17;
 
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -174,6 +176,7 @@ module csr (
         SCAN_ROW_HIGH:       read_data <= scan_row_passing[31:16];
         RETRAIN_INTERVAL:    read_data <= retrain_interval;
         RETRAIN:             read_data <= {13'd0, retrain_fell_back, retraining, retrain_due};
+        EDGE_VREF:           read_data <= {10'd0, edge_vref_code};
         default:             read_data <= '0;
       endcase
     end

@@ -174,3 +174,47 @@ def test_command_line_exits_on_garbled_input(tmp_path):
         table.main([str(CASES / "values_garbled.csv"), "--run", "a run", "--report", str(REPORT),
                     "--config", str(CONFIG), "--doc", str(doc)])
     assert doc.read_text() == (CASES / "doc.rst").read_text()
+
+
+def test_summary_holds_the_locked_rows_by_corner(tmp_path):
+    readme = tmp_path / "readme.md"
+    shutil.copy(CASES / "readme.md", readme)
+    verdict, lines = table.build(VALUES, REPORT, CONFIG, ROOT)
+    table.fill(readme, table.render_summary(lines, "clean-clone .ci/run of commit abc1234", verdict),
+               table.README_BEGIN, table.README_END)
+    text = readme.read_text()
+
+    assert text.startswith("# Case\n\nText before the table.\n")
+    assert text.endswith("\nText after the table.\n")
+    assert "clean-clone .ci/run of commit abc1234, which ended `SIGNOFF FAIL`" in text
+    assert "| `lane_errors` | at most 0 bits | 0 | 3 | 0 | schematic | missed |" in text
+    # a row with values at tt alone, and the project's own rows left out
+    assert "| `eye_agreement` | at most 20 % | 0.2 | 93.3 | - |" in text
+    assert "`reset_unknowns`" not in text and "`logic_failures`" not in text
+
+
+def test_summary_takes_the_worst_of_each_corner(tmp_path):
+    header, *records = VALUES.read_text().splitlines()
+    for order in (1, -1):
+        extra = ["lane_errors,tt temp=0,2.0,bits,schematic", "lane_errors,tt temp=105,1.0,bits,schematic"][::order]
+        path = tmp_path / "values.csv"
+        path.write_text("\n".join([header, *records, *extra]) + "\n")
+        lines = {line.row.name: line for line in table.build(path, REPORT, CONFIG, ROOT)[1]}
+        assert table.corner_cell(lines["lane_errors"].row, lines["lane_errors"].values, "tt") == "2"
+        assert table.corner_cell(lines["lane_errors"].row, lines["lane_errors"].values, "ss") == "3"
+
+
+def test_command_line_writes_both_and_leaves_both_on_garbled_input(tmp_path):
+    doc, readme = tmp_path / "doc.rst", tmp_path / "readme.md"
+    shutil.copy(CASES / "doc.rst", doc)
+    shutil.copy(CASES / "readme.md", readme)
+    arguments = ["--run", "a run", "--report", str(REPORT), "--config", str(CONFIG), "--doc", str(doc),
+                 "--readme", str(readme)]
+    with pytest.raises(SystemExit, match="not a number"):
+        table.main([str(CASES / "values_garbled.csv"), *arguments])
+    assert readme.read_text() == (CASES / "readme.md").read_text()
+
+    readme.write_text("# Case\n")
+    with pytest.raises(SystemExit, match="exactly one line"):
+        table.main([str(VALUES), *arguments])
+    assert doc.read_text() == (CASES / "doc.rst").read_text()

@@ -261,3 +261,24 @@ def test_the_latency_match_takes_the_short_way_round_the_circle():
     composed = lane.burst_a_phase(parameters)
     _, shift_ps = lane.latency_matched(parameters, (composed + 0.9) % 1.0)
     assert shift_ps == pytest.approx(-0.1 * 1e12 / 14e9, abs=0.5)
+
+
+def test_edge_path_held_at_the_trained_vref():
+    # at ff, Vref code 27 leaves 18 of burst B's slicer transitions too short for a pulse when the
+    # edge path shares it; held at the trained code 35 every transition pulses and the burst reads
+    parameters = corner_like("ff")
+    shared = lane.measure(lane.simulate(parameters, lane_schedule.BURST_B_PHASE, 12, 27))
+    held = lane.measure(lane.simulate(parameters, lane_schedule.BURST_B_PHASE, 12, 27, 35))
+    assert shared["swallowed"] > 10 and shared["errors"] > 0
+    assert (held["swallowed"], held["errors"]) == (0, 0)
+    assert held["transitions"] == shared["transitions"]
+
+    # an edge code equal to the samplers' is the shared threshold
+    same = lane.simulate(parameters, lane_schedule.BURST_B_PHASE, 12, 27, 27)
+    alone = lane.simulate(parameters, lane_schedule.BURST_B_PHASE, 12, 27)
+    assert np.array_equal(same.bits, alone.bits) and np.array_equal(same.instants, alone.instants)
+
+    # the samplers still decide on their own threshold: at code 45 the held edge path reads errors
+    # that come from the samplers' level, not from missed pulses
+    high = lane.measure(lane.simulate(parameters, lane_schedule.BURST_B_PHASE, 12, 45, 35))
+    assert high["swallowed"] == 0 and high["errors"] > 0

@@ -15,8 +15,8 @@ JOINED = tuple(k / 32 + (3 / 64 - 1 / 32 if k == 16 else 0) for k in range(32))
 
 GOOD = {"corner": "tt", "calibration_ended": 1, "train_done": 1, "cal_fail": 0, "training_reads": 128,
         "trained_place": 12, "trained_vref_code": 33, "scan_busy": 0, "scan_done": 1, "scan_fail": 0,
-        "scan_bursts": 95, "scan_width": 12, "scan_width_start": 7, "scan_height": 15,
-        "scan_height_bottom": 26, "scan_rows": {}}
+        "scan_bursts": 95, "scan_width": 12, "scan_width_start": 7, "scan_height": 16,
+        "scan_height_bottom": 25, "scan_rows": {}}
 
 
 def test_uniform_arc_is_its_count_of_steps():
@@ -110,16 +110,17 @@ def test_model_eye_at_the_typical_trained_setting():
 def test_figures_of_a_good_record():
     printed = training_bench.figures(dict(GOOD), corner_like("tt"))
     assert printed["eyescan_width_ui"] == pytest.approx(0.375)
-    assert printed["eyescan_height_mv"] == pytest.approx(65.625)
+    assert printed["eyescan_height_mv"] == pytest.approx(70.0)
     model = eye_scan.model_eye(corner_like("tt"), 12, 33)
     assert printed["eyescan_width_error_pct"] == pytest.approx(100 * abs(0.375 - model.width_ui) / model.width_ui)
-    assert printed["eyescan_height_error_pct"] == pytest.approx(100 * abs(65.625 - model.height_mv) / model.height_mv)
-    assert (printed["model_passing_width_positions"], printed["model_passing_height_codes"]) == (12, 15)
+    assert printed["eyescan_height_error_pct"] == pytest.approx(100 * abs(70.0 - model.height_mv) / model.height_mv)
+    # the model's column holds its edge path at the trained code 33, as the logic does during a scan
+    assert (printed["model_passing_width_positions"], printed["model_passing_height_codes"]) == (12, 16)
     assert printed["eyescan_logic_misses"] == 0
 
 
-@pytest.mark.parametrize("change, misses", [({"scan_width": 11}, 1), ({"scan_width_start": 8, "scan_height": 16}, 2),
-                                            ({"scan_height_bottom": 25}, 1)])
+@pytest.mark.parametrize("change, misses", [({"scan_width": 11}, 1), ({"scan_width_start": 8, "scan_height": 15}, 2),
+                                            ({"scan_height_bottom": 26}, 1)])
 def test_scan_against_the_model_passing_settings(change, misses):
     printed = training_bench.figures({**GOOD, **change}, corner_like("tt"))
     assert printed["eyescan_logic_misses"] == misses

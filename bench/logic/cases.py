@@ -65,6 +65,7 @@ class Bench:
         self.reads = 0
         self.words = []
         self.settings = []
+        self.edge_codes = []
 
     async def start(self, cycles=RUN_CYCLES):
         dut = self.dut
@@ -126,8 +127,10 @@ class Bench:
 
     async def read_burst_b(self):
         place, vref_code = self.setting()
+        edge_vref_code = int(self.dut.edge_vref_code.value)
         self.settings.append((len(self.ring.frequencies), place, vref_code))
-        await self.send(lane_source.burst_b_decisions(self.lane, place, vref_code))
+        self.edge_codes.append((vref_code, edge_vref_code))
+        await self.send(lane_source.burst_b_decisions(self.lane, place, vref_code, edge_vref_code))
 
     async def cycles(self, count):
         for _ in range(count):
@@ -332,9 +335,10 @@ async def acquisition_timeout(dut):
     assert len(bench.words) == 8
 
 
-def passing_codes(parameters, place):
+def passing_codes(parameters, place, edge_vref_code):
+    """The model's passing Vref codes at one place, its edge path held at edge_vref_code."""
     return tuple(lane_model.burst_b_errors(lane_model.simulate(parameters, lane_model.lane_schedule.BURST_B_PHASE,
-                                                               place, code)).errors == 0
+                                                               place, code, edge_vref_code)).errors == 0
                  for code in range(64))
 
 
@@ -351,9 +355,10 @@ async def scan_of_a_wrapped_eye(dut):
     # the model's own passing settings, searched as the trainer searches them
     arc_start, arc_length = clock_trim._longest_run(lane_model.passing_places(
         lane, vref_code, lane_model.lane_schedule.BURST_B_PHASE), circular=True)
-    run_bottom, run_length = clock_trim._longest_run(passing_codes(lane, place), circular=False)
+    run_bottom, run_length = clock_trim._longest_run(passing_codes(lane, place, vref_code), circular=False)
     assert arc_start % 32 + arc_length > 32, "the shifted model's eye does not wrap"
 
+    bench.edge_codes.clear()
     scan = await run_scan(bench)
     assert scan.done and not scan.fail and not scan.busy
     assert scan.bursts == CROSS_POINTS
@@ -362,6 +367,13 @@ async def scan_of_a_wrapped_eye(dut):
     assert await bench.trained() == (place, vref_code)
     await bench.cycles(64)
     assert bench.setting() == (place, vref_code), "the trained setting was not restored after the scan"
+
+    # the edge path kept the trained threshold at every read of the scan
+    moved = {code for code, _ in bench.edge_codes}
+    held = {edge for _, edge in bench.edge_codes}
+    assert len(moved) > 1, f"the scan read at Vref codes {sorted(moved)} only"
+    assert held == {vref_code}, f"the edge path read at codes {sorted(held)} during the scan, trained {vref_code}"
+    assert int(dut.edge_vref_code.value) == vref_code
 
 
 @cocotb.test()

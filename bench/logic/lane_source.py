@@ -8,9 +8,9 @@ from model.parameters import UNIT_INTERVAL
 LEAD_UI = 16
 
 
-def burst_b_decisions(parameters, place, vref_code, phase_ui=transistor_lane.BURST_B_PHASE):
+def burst_b_decisions(parameters, place, vref_code, edge_vref_code=None, phase_ui=transistor_lane.BURST_B_PHASE):
     """The model lane's decisions around burst B at one setting, idle gap first, in time order."""
-    run = lane_model.simulate(parameters, phase_ui, place, vref_code)
+    run = lane_model.simulate(parameters, phase_ui, place, vref_code, edge_vref_code)
     start_b = run.plan["burst_b"][0]
     chosen = run.instants >= start_b - LEAD_UI * UNIT_INTERVAL
     return run.bits[chosen].astype(int)

@@ -14,6 +14,7 @@ module macgate_tb (
   output logic [15:0] csr_rdata,
   output logic [9:0]  dac_code,
   output logic [5:0]  vref_code,
+  output logic [5:0]  edge_vref_code,
   output logic [3:0]  trim,
   output logic        phase_sel,
   output logic        gate_en,
