@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import dac_codes, edge_pulses, gating, lane, mismatch, sampler_offsets, training_bench  # noqa: E402
+from bench import demux_margins  # noqa: E402
 from model import agreement, clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 from model.ring_frequency import RingFigureError, curve_from_figures  # noqa: E402
@@ -161,8 +162,9 @@ def stage_blocks(folder):
 
     with ThreadPoolExecutor(BLOCK_JOBS) as pool:
         ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
-        jobs = ([pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
-                + [pool.submit(offsets)])
+        # the demux's margin search is the longest block job, eleven decks in series
+        jobs = ([pool.submit(channel), pool.submit(demux_margins.demux_margins, folder / "demux_margins", run_deck)]
+                + [pool.submit(block, name) for name in BLOCK_DECKS] + [pool.submit(offsets)])
         code, found = ring.result()
         path = pool.submit(lane.clock_path, folder / "clock_path", run_deck, vdd, code, found["ring_rail_v"])
         jobs += [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
