@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Command bench of the Macgate slice, run by signoff at one corner.
 
-usage: macgate_bench.py blocks|lane|lane_mismatch|dac_mismatch
+usage: macgate_bench.py blocks|lane|training|lane_mismatch|dac_mismatch
 
 signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER, and
 SPICE_USERINIT_DIR, whose start-up file loads the device models and finds the
@@ -316,17 +316,24 @@ def model_inputs(folder, code, found, vdd):
     return figures
 
 
-def logic_codes(folder, parameters, ring_figures, vdd):
+def logic_calibration(folder, parameters, ring_figures, vdd, scan=False):
     """The real macgate_ctrl calibrates on the model of this corner: the FLL on the ring deck's
-    curve, the trainer on the model's lane. Returns the lane's codes and the figures of the run."""
+    curve, the trainer on the model's lane, then with scan bist_scan around the trained setting.
+    Returns the run's record and its figures."""
     try:
         curve = curve_from_figures(ring_figures, vdd, supply_ppm_per_mv=0.0)
         found = training_bench.simulate(folder, os.environ["SIGNOFF_CORNER"], lane=parameters, curve=curve,
-                                        scan=False)
+                                        scan=scan)
     except (RingFigureError, training_bench.TrainingBenchError) as fault:
         raise BenchError(f"logic calibration on the model: {fault}") from None
-    figures = {"logic_cal_fail": found["cal_fail"], "logic_train_done": found["train_done"],
-               "logic_fll_code": found["fll_code"], "logic_training_reads": found["training_reads"]}
+    return found, {"logic_cal_fail": found["cal_fail"], "logic_train_done": found["train_done"],
+                   "logic_fll_code": found["fll_code"], "logic_training_reads": found["training_reads"]}
+
+
+def logic_codes(folder, parameters, ring_figures, vdd):
+    """The lane's codes from the logic's calibration on the model, the figures of the run, and
+    the reason where it gave none."""
+    found, figures = logic_calibration(folder, parameters, ring_figures, vdd)
     try:
         codes = training_bench.lane_codes(found)
     except training_bench.TrainingBenchError as fault:
@@ -366,25 +373,21 @@ def matched_model(block_figures, wave, vdd, aperture):
                      "model_latency_shift_ps": shift_ps}
 
 
-def stage_lane(folder):
-    """The ring deck, then the model's block decks beside the clock-path deck, the real logic's
-    calibration on the model whose latency the clock-path deck sets, the lane at the codes that it
-    found, then the model against the lane.
-
-    Where the logic ends in cal_fail or the model's decks fail, the lane runs at the clock-path
-    deck's codes instead, so that its rows still have figures, and a note says so.
-    """
-    started = time.time()
+def calibrated_model(folder):
+    """The ring deck, then the model's block decks beside the clock-path deck, and the model of this
+    corner whose latency the clock-path deck sets. Returns the ring deck's code, the figures so far,
+    the model's parameters (None where its decks or the match failed, with the reason) and the
+    clock-path deck's record and the aperture for the lane."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     code, figures = lane.ring_code(folder / "ring", run_deck, deck_text)
-    codes, reason, block_figures, parameters = None, None, None, None
+    reason, block_figures, parameters = None, None, None
     with ThreadPoolExecutor(1) as side:
         path = side.submit(lane.clock_path, folder / "lane" / "clock_path", run_deck, vdd, code, figures["ring_rail_v"])
         try:
             block_figures = model_inputs(folder / "model", code, figures, vdd)
         except (BenchError, lane.LaneError, ValueError) as fault:
             reason = str(fault)
-            print(f"macgate_bench: model against transistors not computed: {fault}", file=sys.stderr)
+            print(f"macgate_bench: the model's block decks failed: {fault}", file=sys.stderr)
         wave = path.result()
 
     aperture = aperture_ps(folder / "aperture", run_deck, block_figures)
@@ -392,9 +395,27 @@ def stage_lane(folder):
         try:
             parameters, found = matched_model(block_figures, wave, vdd, aperture)
             figures.update(found)
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            reason = str(fault)
+    return code, figures, parameters, reason, wave, aperture
+
+
+def stage_lane(folder):
+    """The real logic's calibration on the calibrated model, the lane at the codes that it found,
+    then the model against the lane.
+
+    Where the logic ends in cal_fail or the model's decks fail, the lane runs at the clock-path
+    deck's codes instead, so that its rows still have figures, and a note says so.
+    """
+    started = time.time()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code, figures, parameters, reason, wave, aperture = calibrated_model(folder)
+    codes = None
+    if parameters is not None:
+        try:
             codes, found, reason = logic_codes(folder / "training", parameters, figures, vdd)
             figures.update(found)
-        except (BenchError, lane.LaneError, ValueError) as fault:
+        except BenchError as fault:
             reason = str(fault)
 
     if codes is not None:
@@ -410,6 +431,25 @@ def stage_lane(folder):
     if parameters is not None:
         figures.update(lane_agreement(folder, figures, parameters))
     figures["lane_elapsed_s"] = time.time() - started
+    return figures
+
+
+def stage_training(folder):
+    """The real logic's calibration and bist_scan on the same calibrated model as the lane bench's,
+    and the scan against the model's eye. The model's figures are printed whatever the scan finds;
+    where calibration or the scan fails, the eyescan figures are left out with the reason."""
+    started = time.time()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    _, figures, parameters, reason, _, _ = calibrated_model(folder)
+    if parameters is None:
+        raise BenchError(f"no model to calibrate on: {reason}")
+    found, logic = logic_calibration(folder / "training", parameters, figures, vdd, scan=True)
+    figures.update(logic)
+    try:
+        figures.update(training_bench.figures(found, parameters))
+    except training_bench.TrainingBenchError as fault:
+        print(f"note: no eye scan figures: {fault}", flush=True)
+    figures["training_elapsed_s"] = time.time() - started
     return figures
 
 
@@ -498,8 +538,8 @@ def stage_dac_mismatch(folder):
     return figures
 
 
-STAGES = {"blocks": stage_blocks, "lane": stage_lane, "lane_mismatch": stage_lane_mismatch,
-          "dac_mismatch": stage_dac_mismatch}
+STAGES = {"blocks": stage_blocks, "lane": stage_lane, "training": stage_training,
+          "lane_mismatch": stage_lane_mismatch, "dac_mismatch": stage_dac_mismatch}
 
 
 def main():
