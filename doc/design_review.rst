@@ -61,7 +61,8 @@ Review of the plan
      - costs margin
      - Retiming before the banks; the sampler 2's bit is retimed 3 UI after its clock so the
        banks see a 2 UI window.
-     - Project rows demux_setup and demux_hold (demux_margin deck).
+     - Project rows demux_setup and demux_hold, each retiming stage swept to its failing point
+       (bench/demux_margins.py in the blocks bench).
    * - R7
      - Supply step after training, and an FLL that never completes a window with frequent reads.
      - breaks function in service, cid64 under a step reading
