@@ -70,9 +70,9 @@ def schedule():
 
 def edge_deck(stop, rail):
     pins = {group: " ".join(f"{group}{bit}" for bit in range(width)) for group, width in PIN_GROUPS.items()}
-    samplers = "\n".join(f"xs{k} outp outn 0 q{k} vdd 0 sampler" for k in range(4))
     wires = "\n".join(f"cw_{net} {net} 0 {{wirecap*cfactor}}" for net in
-                      ("vref", "outp", "outn", "data", "pulse", "late", "rail", "replica", "trimrail"))
+                      ("vref", "vref_edge", "outp", "outn", "data", "data_outp", "data_outn", "data_unused",
+                       "pulse", "late", "rail", "replica", "trimrail"))
     return f"""edge detector at slicer level
 .include header.spice
 .include cells.spice
@@ -87,15 +87,22 @@ vslice vdd 0 {{vdd}}
 vedge vedge 0 {{vdd}}
 {line_cards()}
 xterm pad odt_en vddq 0 pad_term
+
+* the slice's edge copy of the input stage, its outputs loaded by the converter alone
+xvref_edge {pins["edge_vref_code"]} vref_edge vdd 0 vref_dac
+xin pad vref_edge outp outn data vdd 0 input_stage
+
+* the data-path copy loads the pad. its samplers are left out, because only its input pair's gate
+* load reaches the edge path
 xvref {pins["vref_code"]} vref vdd 0 vref_dac
-xin pad vref outp outn data vdd 0 input_stage
+xin_data pad vref data_outp data_outn data_unused vdd 0 input_stage
+
 vreplica replica edge_replica 0
 xedge data edge_replica gate_en pulse late vedge 0 edge_detector
 xring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
 xdac {pins["dac_code"]} rail replica trimrail vdd 0 ring_dac
 
-* samplers held in reset load the slicer as in the lane, the phases and trim rail carry clock_trim's inputs
-{samplers}
+* the phases and trim rail carry clock_trim's inputs
 cph0 ph0 0 1f
 cph2 ph2 0 1f
 cph4 ph4 0 1f
@@ -112,7 +119,8 @@ ctrim trimrail 0 20f
 
 def edge_pulses(folder, run_deck, code, vdd, rail, vref_code=VREF_CODE):
     plan = schedule()
-    codes = {"vref_code": vref_code, "dac_code": code, "trim": 0, "phase_sel": 0, "gate_en": 1, "odt_en": 1}
+    codes = {"vref_code": vref_code, "edge_vref_code": vref_code, "dac_code": code, "trim": 0, "phase_sel": 0,
+             "gate_en": 1, "odt_en": 1}
     files = {"pattern.spice": pwl_card("vsource", "src", source_pwl(plan["pieces"], vdd)),
              "controls.spice": control_cards(codes)}
     run_deck(edge_deck(plan["stop"], rail), folder, "edge", files)

@@ -21,7 +21,7 @@ CONTROL_EDGE = 20e-12
 INTERVAL_LOW = 0.8
 INTERVAL_HIGH = 1.2
 
-PIN_GROUPS = {"vref_code": 6, "dac_code": 10, "trim": 4}
+PIN_GROUPS = {"vref_code": 6, "edge_vref_code": 6, "dac_code": 10, "trim": 4}
 PROBES = (["v(pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.rail)", "v(xrx.pulse)"]
           + [f"v(xrx.clk{k})" for k in range(4)] + [f"v(xrx.q{k})" for k in range(4)]
           + [f"v(rxd{k})" for k in range(8)] + ["v(clk_rx)", "i(vslice)", "i(vterm)"])
@@ -68,7 +68,13 @@ def dither_pwl(sequence, bit, stop, vdd):
 
 def control_cards(codes, dither=None, stop=None, vdd=None):
     """Control pins, each behind 1 kohm: static from vdd or ground, and where dither holds the
-    logic's dac_code for each clk_ctrl cycle, the DAC's code bits from sources that follow it."""
+    logic's dac_code for each clk_ctrl cycle, the DAC's code bits from sources that follow it.
+
+    The edge path's Vref follows vref_code unless codes give edge_vref_code, because outside an
+    eye scan the logic drives both alike.
+    """
+    if codes.get("edge_vref_code") is None:
+        codes = {**codes, "edge_vref_code": codes["vref_code"]}
     cards = ["vhigh high 0 {vdd}"]
     for group, width in PIN_GROUPS.items():
         for bit in range(width):
@@ -126,6 +132,7 @@ def ring_start_cards(ring, dac, rails, rail_param):
 def lane_deck(stop, rail):
     pins = [f"{group}{bit}" for group, width in PIN_GROUPS.items() for bit in range(width)]
     vref = " ".join(p for p in pins if p.startswith("vref_code"))
+    edge_vref = " ".join(p for p in pins if p.startswith("edge_vref_code"))
     dac = " ".join(p for p in pins if p.startswith("dac_code"))
     trim = " ".join(p for p in pins if p.startswith("trim"))
     rxd = " ".join(f"rxd{k}" for k in range(8))
@@ -141,7 +148,7 @@ def lane_deck(stop, rail):
 .include controls.spice
 
 vslice vdd 0 {{vdd}}
-{line_cards()}xrx pad vddq vdd 0 odt_en {vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
+{line_cards()}xrx pad vddq vdd 0 odt_en {vref} {edge_vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
 crxd {rxd.split()[0]} 0 1f
 
 * the ring starts off its metastable point, the rails at the level that the ring deck measured at this code
@@ -386,8 +393,9 @@ def run(folder, run_deck, code, vdd, rail, aperture_ps, wave=None):
 
 def run_at(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None):
     """Burst A and burst B through the lane at fixed control codes (dac_code, vref_code, trim,
-    phase_sel), with the gate and termination enabled; dither, where given, drives the DAC's code
-    bits with the logic's dac_code of each clk_ctrl cycle in place of dac_code."""
+    phase_sel, and edge_vref_code where given), with the gate and termination enabled; dither,
+    where given, drives the DAC's code bits with the logic's dac_code of each clk_ctrl cycle in
+    place of dac_code."""
     plan = schedule()
     wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail, dither)
     figures = measure(wave, plan, vdd, aperture_ps=aperture_ps)

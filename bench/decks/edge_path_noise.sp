@@ -48,33 +48,7 @@ Cvref vref 0 {300f*cfactor}
 
 Xdut pad vref outp outn data vdd 0 input_stage
 
-* four samplers on each output, three nfin=4 devices per side each
-vsampler_tail sampler_tail 0 0.3
-vsampler_drain sampler_drain 0 0.35
-Nsampler1_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler2_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler3_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler4_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler5_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler6_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler7_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler8_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler9_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler10_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler11_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler12_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler1_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler2_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler3_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler4_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler5_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler6_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler7_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler8_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler9_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler10_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler11_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nsampler12_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+* the edge copy of the input stage, whose outputs drive the converter and no sampler
 Cwire_p outp 0 {2f*cfactor}
 Cwire_n outn 0 {2f*cfactor}
 Cwire_data data 0 {0.5f*cfactor}
@@ -99,30 +73,6 @@ Rnlow nlow ncode_low 1k
 Rnhigh nhigh ncode_high 1k
 Xnvref ncode_low ncode_low ncode_low ncode_low ncode_low ncode_high nvref nvdd 0 vref_dac
 Xnoise npad nvref noutp noutn ndata nvdd 0 input_stage
-Nnsampler1_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler2_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler3_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler4_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler5_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler6_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler7_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler8_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler9_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler10_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler11_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler12_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler1_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler2_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler3_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler4_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler5_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler6_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler7_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler8_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler9_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler10_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler11_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
-Nnsampler12_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
 Cnwire_p noutp 0 {2f*cfactor}
 Cnwire_n noutn 0 {2f*cfactor}
 Xnload1 ndata nload1 nvdd 0 ring_inv n=2 p=3
