@@ -70,9 +70,10 @@ def schedule():
 
 def edge_deck(stop, rail):
     pins = {group: " ".join(f"{group}{bit}" for bit in range(width)) for group, width in PIN_GROUPS.items()}
+    samplers = "\n".join(f"xs{k} outp outn 0 q{k} vdd 0 sampler" for k in range(4))
     wires = "\n".join(f"cw_{net} {net} 0 {{wirecap*cfactor}}" for net in
-                      ("vref", "vref_edge", "outp", "outn", "data", "data_outp", "data_outn", "data_unused",
-                       "pulse", "late", "rail", "replica", "trimrail"))
+                      ("vref", "vref_edge", "outp", "outn", "data_main", "outp_edge", "outn_edge", "data_scan",
+                       "data", "pulse", "late", "rail", "replica", "trimrail"))
     return f"""edge detector at slicer level
 .include header.spice
 .include cells.spice
@@ -88,21 +89,22 @@ vedge vedge 0 {{vdd}}
 {line_cards()}
 xterm pad odt_en vddq 0 pad_term
 
-* the slice's edge copy of the input stage, its outputs loaded by the converter alone
-xvref_edge {pins["edge_vref_code"]} vref_edge vdd 0 vref_dac
-xin pad vref_edge outp outn data vdd 0 input_stage
-
-* the data-path copy loads the pad. its samplers are left out, because only its input pair's gate
-* load reaches the edge path
+* the shared input stage feeds the edge detector through the edge select, as outside an eye scan
 xvref {pins["vref_code"]} vref vdd 0 vref_dac
-xin_data pad vref data_outp data_outn data_unused vdd 0 input_stage
+xin pad vref outp outn data_main vdd 0 input_stage
+xselect data_main data_scan edge_select data vdd 0 edge_select
+
+* the edge path's own input stage idles beside it and loads the pad and the select's other input
+xvref_edge {pins["edge_vref_code"]} vref_edge vdd 0 vref_dac
+xin_edge pad vref_edge outp_edge outn_edge data_scan vdd 0 input_stage
 
 vreplica replica edge_replica 0
 xedge data edge_replica gate_en pulse late vedge 0 edge_detector
 xring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 gated_ring
 xdac {pins["dac_code"]} rail replica trimrail vdd 0 ring_dac
 
-* the phases and trim rail carry clock_trim's inputs
+* samplers held in reset load the slicer as in the lane, the phases and trim rail carry clock_trim's inputs
+{samplers}
 cph0 ph0 0 1f
 cph2 ph2 0 1f
 cph4 ph4 0 1f

@@ -70,11 +70,12 @@ def control_cards(codes, dither=None, stop=None, vdd=None):
     """Control pins, each behind 1 kohm: static from vdd or ground, and where dither holds the
     logic's dac_code for each clk_ctrl cycle, the DAC's code bits from sources that follow it.
 
-    The edge path's Vref follows vref_code unless codes give edge_vref_code, because outside an
-    eye scan the logic drives both alike.
+    Outside an eye scan the logic drives edge_select low and edge_vref_code at vref_code, which
+    is what the slice reads with unless codes give them.
     """
     if codes.get("edge_vref_code") is None:
         codes = {**codes, "edge_vref_code": codes["vref_code"]}
+    codes = {"edge_select": 0, **codes}
     cards = ["vhigh high 0 {vdd}"]
     for group, width in PIN_GROUPS.items():
         for bit in range(width):
@@ -84,7 +85,7 @@ def control_cards(codes, dither=None, stop=None, vdd=None):
                 continue
             level = (codes[group] >> bit) & 1
             cards.append(f"rc_{group}{bit} {group}{bit} {'high' if level else '0'} 1k")
-    for pin in ("phase_sel", "gate_en", "odt_en"):
+    for pin in ("edge_select", "phase_sel", "gate_en", "odt_en"):
         cards.append(f"rc_{pin} {pin} {'high' if codes[pin] else '0'} 1k")
     return "\n".join(cards) + "\n"
 
@@ -148,7 +149,7 @@ def lane_deck(stop, rail):
 .include controls.spice
 
 vslice vdd 0 {{vdd}}
-{line_cards()}xrx pad vddq vdd 0 odt_en {vref} {edge_vref} {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
+{line_cards()}xrx pad vddq vdd 0 odt_en {vref} {edge_vref} edge_select {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
 crxd {rxd.split()[0]} 0 1f
 
 * the ring starts off its metastable point, the rails at the level that the ring deck measured at this code

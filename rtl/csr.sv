@@ -45,6 +45,7 @@ module csr (
   input  logic        phase_sel,
   input  logic [5:0]  vref_code,
   input  logic [5:0]  edge_vref_code,
+  input  logic        edge_select,
   input  logic [7:0]  burst_errors,
   input  logic [7:0]  bits_checked,
   input  logic        scan_busy,
@@ -176,7 +177,7 @@ module csr (
         SCAN_ROW_HIGH:       read_data <= scan_row_passing[31:16];
         RETRAIN_INTERVAL:    read_data <= retrain_interval;
         RETRAIN:             read_data <= {13'd0, retrain_fell_back, retraining, retrain_due};
-        EDGE_VREF:           read_data <= {10'd0, edge_vref_code};
+        EDGE_VREF:           read_data <= {7'd0, edge_select, 2'd0, edge_vref_code};
         default:             read_data <= '0;
       endcase
     end

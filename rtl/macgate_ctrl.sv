@@ -15,6 +15,7 @@ module macgate_ctrl (
   output logic [9:0]  dac_code,
   output logic [5:0]  vref_code,
   output logic [5:0]  edge_vref_code,
+  output logic        edge_select,
   output logic [3:0]  trim,
   output logic        phase_sel,
   output logic        gate_en,
@@ -187,11 +188,13 @@ module macgate_ctrl (
   assign wanted_vref = scan_busy ? scan_vref : manual ? manual_vref : train_vref;
   assign phase_changed = between_bursts && wanted_position[4] != phase_sel;
 
-  // the edge detector's threshold stays at the trained or manual code while a scan moves the
-  // samplers' vref, so the scan measures the data eye and not the clock recovery's reach
+  // while a scan moves the samplers' vref, the edge detector takes the edge path's own input
+  // stage, held at the trained code on which the scan is centred, so the scan measures the data
+  // eye and not the clock recovery's reach. outside a scan the shared input stage feeds both, so
+  // the two stages' offsets never part the edge threshold from the samplers'
   logic [5:0] wanted_edge_vref;
 
-  assign wanted_edge_vref = manual ? manual_vref : train_vref;
+  assign wanted_edge_vref = scan_busy ? trained_vref : manual ? manual_vref : train_vref;
 
   always_ff @(posedge clk_ctrl or negedge ctrl_rst_n) begin
     if (!ctrl_rst_n) begin
@@ -199,11 +202,13 @@ module macgate_ctrl (
       phase_sel <= 1'b0;
       vref_code <= 6'd32;
       edge_vref_code <= 6'd32;
+      edge_select <= 1'b0;
     end else if (between_bursts) begin
       trim <= wanted_position[3:0];
       phase_sel <= wanted_position[4];
       vref_code <= wanted_vref;
       edge_vref_code <= wanted_edge_vref;
+      edge_select <= scan_busy;
     end
   end
 
@@ -222,7 +227,7 @@ module macgate_ctrl (
     .cal_fail(cal_fail), .burst_timeout(burst_timeout), .calibrating(calibrating),
     .fifo_overflow(read_overflow), .preamble_faults(faults_sync), .fll_code(fll_code),
     .dac_code(dac_code), .trained_position(trained_position), .trained_vref(trained_vref),
-    .trim(trim), .phase_sel(phase_sel), .vref_code(vref_code), .edge_vref_code(edge_vref_code),
+    .trim(trim), .phase_sel(phase_sel), .vref_code(vref_code), .edge_vref_code(edge_vref_code), .edge_select(edge_select),
     .burst_errors(burst_errors), .bits_checked(bits_checked),
     .scan_busy(scan_busy), .scan_done(scan_done), .scan_fail(scan_fail),
     .scan_width(scan_width), .scan_width_start(scan_width_start),

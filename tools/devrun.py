@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["pad_term", "vref_dac", "input_stage", "edge_detector", "gated_ring",
+LEAVES = ["pad_term", "vref_dac", "input_stage", "edge_select", "edge_detector", "gated_ring",
           "ring_dac", "clock_trim", "sampler", "demux"]
 
 

@@ -46,11 +46,41 @@ vvref vref_src 0 {0.7*vdd}
 Rvref vref_src vref {5k*rfactor}
 Cvref vref 0 {300f*cfactor}
 
-Xdut pad vref outp outn data vdd 0 input_stage
+Xdut pad vref outp outn data_main vdd 0 input_stage
 
-* the edge copy of the input stage, whose outputs drive the converter and no sampler
+* the edge select on the shared input stage, as outside an eye scan; its scan input idles low
+Xsel data_main 0 0 data vdd 0 edge_select
+
+* four samplers on each output, three nfin=4 devices per side each
+vsampler_tail sampler_tail 0 0.3
+vsampler_drain sampler_drain 0 0.35
+Nsampler1_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler2_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler3_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler4_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler5_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler6_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler7_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler8_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler9_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler10_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler11_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler12_p sampler_drain outp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler1_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler2_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler3_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler4_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler5_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler6_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler7_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler8_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler9_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler10_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler11_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nsampler12_n sampler_drain outn sampler_tail 0 nmos_lvt l=20n nfin=4
 Cwire_p outp 0 {2f*cfactor}
 Cwire_n outn 0 {2f*cfactor}
+Cwire_data_main data_main 0 {0.5f*cfactor}
 Cwire_data data 0 {0.5f*cfactor}
 
 * the edge detector on the replica rail, gates enabled, late loaded as the ring's event drivers
@@ -73,6 +103,30 @@ Rnlow nlow ncode_low 1k
 Rnhigh nhigh ncode_high 1k
 Xnvref ncode_low ncode_low ncode_low ncode_low ncode_low ncode_high nvref nvdd 0 vref_dac
 Xnoise npad nvref noutp noutn ndata nvdd 0 input_stage
+Nnsampler1_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler2_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler3_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler4_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler5_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler6_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler7_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler8_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler9_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler10_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler11_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler12_p sampler_drain noutp sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler1_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler2_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler3_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler4_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler5_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler6_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler7_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler8_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler9_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler10_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler11_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
+Nnsampler12_n sampler_drain noutn sampler_tail 0 nmos_lvt l=20n nfin=4
 Cnwire_p noutp 0 {2f*cfactor}
 Cnwire_n noutn 0 {2f*cfactor}
 Xnload1 ndata nload1 nvdd 0 ring_inv n=2 p=3
@@ -84,7 +138,7 @@ Xnload2 ndata nload2 nvdd 0 ring_inv n=2 p=3
 vgsupply gvdd 0 {vdd}
 vgreplica grep 0 {replica}
 
-* inverter on vdd, into an entry cell; its noise stands for the converter's two inverters, the
+* inverter on vdd, into an entry cell; its noise stands for the converter's two inverters, the edge select's three gates, the
 * chain inputs and the end-tap inverters
 vginv ginv_in 0 dc {vdd/2} ac 1
 Xginv ginv_in ginv gvdd 0 ring_inv n=2 p=3
@@ -256,17 +310,32 @@ let w_fall_drv = 0
 let w_rise_drv = 0
 let d_drv = 0
 
-* fall edge: mid_a data xa a0 a1 a2 a3 a4 a5 a6 a7 sa7 ea7 lx lg late
+* fall edge: mid_a data_main main_b mux data xa a0 a1 a2 a3 a4 a5 a6 a7 sa7 ea7 lx lg late
 meas tran t_fall_0 when vdiff=0 fall=2 td=1n > /dev/null
 meas tran t_fall_1 when v(xdut.mid_a)=$vm_inv cross=1 td=$&t_fall_0 > /dev/null
 let dnode = deriv(v(xdut.mid_a))
 meas tran s_fall_1 find dnode at=$&t_fall_1 > /dev/null
 let w_fall_inv = w_fall_inv + 1/s_fall_1^2
-meas tran t_fall_2 when v(data)=$vm_inv cross=1 td=$&t_fall_1 > /dev/null
+meas tran t_fall_2a when v(data_main)=$vm_inv cross=1 td=$&t_fall_1 > /dev/null
+let dnode = deriv(v(data_main))
+meas tran s_fall_2a find dnode at=$&t_fall_2a > /dev/null
+let w_fall_inv = w_fall_inv + 1/s_fall_2a^2
+let d_inv = d_inv + t_fall_2a - t_fall_1
+meas tran t_fall_2b when v(xsel.main_b)=$vm_inv cross=1 td=$&t_fall_2a > /dev/null
+let dnode = deriv(v(xsel.main_b))
+meas tran s_fall_2b find dnode at=$&t_fall_2b > /dev/null
+let w_fall_inv = w_fall_inv + 1/s_fall_2b^2
+let d_inv = d_inv + t_fall_2b - t_fall_2a
+meas tran t_fall_2c when v(xsel.mux)=$vm_inv cross=1 td=$&t_fall_2b > /dev/null
+let dnode = deriv(v(xsel.mux))
+meas tran s_fall_2c find dnode at=$&t_fall_2c > /dev/null
+let w_fall_inv = w_fall_inv + 1/s_fall_2c^2
+let d_inv = d_inv + t_fall_2c - t_fall_2b
+meas tran t_fall_2 when v(data)=$vm_inv cross=1 td=$&t_fall_2c > /dev/null
 let dnode = deriv(v(data))
 meas tran s_fall_2 find dnode at=$&t_fall_2 > /dev/null
 let w_fall_inv = w_fall_inv + 1/s_fall_2^2
-let d_inv = d_inv + t_fall_2 - t_fall_1
+let d_inv = d_inv + t_fall_2 - t_fall_2c
 meas tran t_fall_3 when v(xedge.xa)=$vm_inv cross=1 td=$&t_fall_2 > /dev/null
 let dnode = deriv(v(xedge.xa))
 meas tran s_fall_3 find dnode at=$&t_fall_3 > /dev/null
@@ -338,17 +407,32 @@ meas tran s_fall_16 find dnode at=$&t_fall_16 > /dev/null
 let w_fall_drv = w_fall_drv + 1/s_fall_16^2
 let d_drv = d_drv + t_fall_16 - t_fall_15
 let delay_fall = t_fall_16 - t_fall_0
-* rise edge: mid_a data xb1 xb b0 b1 b2 b3 b4 b5 b6 b7 sb7 eb7 lx lg late
+* rise edge: mid_a data_main main_b mux data xb1 xb b0 b1 b2 b3 b4 b5 b6 b7 sb7 eb7 lx lg late
 meas tran t_rise_0 when vdiff=0 rise=2 td=1n > /dev/null
 meas tran t_rise_1 when v(xdut.mid_a)=$vm_inv cross=1 td=$&t_rise_0 > /dev/null
 let dnode = deriv(v(xdut.mid_a))
 meas tran s_rise_1 find dnode at=$&t_rise_1 > /dev/null
 let w_rise_inv = w_rise_inv + 1/s_rise_1^2
-meas tran t_rise_2 when v(data)=$vm_inv cross=1 td=$&t_rise_1 > /dev/null
+meas tran t_rise_2a when v(data_main)=$vm_inv cross=1 td=$&t_rise_1 > /dev/null
+let dnode = deriv(v(data_main))
+meas tran s_rise_2a find dnode at=$&t_rise_2a > /dev/null
+let w_rise_inv = w_rise_inv + 1/s_rise_2a^2
+let d_inv = d_inv + t_rise_2a - t_rise_1
+meas tran t_rise_2b when v(xsel.main_b)=$vm_inv cross=1 td=$&t_rise_2a > /dev/null
+let dnode = deriv(v(xsel.main_b))
+meas tran s_rise_2b find dnode at=$&t_rise_2b > /dev/null
+let w_rise_inv = w_rise_inv + 1/s_rise_2b^2
+let d_inv = d_inv + t_rise_2b - t_rise_2a
+meas tran t_rise_2c when v(xsel.mux)=$vm_inv cross=1 td=$&t_rise_2b > /dev/null
+let dnode = deriv(v(xsel.mux))
+meas tran s_rise_2c find dnode at=$&t_rise_2c > /dev/null
+let w_rise_inv = w_rise_inv + 1/s_rise_2c^2
+let d_inv = d_inv + t_rise_2c - t_rise_2b
+meas tran t_rise_2 when v(data)=$vm_inv cross=1 td=$&t_rise_2c > /dev/null
 let dnode = deriv(v(data))
 meas tran s_rise_2 find dnode at=$&t_rise_2 > /dev/null
 let w_rise_inv = w_rise_inv + 1/s_rise_2^2
-let d_inv = d_inv + t_rise_2 - t_rise_1
+let d_inv = d_inv + t_rise_2 - t_rise_2c
 meas tran t_rise_3 when v(xedge.xb1)=$vm_inv cross=1 td=$&t_rise_2 > /dev/null
 let dnode = deriv(v(xedge.xb1))
 meas tran s_rise_3 find dnode at=$&t_rise_3 > /dev/null
@@ -431,7 +515,8 @@ set delay_rise = "$&delay_rise"
 * mean delay of each gate kind over its nodes, the first inverter's apart (it holds the converter's amplifier)
 set w_fall_inv = "$&w_fall_inv"
 set w_rise_inv = "$&w_rise_inv"
-let delay_inv = d_inv/7
+* thirteen inverter intervals over both edges, the edge select's gate counted as an inverter
+let delay_inv = d_inv/13
 set delay_inv = "$&delay_inv"
 let band_inv = 1/(2*pi^2*delay_inv)
 set band_inv = "$&band_inv"

@@ -127,9 +127,11 @@ class Bench:
 
     async def read_burst_b(self):
         place, vref_code = self.setting()
-        edge_vref_code = int(self.dut.edge_vref_code.value)
+        # the edge detector takes the edge path's own input stage only while edge_select is high
+        selected = int(self.dut.edge_select.value)
+        edge_vref_code = int(self.dut.edge_vref_code.value) if selected else vref_code
         self.settings.append((len(self.ring.frequencies), place, vref_code))
-        self.edge_codes.append((vref_code, edge_vref_code))
+        self.edge_codes.append((vref_code, edge_vref_code, selected))
         await self.send(lane_source.burst_b_decisions(self.lane, place, vref_code, edge_vref_code))
 
     async def cycles(self, count):
@@ -368,12 +370,48 @@ async def scan_of_a_wrapped_eye(dut):
     await bench.cycles(64)
     assert bench.setting() == (place, vref_code), "the trained setting was not restored after the scan"
 
-    # the edge path kept the trained threshold at every read of the scan
-    moved = {code for code, _ in bench.edge_codes}
-    held = {edge for _, edge in bench.edge_codes}
+    # the edge path kept the trained threshold at every read of the scan, and hands back after it
+    moved = {code for code, _, _ in bench.edge_codes}
+    held = {(edge, selected) for _, edge, selected in bench.edge_codes}
     assert len(moved) > 1, f"the scan read at Vref codes {sorted(moved)} only"
-    assert held == {vref_code}, f"the edge path read at codes {sorted(held)} during the scan, trained {vref_code}"
-    assert int(dut.edge_vref_code.value) == vref_code
+    assert held == {(vref_code, 1)}, f"the edge path read at {sorted(held)} (code, select) during the scan, " \
+                                     f"trained {vref_code}"
+    assert (int(dut.edge_vref_code.value), int(dut.edge_select.value)) == (vref_code, 0)
+
+
+@cocotb.test()
+async def scan_holds_the_edge_path_through_manual_mode(dut):
+    """Manual mode set before a scan and left after 40 of its reads: the edge path stays on its own
+    input stage at the trained code for every read, and the scan matches the model's eye."""
+    bench = Bench(dut)
+    await bench.start(RUN_CYCLES + 160 * 240)
+    assert await bench.calibrate()
+    place, vref_code = await bench.trained()
+    manual_place, manual_vref = (place + 4) % 32, vref_code + 8
+    await bench.write(MANUAL, manual_vref << 8 | manual_place)
+    await bench.write(CONTROL, MANUAL_MODE | ODT_EN)
+    await bench.cycles(64)
+    assert bench.setting() == (manual_place, manual_vref)
+    assert (int(dut.edge_vref_code.value), int(dut.edge_select.value)) == (manual_vref, 0)
+
+    async def leave_manual(served):
+        if served == 40:
+            await bench.write(CONTROL, ODT_EN)
+
+    bench.edge_codes.clear()
+    scan = await run_scan(bench, after_read=leave_manual)
+    assert scan.done and not scan.fail and scan.bursts == CROSS_POINTS
+    held = {(edge, selected) for _, edge, selected in bench.edge_codes}
+    assert held == {(vref_code, 1)}, f"the edge path read at {sorted(held)} (code, select), trained {vref_code}"
+
+    arc_start, arc_length = clock_trim._longest_run(lane_model.passing_places(
+        bench.lane, vref_code, lane_model.lane_schedule.BURST_B_PHASE), circular=True)
+    run_bottom, run_length = clock_trim._longest_run(passing_codes(bench.lane, place, vref_code), circular=False)
+    assert (scan.width, scan.width_start) == (arc_length, arc_start % 32)
+    assert (scan.height, scan.height_bottom) == (run_length, run_bottom)
+    await bench.cycles(64)
+    assert bench.setting() == (place, vref_code)
+    assert (int(dut.edge_vref_code.value), int(dut.edge_select.value)) == (vref_code, 0)
 
 
 @cocotb.test()

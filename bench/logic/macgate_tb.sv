@@ -15,6 +15,7 @@ module macgate_tb (
   output logic [9:0]  dac_code,
   output logic [5:0]  vref_code,
   output logic [5:0]  edge_vref_code,
+  output logic        edge_select,
   output logic [3:0]  trim,
   output logic        phase_sel,
   output logic        gate_en,

@@ -15,6 +15,7 @@ module reset_tb;
   logic [15:0] csr_rdata;
   logic [9:0] dac_code;
   logic [5:0] vref_code, edge_vref_code;
+  logic edge_select;
   logic [3:0] trim;
   logic phase_sel, gate_en, odt_en;
   logic fll_lock, train_done, cal_fail, burst_timeout;
@@ -24,7 +25,7 @@ module reset_tb;
   always #571 clk_ctrl = ~clk_ctrl;
   always #286 clk_rx = ~clk_rx;
 
-  wire [65:0] outputs = {word, word_valid, csr_rdata, dac_code, vref_code, edge_vref_code, trim, phase_sel, gate_en,
+  wire [66:0] outputs = {word, word_valid, csr_rdata, dac_code, vref_code, edge_vref_code, edge_select, trim, phase_sel, gate_en,
                          odt_en, fll_lock, train_done, cal_fail, burst_timeout};
 
   integer unknowns = 0;

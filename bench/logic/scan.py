@@ -40,11 +40,12 @@ class ScanResult:
                 "scan_rows": {str(code): mask for code, mask in sorted(self.rows.items())}}
 
 
-async def run_scan(bench, cross_only=True, bursts=None):
+async def run_scan(bench, cross_only=True, bursts=None, after_read=None):
     """Start bist_scan and serve one training read per point until it ends or the reads run out.
 
     The passing positions of every completed row are read after each burst, so a full scan
-    leaves the whole map in rows (Vref code to a 32-bit mask).
+    leaves the whole map in rows (Vref code to a 32-bit mask). after_read, where given, is
+    awaited with the count of reads served after each read.
     """
     if bursts is None:
         bursts = (CROSS_POINTS if cross_only else POINTS) + 8
@@ -56,6 +57,8 @@ async def run_scan(bench, cross_only=True, bursts=None):
         await bench.read_burst_b()
         await bench.cycles(SCAN_SPACING)
         served += 1
+        if after_read is not None:
+            await after_read(served)
         code = (await bench.read(SCAN_ROW)) & 0x3F
         low = await bench.read(SCAN_ROW_LOW)
         rows[code] = (await bench.read(SCAN_ROW_HIGH)) << 16 | low
