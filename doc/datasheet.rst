@@ -35,10 +35,11 @@ Function
 The input stage compares the pad with Vref in three differential stages and drives the samplers
 differentially. RC degeneration of its first pair places a zero at 3.8 GHz, which gives up to
 3 dB of peaking against the channel's loss near 7 GHz. Its tails are biased from a constant-gm
-reference, so gain and peaking hold over process, supply and temperature. A second copy of the
-input stage, on its own Vref DAC at edge_vref_code, drives the edge detector at CMOS level, so
-the edge path has the data path's gain and delay and keeps its threshold while the eye scan moves
-the samplers' Vref.
+reference, so gain and peaking hold over process, supply and temperature. Its CMOS output feeds
+the edge detector through the edge select. During an eye scan the select hands the detector to a
+second copy of the input stage on its own Vref DAC at edge_vref_code, which keeps the trained
+threshold while the scan moves the samplers' Vref. Outside a scan both paths share one input
+stage, so its offset is common to the edge detector and the samplers and training removes it.
 
 The edge detector makes a pulse of 0.25 UI on every slicer transition. The ring captures a
 Gray-coded window of its own phases at the pulse's edge, and a second (late) pulse one ring stage
@@ -102,7 +103,7 @@ macgate_rx
 ~~~~~~~~~~
 
 Every digital input is a CMOS level at vdd driven from the clk_ctrl domain. trim, phase_sel,
-vref_code and edge_vref_code change only between bursts.
+vref_code, edge_vref_code and edge_select change only between bursts.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +143,13 @@ vref_code and edge_vref_code change only between bursts.
      - input
      - 6
      - clk_ctrl
-     - Vref select of the edge path's input stage, the same levels
+     - Vref select of the edge path's own input stage, the same levels
+   * - edge_select
+     - input
+     - 1
+     - clk_ctrl
+     - high: the edge detector takes the edge path's own input stage (during an eye scan); low:
+       the shared input stage that feeds the samplers
    * - dac_code[9:0]
      - input
      - 10
@@ -243,9 +250,10 @@ rst_n is asserted asynchronously and released synchronously in each clock domain
      - 16
      - clk_ctrl
      - register read data, one cycle after csr_addr
-   * - dac_code[9:0], vref_code[5:0], edge_vref_code[5:0], trim[3:0], phase_sel, gate_en, odt_en
+   * - dac_code[9:0], vref_code[5:0], edge_vref_code[5:0], edge_select, trim[3:0], phase_sel, gate_en,
+       odt_en
      - output
-     - 29
+     - 30
      - clk_ctrl
      - to the inputs of the same names of macgate_rx
    * - fll_lock
@@ -415,8 +423,9 @@ unused addresses read 0.
      - edge_vref
      - RO
      - 0x0020
-     - bits 5:0 edge_vref_code, as driven to the receiver: the trained or manual Vref code, held
-       there while an eye scan runs
+     - bits 5:0 edge_vref_code and bit 8 edge_select, as driven to the receiver: the trained or
+       manual Vref code with the select low, and the trained code with the select high while an eye
+       scan runs
 
 Start calibration searches the FLL from scratch and starts the trainer once the loop has locked.
 Start training runs the trainer alone on a loop that has locked. burst_timeout and cal_fail are
@@ -604,9 +613,18 @@ out counts as a failing point. The width in scan_eye is the longest passing arc 
 row on the circular axis, and the height is the longest passing run of Vref codes in the trained
 column. The passing positions of the last completed row can be read while the scan runs. While
 it runs, the scan's setting replaces the trained one between bursts, and the trained setting
-returns when it ends. edge_vref_code stays at the trained (or manual) code throughout, so the edge
-detector keeps pulling the ring onto the data while the samplers' Vref moves, and the height is
-that of the data eye at the samplers. A position is nominally 1/32 UI, and the training bench converts a width to
+returns when it ends. Through the scan edge_select is high and edge_vref_code stays at the
+trained code, also in manual mode, so the edge detector keeps pulling the ring onto the data
+while the samplers' Vref moves. The height is that of the data eye at the samplers. It is wider
+than the range of Vref codes that the slice reads without error in normal operation, where the
+edge detector follows Vref (on the tt model of the lane bench 46 codes against 30), because the
+clock recovery needs bits long enough for its pulses. Note that the edge path's own input stage
+has an offset of its own against the shared stage, 28 mV rms (6.4 codes) on 11 mismatch seeds in a
+review run, which the scan does not trim. On the plan values the ring stays locked with the
+samplers at the trained code while the edge code lies within 25 to 41 (trained 33) at tt, 23 to 35
+(trained 30) at ss and 28 to 42 (trained 35) at ff, so on a die with more than about 5 codes of
+such offset the scan can stop where the clock recovery fails. Centring edge_vref_code before the
+scan is not built (``signoff/pending``, scan_edge_centring). A position is nominally 1/32 UI, and the training bench converts a width to
 UI with the model's trim delays. A height converts to volts at 0.00625 vdd a code (4.375 mV at
 0.70 V). A scan started with the loop unlocked, during
 calibration or a retrain, or after cal_fail fails at once. One that loses lock or outlasts training_timeout

@@ -689,3 +689,76 @@ its findings are folded into C1, C2 and C8. Findings marked open are not built y
      - The Makefile makes the virtual environment from ``requirements.txt`` on first use and runs
        every target in it; ``.ci/run`` calls ``make test``.
      - A clean clone with an empty HOME and no environment.
+
+Review of the edge path's own Vref
+----------------------------------
+
+The change (C5): the logic drives edge_vref_code, held at the trained code while bist_scan moves
+vref_code, and a second Vref DAC and input stage give the edge detector its own threshold; the
+model takes its edge crossings at that code. One reviewer who had no part in it read only the
+specification and the change (its description and the diff of the logic, logic bench and model)
+and worked cases through it in Icarus and ngspice. The first fix below changed the circuit: the
+edge select now keeps one shared input stage for both paths outside a scan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Two input stages have an offset between them that training cannot remove: over 11 mismatch
+       seeds at tt the trip points of two copies differed by -55 to +50 mV, 28 mV rms (6.4 codes).
+       With one stage both paths shared its offset and the Vref search cancelled it. On the tt
+       deck-fed model an edge offset of +12 codes moved the trained Vref from 33 to 23 and cut
+       margin_ui from 0.321 to 0.237 UI; on the plan values ±12 codes read 13 to 58 errors.
+     - timing_margin, prbs7 rows and phase_error under mismatch
+     - Fixed for normal reading: the edge select (spice/edge_select.sp) feeds the edge detector
+       from the shared input stage outside a scan and from the edge path's own stage only while a
+       scan runs. Open for the scan on a real die: the ring stays locked while the edge code lies
+       within about 5 to 8 codes of the trained one (plan values), so the scan's edge code is to be
+       centred before the scan.
+     - The lane at every corner with edge_select low; pending ``scan_edge_centring``.
+   * - E2
+     - Manual mode changed the edge threshold during a scan: with manual_vref 41 the edge path
+       read at 41 through a scan centred on 33, which reported a height of 11 from code 30 and a
+       width of 9 with no fail flag (model: 16 from 25, and 12); switched on at read 40, the edge
+       code jumped from 33 to 41 within one scan.
+     - eye scan figures wrong without a flag
+     - While the scan is busy edge_vref_code is the trained code whatever the manual mode.
+     - Logic case scan_holds_the_edge_path_through_manual_mode.
+   * - E3
+     - The scan's height no longer shows the Vref range of normal reading: on the tt deck-fed model
+       the scan passes codes 10 to 55 (46) where normal reading, with the edge threshold following
+       Vref, passes 19 to 48 (30). With an edge offset the scan still reports 46 codes.
+     - the scan cannot show a degraded edge path
+     - No change: the specification holds the scan against the model's data eye, and the
+       datasheet states that the scan's height is the data eye at the samplers, wider than the
+       normal reading range. A scan mode with the edge following Vref is not built.
+     - Datasheet, Eye scan.
+   * - E4
+     - At ss the deck-fed model passes nowhere (C1), so the logic ends in cal_fail and the training
+       bench prints no eyescan figure at ss, where the plan values gave 4.5 and 10.1%.
+     - eyescan_width and eyescan_height at ss
+     - No change: the eyescan rows must come from the corner's own block figures, so they stand
+       in ``signoff/pending`` at ss until C1 is fixed.
+     - Pending ``macgate:spec:eyescan_width`` and ``eyescan_height``.
+   * - E5
+     - The training bench repeats the lane bench's ring deck, block decks and clock-path deck,
+       about 11.5 minutes at tt, where it took 11 CPU seconds on plan values.
+     - CI time
+     - No change: the locked eyescan rows are figures of the training bench, and benches share no
+       results, so the training bench runs the same calibrated model itself. The time is in the
+       CI run's record and in ``signoff/pending`` (ci_time).
+     - The clean-clone run's elapsed time.
+
+Found sound: vref_code, edge_vref_code and edge_select change on the same clk_ctrl edge between
+bursts and reset to 32, 32 and 0 with no unknown output; a scan that ends, aborts or fails never
+moves the edge code; the trainer's Vref search moves both codes, which is right because normal
+reading does; the scan's height is never more than one code above the model's data eye (201.2
+against 200.5 mV at tt, 82.7 against 83.0 mV at ff); the model reduces exactly to the shared path
+when both codes are equal; the second stage adds 3.7 to 4.3 fF to the 200 fF pad and about
+0.93 mW (0.07 pJ/bit), and 347 transistors to the lane's 2,866.

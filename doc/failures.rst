@@ -185,6 +185,23 @@ Input stage
    from leakage at ss, ff and ss 0 C, so no simulation has shown the zero-current state held;
    the start-up path stays in.
 
+Edge path's own Vref
+--------------------
+
+#. **A second input stage parted the edge threshold from the samplers'.** The first version gave
+   the edge detector its own input stage and Vref DAC at all times. The two stages' offsets differ
+   by 28 mV rms (6.4 Vref codes) over 11 mismatch seeds at tt, and training, which moves both codes
+   together, cannot remove that difference (design review E1). Fix: the edge select feeds the edge
+   detector from the shared input stage outside an eye scan, and from the edge path's own stage
+   only while a scan runs. The edge path's own stage is still untrimmed during a scan.
+#. **Edge select's rise and fall delays.** A clocked-inverter selector gave rise and fall delays
+   1.2 ps apart at tt and ff, against the 0.5 ps that the edge detector allows. Transmission gates
+   between two inverters gave 0.5 ps on the rising side at every corner, and with a weak select
+   inverter the two inputs differed by 1.2 ps, because the gates' channels kick their gate nets at
+   each data edge. Fix: both select phases from equal local inverters and a 6 to 4 output, within
+   0.02, 0.36 and 0.11 ps at tt, ss and ff (hand runs of a selector deck, schematic, working tree
+   of commit e288b87).
+
 Lane
 ----
 
