@@ -52,13 +52,15 @@ def test_reset_test_counts_an_unreset_output(tmp_path):
 module macgate_ctrl (input logic clk_ctrl, rst_n, clk_rx, input logic [7:0] rxd, input logic rd_expect,
   output logic [15:0] word, output logic word_valid, input logic [4:0] csr_addr,
   input logic [15:0] csr_wdata, input logic csr_we, output logic [15:0] csr_rdata,
-  output logic [9:0] dac_code, output logic [5:0] vref_code, output logic [3:0] trim,
+  output logic [9:0] dac_code, output logic [5:0] vref_code, output logic [5:0] edge_vref_code,
+  output logic edge_select, output logic [3:0] trim,
   output logic phase_sel, gate_en, odt_en, fll_lock, train_done, cal_fail, burst_timeout);
   assign word = '0;
   always_ff @(posedge clk_ctrl) if (rd_expect) word_valid <= 1'b1;
   assign csr_rdata = '0;
   assign dac_code = '0;
   assign vref_code = '0;
+  assign {edge_vref_code, edge_select} = '0;
   assign trim = '0;
   assign {phase_sel, gate_en, odt_en, fll_lock, train_done, cal_fail, burst_timeout} = '0;
 endmodule
