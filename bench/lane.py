@@ -140,8 +140,10 @@ def lane_deck(stop, rail):
     return f"""macgate lane at 14 Gb/s
 .include header.spice
 .include cells.spice
-* KLU sparse solver
+* KLU sparse solver. 1 Tohm from every node to ground carries no current that matters, and without
+* it the ss lane's first point at the clock-path deck's codes failed once the edge select was added
 .option klu
+.option rshunt=1e12
 .include spice/macgate_rx.sp
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp

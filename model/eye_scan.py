@@ -32,14 +32,19 @@ def _finite(name, value):
 
 
 def trim_steps_ui(delays):
-    """Step from each position to the next on the circular axis, position 31 to 0 last."""
+    """Step from each position to the next on the circular axis, position 31 to 0 last.
+
+    A trim whose 31 steps span a little more than a UI puts position 31 past position 0 of the
+    next UI. That overlap, up to one nominal step, gives the step from 31 to 0 no width.
+    """
     delays = np.asarray([_finite("trim delay", item) for item in delays])
     if delays.size != POSITIONS:
         raise EyeScanError(f"{delays.size} trim delays given, the axis has {POSITIONS}")
-    steps = np.mod(np.diff(np.append(delays, delays[0] + 1.0)), 1.0)
-    if np.any(steps <= 0) or abs(steps.sum() - 1.0) > 1e-9:
+    inner = np.mod(np.diff(delays), 1.0)
+    wrap = 1.0 - inner.sum()
+    if np.any(inner <= 0) or wrap < -1.0 / POSITIONS:
         raise EyeScanError("the trim delays do not step once round a UI")
-    return steps
+    return np.append(inner, max(wrap, 0.0))
 
 
 def arc_width_ui(delays, start, length):

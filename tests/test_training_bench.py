@@ -31,6 +31,17 @@ def test_arc_through_31_and_0_is_one_eye():
     assert eye_scan.arc_width_ui(JOINED, 31, 2) == pytest.approx(2 / 32)
 
 
+def test_axis_past_one_ui_gives_the_overlap_no_width():
+    # 31 steps of 0.0326 UI span 1.0106 UI: position 31 lies 0.0106 UI past position 0 of the next UI
+    long_axis = tuple(1.2 + k * 0.0326 for k in range(32))
+    assert eye_scan.arc_width_ui(long_axis, 30, 4) == pytest.approx((0.0326 / 2 + 0.0326 + 0.0326 / 2) + 0.0326 / 2 * 2)
+    assert eye_scan.arc_width_ui(long_axis, 31, 2) == pytest.approx(0.0326 / 2 + 0.0326 / 2)
+    assert eye_scan.arc_width_ui(long_axis, 5, 4) == pytest.approx(4 * 0.0326)
+    # more than one nominal step past the UI is no trim axis
+    with pytest.raises(eye_scan.EyeScanError):
+        eye_scan.arc_width_ui(tuple(k * 0.0335 for k in range(32)), 0, 4)
+
+
 def test_uneven_steps_count_half_each_side():
     assert eye_scan.arc_width_ui(JOINED, 16, 1) == pytest.approx((3 / 64 + 1 / 64) / 2)
     assert eye_scan.arc_width_ui(JOINED, 15, 2) == pytest.approx(9 / 128)
