@@ -170,6 +170,17 @@ Benches
    DAC code and no drift figure. These runs used the ring deck from before the single-transient
    change above, and the three conditions have not been rerun with it.
 
+#. **Lane deck's first point at ss after the edge select.** In the clean-clone run of commit
+   0962b63 the ss lane, at the clock-path deck's codes, found no first point (gmin and source
+   stepping failed, singular-matrix notes on the demultiplexer's clock buffer and the trim's
+   half stage), while the clock-path deck of the same slice had converged. A copy without KLU and
+   a copy with 1 Tohm from every node to ground both converged in 45 s, and the shunts left the tt
+   and ff first points converging. Fix: the lane deck carries the shunts.
+#. **Eye-scan width on a trim axis longer than a UI.** On the ff deck's trim delays the 31 steps
+   span 1.010 UI, so the step from position 31 back to 0 is -0.010 UI, and the width conversion,
+   which wanted every step positive, printed no eyescan figure at ff in the same run. Fix: an
+   overrun of up to one nominal step gives that step no width; more still raises.
+
 Input stage
 -----------
 
