@@ -13,11 +13,14 @@ near 7 GHz, within the 3 dB of peaking that the architecture allows. Its tails a
 constant-gm reference (a beta multiplier with a start-up path), so each stage's gm follows 1/R as
 its load resistor does and its gain holds over process, supply and temperature.
 
-The edge path has its own copy of the input stage and of the Vref DAC, at edge_vref_code, and the
-copy's CMOS output drives the edge detector. Outside an eye scan both codes are equal. While the
-built-in eye scan moves the samplers' Vref, the edge path keeps the trained code, so the gated
-ring stays locked to the data and the scan measures the data eye rather than the reach of the
-clock recovery. The copy gives the edge path the gain, peaking and delay of the data path.
+The input stage's CMOS output drives the edge detector through the edge select. While the
+built-in eye scan moves the samplers' Vref, the select hands the edge detector to a second copy of
+the input stage on its own Vref DAC at edge_vref_code, which the logic holds at the trained code,
+so the gated ring stays locked to the data and the scan measures the data eye rather than the
+reach of the clock recovery. Outside a scan one input stage feeds both paths, so its offset is
+common to them and training removes it; the two stages' offsets differ by about 28 mV rms, which
+the scan's edge path does not trim. The select is two inverters with transmission gates between
+them, whose rise and fall delays stay within 0.4 ps over the corners.
 
 The DAC pushes its current into a free-running master ring built of the gated ring's own stages.
 A driver holds the gated ring's rail, which carries 1 pF of decoupling, at the master's rail
