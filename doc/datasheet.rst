@@ -659,12 +659,14 @@ at a crossing of the input_stage_step pattern through the channel. Each gate fro
 inverters to late has its own share: a copy of each kind of gate is held at its switching point
 by a DC source, loaded as in the detector, and its .noise above 1/(2 pi^2 t), t its delay (as
 ring_stage_noise takes a ring stage's), is divided by the slope of each node of that kind on the
-path. The path counted is the one that ends the late pulse, where the ring is released: 16 gates
-through the a chain for falling data and 17 through the b chain for rising data, the larger sum
-taken. The converter's differential amplifier has no share of its own, and the gated ring's
-event drivers are left to the ring. Run by hand at commit 822b180 on the blocks bench's netlist, the deck gave
-0.386 ps at tt (0.295 ps input stage, 0.249 ps gates), 0.498 ps at ss (0.314 and 0.386) and
-0.374 ps at ff (0.300 and 0.223), in 35, 32 and 43 seconds on one core, against the plan's 0.2 ps.
+path. The path counted is the one that ends the late pulse, where the ring is released: 19 gates
+through the a chain for falling data and 20 through the b chain for rising data, the edge
+select's three included, the larger sum taken. The converter's differential amplifier has no
+share of its own, and the gated ring's event drivers are left to the ring. In the clean-clone run
+of commit 997a9eb (blocks bench, schematic) the deck gave 0.409 ps at tt (0.295 ps input stage,
+0.283 ps gates), 0.537 ps at ss (0.314 and 0.435) and 0.390 ps at ff (0.300 and 0.249), against
+the plan's 0.2 ps. Before the edge select (hand run at commit 822b180) it gave 0.386, 0.498 and
+0.374 ps.
 
 The lane is calibrated as the slice is in service. The lane bench runs the block decks behind the
 model at its corner and the clock-path deck, which carries burst A alone through the lane at trim

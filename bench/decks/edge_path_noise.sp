@@ -138,8 +138,8 @@ Xnload2 ndata nload2 nvdd 0 ring_inv n=2 p=3
 vgsupply gvdd 0 {vdd}
 vgreplica grep 0 {replica}
 
-* inverter on vdd, into an entry cell; its noise stands for the converter's two inverters, the edge select's three gates, the
-* chain inputs and the end-tap inverters
+* inverter on vdd, into an entry cell; its noise stands for the converter's two inverters, the
+* edge select's three gates, the chain inputs and the end-tap inverters
 vginv ginv_in 0 dc {vdd/2} ac 1
 Xginv ginv_in ginv gvdd 0 ring_inv n=2 p=3
 Xginv_l ginv ginv_l grep gvdd 0 edge_entry

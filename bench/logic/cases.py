@@ -4,6 +4,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge
 
+from bench import training_bench
 from bench.fll_tb.ring_clock import RingClock
 from bench.logic import lane_source
 from bench.logic.scan import (CROSS_ONLY, CROSS_POINTS, SCAN, SCAN_BUSY, SCAN_DONE, SCAN_FAIL, SCAN_SPACING,
@@ -404,10 +405,8 @@ async def scan_holds_the_edge_path_through_manual_mode(dut):
     held = {(edge, selected) for _, edge, selected in bench.edge_codes}
     assert held == {(vref_code, 1)}, f"the edge path read at {sorted(held)} (code, select), trained {vref_code}"
 
-    arc_start, arc_length = clock_trim._longest_run(lane_model.passing_places(
-        bench.lane, vref_code, lane_model.lane_schedule.BURST_B_PHASE), circular=True)
-    run_bottom, run_length = clock_trim._longest_run(passing_codes(bench.lane, place, vref_code), circular=False)
-    assert (scan.width, scan.width_start) == (arc_length, arc_start % 32)
+    (arc_start, arc_length), (run_bottom, run_length) = training_bench.passing_region(bench.lane, place, vref_code)
+    assert (scan.width, scan.width_start) == (arc_length, arc_start)
     assert (scan.height, scan.height_bottom) == (run_length, run_bottom)
     await bench.cycles(64)
     assert bench.setting() == (place, vref_code)
