@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training training_plan training_trace eye_scan drift startup crossed plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_plan training_trace eye_scan drift startup crossed wireload plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -105,6 +105,13 @@ drift: $(VENV)/ready
 
 channel: $(VENV)/ready
 	$(PYTHON) -m model.channel --write bench/models/channel.sp
+
+# every row at the corners' own wire loads and with every wire load doubled, in one sweep of signoff
+# sim outside CI (bench/wire_load.py); the record goes to build/wireload/run.json, the report to
+# doc/wire_load.rst and its headline figures to the datasheet
+wireload: $(VENV)/ready
+	$(PYTHON) bench/wire_load.py run
+	$(PYTHON) bench/wire_load.py table
 
 # the datasheet's results table from the run that make signoff left, named by RUN
 datasheet: $(VENV)/ready

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Command bench of the Macgate slice, run by signoff at one corner.
 
-usage: macgate_bench.py blocks|lane|training|lane_mismatch|dac_mismatch
+usage: macgate_bench.py blocks|demux|lane|training|lane_mismatch|dac_mismatch
 
 signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER, and
 SPICE_USERINIT_DIR, whose start-up file loads the device models and finds the
-project's files by their paths from the project root. The lane runs the ring
-deck again for its DAC code and rail level, because benches share no results.
+project's files by their paths from the project root. The blocks, lane and training
+benches share the ring, model and clock-path decks of their corner through bench/deck_store.py.
 Figures go to stdout as name = value; everything else goes to the log files in
 SIGNOFF_DIR.
 """
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bench import dac_codes, edge_pulses, gating, lane, mismatch, sampler_offsets, training_bench  # noqa: E402
-from bench import demux_margins  # noqa: E402
+from bench import deck_store, demux_margins  # noqa: E402
 from model import agreement, clock_trim, input_stage, margin, parameters as model_parameters  # noqa: E402
 from model import lane as lane_model  # noqa: E402
 from model.ring_frequency import RingFigureError, curve_from_figures  # noqa: E402
@@ -45,7 +45,6 @@ BLOCK_DECKS = [
     "input_stage_skew.sp",
     "input_stage_step.sp",
     "sampler_regen.sp",
-    "demux_margin.sp",
     "ring_dac_rails.sp",
     "ring_supply.sp",
     "clock_trim_steps.sp",
@@ -86,15 +85,22 @@ def environment():
 def run_deck(text, folder, name, files=None, header=None, netlist=None):
     """Run one deck in its own folder and return its figures; any ngspice fault raises.
 
-    header and netlist replace signoff's own files, for the mismatch lane's seeded copies.
+    header and netlist replace signoff's own files, for the mismatch lane's seeded copies. A deck
+    that another bench of this signoff run has already run is taken from the deck store.
     """
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     folder.mkdir(parents=True, exist_ok=True)
-    for link, target in (("header.spice", header or os.environ["SIGNOFF_HEADER"]),
-                         ("cells.spice", netlist or os.environ["SIGNOFF_NETLIST"])):
+    for link, target in (("header.spice", header), ("cells.spice", netlist)):
         path = folder / link
         if path.is_symlink() or path.exists():
             path.unlink()
         path.symlink_to(target)
+    run = functools.partial(ngspice_run, text, folder, name, files)
+    return deck_store.shared_run(run, folder, name, text, files, header, netlist, BenchError)
+
+
+def ngspice_run(text, folder, name, files):
     for file_name, content in (files or {}).items():
         (folder / file_name).write_text(content)
     deck = folder / f"{name}.sp"
@@ -162,9 +168,8 @@ def stage_blocks(folder):
 
     with ThreadPoolExecutor(BLOCK_JOBS) as pool:
         ring = pool.submit(lane.ring_code, folder / "ring", run_deck, deck_text)
-        # the demux's margin search is the longest block job, eleven decks in series
-        jobs = ([pool.submit(channel), pool.submit(demux_margins.demux_margins, folder / "demux_margins", run_deck)]
-                + [pool.submit(block, name) for name in BLOCK_DECKS] + [pool.submit(offsets)])
+        jobs = ([pool.submit(channel)] + [pool.submit(block, name) for name in BLOCK_DECKS]
+                + [pool.submit(offsets)])
         code, found = ring.result()
         path = pool.submit(lane.clock_path, folder / "clock_path", run_deck, vdd, code, found["ring_rail_v"])
         jobs += [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
@@ -185,6 +190,17 @@ def stage_blocks(folder):
         wave = None
     figures.update(stage_model(figures, wave))
     figures["blocks_elapsed_s"] = time.time() - started
+    return figures
+
+
+def stage_demux(folder):
+    """Bit order and power of the demultiplexer, then its setup and hold margins. A flip-flop that
+    fails with no offset has no margin to search, which is said on stderr, and its rows get no figure."""
+    figures = run_deck(deck_text("demux_margin.sp"), folder / "demux_margin", "demux_margin")
+    try:
+        figures.update(demux_margins.demux_margins(folder / "demux_margins", run_deck))
+    except demux_margins.MarginError as fault:
+        print(f"macgate_bench: demux margins not measured: {fault}", file=sys.stderr)
     return figures
 
 
@@ -538,7 +554,7 @@ def stage_dac_mismatch(folder):
     return figures
 
 
-STAGES = {"blocks": stage_blocks, "lane": stage_lane, "training": stage_training,
+STAGES = {"blocks": stage_blocks, "demux": stage_demux, "lane": stage_lane, "training": stage_training,
           "lane_mismatch": stage_lane_mismatch, "dac_mismatch": stage_dac_mismatch}
 
 
