@@ -16,6 +16,7 @@ import hashlib
 import json
 import os
 import shutil
+import time
 from pathlib import Path
 
 STORE_NAME = "deck_store"
@@ -80,17 +81,27 @@ def copy_files(source, target, names):
         shutil.copy2(source / relative, destination)
 
 
-def shared_run(run, folder, name, text, files, header, netlist, error_type):
-    """run() in folder once for each key in this run's store; a fault is raised again as error_type."""
+def shared_run(run, folder, name, text, files, header, netlist, error_type, spent=None):
+    """run() in folder once for each key in this run's store; a fault is raised again as error_type.
+
+    spent(how, seconds) is told whether the deck was run here or taken from the store, and how long
+    that took, waiting included."""
+    started = time.time()
     store = store_folder()
     if store is None:
-        return run()
+        try:
+            return run()
+        finally:
+            if spent:
+                spent("ran", time.time() - started)
     store.mkdir(parents=True, exist_ok=True)
     digest = key(name, text, files, header, netlist)
     record_path = store / f"{digest}.json"
     with open(store / f"{digest}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if record_path.is_file():
+            if spent:
+                spent("taken", time.time() - started)
             record = json.loads(record_path.read_text())
             copy_files(store / digest, folder, record["files"])
             (folder / f"{name}.stored").write_text(f"run in {record['folder']}\n")
@@ -98,6 +109,7 @@ def shared_run(run, folder, name, text, files, header, netlist, error_type):
                 raise error_type(record["fault"])
             return record["figures"]
 
+        waited = time.time()
         before = listing(folder) if folder.is_dir() else {}
         record = {"folder": str(folder.resolve()), "figures": None, "fault": None}
         try:
@@ -106,6 +118,10 @@ def shared_run(run, folder, name, text, files, header, netlist, error_type):
             record["fault"] = str(fault)
             save(store / digest, record, folder, before)
             raise
+        finally:
+            if spent:
+                spent("waited", waited - started)
+                spent("ran", time.time() - waited)
         save(store / digest, record, folder, before)
         return record["figures"]
 

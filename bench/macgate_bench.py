@@ -16,7 +16,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -74,6 +76,20 @@ class BenchError(RuntimeError):
     pass
 
 
+# seconds of deck runs by how they were had: ran here, taken from the store, or waited for a lock
+DECK_SECONDS = defaultdict(float)
+DECK_COUNTS = defaultdict(int)
+DECK_LOCK = threading.Lock()
+
+
+def deck_spent(name, how, seconds):
+    with DECK_LOCK:
+        DECK_SECONDS[how] += seconds
+        DECK_COUNTS[how] += how != "waited"
+        with open(Path(os.environ["SIGNOFF_DIR"]) / "deck_times.log", "a") as log:
+            log.write(f"{name} {how} {seconds:.1f} s\n")
+
+
 def environment():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
                if not os.environ.get(name)]
@@ -97,7 +113,8 @@ def run_deck(text, folder, name, files=None, header=None, netlist=None):
             path.unlink()
         path.symlink_to(target)
     run = functools.partial(ngspice_run, text, folder, name, files)
-    return deck_store.shared_run(run, folder, name, text, files, header, netlist, BenchError)
+    return deck_store.shared_run(run, folder, name, text, files, header, netlist, BenchError,
+                                 functools.partial(deck_spent, f"{folder.name}/{name}"))
 
 
 def ngspice_run(text, folder, name, files):
@@ -568,6 +585,8 @@ def main():
     except (BenchError, lane.LaneError, mismatch.MismatchError) as fault:
         print(f"macgate_bench: {fault}", file=sys.stderr)
         return 1
+    figures.update({f"decks_{how}_s": DECK_SECONDS[how] for how in ("ran", "taken", "waited")})
+    figures.update({f"decks_{how}": DECK_COUNTS[how] for how in ("ran", "taken")})
     say(figures)
     (folder / f"{sys.argv[1]}_figures.json").write_text(json.dumps(figures, indent=1))
     return 0

@@ -125,3 +125,17 @@ def test_netlists_that_differ_only_in_comments_share_a_run(run_folder):
         deck_store.shared_run(writer(folder, calls, {}), folder, "ring", "text", None, run_folder / "header.spice",
                               netlist, DeckFault)
     assert calls == [run_folder / "a"]
+
+
+def test_each_call_says_whether_it_ran_or_took_the_deck(run_folder):
+    told = []
+
+    def spent(how, seconds):
+        assert seconds >= 0
+        told.append(how)
+
+    for name in ("a", "b"):
+        folder = run_folder / name
+        deck_store.shared_run(writer(folder, [], {}), folder, "ring", "text", None, run_folder / "header.spice",
+                              run_folder / "cells.spice", DeckFault, spent)
+    assert told == ["waited", "ran", "taken"]
