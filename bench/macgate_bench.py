@@ -49,7 +49,6 @@ BLOCK_DECKS = [
     "sampler_regen.sp",
     "ring_dac_rails.sp",
     "ring_supply.sp",
-    "clock_trim_steps.sp",
     "dram_edge.sp",
     "ring_stage_noise.sp",
     "sampler_aperture.sp",
@@ -57,7 +56,8 @@ BLOCK_DECKS = [
 ]
 
 # block decks whose figures the lane model needs besides the gating and edge decks
-MODEL_DECKS = ["input_stage_ac.sp", "clock_trim_steps.sp", "sampler_aperture.sp", "edge_path_noise.sp"]
+MODEL_DECKS = ["input_stage_ac.sp", "sampler_aperture.sp", "edge_path_noise.sp"]
+TRIM_RAIL = re.compile(r"(?m)^\.param vtrim=.*$")
 
 # signoff runs the three corners of both benches at once, beside the mismatch lane and the loop's
 # benches; two runs per block bench keep the block benches about as long as the lanes
@@ -140,6 +140,15 @@ def ngspice_run(text, folder, name, files):
     return {key: float(value) for key, value in FIGURE.findall(done.stdout)}
 
 
+def trim_deck(folder, rail):
+    """The trim deck with its ring on the ring deck's rail for 3.5 GHz, in place of the deck's own
+    per-corner default, so that the trim is measured where the lane runs under any wire load."""
+    text, count = TRIM_RAIL.subn(f".param vtrim={rail:.5f}", deck_text("clock_trim_steps.sp"))
+    if count != 1:
+        raise BenchError(f"the trim deck holds {count} lines '.param vtrim=', not one")
+    return run_deck(text, folder / "clock_trim_steps", "clock_trim_steps")
+
+
 def deck_text(file_name):
     path = DECKS / file_name
     if not path.exists():
@@ -189,11 +198,20 @@ def stage_blocks(folder):
                 + [pool.submit(offsets)])
         code, found = ring.result()
         path = pool.submit(lane.clock_path, folder / "clock_path", run_deck, vdd, code, found["ring_rail_v"])
-        jobs += [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
+        jobs.append(pool.submit(trim_deck, folder, found["ring_rail_v"]))
+        laws = [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
         for job in jobs:
             figures.update(job.result())
+        unmeasured = []
+        for job, name in zip(laws, ("gating", "two-edge", "edge")):
+            # a law that cannot be measured (events that merge) leaves its rows without a figure
+            try:
+                figures.update(job.result())
+            except (BenchError, lane.LaneError, ValueError) as fault:
+                print(f"macgate_bench: the {name} deck gave no figures: {fault}", file=sys.stderr)
+                unmeasured.append(name)
     if figures.get("sampler_aperture_found") != 1:
         # a flip outside the search leaves the aperture on its end, which is no measurement
         print("macgate_bench: the aperture deck found no decision flip within 32 ps of the clock edge, "
@@ -205,7 +223,11 @@ def stage_blocks(folder):
     except (BenchError, lane.LaneError, ValueError) as fault:
         print(f"macgate_bench: clock-path deck: {fault}", file=sys.stderr)
         wave = None
-    figures.update(stage_model(figures, wave))
+    if unmeasured:
+        print(f"macgate_bench: the model is not run, because the {', '.join(unmeasured)} deck gave no figures",
+              file=sys.stderr)
+    else:
+        figures.update(stage_model(figures, wave))
     figures["blocks_elapsed_s"] = time.time() - started
     return figures
 
@@ -335,6 +357,7 @@ def model_inputs(folder, code, found, vdd):
         results = {}
         for file_name in MODEL_DECKS:
             results.update(run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3]))
+        results.update(trim_deck(folder, found["ring_rail_v"]))
         results.update(edge())
         return results
 

@@ -161,16 +161,48 @@ def scale_of(where):
     raise TableError(f"place {where!r} has a wirecap of neither scale")
 
 
-def read_run(out=OUT):
+def row_figures(config=CONFIG):
+    """Each row's figure as (bench, name), from the configuration and the locked file it includes."""
+    table = datasheet_table.read_toml(Path(config))
+    locked = datasheet_table.read_toml(ROOT / table["include"])
+    found = {}
+    for entry in locked.get("spec", []) + table.get("spec", []):
+        bench, _, name = entry["figure"].partition(".")
+        found[entry["name"]] = (bench, name)
+    return found
+
+
+def place_of(folder_name):
+    """'tt_temp_0_wirecap_3e-16' as the place 'tt temp=0 wirecap=3e-16'."""
+    return folder_name.replace("_temp_", " temp=").replace("_wirecap_", " wirecap=")
+
+
+def read_run(out=OUT, config=CONFIG):
+    """The run's record, and every row's values at each place, read from the benches' own logs.
+
+    signoff's values.csv leaves out a row that lacks a figure at any place, and a doubled load
+    takes some figures away, so the table reads the figures where signoff reads them."""
     out = Path(out)
     path = out / "run.json"
     if not path.is_file():
         raise TableError(f"{path}: no record; run make wireload first")
     record = json.loads(path.read_text())
+    figures = row_figures(config)
     values = {}
     for sim in record["sims"]:
-        for name, found in datasheet_table.read_values(ROOT / sim["folder"] / "spec" / "values.csv").items():
-            values.setdefault(name, []).extend(found)
+        logs = sorted((ROOT / sim["folder"] / "spec").glob("*/*/command.log"))
+        if not logs:
+            raise TableError(f"{ROOT / sim['folder']}: no bench logs")
+        for log in logs:
+            bench, where = log.parent.parent.name, place_of(log.parent.name)
+            scale_of(where)
+            printed = {}
+            for name, value in FIGURE.findall(log.read_text()):
+                printed.setdefault(name, []).append(float(value))
+            for row, (row_bench, name) in figures.items():
+                if row_bench == bench:
+                    values.setdefault(row, []).extend(
+                        datasheet_table.Value(number, where, "", "schematic") for number in printed.get(name, []))
     return record, values
 
 

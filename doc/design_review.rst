@@ -750,10 +750,13 @@ edge select now keeps one shared input stage for both paths outside a scan.
      - The training bench repeats the lane bench's ring deck, block decks and clock-path deck,
        about 11.5 minutes at tt, where it took 11 CPU seconds on plan values.
      - CI time
-     - No change: the locked eyescan rows are figures of the training bench, and benches share no
-       results, so the training bench runs the same calibrated model itself. The time is in the
-       CI run's record and in ``signoff/pending`` (ci_time).
-     - The clean-clone run's elapsed time.
+     - Fixed: the blocks, lane and training benches of one sign-off run share every deck whose
+       inputs are the same (``bench/deck_store.py``). A deck is keyed by its text, side files,
+       header, cells and start-up file; the first bench to ask runs it under a lock, and the others
+       wait and take copies of its files and figures. In a hand run of the three benches at tt with
+       one store, each common deck ran once and the figures equal those of the clean-clone run of
+       997a9eb (timing_margin 0.327282 UI, eyescan_width 1.17575%).
+     - Unit tests of the store (tests/test_deck_store.py), and the clean-clone run's elapsed time.
 
 Found sound: vref_code, edge_vref_code and edge_select change on the same clk_ctrl edge between
 bursts and reset to 32, 32 and 0 with no unknown output; a scan that ends, aborts or fails never

@@ -65,5 +65,19 @@ def test_no_record_fails(tmp_path):
     with pytest.raises(TableError, match="no record"):
         wire_load.read_run(tmp_path)
     (tmp_path / "run.json").write_text(json.dumps({"sims": [{"folder": str(tmp_path / "sim0")}]}))
-    with pytest.raises(TableError, match="values file missing"):
+    with pytest.raises(TableError, match="no bench logs"):
         wire_load.read_run(tmp_path)
+
+
+def test_values_come_from_the_bench_logs_at_each_place(tmp_path):
+    for place, text in (("tt_wirecap_1.5e-16", "margin_ui = 0.327\nerrors = 0\n"),
+                        ("tt_wirecap_3e-16", "macgate_bench: the gating deck gave no figures\n"),
+                        ("ss_temp_0_wirecap_3e-16", "margin_ui = 0.2\n")):
+        folder = tmp_path / "sim0" / "spec" / "blocks" / place
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    (tmp_path / "run.json").write_text(json.dumps({"sims": [{"folder": str(tmp_path / "sim0")}]}))
+    _, values = wire_load.read_run(tmp_path)
+    assert [(value.number, value.where) for value in values["timing_margin"]] == [
+        (0.2, "ss temp=0 wirecap=3e-16"), (0.327, "tt wirecap=1.5e-16")]
+    assert "prbs7_errors" not in values

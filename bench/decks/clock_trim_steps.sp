@@ -4,7 +4,8 @@ clock_trim phase steps, skew and power against a running ring
 * KLU sparse solver
 .option klu
 
-* rail that runs the ring near 3.5 GHz, picked by the corner's cfactor since the header names no corner
+* rail that runs the ring near 3.5 GHz, picked by the corner's cfactor since the header names no corner;
+* the benches replace it with the ring deck's rail for 3.5 GHz at their own corner and wire load
 .param vtrim={cfactor > 1.1 ? 0.502 : (cfactor < 0.9 ? 0.397 : 0.437)}
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
