@@ -272,17 +272,18 @@ set pad_offset = "$&pad_offset"
 * its pulse through the a chain, the rising one through the b chain, one inverter longer. the
 * ring restarts when late falls, so the path is the one that ends the pulse. each node's
 * crossing of its gate's switching point is the first after the node before it crossed
-* steps of at most 1 ps keep the gates' share within 2% of 0.5 ps steps at tt in half the time
-tran 0.5p 2.35n 0 1p
+* steps of at most 1 ps keep the gates' share within 2% of 0.5 ps steps at tt in half the time.
+* the run ends at 2.7 ns because at ss with doubled wire loads the late pulse rose after 2.35 ns
+tran 0.5p 2.7n 0 1p
 let vdiff = v(outp) - v(outn)
 let dvdiff = deriv(vdiff)
 
 * input stage: the lowest slope over every crossing after the idle up to the end of the run,
-* as input_stage_step takes it over its pattern; the run ends before the single bits arrive
+* as input_stage_step takes it over its pattern, up to 2.35 ns, before the single bits arrive
 let points = length(vdiff)
 let before = vdiff[0,points-2]
 let after = vdiff[1,points-1]
-let crossing = ((before*after) le 0)*(time[1,points-1] gt 1n)
+let crossing = ((before*after) le 0)*(time[1,points-1] gt 1n)*(time[1,points-1] lt 2.35n)
 let slope = abs(dvdiff[1,points-1])
 let input_slope = vecmin(slope + 1e15*(1 - crossing))
 set input_slope = "$&input_slope"
