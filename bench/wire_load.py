@@ -52,9 +52,9 @@ HEADLINE = [
     ("Timing margin at 1e-12, model", "blocks", "margin_ui", "UI", 3),
     ("First good bit, transistor lane", "lane", "first_good_bit", "", 0),
     ("Energy per bit, transistor lane", "lane", "energy_pj_per_bit", "pJ", 3),
-    ("Ring DAC code for 3.5 GHz", "blocks", "ring_code_3g5", "", 1),
-    ("Ring at DAC code 200", "blocks", "ring_freq_200_ghz", "GHz", 3),
-    ("Ring at DAC code 820", "blocks", "ring_freq_820_ghz", "GHz", 3),
+    ("Ring DAC code for 3.5 GHz", "lane", "ring_code_3g5", "", 1),
+    ("Ring at DAC code 200", "lane", "ring_freq_200_ghz", "GHz", 3),
+    ("Ring at DAC code 820", "lane", "ring_freq_820_ghz", "GHz", 3),
 ]
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)

@@ -756,7 +756,8 @@ edge select now keeps one shared input stage for both paths outside a scan.
        wait and take copies of its files and figures. In a hand run of the three benches at tt with
        one store, each common deck ran once and the figures equal those of the clean-clone run of
        997a9eb (timing_margin 0.327282 UI, eyescan_width 1.17575%).
-     - Unit tests of the store (tests/test_deck_store.py), and the clean-clone run's elapsed time.
+     - Unit tests of the store (tests/test_deck_store.py). The clean-clone run of 97a78ff took
+       59 minutes on 8 cores (997a9eb: 79), its spec stage 44 minutes (65).
 
 Found sound: vref_code, edge_vref_code and edge_select change on the same clk_ctrl edge between
 bursts and reset to 32, 32 and 0 with no unknown output; a scan that ends, aborts or fails never

@@ -180,6 +180,22 @@ Benches
    span 1.010 UI, so the step from position 31 back to 0 is -0.010 UI, and the width conversion,
    which wanted every step positive, printed no eyescan figure at ff in the same run. Fix: an
    overrun of up to one nominal step gives that step no width; more still raises.
+#. **Trim deck on a fixed rail.** The trim deck picked its ring's rail from the corner's cfactor
+   (0.437, 0.502 or 0.397 V). In the first make wireload run (commit 4a61a93) the doubled wire
+   loads slowed the ring at that rail, so at tt the 34th clock edge fell after the deck's stop and
+   at ss the ring did not run 34 periods, and the blocks bench stopped at every corner. The same
+   cause had stopped the trim deck at ss with passives 15% low in make crossed. Fix: the benches
+   run the trim deck on the ring deck's rail for 3.5 GHz at their own corner and load (commit
+   1e03db8), which moves the tt trim figures by less than 0.001 UI at 1x.
+#. **Blocks bench stopped by one law.** In the same run the two-edge deck at ff with the doubled
+   load could not pair its events (two events shared one end), and the blocks bench stopped, so
+   none of its rows had a figure there. Fix: a gating, two-edge or edge deck whose law cannot be
+   measured leaves its own rows without a figure and says why, and the model, which needs all
+   three, is not run.
+#. **Edge-path noise deck too short.** In the second make wireload run (commit 1e03db8) the late
+   pulse rose after the deck's 2.35 ns stop at ss with the doubled load, and the blocks bench
+   stopped there. Fix: the deck runs to 2.7 ns and reads its input slope up to 2.35 ns as before
+   (commit 97a78ff); at tt 1x every figure it prints is unchanged.
 
 Input stage
 -----------
