@@ -50,26 +50,19 @@ def key(name, text, files, header, netlist):
     return digest.hexdigest()
 
 
-def written_since(folder, before):
-    """Files in folder that are new or changed against the listing before, links left out."""
-    found = []
-    for path in sorted(folder.rglob("*")):
-        if path.is_symlink() or not path.is_file():
-            continue
-        relative = str(path.relative_to(folder))
-        stat = path.stat()
-        if before.get(relative) != (stat.st_mtime_ns, stat.st_size):
-            found.append(relative)
-    return found
-
-
 def listing(folder):
+    """Each file below folder, links left out, with its modification time and size."""
     result = {}
     for path in folder.rglob("*"):
         if path.is_file() and not path.is_symlink():
             stat = path.stat()
             result[str(path.relative_to(folder))] = (stat.st_mtime_ns, stat.st_size)
     return result
+
+
+def written_since(folder, before):
+    """Files in folder that are new or changed against the listing before."""
+    return [name for name, stamp in sorted(listing(folder).items()) if before.get(name) != stamp]
 
 
 def copy_files(source, target, names):

@@ -86,8 +86,9 @@ def deck_spent(name, how, seconds):
     with DECK_LOCK:
         DECK_SECONDS[how] += seconds
         DECK_COUNTS[how] += how != "waited"
-        with open(Path(os.environ["SIGNOFF_DIR"]) / "deck_times.log", "a") as log:
-            log.write(f"{name} {how} {seconds:.1f} s\n")
+        if os.environ.get("SIGNOFF_DIR"):
+            with open(Path(os.environ["SIGNOFF_DIR"]) / "deck_times.log", "a") as log:
+                log.write(f"{name} {how} {seconds:.1f} s\n")
 
 
 def environment():
