@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: test unit signoff lane lane_cases logic fll flow training training_plan training_trace eye_scan drift startup crossed wireload plots channel datasheet clean
+.PHONY: test unit signoff lane lane_cases logic fll flow training training_plan training_trace eye_scan drift startup replica_mismatch crossed wireload plots channel datasheet clean
 
 # the README's test command: unit tests, then every check of signoff, then what is still open
 test: unit signoff
@@ -68,6 +68,17 @@ STARTUP_CORNERS ?= tt ss ff
 
 startup: $(VENV)/ready
 	$(call corner_runs,startup,$(STARTUP_CORNERS),ring_startup_ghz = \|ring_startup_ref_ghz = \|ring_startup_error_pct = )
+
+# the gating, two-edge and trim decks on the four mismatch seeds at tt, each at its own DAC code and
+# ring rail for 3.5 GHz (bench/replica_mismatch.py), outside CI. the table goes to
+# doc/replica_mismatch.rst even when a seed fails, and the target then fails; REPLICA_NOMINAL may
+# name the blocks bench's tt command.log for the row without mismatch
+REPLICA_NOMINAL ?=
+
+replica_mismatch: $(VENV)/ready
+	$(PYTHON) bench/replica_mismatch.py run; status=$$?; \
+	$(PYTHON) bench/replica_mismatch.py table $(if $(REPLICA_NOMINAL),--nominal $(REPLICA_NOMINAL)) || status=1; \
+	exit $$status
 
 # the blocks bench once at each crossing that the specification's ranges allow, outside CI:
 # A slow and cold, B fast and hot at low supply, C and D passives against the devices

@@ -405,24 +405,32 @@ def ring_activity(folder, run_deck, code, vdd):
 # phase and a second one a short bit later
 PAIR_LATENESS = tuple(round(0.1 * n, 1) for n in range(-4, 5))
 PAIR_SPACING = (0.6, 0.8, 1.0)
+# two-bit-run deck: the second edge of a two-bit run, 1.6 to 2.2 UI after the first, must read
+# the running ring and take the window two on
+RUN_LATENESS = tuple(round(0.1 * n, 1) for n in range(-3, 4))
+RUN_SPACING = (1.6, 1.8, 2.0, 2.2)
 PAIR_GAP = 5
-EVENT = "v(xring.event)"
-# delay windows of a transition's own pulse and of a pulse's own late pulse, in UI
+EVENTS = tuple(f"v(xring.a{stage})" for stage in range(4))
+BUSY = "v(xring.busy)"
+# delay windows of a transition's own pulse, of a pulse's own late pulse and of a late pulse's
+# event, in UI
 PULSE_AFTER = (0.5, 1.3)
 LATE_AFTER = (0.2, 0.9)
-PAIR_PROBES = ["v(data)", "v(pulse)", "v(late)", EVENT, "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)"]
+EVENT_AFTER = (0.0, 0.6)
+PAIR_PROBES = ["v(data)", "v(pulse)", "v(late)", *EVENTS, BUSY, "v(ph0)", "v(ph2)", "v(ph4)", "v(ph6)"]
 
 
-def pair_plan():
-    """Per lateness three pairs and one single transition, each after its own reference transition.
+def pair_plan(latenesses=PAIR_LATENESS, spacings=PAIR_SPACING):
+    """Per lateness one pair per spacing and one single transition, each after its own reference
+    transition.
 
     A pair can leave the ring off its locked phase, so every case starts with a reference
     transition PAIR_GAP UI after the last one, which relocks the ring. The single transition gives
     the first correction of the pairs at the same lateness on its own.
     """
     edges, cases = [], []
-    for lateness in PAIR_LATENESS:
-        for spacing in PAIR_SPACING + (None,):
+    for lateness in latenesses:
+        for spacing in tuple(spacings) + (None,):
             reference = edges[-1] + PAIR_GAP * UI if edges else SETTLE * UI
             first = reference + (PAIR_GAP + lateness) * UI
             own = [first] if spacing is None else [first, first + spacing * UI]
@@ -438,6 +446,20 @@ def pair_law(folder, run_deck, code, vdd):
     run_deck(ring_deck(plan["stop"], code, 1, PAIR_PROBES, vdd), folder, "pairs", files)
     wave = read_wrdata(folder / "ring.txt")
     return pair_figures(wave, vdd, plan)
+
+
+def run_law(folder, run_deck, code, vdd):
+    """Second corrections of two-bit runs, a deck of its own beside the two-edge deck."""
+    plan = pair_plan(RUN_LATENESS, RUN_SPACING)
+    files = {"pattern.spice": edge_source(plan["edges"], vdd)}
+    run_deck(ring_deck(plan["stop"], code, 1, PAIR_PROBES, vdd), folder, "runs", files)
+    wave = read_wrdata(folder / "ring.txt")
+    figures = pair_figures(wave, vdd, plan)
+    return {"gating_run_cases": figures["gating_pair_cases"],
+            "gating_run_window_choices": figures["gating_far_window_choices"],
+            "gating_run_residual_max_ui": figures["gating_pair_residual_max_ui"],
+            "gating_run_busy_max_ui": figures["gating_busy_max_ui"],
+            "gating_run_events_missed": figures["gating_events_missed"]}
 
 
 def cycle_wrap(position):
@@ -467,18 +489,12 @@ def window_steps(shift, expected):
     return int(np.rint(shift - expected))
 
 
-def paired_delays(starts, ends, what):
-    """Time from each start to the first end after it; every end must come before the next start."""
-    starts, ends = np.asarray(starts), np.asarray(ends)
-    if starts.size == 0:
-        raise LaneError(f"no {what}")
-    following = np.searchsorted(ends, starts, side="right")
-    if np.any(following >= ends.size):
-        raise LaneError(f"a {what} has no end")
-    chosen = ends[following]
-    if np.any(chosen[:-1] >= starts[1:]) or np.unique(following).size != following.size:
-        raise LaneError(f"two {what}s share one end")
-    return chosen - starts
+def expected_shift(lateness, spacing):
+    """Ring shift over a case when every transition takes its near window: the last edge's
+    lateness, as its bit of spacing UI covers round(spacing) windows."""
+    return lateness + (0.0 if spacing is None else spacing - round(spacing))
+
+
 
 
 def own_edges(starts, rises, after, before, what):
@@ -530,7 +546,7 @@ def pair_figures(wave, vdd, plan):
         before = (reference + SETTLED_AFTER * UI, own[0] + ACTS_AFTER * UI)
         after = (own[-1] + SETTLED_AFTER * UI, following + ACTS_AFTER * UI)
         shift = ring_shift(grid, order, before, after)
-        expected = case["lateness"] + (0.0 if case["spacing"] is None else case["spacing"] - 1.0)
+        expected = expected_shift(case["lateness"], case["spacing"])
         if case["spacing"] is None:
             single[case["lateness"]] = window_steps(shift, expected)
         else:
@@ -540,24 +556,89 @@ def pair_figures(wave, vdd, plan):
     second = [total - single[lateness] for lateness, total in steps]
     shortest, longest = interval_range(grid, spans)
 
-    # late pulse after the pulse, and the event from the late pulse to the event enable's fall
+    # late pulse after the pulse, each late pulse's own event on its stage, and busy
     pulses = own_edges(arrivals, crossings(time, wave["v(pulse)"], level, "rise"),
                        PULSE_AFTER[0] * UI, PULSE_AFTER[1] * UI, "pulse")
-    lates = own_edges(pulses[~np.isnan(pulses)], crossings(time, wave["v(late)"], level, "rise"),
+    pulses = pulses[~np.isnan(pulses)]
+    lates = own_edges(pulses, crossings(time, wave["v(late)"], level, "rise"),
                       LATE_AFTER[0] * UI, LATE_AFTER[1] * UI, "late pulse")
-    late_delay = lates - pulses[~np.isnan(pulses)]
-    lates = lates[~np.isnan(lates)]
-    event = paired_delays(lates, crossings(time, wave[EVENT], level, "fall"), "event")
+    late_delay = lates - pulses
+    found = ~np.isnan(lates)
+    stages, ends = stage_events(time, [wave[name] for name in EVENTS], level, lates[found])
+    started = stages >= 0
+    event = (ends - lates[found])[started]
+    stages = stages[started]
+    busy = busy_spans(time, wave[BUSY], level, pulses[found], lates[found], ends)
+    per_stage = {f"gating_event_stage{stage}_ui": float(np.mean(event[stages == stage])) / UI
+                 for stage in range(len(EVENTS)) if np.any(stages == stage)}
     return {
         "gating_pair_cases": len(second),
         "gating_pair_transitions": arrivals.size,
-        "gating_pair_late_pulses": lates.size,
+        "gating_pair_late_pulses": int(np.count_nonzero(found)),
+        "gating_events_missed": int(np.count_nonzero(~started)),
         "gating_pair_residual_max_ui": float(np.max(np.abs(residual))),
         "gating_far_window_choices": int(np.count_nonzero(second)),
         "gating_far_window_first": int(np.count_nonzero(list(single.values()))),
         "gating_pair_interval_min_ui": shortest,
         "gating_pair_interval_max_ui": longest,
         "gating_event_ui": float(np.mean(event)) / UI,
+        "gating_event_min_ui": float(np.min(event)) / UI,
         "gating_event_max_ui": float(np.max(event)) / UI,
+        **per_stage,
         "gating_late_delay_ui": float(np.nanmean(late_delay)) / UI,
+        "gating_busy_max_ui": float(np.nanmax(busy)) / UI,
+        "gating_busy_tail_ui": float(np.nanmean(busy - (ends - pulses[found]))) / UI,
     }
+
+
+def stage_events(time, events, level, lates):
+    """The stage whose event each late pulse starts, and that event's end; -1 and NaN for a late
+    pulse that started none, as when its window had not reached the event gates.
+
+    A late pulse's event is the first of the four stages' events to rise within EVENT_AFTER of
+    it, and it must end before the same stage starts another.
+    """
+    rises = [crossings(time, values, level, "rise") for values in events]
+    falls = [crossings(time, values, level, "fall") for values in events]
+    stages, ends = [], []
+    for late in lates:
+        first = [(own[(own > late + EVENT_AFTER[0] * UI) & (own < late + EVENT_AFTER[1] * UI)][:1], stage)
+                 for stage, own in enumerate(rises)]
+        first = [(float(rise[0]), stage) for rise, stage in first if rise.size]
+        if not first:
+            stages.append(-1)
+            ends.append(np.nan)
+            continue
+        start, stage = min(first)
+        after = falls[stage][falls[stage] > start]
+        later = rises[stage][rises[stage] > start]
+        if after.size == 0 or (later.size and later[0] < after[0]):
+            raise LaneError(f"the event of stage {stage} started at {start:.4g} s has no end of its own")
+        stages.append(stage)
+        ends.append(after[0])
+    stages, ends = np.array(stages, dtype=int), np.array(ends)
+    if np.all(stages < 0):
+        raise LaneError("no late pulse started an event")
+    return stages, ends
+
+
+def busy_spans(time, busy, level, pulses, lates, ends):
+    """Capture (the pulse's rise) to busy's first fall after its own late pulse, for each pulse
+    whose event started and whose busy falls before the next pulse; a pulse that comes while busy
+    extends it, and is its own case. Busy may fall a little before its event ends, as the event's
+    end signal releases it."""
+    falls = crossings(time, busy, level, "fall")
+    spans = []
+    following = list(pulses[1:]) + [np.inf]
+    for pulse, late, end, later in zip(pulses, lates, ends, following):
+        if np.isnan(end):
+            spans.append(np.nan)
+            continue
+        after = falls[falls > late]
+        if after.size == 0:
+            raise LaneError(f"busy never fell after the late pulse at {late:.4g} s")
+        spans.append(after[0] - pulse if after[0] < later else np.nan)
+    spans = np.array(spans)
+    if np.all(np.isnan(spans)):
+        raise LaneError("busy never fell between two pulses")
+    return spans

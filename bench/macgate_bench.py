@@ -141,13 +141,14 @@ def ngspice_run(text, folder, name, files):
     return {key: float(value) for key, value in FIGURE.findall(done.stdout)}
 
 
-def trim_deck(folder, rail):
+def trim_deck(folder, rail, deck=None):
     """The trim deck with its ring on the ring deck's rail for 3.5 GHz, in place of the deck's own
-    per-corner default, so that the trim is measured where the lane runs under any wire load."""
+    per-corner default, so that the trim is measured where the lane runs under any wire load. deck
+    replaces run_deck, for a mismatch seed's own netlist."""
     text, count = TRIM_RAIL.subn(f".param vtrim={rail:.5f}", deck_text("clock_trim_steps.sp"))
     if count != 1:
         raise BenchError(f"the trim deck holds {count} lines '.param vtrim=', not one")
-    return run_deck(text, folder / "clock_trim_steps", "clock_trim_steps")
+    return (deck or run_deck)(text, folder / "clock_trim_steps", "clock_trim_steps")
 
 
 def deck_text(file_name):
@@ -201,6 +202,7 @@ def stage_blocks(folder):
         path = pool.submit(lane.clock_path, folder / "clock_path", run_deck, vdd, code, found["ring_rail_v"])
         jobs.append(pool.submit(trim_deck, folder, found["ring_rail_v"]))
         laws = [pool.submit(job) for job in clock_path_jobs(folder, code, found, vdd, vref_code)]
+        runs = pool.submit(gating.run_law, folder / "runs", run_deck, code, vdd)
         jobs.append(pool.submit(gating.ring_activity, folder / "activity", run_deck, code, vdd))
         figures.update(found)
         for job in jobs:
@@ -213,6 +215,11 @@ def stage_blocks(folder):
             except (BenchError, lane.LaneError, ValueError) as fault:
                 print(f"macgate_bench: the {name} deck gave no figures: {fault}", file=sys.stderr)
                 unmeasured.append(name)
+        try:
+            # rows only; the model takes nothing from the two-bit runs
+            figures.update(runs.result())
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            print(f"macgate_bench: the two-bit-run deck gave no figures: {fault}", file=sys.stderr)
     if figures.get("sampler_aperture_found") != 1:
         # a flip outside the search leaves the aperture on its end, which is no measurement
         print("macgate_bench: the aperture deck found no decision flip within 32 ps of the clock edge, "

@@ -18,6 +18,8 @@ class Law:
     landing: slicer crossing to the realigned sampling clock (lock_delay).
     late: edge pulse to the late pulse's rising edge, where the event starts.
     event: late pulse's rising edge to the event's end; the ring is held in between.
+    busy_tail: event's end to busy's end, negative if busy ends first; a pulse up to then
+        still takes the advance window.
     held_landing: edge pulse to the realigned ring phase, the trim left out.
     far_ui: arrival after the locked phase, in UI, from which the capture takes the far window.
     advance: window taken by a pulse during an event, counted from the held stage; 0 reads the
@@ -29,6 +31,7 @@ class Law:
     landing: float
     late: float = 0.0
     event: float = 0.0
+    busy_tail: float = 0.0
     held_landing: float = 0.0
     far_ui: float = CORRECTION_LIMIT_UI
     advance: int = 1
@@ -69,6 +72,7 @@ def law(parameters, place):
     return Law(pulse=pulse, landing=lock_delay(parameters, place),
                late=parameters.gating_late_delay_ui * UNIT_INTERVAL,
                event=parameters.gating_event_ui * UNIT_INTERVAL,
+               busy_tail=parameters.gating_busy_tail_ui * UNIT_INTERVAL,
                held_landing=ring_landing(parameters) - pulse,
                far_ui=parameters.gating_far_window_ui,
                advance=int(parameters.gating_event_advance),
@@ -97,8 +101,8 @@ def window(target, anchor, interval, pulse, event, rule):
     """Index from the anchor (the last event's due instant) of the instant that a pulse moves.
 
     A free ring: the instant whose arrival, target minus instant, lies in [far_ui - 1, far_ui)
-    of an interval. A pulse while an event holds the ring (event = (start, end), late rise to
-    event end), with advance >= 1: that many windows after the held stage. With advance 0 the
+    of an interval. A pulse while busy (event = (start, end), late rise to the event's end plus
+    the busy tail), with advance >= 1: that many windows after the held stage. With advance 0 the
     capture reads the held ring, which stands at its due stage about to switch, as a free ring
     stands at the held stage's switching instant; it takes the window of a pulse there, which
     lies held_landing after the anchor.
@@ -115,7 +119,8 @@ def sampling_instants(transitions, rule, interval, start, stop):
 
     The ring runs free at interval from start, sampler 0 first. For each transition, at
     crossing c: the pulse at c + pulse captures a window (window()), the late pulse at
-    c + pulse + late starts an event that holds the ring for event, and the chosen instant
+    c + pulse + late starts an event that holds the ring for event, busy lasts busy_tail past
+    it, and the chosen instant
     lands at c + landing less the correction's shortfall. Every later instant follows it at
     the interval, and instants before it keep their old phase, so a window one step too far
     leaves a sampling instant twice in one bit or none in another. Returns the instants up to
@@ -137,7 +142,7 @@ def sampling_instants(transitions, rule, interval, start, stop):
         shift = correction(wanted / interval, rule.residual_ui, rule.far_residual_ui) * interval
         anchor = anchor + due * interval + shift
         sampler = (sampler + due) % SAMPLERS
-        event = (pulse + rule.late, pulse + rule.late + rule.event)
+        event = (pulse + rule.late, pulse + rule.late + rule.event + rule.busy_tail)
 
     run_until(max(0, math.floor((stop - anchor) / interval) + 1))
     instants = np.array(instants)

@@ -50,8 +50,11 @@ class LaneParameters:
         same delay.
     gating_event_ui: time the event holds the ring, from the late pulse's rising edge, one
         pulse width (0.5 UI) in the plan.
+    gating_busy_tail_ui: busy's end after the event's end, 0 in the plan, negative where busy
+        ends before its event does. Busy runs from the capture to this tail past the event; a pulse captured while busy takes the window
+        gating_event_advance, since the ring it would read has not run free since the event.
     gating_event_advance: window that a pulse takes when it comes while an event holds the
-        ring, counted in windows from the held stage. 1 takes the next window in Gray order
+        ring or busy lasts, counted in windows from the held stage. 1 takes the next window in Gray order
         (the default); 0 reads the held ring, which stands where its due stage is about to
         switch, as the ring of commit b76fbf6 did.
     gating_far_window_ui: arrival after the locked phase from which a capture takes the next
@@ -104,6 +107,7 @@ class LaneParameters:
     edge_detector_shortest_bit_ui: float = 0.6
     gating_late_delay_ui: float = 0.5
     gating_event_ui: float = 0.5
+    gating_busy_tail_ui: float = 0.0
     gating_event_advance: int = 1
     gating_far_window_ui: float = 0.5
     gating_lock_ui: float = 0.0
@@ -149,6 +153,9 @@ class LaneParameters:
         for name in ("edge_detector_shortest_bit_ui", "gating_late_delay_ui", "gating_event_ui", "gating_landing_ui"):
             if not 0 <= getattr(self, name) < 4:
                 raise ParameterError(f"{name} = {getattr(self, name)} is outside 0 to 4 UI")
+        if not -self.gating_event_ui <= self.gating_busy_tail_ui < 4:
+            raise ParameterError(f"gating_busy_tail_ui = {self.gating_busy_tail_ui} ends busy before its event "
+                                 f"starts or 4 UI after it ends")
         late_ui = self.edge_detector_delay_ps * 1e-12 / UNIT_INTERVAL + self.gating_late_delay_ui
         if self.gating_landing_ui and self.gating_landing_ui < late_ui:
             raise ParameterError(f"gating_landing_ui = {self.gating_landing_ui} comes before the late pulse "

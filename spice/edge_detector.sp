@@ -21,20 +21,6 @@ Nn y a vss vss nmos_lvt l=20n nfin=1 $ weak against the entry cell, aligns the c
 Np y a replica vdd pmos_lvt l=20n nfin=1 $ a quarter of the entry pull-up, the same aim
 .ends edge_keeper
 
-* replica-rail pair to vdd, cross-coupled so it draws no static current. each pull-up runs
-* through a pmos gated by the pair's own input, so the pull-up is weak while the pull-down
-* fights it and strong once the input is low, and a rising output is as fast as a falling one
-.subckt edge_shift a b x y vdd vss
-Nnx x a vss vss nmos_lvt l=20n nfin=4 $ pulls down from a 0.4 v gate against a pull-up whose input device sees only 0.3 v
-Nny y b vss vss nmos_lvt l=20n nfin=4 $ mirror of nnx
-Npax ux a vdd vdd pmos_lvt l=20n nfin=2 $ off enough at the replica level for nnx to win at ff, and strong enough that x rises within a few ps of y falling
-Npx x y ux vdd pmos_lvt l=20n nfin=2 $ cross-coupled, as strong as the input device
-Npby uy b vdd vdd pmos_lvt l=20n nfin=2 $ mirror of npax
-Npy y x uy vdd pmos_lvt l=20n nfin=2 $ mirror of npx
-Cw_ux ux vss {wirecap*cfactor}
-Cw_uy uy vss {wirecap*cfactor}
-.ends edge_shift
-
 * xor of a start pair (a, ab) and a later pair (b, bb); the start inputs sit next to the
 * output and the supply in mirrored stacks, so both edge directions switch like devices.
 * the pull-down is the exact complement of the pull-up, so a pulse ends on the later pair's
@@ -108,8 +94,8 @@ Xpg px gate_en pg vdd vss ring_nand
 Xlg lx gate_en lg vdd vss ring_nand
 Xpd pg pulse vdd vss ring_inv n=6 p=8
 Xld lg late vdd vss ring_inv n=6 p=8
-Ndn vss pulse vss vss nmos_lvt l=20n nfin=24 $ gate load matching the ring's event drivers on late, so both outputs have one delay
-Ndp vdd pulse vdd vdd pmos_lvt l=20n nfin=12 $ gate load matching the event drivers on late
+Ndn vss pulse vss vss nmos_lvt l=20n nfin=2 $ gate load matching the window latch enable's nor on late, so both outputs have one delay
+Ndp vdd pulse vdd vdd pmos_lvt l=20n nfin=6 $ gate load matching the nor's pmos on late
 
 Cw_xa xa vss {wirecap*cfactor}
 Cw_xb1 xb1 vss {wirecap*cfactor}

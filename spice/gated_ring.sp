@@ -23,34 +23,68 @@ Cw_s s vss {wirecap*cfactor}
 Cw_sk sk vss {wirecap*cfactor}
 .ends gated_ring_flop
 
-* selection latch, transparent while en is high
+* selection latch, transparent while en is high. the stored pair is light, so that it flips
+* within the short opening between two late pulses 0.6 ui apart at ss, and separate drivers
+* take the event gates' load
 .subckt gated_ring_latch d en enb q qb vdd vss
-Ntn d en m vss nmos_lvt l=20n nfin=3 $ input gate, passes a window that comes 0.3 ui before the next event
+Ntn d en m vss nmos_lvt l=20n nfin=3 $ input gate
 Ntp d enb m vdd pmos_lvt l=20n nfin=3 $ input gate
-Xq m qb vdd vss ring_inv n=4 p=6 $ drives two event gates and the next window's pass gate
-Xk qb k vdd vss ring_inv n=1 p=1
+Xn m nb vdd vss ring_inv n=2 p=3 $ stored pair, loaded by the keeper and two inverters only
+Xk nb k vdd vss ring_inv n=1 p=1
 Nfn k enb m vss nmos_lvt l=20n nfin=1 $ keeper gate, weak so the input overrides it
 Nfp k en m vdd pmos_lvt l=20n nfin=1 $ keeper gate
-Xo qb q vdd vss ring_inv n=4 p=6 $ drives two event gates and the next window's pass gate
+Xs nb s vdd vss ring_inv n=2 p=3
+Xo nb q vdd vss ring_inv n=6 p=9 $ drives two event gates of 8 fins within a gate delay
+Xob s qb vdd vss ring_inv n=6 p=9 $ drives two event gates of 8 fins within a gate delay
 Cw_m m vss {wirecap*cfactor}
+Cw_nb nb vss {wirecap*cfactor}
 Cw_k k vss {wirecap*cfactor}
+Cw_s s vss {wirecap*cfactor}
 .ends gated_ring_latch
 
-* event driver: a = late pulse and both window bits, ab its complement
-.subckt gated_ring_event late bita bitb a ab vdd vss
-Nna abi late m1 vss nmos_lvt l=20n nfin=6 $ nand3 stack, three times the inverter
-Nnb m1 bita m2 vss nmos_lvt l=20n nfin=6 $ nand3 stack
-Nnc m2 bitb vss vss nmos_lvt l=20n nfin=6 $ nand3 stack
-Npa abi late vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
-Npb abi bita vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
-Npc abi bitb vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
-Xa abi a vdd vss ring_inv n=6 p=8
-Xi abi ai vdd vss ring_inv n=2 p=3
-Xb ai ab vdd vss ring_inv n=6 p=8
-Cw_abi abi vss {wirecap*cfactor}
-Cw_ai ai vss {wirecap*cfactor}
+* delay cell on the ring rail, so that an event's length follows the ring's own stage delay
+.subckt gated_ring_cell in out rail vdd vss
+Np out in rail vdd pmos_lvt l=20n nfin=4 $ twice the nmos for equal edges at the rail voltage
+Nn out in vss vss nmos_lvt l=20n nfin=2 $ two cells and their shifter make most of the event
+.ends gated_ring_cell
+
+* event of one stage: hold the due stage, force the stage before it. the late pulse in this
+* stage's window sets the small latch q = nand(sb, qb), and the large nand a = nand(sb, qb) beside
+* it drives the stages, so the event starts two gates after the late pulse and the latch sets within
+* the shortest late pulse. one ring-rail cell after q's inverter, and its shifter, pull endb down,
+* which resets the latch: the event lasts the cell's delay and three gates, a fixed share of the
+* ring's stage delay whatever the late pulse's width, and a second transition 0.6 ui later runs
+* its own event on the next stage while this one holds
+.subckt gated_ring_event late bita bitb a ab endb rail vdd vss
+Nna sb late m1 vss nmos_lvt l=20n nfin=8 $ nand3 stack, wide so that it pulls sb down within the short late pulse at ss
+Nnb m1 bita m2 vss nmos_lvt l=20n nfin=8 $ nand3 stack
+Nnc m2 bitb vss vss nmos_lvt l=20n nfin=8 $ nand3 stack
+Npa sb late vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up, recharges sb once the late pulse ends
+Npb sb bita vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+Npc sb bitb vdd vdd pmos_lvt l=20n nfin=3 $ parallel pull-up
+Nqs q sb mq vss nmos_lvt l=20n nfin=4 $ latch nand stack, light so that sb sets it within a short late pulse
+Nqr mq qb vss vss nmos_lvt l=20n nfin=4 $ latch nand stack
+Npqs q sb vdd vdd pmos_lvt l=20n nfin=6 $ sets q as soon as sb falls
+Npqr q qb vdd vdd pmos_lvt l=20n nfin=3 $ holds q once sb has risen
+Xqb q endb qb vdd vss ring_nand $ reset by endb low once sb has risen
+Nas a sb am vss nmos_lvt l=20n nfin=8 $ event nand stack, holds a low against the stages' gates
+Nar am qb vss vss nmos_lvt l=20n nfin=8 $ event nand stack
+Npas a sb vdd vdd pmos_lvt l=20n nfin=8 $ starts the event: drives 24 fins of stage gates within a gate delay
+Npar a qb vdd vdd pmos_lvt l=20n nfin=8 $ holds the event until the latch resets
+Xab a ab vdd vss ring_inv n=6 p=8 $ the complement for the stages' force-high devices
+Xqi q qi vdd vss ring_inv n=2 p=3 $ drives the cell and the shifter's complement input
+Xc1 qi c1 rail vdd vss gated_ring_cell
+Xsh c1 qi endb xl vdd vss edge_shift $ endb falls when the cell rises, two gates before the event ends
+Cw_sb sb vss {wirecap*cfactor}
 Cw_m1 m1 vss {wirecap*cfactor}
 Cw_m2 m2 vss {wirecap*cfactor}
+Cw_q q vss {wirecap*cfactor}
+Cw_mq mq vss {wirecap*cfactor}
+Cw_qi qi vss {wirecap*cfactor}
+Cw_am am vss {wirecap*cfactor}
+Cw_qb qb vss {wirecap*cfactor}
+Cw_c1 c1 vss {wirecap*cfactor}
+Cw_xl xl vss {wirecap*cfactor}
 .ends gated_ring_event
 
 * window input: the ring's phase, or the next window while busy
@@ -61,16 +95,30 @@ Nnn next sel d vss nmos_lvt l=20n nfin=2 $ pass gate of the next window, from th
 Nnp next selb d vdd pmos_lvt l=20n nfin=2 $ pass gate of the next window
 .ends gated_ring_pass
 
-* busy from the capture of a pulse to past the end of its event: any of the three discharges
-* the node, a weak pull-up recharges it once all are low
-.subckt gated_ring_busy capture late event busy busyb vdd vss
+* busy from the capture of a pulse to the end of the last event: any leg discharges the node,
+* a pull-up recharges it once all are off. an event's leg opens on its end signal, two gates
+* before the event itself ends, so busy falls about as the ring is released and the flops
+* settle on the ring's phases before the capture of a two-bit run's second edge
+.subckt gated_ring_busy capture late start e0 end0 e1 end1 e2 end2 e3 end3 busy busyb vdd vss
 Nc x capture vss vss nmos_lvt l=20n nfin=6 $ sets busy within a gate of the capture, before a second pulse 0.6 ui later
-Nl x late vss vss nmos_lvt l=20n nfin=6 $ bridges the gap between the capture and the event
-Ne x event vss vss nmos_lvt l=20n nfin=6 $ holds busy through the event
-Np x vss vdd vdd pmos_lvt l=40n nfin=1 $ long and weak, recharges the node after the event
-Cx x vss {1.4f*cfactor} $ with the pull-up, holds busy 0.5 ui past the event at tt and 0.9 ui at ss
-Xb x busy vdd vss ring_inv n=2 p=3
-Xbb busy busyb vdd vss ring_inv n=2 p=3
+Nl x late vss vss nmos_lvt l=20n nfin=4 $ bridges the capture's end to the start
+Ns x start vss vss nmos_lvt l=20n nfin=4 $ bridges the late pulse's end to the event
+N0 x e0 m0 vss nmos_lvt l=20n nfin=6 $ an event while its end is not yet signalled
+N0e m0 end0 vss vss nmos_lvt l=20n nfin=6
+N1 x e1 m1 vss nmos_lvt l=20n nfin=6 $ an event
+N1e m1 end1 vss vss nmos_lvt l=20n nfin=6
+N2 x e2 m2 vss nmos_lvt l=20n nfin=6 $ an event
+N2e m2 end2 vss vss nmos_lvt l=20n nfin=6
+N3 x e3 m3 vss nmos_lvt l=20n nfin=6 $ an event
+N3e m3 end3 vss vss nmos_lvt l=20n nfin=6
+Np x vss vdd vdd pmos_lvt l=20n nfin=2 $ half of one pull-down; recharges within a gate after the last leg opens
+Xb x busy vdd vss ring_inv n=4 p=6 $ drives the two pass gates' select
+Xbb busy busyb vdd vss ring_inv n=4 p=6 $ drives the two pass gates' select
+Cw_x x vss {wirecap*cfactor}
+Cw_m0 m0 vss {wirecap*cfactor}
+Cw_m1 m1 vss {wirecap*cfactor}
+Cw_m2 m2 vss {wirecap*cfactor}
+Cw_m3 m3 vss {wirecap*cfactor}
 .ends gated_ring_busy
 
 .subckt gated_ring rail pulse late ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
@@ -94,38 +142,47 @@ Xl4 s4p s4n ph7 ph3 vdd vss ring_shift
 Xclkb pulse clkb vdd vss ring_inv n=4 p=6
 Xclk clkb clk vdd vss ring_inv n=6 p=9
 
-* the window is a gray code of two forced phases, captured at the pulse's rising edge,
-* so exactly one event is chosen even when the capture is metastable. a pulse that comes
-* while the ring is held, or before its due stage has switched, would read it early by the
-* hold still to run, so while busy the flops take the window after the one in progress,
-* (not b, a) in gray order
-Xda ph1 wbb busy busyb da vdd vss gated_ring_pass
-Xdb ph3 wa busy busyb db vdd vss gated_ring_pass
+* the window is a gray code of two phases 1 ui apart, captured at the pulse's rising edge,
+* so exactly one event is chosen even when the capture is metastable. of the phase pairs on
+* offer, ph0 and ph2 put the boundary between two windows nearest half a ui after the locked edge. a pulse that comes while the
+* ring is held, or before its due stage has switched, would read it early by the hold still to
+* run, so while busy the flops take the window after their own last one, (not b, a) in gray
+* order: from the flops, which hold it from the capture on, not from the latches, which at ss
+* take it only after the late pulse
+Xda ph0 fbb busy busyb da vdd vss gated_ring_pass
+Xdb ph2 fa busy busyb db vdd vss gated_ring_pass
+* the same load on ph4 and ph6, so the four sampling phases stay evenly spaced
+Xdd4 ph4 vss busy busyb dd4 vdd vss gated_ring_pass
+Xdd6 ph6 vss busy busyb dd6 vdd vss gated_ring_pass
+Xdl4 dd4 dl4 vdd vss ring_inv n=1 p=1 $ the flop's master input gates
+Xdl6 dd6 dl6 vdd vss ring_inv n=1 p=1 $ the flop's master input gates
 Xfa da clk clkb fa fab vdd vss gated_ring_flop
 Xfb db clk clkb fb fbb vdd vss gated_ring_flop
 
-* the choice is held through the event only, so a capture for the next transition cannot cut
-* into the event of this one, and a second pulse 0.6 ui after the first still reaches its event
-Xhold event hen vdd vss ring_inv
+* the choice is held from the late pulse's rise until the buffered late pulse has set the stage's
+* own event latch, so a capture for the next transition cannot change this one's stage, and a
+* second pulse 0.6 ui after the first reaches its own stage
+Xhold late start hen vdd vss ring_nor
 Xholdb hen henb vdd vss ring_inv
 Xha fa hen henb wa wab vdd vss gated_ring_latch
 Xhb fb hen henb wb wbb vdd vss gated_ring_latch
 
-* event enable, the late pulse buffered: its width is two replica cells
+* the late pulse buffered, so that the window flops' reading has passed the latches at ss before
+* it starts an event, and so that it keeps its width into the eight event gates
 Xel1 late lateb vdd vss ring_inv n=4 p=6
-Xel2 lateb event vdd vss ring_inv n=10 p=14 $ drives the four event gates
+Xel2 lateb start vdd vss ring_inv n=10 p=14 $ drives the four event gates, the latch enables and busy
 
 * busy from the capture, two gates after its edge so the flops have taken the ring's reading,
-* until the window after the event reads the running ring
-Xcd1 clk cdb vdd vss ring_inv n=1 p=2
-Xcd2 cdb cd vdd vss ring_inv n=1 p=2
-Xbusy cd late event busy busyb vdd vss gated_ring_busy
+* until the last event's end signal
+Xcd1 clk cdb vdd vss ring_inv n=2 p=3
+Xcd2 cdb cd vdd vss ring_inv n=3 p=4
+Xbusy cd late start a0 end0 a1 end1 a2 end2 a3 end3 busy busyb vdd vss gated_ring_busy
 
-* events: hold the due stage, force the stage before it
-Xe0 event wa wb a0 a0b vdd vss gated_ring_event
-Xe1 event wab wb a1 a1b vdd vss gated_ring_event
-Xe2 event wab wbb a2 a2b vdd vss gated_ring_event
-Xe3 event wa wbb a3 a3b vdd vss gated_ring_event
+* events, one a stage: hold the due stage, force the stage before it
+Xe0 start wa wb a0 a0b end0 rail vdd vss gated_ring_event
+Xe1 start wab wb a1 a1b end1 rail vdd vss gated_ring_event
+Xe2 start wab wbb a2 a2b end2 rail vdd vss gated_ring_event
+Xe3 start wa wbb a3 a3b end3 rail vdd vss gated_ring_event
 
 Cw_s1p s1p vss {wirecap*cfactor}
 Cw_s1n s1n vss {wirecap*cfactor}
@@ -142,13 +199,17 @@ Cw_fab fab vss {wirecap*cfactor}
 Cw_fb fb vss {wirecap*cfactor}
 Cw_fbb fbb vss {wirecap*cfactor}
 Cw_hen hen vss {wirecap*cfactor}
-Cw_henb henb vss {wirecap*cfactor}
 Cw_lateb lateb vss {wirecap*cfactor}
-Cw_event event vss {wirecap*cfactor}
+Cw_start start vss {wirecap*cfactor}
+Cw_henb henb vss {wirecap*cfactor}
 Cw_cdb cdb vss {wirecap*cfactor}
 Cw_cd cd vss {wirecap*cfactor}
 Cw_da da vss {wirecap*cfactor}
 Cw_db db vss {wirecap*cfactor}
+Cw_dd4 dd4 vss {wirecap*cfactor}
+Cw_dd6 dd6 vss {wirecap*cfactor}
+Cw_dl4 dl4 vss {wirecap*cfactor}
+Cw_dl6 dl6 vss {wirecap*cfactor}
 Cw_busy busy vss {wirecap*cfactor}
 Cw_busyb busyb vss {wirecap*cfactor}
 Cw_wa wa vss {wirecap*cfactor}
@@ -163,4 +224,8 @@ Cw_a0b a0b vss {wirecap*cfactor}
 Cw_a1b a1b vss {wirecap*cfactor}
 Cw_a2b a2b vss {wirecap*cfactor}
 Cw_a3b a3b vss {wirecap*cfactor}
+Cw_end0 end0 vss {wirecap*cfactor}
+Cw_end1 end1 vss {wirecap*cfactor}
+Cw_end2 end2 vss {wirecap*cfactor}
+Cw_end3 end3 vss {wirecap*cfactor}
 .ends gated_ring

@@ -39,6 +39,21 @@ Cw_na na vss {wirecap*cfactor}
 Cw_nb nb vss {wirecap*cfactor}
 .ends ring_shift
 
+* pair at the replica or ring rail's level to vdd, cross-coupled so it draws no static current.
+* each pull-up runs through a pmos gated by the pair's own input, so the pull-up is weak while
+* the pull-down fights it and strong once the input is low, and a rising output is as fast as
+* a falling one
+.subckt edge_shift a b x y vdd vss
+Nnx x a vss vss nmos_lvt l=20n nfin=4 $ pulls down from a 0.4 v gate against a pull-up whose input device sees only 0.3 v
+Nny y b vss vss nmos_lvt l=20n nfin=4 $ mirror of nnx
+Npax ux a vdd vdd pmos_lvt l=20n nfin=2 $ off enough at the replica level for nnx to win at ff, and strong enough that x rises within a few ps of y falling
+Npx x y ux vdd pmos_lvt l=20n nfin=2 $ cross-coupled, as strong as the input device
+Npby uy b vdd vdd pmos_lvt l=20n nfin=2 $ mirror of npax
+Npy y x uy vdd pmos_lvt l=20n nfin=2 $ mirror of npx
+Cw_ux ux vss {wirecap*cfactor}
+Cw_uy uy vss {wirecap*cfactor}
+.ends edge_shift
+
 .subckt ring_inv a y vdd vss n=2 p=3
 Nn y a vss vss nmos_lvt l=20n nfin={n} $ logic inverter
 Np y a vdd vdd pmos_lvt l=20n nfin={p} $ pmos wider for equal edges

@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from bench.gating import (EVENT, PAIR_GAP, PAIR_LATENESS, PAIR_SPACING, SAMPLING, far_window_arrival, gating_figures,
+from bench.gating import (BUSY, EVENTS, PAIR_GAP, PAIR_LATENESS, PAIR_SPACING, SAMPLING, far_window_arrival, gating_figures,
                           gating_plan, interval_range, landing_delay, mean_over, order_kept, own_edges, pair_figures,
-                          pair_plan, paired_delays, phase_after, pulse_widths, ring_frequency, ring_shift,
-                          sampling_rises, window_steps, within, wrap)
+                          pair_plan, phase_after, pulse_widths, ring_frequency, ring_shift,
+                          RUN_LATENESS, RUN_SPACING, busy_spans, expected_shift, run_law, sampling_rises, stage_events,
+                          window_steps, within, wrap)
 from bench.lane import UI, LaneError
 from model.waveform import Waveform
 
@@ -272,14 +273,26 @@ PAIR_LOCK = 0.8
 LATE_AFTER = 0.5
 LATE_WIDTH = 0.3
 EVENT_AFTER_LATE = 0.4
+EVENT_START = 0.1
+BUSY_TAIL = 0.2
+
+
+def busy_wave(time, starts, ends):
+    """Busy: high over the union of the spans."""
+    high = np.zeros(time.shape, dtype=bool)
+    for start, end in zip(starts, ends):
+        high |= (time >= start) & (time < end)
+    edges = np.flatnonzero(np.diff(high.astype(int))) + 1
+    return square(time, time[edges], start_high=bool(high[0]))
 
 
 def synthetic_pairs(plan, far=None):
     """Ideal pair law: from ACTS UI after each transition the ring stands LOCK UI after it, on the
     near window, or one UI further for the transitions in far (index in the plan's edges: steps).
 
-    The late pulse follows the pulse by LATE_AFTER UI and the event ends EVENT_AFTER_LATE UI after
-    the late pulse rises.
+    The late pulse follows the pulse by LATE_AFTER UI; transition k's event runs on stage k mod 4
+    from EVENT_START to EVENT_AFTER_LATE UI after the late pulse rises, and busy from the pulse to
+    BUSY_TAIL UI after the event.
     """
     far = far or {}
     arrivals = np.array(plan["edges"])
@@ -303,10 +316,13 @@ def synthetic_pairs(plan, far=None):
     late = pulse + LATE_AFTER * UI
     columns.append(square(time, np.ravel(np.column_stack([pulse, pulse + 0.5 * UI]))))
     columns.append(square(time, np.ravel(np.column_stack([late, late + LATE_WIDTH * UI]))))
-    columns.append(square(time, np.ravel(np.column_stack([late - 2e-12, late + EVENT_AFTER_LATE * UI]))))
+    for stage in range(4):
+        own = late[stage::4]
+        columns.append(square(time, np.ravel(np.column_stack([own + EVENT_START * UI, own + EVENT_AFTER_LATE * UI]))))
+    columns.append(busy_wave(time, pulse, late + (EVENT_AFTER_LATE + BUSY_TAIL) * UI))
     for k in range(4):
         columns.append(square(time, clock_edges([t for t, owner in rises if owner == k])))
-    names = ["time", "v(data)", "v(pulse)", "v(late)", EVENT] + list(SAMPLING)
+    names = ["time", "v(data)", "v(pulse)", "v(late)", *EVENTS, BUSY] + list(SAMPLING)
     return Waveform("synthetic pairs", names, columns)
 
 
@@ -326,6 +342,10 @@ def edge_index(plan, lateness, spacing, which):
 
 
 def test_pair_plan(pairs):
+    runs = pair_plan(RUN_LATENESS, RUN_SPACING)
+    assert sum(case["spacing"] is not None for case in runs["cases"]) == 28
+    assert {case["spacing"] for case in runs["cases"]} == {1.6, 1.8, 2.0, 2.2, None}
+
     cases = pairs["cases"]
     assert sum(case["spacing"] is not None for case in cases) == 27
     assert sorted({case["lateness"] for case in cases}) == pytest.approx([-0.4, -0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3, 0.4])
@@ -342,12 +362,21 @@ def test_pair_law_near_windows(pairs):
     figures = pair_figures(synthetic_pairs(pairs), VDD, pairs)
 
     assert figures["gating_pair_cases"] == 27
+    assert figures["gating_events_missed"] == 0
     assert figures["gating_far_window_choices"] == 0
     assert figures["gating_far_window_first"] == 0
     assert figures["gating_pair_interval_min_ui"] == pytest.approx(1.0, abs=1e-3)
     assert figures["gating_pair_interval_max_ui"] == pytest.approx(1.0, abs=1e-3)
     assert figures["gating_late_delay_ui"] == pytest.approx(LATE_AFTER, abs=1e-3)
     assert figures["gating_event_ui"] == pytest.approx(EVENT_AFTER_LATE, abs=1e-3)
+    assert figures["gating_event_min_ui"] == pytest.approx(EVENT_AFTER_LATE, abs=1e-3)
+    assert figures["gating_event_max_ui"] == pytest.approx(EVENT_AFTER_LATE, abs=1e-3)
+    for stage in range(4):
+        assert figures[f"gating_event_stage{stage}_ui"] == pytest.approx(EVENT_AFTER_LATE, abs=1e-3)
+    # busy runs from each pulse to the tail of its event; a pair's first pulse, whose busy the
+    # second one extends, is left out
+    assert figures["gating_busy_tail_ui"] == pytest.approx(BUSY_TAIL, abs=5e-3)
+    assert figures["gating_busy_max_ui"] == pytest.approx(LATE_AFTER + EVENT_AFTER_LATE + BUSY_TAIL, abs=5e-3)
 
 
 @pytest.mark.parametrize("step", [1, -1])
@@ -373,6 +402,13 @@ def test_pair_deck_without_a_transition_is_an_error(pairs):
         pair_figures(synthetic_pairs(pairs), VDD, short)
 
 
+def test_expected_shift_takes_the_near_window_of_each_bit():
+    assert expected_shift(0.2, None) == pytest.approx(0.2)
+    assert expected_shift(0.2, 0.6) == pytest.approx(-0.2)
+    assert expected_shift(-0.3, 1.8) == pytest.approx(-0.5)
+    assert expected_shift(0.0, 2.2) == pytest.approx(0.2)
+
+
 def test_ring_shift_near_and_far():
     before = 0.3 + np.arange(6)
     near = 0.1 + np.arange(8, 13)
@@ -390,15 +426,26 @@ def test_ring_shift_near_and_far():
         ring_shift(grid, order, (0.0, 6 * UI), (20 * UI, 30 * UI))
 
 
-def test_paired_delays_and_own_edges():
-    assert paired_delays([1.0, 5.0], [2.5, 5.5, 9.0], "event") == pytest.approx([1.5, 0.5])
-    with pytest.raises(LaneError):
-        paired_delays([1.0, 2.0], [3.0], "event")
-    with pytest.raises(LaneError):
-        paired_delays([1.0], [0.5], "event")
-    with pytest.raises(LaneError):
-        paired_delays([], [1.0], "event")
+def test_stage_events():
+    time = np.arange(0.0, 20 * UI, STEP)
+    # stage 0 from 1.1 to 1.5 UI, stage 1 from 1.7 to 2.1 UI: overlapping late pulses, own events
+    events = [square(time, [1.1 * UI, 1.5 * UI]), square(time, [1.7 * UI, 2.1 * UI]),
+              np.zeros(time.shape), np.zeros(time.shape)]
+    stages, ends = stage_events(time, events, VDD / 2, np.array([1.0, 1.6]) * UI)
+    assert stages.tolist() == [0, 1]
+    assert ends / UI == pytest.approx([1.5, 2.1], abs=1e-3)
+    # a late pulse that started no event is kept as missed
+    stages, ends = stage_events(time, events, VDD / 2, np.array([1.0, 5.0]) * UI)
+    assert stages.tolist() == [0, -1] and np.isnan(ends[1])
+    with pytest.raises(LaneError, match="no late pulse started an event"):
+        stage_events(time, events, VDD / 2, np.array([5.0]) * UI)
+    # an event that never ends before its stage starts again
+    events[2] = square(time, [8.1 * UI])
+    with pytest.raises(LaneError, match="no end"):
+        stage_events(time, [events[2], *events[:2], events[3]], VDD / 2, np.array([8.0]) * UI)
 
+
+def test_own_edges():
     # the first late pulse comes after the second pulse, and the third transition has no pulse
     pulses = own_edges([0.0, 0.6, 3.0], [0.85, 1.41], 0.5, 1.3, "pulse")
     assert pulses[:2] == pytest.approx([0.85, 1.41]) and np.isnan(pulses[2])
@@ -413,3 +460,19 @@ def test_paired_delays_and_own_edges():
     assert own_edges([0.606, 0.0], [0.77, 1.293], 0.5, 1.3, "pulse") == pytest.approx([1.293, 0.77])
     with pytest.raises(LaneError):
         own_edges([0.0], [2.0], 0.5, 1.3, "pulse")
+
+
+def test_busy_that_ends_before_its_event_is_measured_from_its_late_pulse():
+    time = np.arange(0.0, 40 * UI, STEP)
+    pulses, lates, ends = np.array([5 * UI, 20 * UI]), np.array([5.6 * UI, 20.6 * UI]), np.array([6.5 * UI, 21.5 * UI])
+    busy = busy_wave(time, pulses + 0.3 * UI, ends - 0.1 * UI)
+    spans = busy_spans(time, busy, 0.35, pulses, lates, ends)
+    assert spans / UI == pytest.approx([1.4, 1.4], abs=0.01)
+
+
+def test_busy_that_never_falls_after_its_late_pulse_fails():
+    time = np.arange(0.0, 40 * UI, STEP)
+    pulses, lates, ends = np.array([5 * UI]), np.array([5.6 * UI]), np.array([6.5 * UI])
+    busy = busy_wave(time, [5.3 * UI], [40 * UI])
+    with pytest.raises(LaneError, match="busy never fell"):
+        busy_spans(time, busy, 0.35, pulses, lates, ends)

@@ -158,3 +158,23 @@ def test_landing_from_the_gating_sweep_replaces_the_locked_phase():
     assert rule.pulse == pytest.approx(60e-12, abs=1e-16)
     assert (rule.late, rule.event) == pytest.approx((0.5 * UI, 0.5 * UI))
     assert rule.advance == 0
+
+
+def test_second_edge_of_a_two_bit_run_reads_the_running_ring_after_busy():
+    # pulses 1.75 UI apart; busy ends 0.9 UI after the first late pulse's rise without a tail
+    instants, samplers = short_bit(EVENT, 1.75)
+    assert instants[13] == pytest.approx(13.4 * UI, abs=1e-16)
+    # the second target, 15.15 UI, is two windows on: bit 14 keeps its instant
+    assert instants[14] == pytest.approx(14.4 * UI, abs=1e-16)
+    assert instants[15] == pytest.approx(15.15 * UI, abs=1e-16)
+    assert samplers[13:16].tolist() == [1, 2, 3]
+
+
+def test_busy_tail_past_the_second_edge_of_a_two_bit_run_skips_a_bit():
+    # busy to 0.5 + 0.4 + 1.0 = 1.9 UI after the first pulse covers the second pulse at 1.75 UI,
+    # which then takes the next window: bit 14 has no sampling instant
+    instants, samplers = short_bit(replace(EVENT, busy_tail=1.0 * UI), 1.75)
+    assert instants[13] == pytest.approx(13.4 * UI, abs=1e-16)
+    assert instants[14] == pytest.approx(15.15 * UI, abs=1e-16)
+    assert samplers[13:15].tolist() == [1, 2]
+    assert not np.any((instants >= 14 * UI) & (instants < 15 * UI))
