@@ -459,7 +459,8 @@ def run_law(folder, run_deck, code, vdd):
             "gating_run_window_choices": figures["gating_far_window_choices"],
             "gating_run_residual_max_ui": figures["gating_pair_residual_max_ui"],
             "gating_run_busy_max_ui": figures["gating_busy_max_ui"],
-            "gating_run_events_missed": figures["gating_events_missed"]}
+            "gating_run_events_missed": figures["gating_events_missed"],
+            "gating_run_busy_dips": figures["gating_busy_dips"]}
 
 
 def cycle_wrap(position):
@@ -564,11 +565,12 @@ def pair_figures(wave, vdd, plan):
                       LATE_AFTER[0] * UI, LATE_AFTER[1] * UI, "late pulse")
     late_delay = lates - pulses
     found = ~np.isnan(lates)
-    stages, ends = stage_events(time, [wave[name] for name in EVENTS], level, lates[found])
+    stages, starts, ends = stage_events(time, [wave[name] for name in EVENTS], level, lates[found])
     started = stages >= 0
     event = (ends - lates[found])[started]
     stages = stages[started]
-    busy = busy_spans(time, wave[BUSY], level, pulses[found], lates[found], ends)
+    busy = busy_spans(time, wave[BUSY], level, pulses[found], starts, ends)
+    dips = busy_dips(time, wave[BUSY], level, pulses[found], starts)
     per_stage = {f"gating_event_stage{stage}_ui": float(np.mean(event[stages == stage])) / UI
                  for stage in range(len(EVENTS)) if np.any(stages == stage)}
     return {
@@ -588,25 +590,34 @@ def pair_figures(wave, vdd, plan):
         "gating_late_delay_ui": float(np.nanmean(late_delay)) / UI,
         "gating_busy_max_ui": float(np.nanmax(busy)) / UI,
         "gating_busy_tail_ui": float(np.nanmean(busy - (ends - pulses[found]))) / UI,
+        "gating_busy_dips": dips,
     }
 
 
+def busy_dips(time, busy, level, pulses, starts):
+    """Falls of busy between a capture and the start of its own event, where busy must hold."""
+    falls = crossings(time, busy, level, "fall")
+    spans = [(pulse, start) for pulse, start in zip(pulses, starts) if not np.isnan(start)]
+    return int(sum(np.count_nonzero((falls > pulse) & (falls < start)) for pulse, start in spans))
+
+
 def stage_events(time, events, level, lates):
-    """The stage whose event each late pulse starts, and that event's end; -1 and NaN for a late
-    pulse that started none, as when its window had not reached the event gates.
+    """The stage whose event each late pulse starts, and that event's start and end; -1 and NaN
+    for a late pulse that started none, as when its window had not reached the event gates.
 
     A late pulse's event is the first of the four stages' events to rise within EVENT_AFTER of
     it, and it must end before the same stage starts another.
     """
     rises = [crossings(time, values, level, "rise") for values in events]
     falls = [crossings(time, values, level, "fall") for values in events]
-    stages, ends = [], []
+    stages, starts, ends = [], [], []
     for late in lates:
         first = [(own[(own > late + EVENT_AFTER[0] * UI) & (own < late + EVENT_AFTER[1] * UI)][:1], stage)
                  for stage, own in enumerate(rises)]
         first = [(float(rise[0]), stage) for rise, stage in first if rise.size]
         if not first:
             stages.append(-1)
+            starts.append(np.nan)
             ends.append(np.nan)
             continue
         start, stage = min(first)
@@ -615,28 +626,29 @@ def stage_events(time, events, level, lates):
         if after.size == 0 or (later.size and later[0] < after[0]):
             raise LaneError(f"the event of stage {stage} started at {start:.4g} s has no end of its own")
         stages.append(stage)
+        starts.append(start)
         ends.append(after[0])
-    stages, ends = np.array(stages, dtype=int), np.array(ends)
+    stages, starts, ends = np.array(stages, dtype=int), np.array(starts), np.array(ends)
     if np.all(stages < 0):
         raise LaneError("no late pulse started an event")
-    return stages, ends
+    return stages, starts, ends
 
 
-def busy_spans(time, busy, level, pulses, lates, ends):
-    """Capture (the pulse's rise) to busy's first fall after its own late pulse, for each pulse
+def busy_spans(time, busy, level, pulses, starts, ends):
+    """Capture (the pulse's rise) to busy's first fall after its own event starts, for each pulse
     whose event started and whose busy falls before the next pulse; a pulse that comes while busy
     extends it, and is its own case. Busy may fall a little before its event ends, as the event's
     end signal releases it."""
     falls = crossings(time, busy, level, "fall")
     spans = []
     following = list(pulses[1:]) + [np.inf]
-    for pulse, late, end, later in zip(pulses, lates, ends, following):
+    for pulse, start, end, later in zip(pulses, starts, ends, following):
         if np.isnan(end):
             spans.append(np.nan)
             continue
-        after = falls[falls > late]
+        after = falls[falls > start]
         if after.size == 0:
-            raise LaneError(f"busy never fell after the late pulse at {late:.4g} s")
+            raise LaneError(f"busy never fell after the event that started at {start:.4g} s")
         spans.append(after[0] - pulse if after[0] < later else np.nan)
     spans = np.array(spans)
     if np.all(np.isnan(spans)):

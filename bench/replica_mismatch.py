@@ -78,16 +78,26 @@ def picked(decks):
 
 
 def on_seed(folder, deck, vdd):
+    """The table's figures on one seed and the faults of its decks; a deck that fails leaves its own
+    columns out and the others are still measured."""
     code, ring = lane.ring_code(folder / "ring", deck, deck_text)
     with ThreadPoolExecutor(SEED_JOBS) as pool:
         jobs = {"gating": pool.submit(gating.gating_law, folder / "gating", deck, code, vdd),
                 "two-edge": pool.submit(gating.pair_law, folder / "pairs", deck, code, vdd),
                 "trim": pool.submit(trim_deck, folder, ring["ring_rail_v"], deck)}
-        decks = {"ring": {**ring, "ring_code_3g5": code}, **{name: job.result() for name, job in jobs.items()}}
+    decks, faults = {"ring": {**ring, "ring_code_3g5": code}}, []
+    for name, job in jobs.items():
+        try:
+            decks[name] = job.result()
+        except (BenchError, lane.LaneError, ValueError) as fault:
+            decks[name] = {}
+            faults.append(f"{name} deck: {fault}")
     found, missing = picked(decks)
-    if missing:
-        raise BenchError(f"no {', '.join(missing)} printed")
-    return found
+    if missing and not faults:
+        faults.append(f"no {', '.join(missing)} printed")
+    elif missing:
+        faults.append(f"so no {', '.join(missing)}")
+    return {"found": found, "faults": faults}
 
 
 def seed_figures(folder):
@@ -95,12 +105,14 @@ def seed_figures(folder):
     measure = functools.partial(on_seed, vdd=float(os.environ["SIGNOFF_VDD"]))
     runs, faults, devices = over_seeds(folder, measure, "mismatch")
     figures = {"mismatch_devices": devices, "mismatch_seeds": len(runs)}
-    for seed, found in runs.items():
-        figures.update({f"seed_{seed}_{name}": value for name, value in found.items()})
+    for seed, run in runs.items():
+        figures.update({f"seed_{seed}_{name}": value for name, value in run["found"].items()})
+        if run["faults"]:
+            faults.append(f"mismatch seed {seed}: {'; '.join(run['faults'])}")
 
     # a spread over fewer seeds would understate the die-to-die range
     if not faults:
-        windows = [found["gating_far_window_ui"] for found in runs.values()]
+        windows = [run["found"]["gating_far_window_ui"] for run in runs.values()]
         figures[SPREAD] = max(windows) - min(windows)
     figures["replica_mismatch_elapsed_s"] = time.time() - started
     return figures, faults
@@ -178,10 +190,10 @@ def read_seeds(text, where):
     faults = {int(seed): reason.strip() for seed, reason in SEED_FAULT.findall(text)}
     rows = {}
     for seed in mismatch.SEEDS:
-        if seed in faults:
-            rows[seed] = {"fault": faults[seed]}
-            continue
         found = {name: number(printed, f"seed_{seed}_{name}", where) for name, *_ in COLUMNS}
+        if seed in faults:
+            rows[seed] = {"fault": faults[seed], **{name: value for name, value in found.items() if value is not None}}
+            continue
         missing = [f"seed_{seed}_{name}" for name, value in found.items() if value is None]
         if missing:
             said = "; ".join(BENCH_FAULT.findall(text)) or "no fault"

@@ -82,7 +82,7 @@ it, and this rule accepts both.
      - XOR of the data and a delayed copy on the replica rail, pulse and late pulse
    * - Gated ring
      - gated_ring, ring_cells
-     - four differential current-starved stages at 3.5 GHz, eight phases, Gray-coded window capture
+     - four differential current-starved stages at 3.5 GHz, eight phases, Gray-coded window capture, an event latch a stage timed by a ring-rail cell
    * - Ring DAC
      - ring_dac
      - 31 thermometer units and 5 binary bits into a master ring, buffered copies of its rail voltage
@@ -1366,8 +1366,9 @@ stands in for them.
 * The 16 Gb/s lane (stretch row prbs7_errors_16g).
 * Centring of the edge path's own Vref before an eye scan, which its untrimmed offset needs on a
   real die (scan_edge_centring).
-* The window boundary centred over the corners, and the gating and trim decks on the mismatch
-  seeds (design review C2 and C8).
+* The window boundary centred over the corners (design review C2), and copy amplifiers or a
+  per-die calibration that hold the replica rail to the ring rail (C8). The spread that the
+  latter leaves is measured by ``make replica_mismatch`` (*Replica rail mismatch*).
 * A start-up path that brings the DAC and ring to their operating point within 200 ns of a
   supply ramp. The start-up deck is built (``make startup``) and reads the ring 50.3% low at tt.
 * Tracking rails against the drift of the trained point (*Sampling drift after training*).

@@ -611,22 +611,29 @@ its findings are folded into C1, C2 and C8. Findings marked open are not built y
        edge of a two-bit run after a long run (1.75 to 1.80 UI apart) takes window k+1.
      - prbs7_errors, prbs7_bits_checked, first_good_bit, timing_margin, cid64_sampling_error,
        eye_width_agreement, margin_agreement at ss
-     - Open. Each stage's hold and force last a fixed length in UI from replica-rail cells,
-       started by the late pulse with that stage's window; the late pulse stays short, the capture
-       comes at most 0.6 UI before it, and capture-to-late plus the event plus a replica-timed busy
-       tail stays at most 1.6 UI at every corner.
-     - gating_acquired and gating_far_window at every corner; the two-edge deck extended to
-       spacings of 1.6 to 2.2 UI; the ss lane. Pending.
+     - Built: each stage's hold and force come from an event latch of its own, set by the
+       buffered late pulse in that stage's window and reset after a ring-rail cell, busy bridged
+       from the capture to each event's end signal. Three attempts recorded in *Design failures*.
+       In hand runs of the decks on the netlist of commit 932e470 the ss sweep residual fell
+       from 0.447 to 0.027 UI and busy lasts at most 1.57 UI, but the dense ss residual is 0.072
+       UI, and at ss and ff the second event of a 0.6 UI pair still finds the first window.
+     - gating_acquired and gating_far_window at every corner; the new rows gating_events (per
+       stage events, missed ones counted), gating_busy (at most 1.6 UI) and gating_run_window
+       (the two-bit-run deck, spacings 1.6 to 2.2 UI at lateness -0.3 to +0.3 UI); the ss lane.
+       The unmet ones are pending.
    * - C2
      - The windows are not centred on the locked edge: the far-window boundary is 0.58, 0.40 and
        0.63 UI at tt, ss and ff (0.5 UI for ideal windows). Moving a tap along the replica chain
        moves every corner alike (ss stays 0.18 UI below tt, ff 0.23 UI above ss), because the
        spread lives in the vdd gates that differ between the capture path and the release path.
      - margin against ISI and jitter inside a burst; the far-window choices of the crossings
-     - Open. Capture and release paths matched gate for gate, or the window read by a latch on the
-       rail; the boundary measured at tt, ss, ff and the crossings and placed at their midpoint;
-       the hold reach, the clk_rx constraint and the clock-pulse bound derived again from it.
-     - A project row on gating_far_window_ui within 0.4 to 0.6 UI at every corner. Pending.
+     - Not met. The window is read from ph0 and ph2, the pair that brings the boundary nearest
+       0.5 UI, with dummy loads on ph4 and ph6; the paths are not matched gate for gate. In the
+       hand runs on commit 932e470 the boundary is 0.373, 0.628 and 0.626 UI at tt, ss and ff,
+       and with forces up to 0.63 UI at tt the shortest clock is 1.40 UI. The hold reach, the
+       clk_rx constraint and the clock-pulse bound are not derived again yet.
+     - The project row window_centre on gating_far_window_ui within 0.4 to 0.6 UI at every
+       corner. Pending, with gating_pulse.
    * - C3
      - The DAC fights mismatch with accuracy where it needs range: the dac_mismatch bench reads a
        full scale of 74.8 to 124.7 uA over the four seeds at tt and codes for 3.5 GHz of 164 to
@@ -679,8 +686,9 @@ its findings are folded into C1, C2 and C8. Findings marked open are not built y
        sigma: 0.04 to 0.08 UI sigma on the boundary and the same share of the trim step.
      - the window boundary, the event length and the trim step on a real die
      - Open. Copy amplifiers with 2 mV sigma or less, or a per-die calibration of the replica rail
-       against the ring by the FLL's counter.
-     - The gating and trim decks on the four mismatch seeds at tt as a make target with recorded
+       against the ring by the FLL's counter; not built. The spread is now measured by
+       ``make replica_mismatch`` (*Replica rail mismatch*).
+     - The gating, two-edge and trim decks on the four mismatch seeds at tt, with recorded
        results; the lane_mismatch rows. Pending.
    * - C9
      - On a fresh clone ``make lane`` ran the benches with the machine's python3, which has no

@@ -82,6 +82,36 @@ Gated ring and edge detector
    reached 0.54 V of 0.665 V and the event line 0.49 V, so the window flops never changed and the
    gating residual was 0.50 UI (gating deck at ss, hand run). Fix: larger capture-clock
    inverters, flop slave and latch outputs; the ss residual is still 0.49 UI, listed.
+#. **Per-stage events** (design review C1). Each stage got an event latch of its own, set by the
+   buffered late pulse in that stage's window and reset after a ring-rail cell and its shifter,
+   so that a hold no longer lasts as long as the one late pulse that the four stages shared.
+   Three attempts of this design were run in the gating, two-edge and two-bit-run decks at tt,
+   ss and ff (hand runs at DAC codes 430, 815 and 209 on the corner headers of
+   ``tools/devrun.py``, schematic):
+
+   * Window read from ph0 and ph2, the next window taken from the flops, the selection latches
+     held by NOR(late, start), two ring-rail cells. Residual 0.042, 0.455 and 0.040 UI at tt, ss
+     and ff, far-window boundary 0.506, 0.381 and 0.439 UI; 14 of 28 two-bit runs at ss took the
+     near window (busy 1.81 UI), the second event of 0.6 UI pairs was lost at tt and ss, and the
+     two-edge deck stopped at ff (timestep too small). Found on the way to it: two loaded cells
+     made the event 1.9 UI; an unbuffered late pulse never set the event latch at ss; the
+     selection latch, held by the start alone, reopened on the next capture at ff; the next
+     window, taken from the latches, came after the late pulse at ss.
+   * One ring-rail cell, dummy loads on ph4 and ph6, a stronger busy pull-up. Residual 0.046,
+     0.424 and 0.050 UI, boundary 0.374, 0.439 and 0.376 UI, far-window choices 4, 9 and 4 of
+     27, two-bit runs on the near window 7, 14 and 7 of 28. At ss one sweep transition 0.43 UI
+     late got no correction, its hold coming after the stage had switched. Busy fell 0.06 UI
+     before the second capture of a 1.6 UI run, so the flop kept its old bit. At ss busy dropped
+     between the capture and the start, so the second capture of a 0.6 UI pair read the ring,
+     and the selection latch took 0.25 UI to flip in an opening of 0.17 UI.
+   * Kept: busy bridged by the late pulse and the start, each event's leg of busy released by
+     its end signal two gates before the event ends, and a light selection latch with separate
+     drivers. Residual 0.041, 0.072 (dense data; the sweep 0.027) and 0.047 UI, boundary 0.373,
+     0.628 and 0.626 UI, far-window choices 0, 9 and 4 of 27, missed events 0, 9 and 4, two-bit
+     runs on the near window 2, 8 and 4 of 28, busy at most 1.57, 1.51 and 1.51 UI, shortest
+     clock 1.40, 1.45 and 1.52 UI. With the boundary at 0.37 UI at tt, forces reach 0.63 UI and
+     shorten a clock below 1.5 UI. At ss and ff the second event of a 0.6 UI pair still finds
+     the old window in the latch. These rows stand in ``signoff/pending``.
 
 Edge detector
 -------------

@@ -101,7 +101,7 @@ def window(target, anchor, interval, pulse, event, rule):
     """Index from the anchor (the last event's due instant) of the instant that a pulse moves.
 
     A free ring: the instant whose arrival, target minus instant, lies in [far_ui - 1, far_ui)
-    of an interval. A pulse while busy (event = (start, end), late rise to the event's end plus
+    of an interval. A pulse while busy (event = (start, end), the capture to the event's end plus
     the busy tail), with advance >= 1: that many windows after the held stage. With advance 0 the
     capture reads the held ring, which stands at its due stage about to switch, as a free ring
     stands at the held stage's switching instant; it takes the window of a pulse there, which
@@ -118,9 +118,9 @@ def sampling_instants(transitions, rule, interval, start, stop):
     """Sampling clock edges of the ring, realigned on each transition that made a pulse.
 
     The ring runs free at interval from start, sampler 0 first. For each transition, at
-    crossing c: the pulse at c + pulse captures a window (window()), the late pulse at
-    c + pulse + late starts an event that holds the ring for event, busy lasts busy_tail past
-    it, and the chosen instant
+    crossing c: the pulse at c + pulse captures a window (window()) and sets busy, the late
+    pulse at c + pulse + late starts an event that holds the ring for event, busy lasts
+    busy_tail past it, and the chosen instant
     lands at c + landing less the correction's shortfall. Every later instant follows it at
     the interval, and instants before it keep their old phase, so a window one step too far
     leaves a sampling instant twice in one bit or none in another. Returns the instants up to
@@ -142,7 +142,7 @@ def sampling_instants(transitions, rule, interval, start, stop):
         shift = correction(wanted / interval, rule.residual_ui, rule.far_residual_ui) * interval
         anchor = anchor + due * interval + shift
         sampler = (sampler + due) % SAMPLERS
-        event = (pulse + rule.late, pulse + rule.late + rule.event + rule.busy_tail)
+        event = (pulse, pulse + rule.late + rule.event + rule.busy_tail)
 
     run_until(max(0, math.floor((stop - anchor) / interval) + 1))
     instants = np.array(instants)

@@ -4,7 +4,7 @@ import pytest
 from bench.gating import (BUSY, EVENTS, PAIR_GAP, PAIR_LATENESS, PAIR_SPACING, SAMPLING, far_window_arrival, gating_figures,
                           gating_plan, interval_range, landing_delay, mean_over, order_kept, own_edges, pair_figures,
                           pair_plan, phase_after, pulse_widths, ring_frequency, ring_shift,
-                          RUN_LATENESS, RUN_SPACING, busy_spans, expected_shift, run_law, sampling_rises, stage_events,
+                          RUN_LATENESS, RUN_SPACING, busy_dips, busy_spans, expected_shift, run_law, sampling_rises, stage_events,
                           window_steps, within, wrap)
 from bench.lane import UI, LaneError
 from model.waveform import Waveform
@@ -376,6 +376,7 @@ def test_pair_law_near_windows(pairs):
     # busy runs from each pulse to the tail of its event; a pair's first pulse, whose busy the
     # second one extends, is left out
     assert figures["gating_busy_tail_ui"] == pytest.approx(BUSY_TAIL, abs=5e-3)
+    assert figures["gating_busy_dips"] == 0
     assert figures["gating_busy_max_ui"] == pytest.approx(LATE_AFTER + EVENT_AFTER_LATE + BUSY_TAIL, abs=5e-3)
 
 
@@ -431,11 +432,11 @@ def test_stage_events():
     # stage 0 from 1.1 to 1.5 UI, stage 1 from 1.7 to 2.1 UI: overlapping late pulses, own events
     events = [square(time, [1.1 * UI, 1.5 * UI]), square(time, [1.7 * UI, 2.1 * UI]),
               np.zeros(time.shape), np.zeros(time.shape)]
-    stages, ends = stage_events(time, events, VDD / 2, np.array([1.0, 1.6]) * UI)
+    stages, _, ends = stage_events(time, events, VDD / 2, np.array([1.0, 1.6]) * UI)
     assert stages.tolist() == [0, 1]
     assert ends / UI == pytest.approx([1.5, 2.1], abs=1e-3)
     # a late pulse that started no event is kept as missed
-    stages, ends = stage_events(time, events, VDD / 2, np.array([1.0, 5.0]) * UI)
+    stages, _, ends = stage_events(time, events, VDD / 2, np.array([1.0, 5.0]) * UI)
     assert stages.tolist() == [0, -1] and np.isnan(ends[1])
     with pytest.raises(LaneError, match="no late pulse started an event"):
         stage_events(time, events, VDD / 2, np.array([5.0]) * UI)
@@ -462,17 +463,26 @@ def test_own_edges():
         own_edges([0.0], [2.0], 0.5, 1.3, "pulse")
 
 
-def test_busy_that_ends_before_its_event_is_measured_from_its_late_pulse():
+def test_busy_that_ends_before_its_event_is_measured_from_the_event_start():
     time = np.arange(0.0, 40 * UI, STEP)
-    pulses, lates, ends = np.array([5 * UI, 20 * UI]), np.array([5.6 * UI, 20.6 * UI]), np.array([6.5 * UI, 21.5 * UI])
+    pulses, starts, ends = np.array([5 * UI, 20 * UI]), np.array([5.9 * UI, 20.9 * UI]), np.array([6.5 * UI, 21.5 * UI])
     busy = busy_wave(time, pulses + 0.3 * UI, ends - 0.1 * UI)
-    spans = busy_spans(time, busy, 0.35, pulses, lates, ends)
+    spans = busy_spans(time, busy, VDD / 2, pulses, starts, ends)
     assert spans / UI == pytest.approx([1.4, 1.4], abs=0.01)
+    assert busy_dips(time, busy, VDD / 2, pulses, starts) == 0
 
 
-def test_busy_that_never_falls_after_its_late_pulse_fails():
+def test_a_dip_of_busy_before_the_event_is_counted_and_not_taken_for_its_end():
     time = np.arange(0.0, 40 * UI, STEP)
-    pulses, lates, ends = np.array([5 * UI]), np.array([5.6 * UI]), np.array([6.5 * UI])
+    pulses, starts, ends = np.array([5 * UI]), np.array([5.9 * UI]), np.array([6.5 * UI])
+    busy = busy_wave(time, [5.3 * UI, 5.7 * UI], [5.6 * UI, 6.4 * UI])
+    assert busy_spans(time, busy, VDD / 2, pulses, starts, ends) / UI == pytest.approx([1.4], abs=0.01)
+    assert busy_dips(time, busy, VDD / 2, pulses, starts) == 1
+
+
+def test_busy_that_never_falls_after_its_event_starts_fails():
+    time = np.arange(0.0, 40 * UI, STEP)
+    pulses, starts, ends = np.array([5 * UI]), np.array([5.9 * UI]), np.array([6.5 * UI])
     busy = busy_wave(time, [5.3 * UI], [40 * UI])
     with pytest.raises(LaneError, match="busy never fell"):
-        busy_spans(time, busy, 0.35, pulses, lates, ends)
+        busy_spans(time, busy, VDD / 2, pulses, starts, ends)

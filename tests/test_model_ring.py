@@ -102,7 +102,7 @@ def test_pulse_during_an_event_reads_the_held_ring_and_takes_the_far_window():
 
     # the first transition leaves the ring where it was
     assert np.allclose(instants[:14], (0.4 + np.arange(14)) * UI, rtol=0, atol=1e-16)
-    # the second pulse, 0.75 UI on and inside the event (0.5 to 0.9 UI), reads the ring as it
+    # the second pulse, 0.75 UI on and inside busy (0 to 0.9 UI), reads the ring as it
     # stands at 13.4 UI and moves the instant two on instead of the next
     assert instants[14] == pytest.approx(14.4 * UI, abs=1e-16)
     assert instants[15] == pytest.approx(14.15 * UI, abs=1e-16)
@@ -110,6 +110,15 @@ def test_pulse_during_an_event_reads_the_held_ring_and_takes_the_far_window():
     # the ring moved a whole interval and a quarter the wrong way: bit 14 has two instants
     assert np.floor(instants[14] / UI) == np.floor(instants[15] / UI) == 14
     assert np.allclose(np.diff(instants[15:]), UI, rtol=0, atol=1e-16)
+
+
+def test_pulse_before_the_late_pulse_is_busy_from_the_capture():
+    # busy starts at the first pulse's capture, so a second pulse 0.45 UI on, before the late
+    # pulse, takes the next window as one inside the event does
+    instants, samplers = short_bit(EVENT, 0.45)
+    assert np.allclose(instants[:14], (0.4 + np.arange(14)) * UI, rtol=0, atol=1e-16)
+    assert instants[14] == pytest.approx(13.85 * UI, abs=1e-16)
+    assert samplers[14] == 2
 
 
 def test_pulse_during_an_event_takes_the_next_window_in_the_new_ring():
@@ -121,8 +130,8 @@ def test_pulse_during_an_event_takes_the_next_window_in_the_new_ring():
     assert np.allclose(np.diff(instants[14:]), UI, rtol=0, atol=1e-16)
 
 
-@pytest.mark.parametrize("spacing", [0.45, 0.95])
-def test_pulse_outside_the_event_reads_the_free_ring_under_either_rule(spacing):
+@pytest.mark.parametrize("spacing", [0.95, 1.2])
+def test_pulse_after_busy_reads_the_free_ring_under_either_rule(spacing):
     old, _ = short_bit(replace(EVENT, advance=0), spacing)
     new, _ = short_bit(EVENT, spacing)
     assert np.allclose(old, new, rtol=0, atol=1e-16)

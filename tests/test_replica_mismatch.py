@@ -86,17 +86,28 @@ def trim_only(text, folder, name):
 
 
 def test_a_seed_gives_every_figure_of_the_table(tmp_path, fake_decks):
-    assert replica_mismatch.on_seed(tmp_path, trim_only, 0.7) == FOUND
+    assert replica_mismatch.on_seed(tmp_path, trim_only, 0.7) == {"found": FOUND, "faults": []}
 
 
-def test_a_seed_whose_deck_printed_no_figure_fails(tmp_path, fake_decks):
+def test_a_seed_whose_deck_printed_no_figure_is_a_fault(tmp_path, fake_decks):
     del fake_decks["gating_busy_max_ui"]
-    with pytest.raises(BenchError, match=r"no gating_busy_max_ui \(two-edge deck\) printed"):
-        replica_mismatch.on_seed(tmp_path, trim_only, 0.7)
+    run = replica_mismatch.on_seed(tmp_path, trim_only, 0.7)
+    assert run["faults"] == ["no gating_busy_max_ui (two-edge deck) printed"]
+    assert "gating_busy_max_ui" not in run["found"] and run["found"]["dac_code"] == 430
+
+
+def test_a_failed_deck_leaves_its_own_columns_out(tmp_path, fake_decks, monkeypatch):
+    def fails(folder, deck, code, vdd):
+        raise BenchError("deck gating failed: timestep too small")
+
+    monkeypatch.setattr(gating, "gating_law", fails)
+    run = replica_mismatch.on_seed(tmp_path, trim_only, 0.7)
+    assert run["faults"][0] == "gating deck: deck gating failed: timestep too small"
+    assert "gating_far_window_ui" not in run["found"] and run["found"]["gating_event_ui"] == 0.423
 
 
 def fake_seeds(monkeypatch, tmp_path, failed=()):
-    runs = {seed: seed_found(seed) for seed in SEEDS if seed not in failed}
+    runs = {seed: {"found": seed_found(seed), "faults": []} for seed in SEEDS if seed not in failed}
     faults = [f"mismatch seed {seed}: deck pairs failed in {tmp_path}/seed_{seed}/pairs: Error: timestep too small"
               for seed in failed]
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
@@ -142,6 +153,16 @@ def test_every_seed_is_read_from_the_log():
     assert list(rows) == list(SEEDS)
     assert rows[11] == FOUND
     assert spread == 0.03
+
+
+def test_a_failed_seed_keeps_the_figures_it_printed():
+    text = "".join(seed_lines(seed, gating_far_window_ui=None if seed == 12 else FOUND["gating_far_window_ui"])
+                   for seed in SEEDS)
+    text += "replica_mismatch: mismatch seed 12: no gating_far_window_ui (gating deck) printed\n"
+    rows, spread = replica_mismatch.read_seeds(text, "log")
+    assert rows[12]["fault"] == "no gating_far_window_ui (gating deck) printed"
+    assert rows[12]["dac_code"] == 430 and "gating_far_window_ui" not in rows[12]
+    assert spread is None
 
 
 def test_a_seed_with_neither_figures_nor_fault_fails():
