@@ -686,8 +686,9 @@ its findings are folded into C1, C2 and C8. Findings marked open are not built y
        sigma: 0.04 to 0.08 UI sigma on the boundary and the same share of the trim step.
      - the window boundary, the event length and the trim step on a real die
      - Open. Copy amplifiers with 2 mV sigma or less, or a per-die calibration of the replica rail
-       against the ring by the FLL's counter; not built. The spread is now measured by
-       ``make replica_mismatch`` (*Replica rail mismatch*).
+       against the ring by the FLL's counter; not built. ``make replica_mismatch`` ran on commit
+       c6b410f (*Replica rail mismatch*): no seed gave the whole table, and on seeds 12 and 14
+       the gating sweep made forces only, so the ring did not lock onto the data.
      - The gating, two-edge and trim decks on the four mismatch seeds at tt, with recorded
        results; the lane_mismatch rows. Pending.
    * - C9
@@ -697,6 +698,87 @@ its findings are folded into C1, C2 and C8. Findings marked open are not built y
      - The Makefile makes the virtual environment from ``requirements.txt`` on first use and runs
        every target in it; ``.ci/run`` calls ``make test``.
      - A clean clone with an empty HOME and no environment.
+
+Review of the per-stage events
+------------------------------
+
+The change (C1): each stage's event from a latch of its own, timed by a ring-rail cell, the
+window read from ph0 and ph2 with the next window taken from the flops, and the selection latches
+held by NOR(late, start). One reviewer who had no part in it read only the specification and the
+change (its description, the netlist diffs and the model and bench diffs) and ran the gating,
+two-edge and two-bit-run decks and short decks of its own, eight ngspice runs in all, on the
+second of the three attempts recorded in *Design failures*. The third attempt, which is kept,
+was built with P4 in hand and answers parts of P1, P2 and P5. Its figures are from hand runs of
+the decks on the netlist of commit 932e470.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The second edge of a 1.6 UI two-bit run takes window k+1 at every corner (7 of 28 runs at
+       tt). Busy fell 0.03 UI before the second capture at tt, so gating_busy passed at 1.575 UI
+       while the function failed.
+     - gating_run_window; the PRBS7 rows where ISI shortens a run
+     - Partly: an event's leg of busy is released by its end signal, two gates before the event
+       ends. The kept attempt reads 2, 8 and 4 of 28 at tt, ss and ff. The limit of gating_busy
+       stays the specification's 1.6 UI; the function is held by gating_run_window.
+     - gating_run_window at every corner. Pending.
+   * - P2
+     - The selection latch does not take the second window of a 0.6 UI pair at ss: it needs
+       about 0.33 UI and is open for 0.17 UI between the two late pulses, so the second start
+       fires the first stage again. At ff 4 of 27 pairs of one data polarity fail.
+     - gating_events, gating_far_window at ss and ff
+     - Partly: a light stored pair with separate drivers. The kept attempt still misses 9 and 4
+       events at ss and ff. Closing the latches only while the NAND3s evaluate is not built.
+     - gating_events and gating_far_window at every corner. Pending.
+   * - P3
+     - At ss the next window from the flops reaches them too late for a 0.6 UI pair: busy rises
+       0.43 UI after the first pulse (the capture clock and two gates), and the next window
+       passes two 2-fin pass gates in series.
+     - gating_events, gating_far_window at ss
+     - Open: busy from the pulse itself, and a wider next-window path.
+     - The two-edge deck at ss. Pending.
+   * - P4
+     - Busy dropped between the capture and the start, about 0.13 UI at ss and 0.26 UI at ff, so
+       the second capture of a short bit could read the ring.
+     - the window choice of bits of 0.6 to 0.9 UI
+     - Fixed in part: busy is bridged by the late pulse and by the start. Dips remain at the
+       handover from the capture to the late pulse at tt and ff (38 and 95 in the two-edge deck,
+       none at ss), now counted.
+     - Row gating_busy_hold (dips of busy between a capture and its event). Pending.
+   * - P5
+     - The model held busy from the late pulse and ended it by the mean tail, so it took the
+       right window for the 1.6 UI runs that the circuit missed.
+     - the model's rows cannot show P1
+     - Fixed in part: the model's busy starts at the capture. The tail is still the deck's mean,
+       and no test compares the model's and the circuit's window choice case by case.
+     - Unit tests of the model's busy law. The case-by-case comparison is open.
+   * - P6
+     - At ss the event latch sets 0.06 UI before the start falls, so a late pulse 4 ps shorter
+       would give a partial hold.
+     - gating_acquired and gating_events at ss under mismatch
+     - Open: the event NAND driven from q instead of sb, or the latch set from late.
+     - Not covered; a narrowed late pulse on the mismatch seeds is not built.
+   * - P7
+     - The boundary is 0.374 UI at tt, below window_centre, and at ss one sweep transition at
+       the boundary got no correction (residual 0.428 UI).
+     - window_centre at tt, gating_acquired at ss
+     - Partly: the kept attempt corrects every ss sweep transition (sweep residual 0.027 UI), but
+       its boundary is 0.373, 0.628 and 0.626 UI at tt, ss and ff.
+     - window_centre and gating_acquired at every corner. Pending.
+   * - P8
+     - By reading: a busy span that overruns the next pulse is dropped from the busy figures,
+       and the 1.6 UI limit has no setup time in it.
+     - gating_busy cannot fail on the case it guards
+     - Partly: busy is measured from its own event's start. An overrunning span is still left
+       out, and the function is held by gating_run_window.
+     - Unit tests of busy_spans and busy_dips.
 
 Review of the edge path's own Vref
 ----------------------------------
