@@ -77,8 +77,10 @@ def edge_deck(stop, rail):
     return f"""edge detector at slicer level
 .include header.spice
 .include cells.spice
-* KLU sparse solver
+* KLU sparse solver. trtol 1 in place of 7: at ff, with the per-stage event latches, the step control
+* stopped this deck with a timestep too small at a capture of the window flops 8.54 ns in
 .option klu
+.option trtol=1
 .include bench/models/dram_driver.sp
 .include bench/models/channel.sp
 .include pattern.spice

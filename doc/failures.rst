@@ -112,6 +112,14 @@ Gated ring and edge detector
      clock 1.40, 1.45 and 1.52 UI. With the boundary at 0.37 UI at tt, forces reach 0.63 UI and
      shorten a clock below 1.5 UI. At ss and ff the second event of a 0.6 UI pair still finds
      the old window in the latch. These rows stand in ``signoff/pending``.
+#. **Two decks stopped on the per-stage event latches** (clean-clone run of commit 09359e9). The
+   ring deck's first point on slow devices at 0 C was not found under the default sparse solver
+   (singular nodes in the event gates' stacks, then gmin and source stepping failed), and the edge
+   deck at ff stopped with a timestep too small 8.54 ns in, at a capture of the window flops right
+   after busy rose. Fix: the ring deck runs under KLU, which solves the point at ss 0 C (code
+   715.7) and gives codes 431.6, 816.9 and 210.4 at tt, ss and ff (hand runs); the edge deck keeps
+   the trapezoidal rule with trtol 1, with which the ff deck ran to its end in a hand run. The
+   event at 8.54 ns itself is not explained.
 
 Edge detector
 -------------

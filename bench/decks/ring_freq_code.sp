@@ -1,7 +1,9 @@
 ring_freq_code: ring frequency at four dac codes, with the code for 3.5 ghz
 .include header.spice
 .include cells.spice
-* no KLU: its operating point fails on slow devices at 0 C, and it saves this deck no time
+* KLU sparse solver: with the per-stage event latches the first point on slow devices at 0 c is
+* solved only under KLU, where before them it failed under KLU
+.option klu
 
 .param railic={0.45+0.1*(rfactor-1)}
 
