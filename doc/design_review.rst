@@ -616,7 +616,10 @@ its findings are folded into C1, C2 and C8. Findings marked open are not built y
        from the capture to each event's end signal. Three attempts recorded in *Design failures*.
        In hand runs of the decks on the netlist of commit 932e470 the ss sweep residual fell
        from 0.447 to 0.027 UI and busy lasts at most 1.57 UI, but the dense ss residual is 0.072
-       UI, and at ss and ff the second event of a 0.6 UI pair still finds the first window.
+       UI, and at ss and ff the second event of a 0.6 UI pair still finds the first window. In
+       the clean-clone run of commit 1c6f2fb the model trains at ss (margin 0.255 UI), the logic
+       calibrates, and the ss lane reads burst B without an error (first good bit 5), but its
+       phase error is 0.132 UI against 0.12 and the model's eye differs from it by 123%.
      - gating_acquired and gating_far_window at every corner; the new rows gating_events (per
        stage events, missed ones counted), gating_busy (at most 1.6 UI) and gating_run_window
        (the two-bit-run deck, spacings 1.6 to 2.2 UI at lateness -0.3 to +0.3 UI); the ss lane.
