@@ -439,22 +439,21 @@ def pair_plan(latenesses=PAIR_LATENESS, spacings=PAIR_SPACING):
     return {"edges": edges, "cases": cases, "stop": edges[-1] + (PAIR_GAP + 1) * UI}
 
 
+def paired_figures(folder, run_deck, code, vdd, plan, name):
+    """Run a deck of the plan's reference transitions and cases, and its pair figures."""
+    files = {"pattern.spice": edge_source(plan["edges"], vdd)}
+    run_deck(ring_deck(plan["stop"], code, 1, PAIR_PROBES, vdd), folder, name, files)
+    return pair_figures(read_wrdata(folder / "ring.txt"), vdd, plan)
+
+
 def pair_law(folder, run_deck, code, vdd):
     """Second corrections of short bits that follow a first transition at each lateness."""
-    plan = pair_plan()
-    files = {"pattern.spice": edge_source(plan["edges"], vdd)}
-    run_deck(ring_deck(plan["stop"], code, 1, PAIR_PROBES, vdd), folder, "pairs", files)
-    wave = read_wrdata(folder / "ring.txt")
-    return pair_figures(wave, vdd, plan)
+    return paired_figures(folder, run_deck, code, vdd, pair_plan(), "pairs")
 
 
 def run_law(folder, run_deck, code, vdd):
     """Second corrections of two-bit runs, a deck of its own beside the two-edge deck."""
-    plan = pair_plan(RUN_LATENESS, RUN_SPACING)
-    files = {"pattern.spice": edge_source(plan["edges"], vdd)}
-    run_deck(ring_deck(plan["stop"], code, 1, PAIR_PROBES, vdd), folder, "runs", files)
-    wave = read_wrdata(folder / "ring.txt")
-    figures = pair_figures(wave, vdd, plan)
+    figures = paired_figures(folder, run_deck, code, vdd, pair_plan(RUN_LATENESS, RUN_SPACING), "runs")
     return {"gating_run_cases": figures["gating_pair_cases"],
             "gating_run_window_choices": figures["gating_far_window_choices"],
             "gating_run_residual_max_ui": figures["gating_pair_residual_max_ui"],
@@ -494,8 +493,6 @@ def expected_shift(lateness, spacing):
     """Ring shift over a case when every transition takes its near window: the last edge's
     lateness, as its bit of spacing UI covers round(spacing) windows."""
     return lateness + (0.0 if spacing is None else spacing - round(spacing))
-
-
 
 
 def own_edges(starts, rises, after, before, what):

@@ -51,11 +51,12 @@ class LaneParameters:
     gating_event_ui: time the event holds the ring, from the late pulse's rising edge, one
         pulse width (0.5 UI) in the plan.
     gating_busy_tail_ui: busy's end after the event's end, 0 in the plan, negative where busy
-        ends before its event does. Busy runs from the capture to this tail past the event; a pulse captured while busy takes the window
-        gating_event_advance, since the ring it would read has not run free since the event.
+        ends before its event does. Busy runs from the capture to this tail past the event; a
+        pulse captured while busy takes the window gating_event_advance, since the ring it would
+        read has not run free since the event.
     gating_event_advance: window that a pulse takes when it comes while an event holds the
-        ring or busy lasts, counted in windows from the held stage. 1 takes the next window in Gray order
-        (the default); 0 reads the held ring, which stands where its due stage is about to
+        ring or busy lasts, counted in windows from the held stage. 1 takes the next window in
+        Gray order (the default); 0 reads the held ring, which stands where its due stage is about to
         switch, as the ring of commit b76fbf6 did.
     gating_far_window_ui: arrival after the locked phase from which a capture takes the next
         window (a force of 1 - arrival) in place of a hold, 0.5 UI for ideal windows; the

@@ -45,7 +45,7 @@ Cw_s s vss {wirecap*cfactor}
 * delay cell on the ring rail, so that an event's length follows the ring's own stage delay
 .subckt gated_ring_cell in out rail vdd vss
 Np out in rail vdd pmos_lvt l=20n nfin=4 $ twice the nmos for equal edges at the rail voltage
-Nn out in vss vss nmos_lvt l=20n nfin=2 $ two cells and their shifter make most of the event
+Nn out in vss vss nmos_lvt l=20n nfin=2 $ the cell and its shifter set the event's length past the latch
 .ends gated_ring_cell
 
 * event of one stage: hold the due stage, force the stage before it. the late pulse in this
@@ -143,12 +143,12 @@ Xclkb pulse clkb vdd vss ring_inv n=4 p=6
 Xclk clkb clk vdd vss ring_inv n=6 p=9
 
 * the window is a gray code of two phases 1 ui apart, captured at the pulse's rising edge,
-* so exactly one event is chosen even when the capture is metastable. of the phase pairs on
-* offer, ph0 and ph2 put the boundary between two windows nearest half a ui after the locked edge. a pulse that comes while the
-* ring is held, or before its due stage has switched, would read it early by the hold still to
-* run, so while busy the flops take the window after their own last one, (not b, a) in gray
-* order: from the flops, which hold it from the capture on, not from the latches, which at ss
-* take it only after the late pulse
+* so exactly one event is chosen even when the capture is metastable. ph0 and ph2, half a ui
+* before ph1 and ph3, set the boundary between two windows (gating_far_window_ui). a pulse that
+* comes while the ring is held, or before its due stage has switched, would read it early by the
+* hold still to run, so while busy the flops take the window after their own last one, (not b, a)
+* in gray order: from the flops, which hold it from the capture on, not from the latches, which at
+* ss take it only after the late pulse
 Xda ph0 fbb busy busyb da vdd vss gated_ring_pass
 Xdb ph2 fa busy busyb db vdd vss gated_ring_pass
 * the same load on ph4 and ph6, so the four sampling phases stay evenly spaced
