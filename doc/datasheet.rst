@@ -20,17 +20,17 @@ Function
 
 ::
 
-    DRAM model        channel             pad_term          input_stage                 sampler x4   demux          macgate_ctrl
-    40 ohm pull-down --trace + package--> 200 fF, 60 ohm -+-> pad vs vref ------------> SA0..SA3 --> 4:8 retime --> 8:16, FIFO --> word[15:0]
-    0.5 pF pad        7 dB at 7 GHz       to vddq (odt_en) |      ^ vref_dac (vref_code) ^ clk0..3      ^ clkdiv
-                                                           |                            |              |
-                                                           +-> pad vs vref_edge --> edge_detector --> gated_ring --> clock_trim (trim, phase_sel)
-                                                                  ^ vref_dac          pulse, late          ^              ^
-                                                                  (edge_vref_code)       ^                 | ring rail    | trim rail
-                                                                                         | replica rail    |              |
-                                                                                         +----------------- ring_dac -----+
-                                                                                                               ^
-                                                                                                   dac_code[9:0] <-- MASH2 <-- FLL on clk_ctrl
+    DRAM model                        channel             pad_term          input_stage                 sampler x4   demux          macgate_ctrl
+    40 ohm pull-down, 60 ohm pull-up --trace + package--> 200 fF, 60 ohm -+-> pad vs vref ------------> SA0..SA3 --> 4:8 retime --> 8:16, FIFO --> word[15:0]
+    0.5 pF pad                        7 dB at 7 GHz       to vddq (odt_en) |      ^ vref_dac (vref_code) ^ clk0..3      ^ clkdiv
+                                                                           |                            |              |
+                                                                           +-> pad vs vref_edge --> edge_detector --> gated_ring --> clock_trim (trim, phase_sel)
+                                                                                  ^ vref_dac          pulse, late          ^              ^
+                                                                                  (edge_vref_code)       ^                 | ring rail    | trim rail
+                                                                                                         | replica rail    |              |
+                                                                                                         +----------------- ring_dac -----+
+                                                                                                                               ^
+                                                                                                                   dac_code[9:0] <-- MASH2 <-- FLL on clk_ctrl
 
 The input stage compares the pad with Vref in three differential stages and drives the samplers
 differentially. RC degeneration of its first pair places a zero at 3.8 GHz, which gives up to
@@ -497,13 +497,15 @@ are reported in *Crossed corners*. No crossing is a sign-off row yet.
      - 0 C
      - 0.85
 
-The far end is a DRAM output model, a 40 ohm pull-down behind a pre-driver whose 20 to 80% edges
-take about 0.25 UI, with 0.5 pF at its pad. The channel is the project's own RLGC ladder of a
-board trace and a DRAM package section with skin and dielectric loss. Its insertion loss between
-50 ohm ports is 7 dB at 7 GHz by design. ``bench/channel_check.py`` on commit 43cbb9e measured
-7.25 dB at 7 GHz in an ngspice AC run of the bench's ladder, equal to the ABCD model, and a pulse
-response within 0.06% of the model's. No compliance with any standard is claimed for the channel
-or the slice.
+The far end is a DRAM output model, a 40 ohm pull-down and a pull-up leg of about 60 ohm that
+drives each one, behind a pre-driver whose 20 to 80% edges take about 0.25 UI, with 0.5 pF at its
+pad. Every lane figure assumes that pull-up. With the pull-down alone the rising edge takes 40 ps
+and the slicer sees about 0.25 UI of duty-cycle distortion. The channel is the project's own RLGC
+ladder of a board trace and a DRAM package section with skin and dielectric loss. Its insertion
+loss between 50 ohm ports is 7 dB at 7 GHz by design. ``bench/channel_check.py`` on commit 43cbb9e
+measured 7.25 dB at 7 GHz in an ngspice AC run of the bench's ladder, equal to the ABCD model, and
+a pulse response within 0.06% of the model's. No compliance with any standard is claimed for the
+channel or the slice.
 
 Normal operation
 ----------------

@@ -11,15 +11,15 @@ pmos_lvt) at 0.70 V within 5%, over 0 to 105 C, as a pre-layout design. The unit
 71.43 ps.
 
 ```
- DRAM model        channel              pad_term          input_stage                     sampler x4      demux
- 40 ohm pull-down --trace + package--+-- 200 fF, 60 ohm -+-> pad vs vref --+-------------> SA0..SA3 --> 4:8 retime --> rxd[7:0], clk_rx
- 0.5 pF pad         7 dB at 7 GHz        to vddq (odt)    |    ^ vref_dac   | data          ^ clk0..3       ^ clkdiv
-                                                          |                 v               |
-                                                          +-> pad vs -----> edge_select --> edge_detector --> gated_ring --> clock_trim
-                                                               vref_edge    (high in a scan)  pulse, late      ^ ph[7:0]      ^ trim, phase_sel
-                                                               ^ vref_dac                        ^             | ring rail    | trim rail
-                                                               (edge_vref_code)                  | replica     |              |
-                                                                                                 +------- ring_dac <-- dac_code (FLL, MASH2)
+ DRAM model                        channel              pad_term          input_stage                     sampler x4      demux
+ 40 ohm pull-down, 60 ohm pull-up --trace + package--+-- 200 fF, 60 ohm -+-> pad vs vref --+-------------> SA0..SA3 --> 4:8 retime --> rxd[7:0], clk_rx
+ 0.5 pF pad                         7 dB at 7 GHz        to vddq (odt)    |    ^ vref_dac   | data          ^ clk0..3       ^ clkdiv
+                                                                          |                 v               |
+                                                                          +-> pad vs -----> edge_select --> edge_detector --> gated_ring --> clock_trim
+                                                                               vref_edge    (high in a scan)  pulse, late      ^ ph[7:0]      ^ trim, phase_sel
+                                                                               ^ vref_dac                        ^             | ring rail    | trim rail
+                                                                               (edge_vref_code)                  | replica     |              |
+                                                                                                                 +------- ring_dac <-- dac_code (FLL, MASH2)
 
  macgate_ctrl (RTL, 875 MHz): 8:16 and word alignment, FIFO, FLL, MASH2, burst sequencer, trainer, PRBS7, eye scan, registers
 ```
