@@ -1,13 +1,14 @@
 """The transistor lane of the Macgate slice and its clock-path calibration."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model import bits as bitlib
 from model import clock_trim, energy, eye
 from model.schedule import (BIT_RATE, BURST_A_BITS, BURST_B_PHASE, GAP, SETTLE, TAIL, UI,  # noqa: F401
-                            boundaries, burst_a_payload, clocks, schedule, slicer)
+                            boundaries, burst_a_payload, clocks, schedule, single_burst, slicer)
 from model.waveform import crossings, read_wrdata
 
 EDGE = 8e-12
@@ -16,6 +17,14 @@ SOURCE_OHM = 50
 # clk_ctrl at 875 MHz, and the edge of a control pin driven from a flop in its domain
 CONTROL_PERIOD = 1 / 875e6
 CONTROL_EDGE = 20e-12
+
+# burst_seq raises gate_en on rd_expect, this long before the first bit of the burst leaves the
+# DRAM driver in the single-burst decks
+GATE_LEAD = 0.53e-9
+
+# arrival phases of the single-burst decks, burst B's own and half a UI from it, so that one of
+# them meets the free-running ring far from its locked phase whatever that phase is
+FREE_PHASES = (BURST_B_PHASE, BURST_B_PHASE + 0.5)
 
 # sampling-clock intervals outside this band, in UI, are counted over burst B
 INTERVAL_LOW = 0.8
@@ -66,9 +75,11 @@ def dither_pwl(sequence, bit, stop, vdd):
     return points
 
 
-def control_cards(codes, dither=None, stop=None, vdd=None):
+def control_cards(codes, dither=None, stop=None, vdd=None, gate_rise=None):
     """Control pins, each behind 1 kohm: static from vdd or ground, and where dither holds the
     logic's dac_code for each clk_ctrl cycle, the DAC's code bits from sources that follow it.
+    Where gate_rise is given, gate_en is low until then and high after, as burst_seq drives it
+    for one burst.
 
     Outside an eye scan the logic drives edge_select low and edge_vref_code at vref_code, which
     is what the slice reads with unless codes give them.
@@ -85,8 +96,15 @@ def control_cards(codes, dither=None, stop=None, vdd=None):
                 continue
             level = (codes[group] >> bit) & 1
             cards.append(f"rc_{group}{bit} {group}{bit} {'high' if level else '0'} 1k")
+    if gate_rise is not None:
+        if not 0 < gate_rise < stop:
+            raise LaneError(f"gate_en rises at {gate_rise * 1e9:.3f} ns, outside the deck's 0 to {stop * 1e9:.3f} ns")
+        points = [(0.0, 0.0), (gate_rise, 0.0), (gate_rise + CONTROL_EDGE, vdd)]
+        cards.append(pwl_card("vgate", "gate_drive", points).rstrip())
+        codes = {**codes, "gate_en": "gate_drive"}
     for pin in ("edge_select", "phase_sel", "gate_en", "odt_en"):
-        cards.append(f"rc_{pin} {pin} {'high' if codes[pin] else '0'} 1k")
+        level = codes[pin] if isinstance(codes[pin], str) else ("high" if codes[pin] else "0")
+        cards.append(f"rc_{pin} {pin} {level} 1k")
     return "\n".join(cards) + "\n"
 
 
@@ -137,6 +155,7 @@ def lane_deck(stop, rail):
     dac = " ".join(p for p in pins if p.startswith("dac_code"))
     trim = " ".join(p for p in pins if p.startswith("trim"))
     rxd = " ".join(f"rxd{k}" for k in range(8))
+    loads = "".join(f"crxd{k} rxd{k} 0 1f\n" for k in range(8))
     return f"""macgate lane at 14 Gb/s
 .include header.spice
 .include cells.spice
@@ -152,7 +171,8 @@ def lane_deck(stop, rail):
 
 vslice vdd 0 {{vdd}}
 {line_cards()}xrx pad vddq vdd 0 odt_en {vref} {edge_vref} edge_select {dac} {trim} phase_sel gate_en {rxd} clk_rx macgate_rx
-crxd {rxd.split()[0]} 0 1f
+* deser16's inputs and clock
+{loads}cclk_rx clk_rx 0 2f
 
 * the ring starts off its metastable point, the rails at the level that the ring deck measured at this code
 .param railic={rail:.4f}
@@ -160,9 +180,9 @@ crxd {rxd.split()[0]} 0 1f
 {transient(stop, "lane.txt", PROBES, lane_max_step())}"""
 
 
-def simulate(folder, run_deck, plan, codes, vdd, rail, dither=None):
+def simulate(folder, run_deck, plan, codes, vdd, rail, dither=None, gate_rise=None):
     files = {"pattern.spice": pwl_card("vsource", "src", source_pwl(plan["pieces"], vdd)),
-             "controls.spice": control_cards(codes, dither, plan["stop"], vdd)}
+             "controls.spice": control_cards(codes, dither, plan["stop"], vdd, gate_rise)}
     run_deck(lane_deck(plan["stop"], rail), folder, "lane", files)
     return read_wrdata(folder / "lane.txt")
 
@@ -322,6 +342,31 @@ def burst_b_clocks(wave, plan, vdd, latency):
             "clock_pulse_min_ui": shortest_clock_pulse(wave.time, clocks(wave), vdd / 2, first, last)}
 
 
+def burst_reading(wave, plan, vdd, latency):
+    """Burst B's payload through the word aligner against the payload sent, and its first good
+    bit (None where its last decision is wrong). In a plan with burst A the aligner finds burst A
+    first and burst B after it."""
+    start_b, sent_b = plan["burst_b"]
+
+    # the word aligner reads from the middle of the settling run on, as deser16 stays in reset
+    # until clk_rx has settled: the demultiplexer's first words hold its power-up state, which
+    # can read like a preamble
+    stream = bitlib.rxd_stream(wave.time, [wave[f"v(rxd{k})"] for k in range(8)], wave["v(clk_rx)"], vdd,
+                               start=SETTLE * UI / 2)
+    first = bitlib.align_payload(stream)
+    if "burst_a" in plan:
+        first = bitlib.align_payload(stream, start=first + BURST_A_BITS + 4)
+    payload = sent_b[8:]
+    result = bitlib.compare(stream[first:first + len(payload)], payload)
+
+    decided = bitlib.decisions(wave.time, clocks(wave), [wave[f"v(xrx.q{k})"] for k in range(4)], vdd,
+                               bit_rate=BIT_RATE)
+    instants = np.array([d.time for d in decided])
+    index = bitlib.bit_of_instant(instants, boundaries(start_b, len(sent_b)), latency)
+    good = bitlib.first_good_bit(index, np.array([d.bit for d in decided]), sent_b)
+    return result, good
+
+
 def measure(wave, plan, vdd, need_good_bit=True, aperture_ps=0.0):
     """Figures of burst B; with need_good_bit False a burst with no good bit gives first_good_bit None.
 
@@ -330,22 +375,7 @@ def measure(wave, plan, vdd, need_good_bit=True, aperture_ps=0.0):
     """
     start_b, sent_b = plan["burst_b"]
     report, latency, bounds = burst_eye(wave, start_b, sent_b, vdd, aperture_ps)
-
-    # the word aligner reads from the middle of the settling run on, as deser16 stays in reset
-    # until clk_rx has settled: the demultiplexer's first words hold its power-up state, which
-    # can read like a preamble
-    stream = bitlib.rxd_stream(wave.time, [wave[f"v(rxd{k})"] for k in range(8)], wave["v(clk_rx)"], vdd,
-                               start=SETTLE * UI / 2)
-    first_a = bitlib.align_payload(stream)
-    first_b = bitlib.align_payload(stream, start=first_a + BURST_A_BITS + 4)
-    payload = sent_b[8:]
-    result = bitlib.compare(stream[first_b:first_b + len(payload)], payload)
-
-    decided = bitlib.decisions(wave.time, clocks(wave), [wave[f"v(xrx.q{k})"] for k in range(4)], vdd,
-                               bit_rate=BIT_RATE)
-    instants = np.array([d.time for d in decided])
-    index = bitlib.bit_of_instant(instants, bounds, latency)
-    good = bitlib.first_good_bit(index, np.array([d.bit for d in decided]), sent_b)
+    result, good = burst_reading(wave, plan, vdd, latency)
     if good is None and need_good_bit:
         raise LaneError("the last decision of burst B is wrong, so no first good bit exists")
 
@@ -379,29 +409,83 @@ def ring_code(folder, run_deck, deck_text):
     return code, figures
 
 
-def run(folder, run_deck, code, vdd, rail, aperture_ps, wave=None):
-    """The clock-path deck's calibration at the ring deck's code, then the lane at its codes; wave is
-    the clock-path deck's record where it has run already."""
+def run(folder, run_deck, code, vdd, rail, aperture_ps, wave=None, free=False):
+    """The clock-path deck's calibration at the ring deck's code, then the lane at its codes (with
+    the single-burst deck where free is set); wave is the clock-path deck's record where it has run
+    already."""
     if wave is None:
         wave = clock_path(folder / "clock_path", run_deck, vdd, code, rail)
     found = calibrate(wave, vdd, aperture_ps)
     codes = {"vref_code": found["vref_code"], "dac_code": code, "trim": found["position"] % 16,
              "phase_sel": found["position"] // 16}
-    figures = run_at(folder, run_deck, codes, vdd, rail, aperture_ps)
+    figures = run_at(folder, run_deck, codes, vdd, rail, aperture_ps, free=free)
     figures.update({"clock_path_phase_error_ui": found["clock_phase_error_ui"],
                     "clock_path_passing_positions": found["passing_positions"],
                     "clock_path_position_passes": found["position_passes"]})
     return figures
 
 
-def run_at(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None):
+def free_burst(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None, phase=BURST_B_PHASE):
+    """Burst B alone after idle at an arrival phase, met by the ring that has run free since the
+    record began, gate_en low until GATE_LEAD before the burst leaves the driver. A burst that the
+    word aligner does not find counts every payload bit as wrong, and one whose last decision is
+    wrong has its length as first good bit."""
+    plan = single_burst(phase)
+    start, sent = plan["burst_b"]
+    wave = simulate(folder, run_deck, plan, {**codes, "odt_en": 1}, vdd, rail, dither, start - GATE_LEAD)
+    report, latency, _ = burst_eye(wave, start, sent, vdd, aperture_ps)
+    try:
+        result, good = burst_reading(wave, plan, vdd, latency)
+    except bitlib.BitsError as fault:
+        print(f"note: the single-burst deck's burst was not read ({fault}), so all its payload bits count "
+              f"as wrong", flush=True)
+        result, good = bitlib.Comparison(len(sent) - 8, 0), None
+    return {"free_errors": result.errors, "free_bits_checked": result.bits_checked,
+            "free_first_good_bit": len(sent) if good is None else good,
+            "free_phase_error_ui": report.worst_phase_error_ui, "free_eye_width_ui": report.overall.width_ui}
+
+
+def worst_free(readings):
+    """The worst of the single-burst decks' figures: most errors, fewest bits checked, latest first
+    good bit, largest phase error and narrowest eye."""
+    if not readings:
+        raise LaneError("no single-burst deck was read")
+    return {"free_errors": max(r["free_errors"] for r in readings),
+            "free_bits_checked": min(r["free_bits_checked"] for r in readings),
+            "free_first_good_bit": max(r["free_first_good_bit"] for r in readings),
+            "free_phase_error_ui": max((r["free_phase_error_ui"] for r in readings), key=abs),
+            "free_eye_width_ui": min(r["free_eye_width_ui"] for r in readings)}
+
+
+def worst_burst(aligned, free):
+    """Burst B's reading after burst A (aligned_) and alone (free_), and the worse of the two as
+    the lane's errors, bits checked and first good bit."""
+    names = ("errors", "bits_checked", "first_good_bit")
+    return {**{f"aligned_{name}": aligned[name] for name in names}, **free,
+            "errors": max(aligned["errors"], free["free_errors"]),
+            "bits_checked": min(aligned["bits_checked"], free["free_bits_checked"]),
+            "first_good_bit": max(aligned["first_good_bit"], free["free_first_good_bit"])}
+
+
+def run_at(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None, free=False):
     """Burst A and burst B through the lane at fixed control codes (dac_code, vref_code, trim,
     phase_sel, and edge_vref_code where given), with the gate and termination enabled; dither,
     where given, drives the DAC's code bits with the logic's dac_code of each clk_ctrl cycle in
-    place of dac_code."""
+    place of dac_code. With free, the single-burst decks at FREE_PHASES run beside it
+    (free_burst), and the lane's errors, bits checked and first good bit are the worst burst's."""
     plan = schedule()
-    wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail, dither)
-    figures = measure(wave, plan, vdd, aperture_ps=aperture_ps)
+    phases = FREE_PHASES if free else ()
+    with ThreadPoolExecutor(max(1, len(phases))) as side:
+        alone = [side.submit(free_burst, folder / f"lane_free_{k}", run_deck, codes, vdd, rail, aperture_ps,
+                             dither, phase) for k, phase in enumerate(phases)]
+        wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail, dither)
+        figures = measure(wave, plan, vdd, aperture_ps=aperture_ps)
+        if alone:
+            readings = [job.result() for job in alone]
+            for phase, reading in zip(phases, readings):
+                print(f"note: burst B alone at arrival phase {phase:.2f} UI: " +
+                      ", ".join(f"{name} = {value:.4g}" for name, value in reading.items()), flush=True)
+            figures.update(worst_burst(figures, worst_free(readings)))
     figures["lane_aperture_ps"] = aperture_ps
     if dither is not None:
         cycles = int(np.ceil(plan["stop"] / CONTROL_PERIOD))

@@ -300,9 +300,19 @@ def stage_model(figures, wave):
               file=sys.stderr)
         return {**fitted, "model_training_passing_places": 0}
     rows, eyes = margin.sweep(parameters, found.place, found.vref_code)
+    alone = lane_model.summary(lane_model.sweep(parameters, found.place, found.vref_code, single=True))
     return {**fitted, "model_training_passing_places": sum(found.places),
             "model_trained_position": found.place, "model_vref_code": found.vref_code,
-            **lane_model.summary(rows), **model_timing(figures, parameters, eyes)}
+            **with_free_running(lane_model.summary(rows), alone), **model_timing(figures, parameters, eyes)}
+
+
+def with_free_running(aligned, alone):
+    """The model's burst B rows after burst A, its rows alone after idle under model_free_, and
+    the worse of the two as its errors, bits checked and first good bit."""
+    return {**aligned, **{name.replace("model_", "model_free_", 1): value for name, value in alone.items()},
+            "model_errors_max": max(aligned["model_errors_max"], alone["model_errors_max"]),
+            "model_bits_checked": min(aligned["model_bits_checked"], alone["model_bits_checked"]),
+            "model_first_good_bit_max": max(aligned["model_first_good_bit_max"], alone["model_first_good_bit_max"])}
 
 
 def model_timing(figures, parameters, eyes):
@@ -485,12 +495,13 @@ def stage_lane(folder):
     if codes is not None:
         static = {name: value for name, value in codes.items() if name != "dither"}
         figures.update(lane.run_at(folder / "lane", run_deck, static, vdd, figures["ring_rail_v"], aperture,
-                                   codes["dither"]))
+                                   codes["dither"], free=True))
         figures["lane_codes_from_logic"] = 1
     else:
         print(f"note: the lane runs at the clock-path deck's codes, because the real logic gave none on the "
               f"model ({reason})", flush=True)
-        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"], aperture, wave))
+        figures.update(lane.run(folder / "lane", run_deck, code, vdd, figures["ring_rail_v"], aperture, wave,
+                                free=True))
         figures["lane_codes_from_logic"] = 0
     if parameters is not None:
         figures.update(lane_agreement(folder, figures, parameters))

@@ -22,8 +22,11 @@ class LaneModelError(RuntimeError):
     pass
 
 
-def plan(phase_ui):
-    """The transistor lane's schedule with burst B phase_ui after burst A's bit grid."""
+def plan(phase_ui, single=False):
+    """The transistor lane's schedule with burst B phase_ui after burst A's bit grid, or with single
+    the single-burst schedule, burst B phase_ui off the grid of the free-running ring's start."""
+    if single:
+        return lane_schedule.single_burst(phase_ui)
     base = lane_schedule.schedule()
     shift = phase_ui - lane_schedule.BURST_B_PHASE
     pieces = base["pieces"][:-2] + [(start + shift, levels) for start, levels in base["pieces"][-2:]]
@@ -33,9 +36,9 @@ def plan(phase_ui):
 
 
 @functools.lru_cache(maxsize=8)
-def front_end(parameters, phase_ui):
+def front_end(parameters, phase_ui, single=False):
     """Pad voltage and the input stage's filtered copy of it, on a uniform grid."""
-    schedule = plan(phase_ui)
+    schedule = plan(phase_ui, single)
 
     # the record runs on after the schedule so that the periodic transform settles
     count = int(round((schedule["stop"] + SETTLING) / STEP))
@@ -61,13 +64,14 @@ class Run:
     bits: np.ndarray
 
 
-def simulate(parameters, phase_ui, place, vref_code, edge_vref_code=None):
-    """Event simulation of the lane's schedule at one arrival phase, trim place and Vref code.
+def simulate(parameters, phase_ui, place, vref_code, edge_vref_code=None, single=False):
+    """Event simulation of the lane's schedule (with single, the single-burst schedule) at one
+    arrival phase, trim place and Vref code.
 
     The edge path compares the pad with its own Vref, edge_vref_code, which is vref_code unless
     an eye scan moves the samplers' Vref away from the trained one.
     """
-    schedule, time, pad_volts, filtered = front_end(parameters, phase_ui)
+    schedule, time, pad_volts, filtered = front_end(parameters, phase_ui, single)
     v = input_stage.slicer(filtered, input_stage.vref(vref_code, parameters.vdd), parameters)
     edge_v = None
     if edge_vref_code is not None and edge_vref_code != vref_code:
@@ -87,11 +91,13 @@ def recover(time, v, parameters, place, stop, edge_v=None):
 
 
 def burst_b_errors(run):
-    """Errors of burst B's payload in the decision stream, aligned as the word aligner does."""
+    """Errors of burst B's payload in the decision stream, aligned as the word aligner does; in a
+    plan with burst A the aligner finds burst A first."""
     payload = run.plan["burst_b"][1][8:]
     try:
-        first_a = bitlib.align_payload(run.bits)
-        first_b = bitlib.align_payload(run.bits, start=first_a + lane_schedule.BURST_A_BITS + 4)
+        first_b = bitlib.align_payload(run.bits)
+        if "burst_a" in run.plan:
+            first_b = bitlib.align_payload(run.bits, start=first_b + lane_schedule.BURST_A_BITS + 4)
     except bitlib.BitsError:
         return bitlib.Comparison(len(payload), 0)
     return bitlib.compare(run.bits[first_b:first_b + len(payload)], payload)
@@ -143,11 +149,12 @@ def summary(rows):
     }
 
 
-def sweep(parameters, place, vref_code, phases=ARRIVAL_PHASES):
-    """Burst B at each arrival phase k/phases UI after burst A's bit grid."""
+def sweep(parameters, place, vref_code, phases=ARRIVAL_PHASES, single=False):
+    """Burst B at each arrival phase k/phases UI after burst A's bit grid, or with single alone
+    after idle, k/phases UI off the grid of the free-running ring's start."""
     rows = []
     for k in range(phases):
-        row = measure(simulate(parameters, k / phases, place, vref_code))
+        row = measure(simulate(parameters, k / phases, place, vref_code, single=single))
         rows.append({"phase_ui": k / phases, **row})
     return rows
 

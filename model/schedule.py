@@ -2,8 +2,10 @@
 
 The line idles high for SETTLE UI, carries burst A (preamble and BURST_A_BITS bits of PRBS7 from
 seed 0x35), idles GAP UI, then carries burst B (preamble and the 127 bits of PRBS7 from seed
-BURST_B_SEED) starting BURST_B_PHASE UI off burst A's bit grid, and idles TAIL UI. Times of the
-pieces are in UI from the start of the record; the plan's times (stop, burst starts) are in seconds."""
+BURST_B_SEED) starting BURST_B_PHASE UI off burst A's bit grid, and idles TAIL UI. In the
+single-burst schedule burst B follows SETTLE UI of idle alone, so that it meets a ring that no
+earlier burst has aligned. Times of the pieces are in UI from the start of the record; the plan's
+times (stop, burst starts) are in seconds."""
 
 import numpy as np
 
@@ -47,6 +49,16 @@ def schedule(with_burst_b=True, phase=BURST_B_PHASE, seed=BURST_B_SEED):
         pieces.append((SETTLE + len(a), [1] * 8))
         stop = SETTLE + len(a) + 8
     return {"pieces": pieces, "stop": stop * UI, "burst_a": (SETTLE * UI, a), "burst_b": (start_b * UI, b)}
+
+
+def single_burst(phase=BURST_B_PHASE, seed=BURST_B_SEED):
+    """Source bit boundaries and levels: idle, burst B phase UI off the record's bit grid, tail."""
+    if not 0 <= phase < 1:
+        raise ValueError(f"burst B phase {phase} UI is outside 0 to 1")
+    start_b = SETTLE + phase
+    b = prbs.burst(prbs.prbs7(seed=seed))
+    pieces = [(0.0, [1] * SETTLE), (start_b, list(b)), (start_b + len(b), [1] * TAIL)]
+    return {"pieces": pieces, "stop": (start_b + len(b) + TAIL) * UI, "burst_b": (start_b * UI, b)}
 
 
 def boundaries(start, count):

@@ -18,11 +18,12 @@ def corner(monkeypatch, tmp_path):
     for name, value in (("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(lane, "ring_code", lambda folder, deck, text: (435, dict(RING)))
-    monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail, aperture, wave:
+    monkeypatch.setattr(lane, "run", lambda folder, deck, code, vdd, rail, aperture, wave, free=False:
                         {"errors": 3, "trim": 7, "phase_sel": 0, "vref_code": 35, "dac_code": code,
-                         "lane_aperture_ps": aperture})
-    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail, aperture, dither:
-                        {"errors": 0, "lane_aperture_ps": aperture, "lane_dither": dither, **codes})
+                         "lane_aperture_ps": aperture, "lane_free": free})
+    monkeypatch.setattr(lane, "run_at", lambda folder, deck, codes, vdd, rail, aperture, dither, free=False:
+                        {"errors": 0, "lane_aperture_ps": aperture, "lane_dither": dither, "lane_free": free,
+                         **codes})
     monkeypatch.setattr(macgate_bench, "model_inputs", lambda folder, code, found, vdd: dict(BLOCKS))
     monkeypatch.setattr(macgate_bench, "run_deck", lambda text, folder, name: {"sampler_aperture_found": 1,
                                                                                 "sampler_aperture_ps": 2.5})
@@ -50,6 +51,7 @@ def test_the_lane_runs_at_the_logic_codes_and_merges_the_model(corner, monkeypat
     monkeypatch.setattr(macgate_bench, "lane_agreement", compare)
     figures = macgate_bench.stage_lane(corner / "lane")
     assert figures["errors"] == 0 and figures["dac_code"] == 430 and figures["lane_codes_from_logic"] == 1
+    assert figures["lane_free"] is True
     assert figures["lane_aperture_ps"] == 3.1 and figures["lane_dither"] == [430, 431] * 32
     assert "dither" not in figures and "logic_dither" not in figures
     assert figures["eye_width_error_pct"] == 4.0 and figures["margin_error_pct"] == 9.0
@@ -77,7 +79,7 @@ def test_a_failed_calibration_runs_the_lane_at_the_clock_path_codes(corner, monk
     monkeypatch.setattr(macgate_bench, "lane_agreement", lambda folder, lane_figures, block_figures: {})
     figures = macgate_bench.stage_lane(corner / "lane")
     assert figures["errors"] == 3 and figures["dac_code"] == 435 and figures["lane_codes_from_logic"] == 0
-    assert figures["logic_cal_fail"] == 1
+    assert figures["logic_cal_fail"] == 1 and figures["lane_free"] is True
     assert "clock-path deck's codes" in capsys.readouterr().out
 
 
@@ -116,3 +118,16 @@ def test_the_matched_model_needs_the_clock_path_record_and_the_aperture(corner):
     assert parameters.input_stage_data_delay_ps == 12.9
     assert figures == {"clock_path_mean_phase_ui": 0.31, "model_composed_phase_ui": 0.27,
                        "model_latency_shift_ps": 2.9}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_model_reads_as_its_worse_burst(order):
+    one = {"model_errors_max": 0, "model_bits_checked": 127, "model_first_good_bit_max": 4, "model_eye_width_ui": 0.3}
+    two = {"model_errors_max": 2, "model_bits_checked": 125, "model_first_good_bit_max": 3, "model_eye_width_ui": 0.2}
+    aligned, alone = (one, two)[::order]
+    merged = macgate_bench.with_free_running(aligned, alone)
+    assert merged["model_errors_max"] == 2 and merged["model_bits_checked"] == 125
+    assert merged["model_first_good_bit_max"] == 4
+    assert merged["model_eye_width_ui"] == aligned["model_eye_width_ui"]
+    assert merged["model_free_errors_max"] == alone["model_errors_max"]
+    assert merged["model_free_eye_width_ui"] == alone["model_eye_width_ui"]

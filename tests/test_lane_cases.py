@@ -3,7 +3,7 @@ import pytest
 
 from bench import lane, lane_cases
 from model import prbs
-from model.schedule import UI, schedule
+from model.schedule import UI, schedule, single_burst
 
 
 def test_intervals_of_a_steady_clock():
@@ -91,6 +91,18 @@ def test_a_case_moves_and_reseeds_burst_b_alone():
 def test_a_phase_outside_the_ui_raises(phase):
     with pytest.raises(ValueError):
         schedule(phase=phase)
+    with pytest.raises(ValueError):
+        single_burst(phase=phase)
+
+
+def test_the_single_burst_follows_idle_alone():
+    plan = single_burst(phase=0.62)
+    start_b, sent_b = plan["burst_b"]
+    assert "burst_a" not in plan
+    assert start_b == pytest.approx((30 + 0.62) * UI)
+    assert plan["stop"] == pytest.approx((30 + 0.62 + 135 + 16) * UI)
+    assert list(sent_b) == list(schedule()["burst_b"][1])
+    assert plan["pieces"][0] == (0.0, [1] * 30) and plan["pieces"][-1][1] == [1] * 16
 
 
 def test_a_failed_case_keeps_its_reason(monkeypatch, tmp_path):
@@ -147,3 +159,54 @@ def test_the_first_correction_is_the_interval_farthest_from_one_ui():
 def test_a_burst_without_instants_has_no_first_correction():
     with pytest.raises(lane.LaneError):
         lane.first_correction(UI * np.array([20.0, 21.0]), 0.0)
+
+
+def test_gate_en_rises_once_where_the_burst_sequencer_raises_it():
+    codes = {"vref_code": 33, "dac_code": 431, "trim": 4, "phase_sel": 0, "odt_en": 1}
+    cards = lane.control_cards(codes, stop=10e-9, vdd=0.7, gate_rise=6e-9)
+    assert "rc_gate_en gate_en gate_drive 1k" in cards and "rc_odt_en odt_en high 1k" in cards
+    gate = cards[cards.index("vgate gate_drive 0 pwl("):].split("\n+ )")[0]
+    assert "+ 0.0000p 0.0000" in gate and "+ 6000.0000p 0.0000" in gate and "+ 6020.0000p 0.7000" in gate
+    assert cards.count("pwl(") == 1
+    held = lane.control_cards({**codes, "gate_en": 1})
+    assert "rc_gate_en gate_en high 1k" in held and "gate_drive" not in held
+
+
+@pytest.mark.parametrize("rise", [0.0, 10e-9, 12e-9])
+def test_gate_en_rising_outside_the_deck_raises(rise):
+    codes = {"vref_code": 33, "dac_code": 431, "trim": 4, "phase_sel": 0, "odt_en": 1}
+    with pytest.raises(lane.LaneError, match="gate_en rises"):
+        lane.control_cards(codes, stop=10e-9, vdd=0.7, gate_rise=rise)
+
+
+@pytest.mark.parametrize("aligned_errors, free_errors", [(0, 64), (64, 0)])
+def test_the_lane_reads_as_its_worse_burst(aligned_errors, free_errors):
+    aligned = {"errors": aligned_errors, "bits_checked": 127 if aligned_errors else 120,
+               "first_good_bit": 10 if aligned_errors else 5, "eye_width_ui": 0.4}
+    free = {"free_errors": free_errors, "free_bits_checked": 120 if aligned_errors else 127,
+            "free_first_good_bit": 5 if aligned_errors else 10, "free_eye_width_ui": 0.3}
+    merged = lane.worst_burst(aligned, free)
+    assert merged["errors"] == 64 and merged["bits_checked"] == 120 and merged["first_good_bit"] == 10
+    assert merged["aligned_errors"] == aligned_errors and merged["free_errors"] == free_errors
+    assert merged["free_eye_width_ui"] == 0.3 and "eye_width_ui" not in merged
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_single_burst_decks_read_as_their_worst(order):
+    late = {"free_errors": 1, "free_bits_checked": 127, "free_first_good_bit": 101,
+            "free_phase_error_ui": -0.14, "free_eye_width_ui": 0.31}
+    clean = {"free_errors": 0, "free_bits_checked": 126, "free_first_good_bit": 0,
+             "free_phase_error_ui": 0.09, "free_eye_width_ui": 0.39}
+    worst = lane.worst_free([late, clean][::order])
+    assert worst == {"free_errors": 1, "free_bits_checked": 126, "free_first_good_bit": 101,
+                     "free_phase_error_ui": -0.14, "free_eye_width_ui": 0.31}
+
+
+def test_no_single_burst_reading_raises():
+    with pytest.raises(lane.LaneError, match="no single-burst deck"):
+        lane.worst_free([])
+
+
+def test_the_free_phases_lie_half_a_ui_apart_within_the_ui():
+    first, second = lane.FREE_PHASES
+    assert second - first == pytest.approx(0.5) and 0 <= first < second < 1

@@ -144,6 +144,20 @@ def test_trained_lane_reads_burst_b_at_other_phases(trained):
     assert lane.burst_b_errors(opposite).errors > 10
 
 
+def test_burst_b_alone_is_read_from_its_own_preamble(trained):
+    parameters = LaneParameters()
+    run = lane.simulate(parameters, 0.37, trained.place, trained.vref_code, single=True)
+    assert "burst_a" not in run.plan
+    assert run.plan["burst_b"][0] == pytest.approx((lane_schedule.SETTLE + 0.37) * UI)
+    row = lane.measure(run)
+    assert row["errors"] == 0 and row["bits_checked"] == 127 and row["first_good_bit"] <= 8
+
+    # with the aligner looking for burst A first, burst B alone is lost
+    shifted = lane.Run({**run.plan, "burst_a": (0.0, [])}, *[getattr(run, name) for name in lane.Run.__dataclass_fields__
+                                                           if name != "plan"])
+    assert lane.burst_b_errors(shifted).errors > 10
+
+
 def test_old_edge_detector_swallows_isolated_bits(trained):
     old = replace(LaneParameters(), edge_detector_shortest_bit_ui=1.2)
     row = lane.measure(lane.simulate(old, 0.37, trained.place, trained.vref_code))
