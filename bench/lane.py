@@ -22,9 +22,8 @@ CONTROL_EDGE = 20e-12
 # DRAM driver in the single-burst decks
 GATE_LEAD = 0.53e-9
 
-# arrival phases of the single-burst decks, burst B's own and half a UI from it, so that one of
-# them meets the free-running ring far from its locked phase whatever that phase is
-FREE_PHASES = (BURST_B_PHASE, BURST_B_PHASE + 0.5)
+# arrival phase of the single-burst deck, half a UI from burst B's own
+FREE_PHASE = BURST_B_PHASE + 0.5
 
 # sampling-clock intervals outside this band, in UI, are counted over burst B
 INTERVAL_LOW = 0.8
@@ -425,7 +424,7 @@ def run(folder, run_deck, code, vdd, rail, aperture_ps, wave=None, free=False):
     return figures
 
 
-def free_burst(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None, phase=BURST_B_PHASE):
+def free_burst(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None, phase=FREE_PHASE):
     """Burst B alone after idle at an arrival phase, met by the ring that has run free since the
     record began, gate_en low until GATE_LEAD before the burst leaves the driver. A burst that the
     word aligner does not find counts every payload bit as wrong, and one whose last decision is
@@ -445,18 +444,6 @@ def free_burst(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None, pha
             "free_phase_error_ui": report.worst_phase_error_ui, "free_eye_width_ui": report.overall.width_ui}
 
 
-def worst_free(readings):
-    """The worst of the single-burst decks' figures: most errors, fewest bits checked, latest first
-    good bit, largest phase error and narrowest eye."""
-    if not readings:
-        raise LaneError("no single-burst deck was read")
-    return {"free_errors": max(r["free_errors"] for r in readings),
-            "free_bits_checked": min(r["free_bits_checked"] for r in readings),
-            "free_first_good_bit": max(r["free_first_good_bit"] for r in readings),
-            "free_phase_error_ui": max((r["free_phase_error_ui"] for r in readings), key=abs),
-            "free_eye_width_ui": min(r["free_eye_width_ui"] for r in readings)}
-
-
 def worst_burst(aligned, free):
     """Burst B's reading after burst A (aligned_) and alone (free_), and the worse of the two as
     the lane's errors, bits checked and first good bit."""
@@ -471,21 +458,18 @@ def run_at(folder, run_deck, codes, vdd, rail, aperture_ps, dither=None, free=Fa
     """Burst A and burst B through the lane at fixed control codes (dac_code, vref_code, trim,
     phase_sel, and edge_vref_code where given), with the gate and termination enabled; dither,
     where given, drives the DAC's code bits with the logic's dac_code of each clk_ctrl cycle in
-    place of dac_code. With free, the single-burst decks at FREE_PHASES run beside it
-    (free_burst), and the lane's errors, bits checked and first good bit are the worst burst's."""
+    place of dac_code. With free, the single-burst deck runs beside it (free_burst), and the
+    lane's errors, bits checked and first good bit are the worse burst's."""
     plan = schedule()
-    phases = FREE_PHASES if free else ()
-    with ThreadPoolExecutor(max(1, len(phases))) as side:
-        alone = [side.submit(free_burst, folder / f"lane_free_{k}", run_deck, codes, vdd, rail, aperture_ps,
-                             dither, phase) for k, phase in enumerate(phases)]
+    with ThreadPoolExecutor(1) as side:
+        alone = None
+        if free:
+            alone = side.submit(free_burst, folder / "lane_free", run_deck, codes, vdd, rail, aperture_ps, dither)
         wave = simulate(folder / "lane", run_deck, plan, {**codes, "gate_en": 1, "odt_en": 1}, vdd, rail, dither)
         figures = measure(wave, plan, vdd, aperture_ps=aperture_ps)
-        if alone:
-            readings = [job.result() for job in alone]
-            for phase, reading in zip(phases, readings):
-                print(f"note: burst B alone at arrival phase {phase:.2f} UI: " +
-                      ", ".join(f"{name} = {value:.4g}" for name, value in reading.items()), flush=True)
-            figures.update(worst_burst(figures, worst_free(readings)))
+        if alone is not None:
+            figures.update(worst_burst(figures, alone.result()))
+            figures["free_arrival_phase_ui"] = FREE_PHASE
     figures["lane_aperture_ps"] = aperture_ps
     if dither is not None:
         cycles = int(np.ceil(plan["stop"] / CONTROL_PERIOD))

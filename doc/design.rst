@@ -150,7 +150,13 @@ calibrates in Icarus on that model: the FLL on the ring deck's curve and the tra
 model's decisions of burst B.
 The transistor lane then reads bursts A and B at the trained position and Vref, with the DAC's
 code pins following the logic's dithered dac_code, one value per clk_ctrl cycle, taken from the
-cycles after training (lane_dither_mean_code and lane_dither_span). Where the logic ends in
+cycles after training (lane_dither_mean_code and lane_dither_span). A single-burst deck runs
+beside it: burst B alone after idle, with gate_en low until 0.53 ns before the burst as
+burst_seq drives it, so that the burst meets the free-running ring as a burst after an idle
+period does in service. It arrives 0.87 UI off the record's bit grid, half a UI from burst B's
+own phase in the main deck. The lane's error,
+bits-checked and first-good-bit figures are the worse of the two bursts, and the model reads
+burst B alone at its 32 arrival phases as well. Where the logic ends in
 cal_fail, as it does on the ss model, the lane runs at the ring deck's code, held static, and at
 the Vref and position that the clock-path deck gives by centring burst A's mean phase, so that
 its rows keep their figures, and the bench prints

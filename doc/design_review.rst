@@ -782,6 +782,12 @@ the decks on the netlist of commit 932e470.
      - Partly: busy is measured from its own event's start. An overrunning span is still left
        out, and the function is held by gating_run_window.
      - Unit tests of busy_spans and busy_dips.
+   * - P9
+     - A burst after idle meets the free-running ring; at ss its first correction reaches the
+       samplers about 4 UI after the first transition.
+     - prbs7_errors, first_good_bit at ss
+     - Open: one attempt (odd ring phases for phase_sel) dropped.
+     - The lane bench's single-burst decks. Pending.
 
 Review of the edge path's own Vref
 ----------------------------------

@@ -412,6 +412,34 @@ Lane
    after the channel. Fix: Vref midway between the lowest one and the highest zero.
 #. **DRAM rising edge of 40 ps** with a pull-down-only driver gave 0.25 UI of duty-cycle
    distortion at the slicer. Fix: a pull-up leg in the bench's DRAM model, 23.5 ps rise.
+#. **A burst met by the free-running ring at ss.** The lane bench held gate_en high and sent
+   burst A 24 UI before burst B, so burst B always met a ring that burst A had aligned. With
+   burst B alone after 30 UI of idle and gate_en low until 0.53 ns before it (hand runs of the
+   single-burst deck at the logic's ss codes, trim 8, phase_sel 0, Vref code 31, DAC code 817,
+   commit 8540e9c, schematic) the first correction reaches the sampling clocks about 4 UI after
+   the first transition: the edge pulse comes 1.35 UI after the slicer crossing and the clock
+   path adds about 1.5 UI. At arrival phases 0.12, 0.37 and 0.62 UI the burst reads without an
+   error. At 0.87 UI the first correction lands on the preamble's 11, whose first 1 is decided
+   twice, which the word aligner accepts, and payload bit 92 (burst bit 100) is sampled after an
+   interval of 1.58 UI that the next interval of 0.48 UI takes back, one error. The eye over
+   the payload is 0.31 to 0.39 UI with a right margin of 0.04 to 0.12 UI. Runs with every rxd
+   loaded by 1 fF and clk_rx by 2 fF, with static codes, or with burst B after 94 UI of idle
+   read the same, and so did the lane bench's single-burst decks at 0.37 and 0.87 UI in the
+   clean-clone run of commit 8540e9c (at tt and ff none of them read an error). With two decks
+   at every corner that run's spec stage took 62 minutes, against 44 in the run of commit
+   1c6f2fb, so the bench now runs one, at 0.87 UI, which keeps the failing case. A deck at the
+   arrival where the free-running ring stands half a UI from its locked phase, taken from the
+   clock-path deck (0.61, 0.04 and 0.79 UI at tt, ss and ff), read no error at any corner in hand
+   runs at static codes. One attempt at
+   a shorter clock path:
+
+   * The restoring stage and the half-UI stage of clock_trim taken out, the shifter on the trim
+     stage's output, and phase_sel taking the ring's odd phases (ph1, ph3, ph5, ph7) at the trim
+     stage's input, which saves 0.5 UI of the path. The odd phases come from stages 2 and 4,
+     which the events hold and force through other event lines than stages 1 and 3, and the
+     sampling intervals over the payload ran from 0.44 to 1.26 UI: eye 0.001 to 0.023 UI and 4
+     to 31 errors at trim 2, 6 and 10 with phase_sel high (single-burst deck at 0.37 UI, ss,
+     static DAC code 815, Vref code 31). Dropped.
 
 Blocks
 ------

@@ -191,22 +191,5 @@ def test_the_lane_reads_as_its_worse_burst(aligned_errors, free_errors):
     assert merged["free_eye_width_ui"] == 0.3 and "eye_width_ui" not in merged
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_single_burst_decks_read_as_their_worst(order):
-    late = {"free_errors": 1, "free_bits_checked": 127, "free_first_good_bit": 101,
-            "free_phase_error_ui": -0.14, "free_eye_width_ui": 0.31}
-    clean = {"free_errors": 0, "free_bits_checked": 126, "free_first_good_bit": 0,
-             "free_phase_error_ui": 0.09, "free_eye_width_ui": 0.39}
-    worst = lane.worst_free([late, clean][::order])
-    assert worst == {"free_errors": 1, "free_bits_checked": 126, "free_first_good_bit": 101,
-                     "free_phase_error_ui": -0.14, "free_eye_width_ui": 0.31}
-
-
-def test_no_single_burst_reading_raises():
-    with pytest.raises(lane.LaneError, match="no single-burst deck"):
-        lane.worst_free([])
-
-
-def test_the_free_phases_lie_half_a_ui_apart_within_the_ui():
-    first, second = lane.FREE_PHASES
-    assert second - first == pytest.approx(0.5) and 0 <= first < second < 1
+def test_the_free_phase_lies_half_a_ui_from_burst_b_within_the_ui():
+    assert lane.FREE_PHASE - lane.BURST_B_PHASE == pytest.approx(0.5) and 0 <= lane.FREE_PHASE < 1
