@@ -8,7 +8,8 @@ import numpy as np
 from model import bits as bitlib
 from model import clock_trim, energy, eye
 from model.schedule import (BIT_RATE, BURST_A_BITS, BURST_B_PHASE, GAP, SETTLE, TAIL, UI,  # noqa: F401
-                            boundaries, burst_a_payload, clocks, schedule, single_burst, slicer)
+                            boundaries, burst_a_payload, clocks, payload_start, schedule, single_burst,
+                            slicer)
 from model.waveform import crossings, read_wrdata
 
 EDGE = 8e-12
@@ -352,9 +353,7 @@ def burst_reading(wave, plan, vdd, latency):
     # can read like a preamble
     stream = bitlib.rxd_stream(wave.time, [wave[f"v(rxd{k})"] for k in range(8)], wave["v(clk_rx)"], vdd,
                                start=SETTLE * UI / 2)
-    first = bitlib.align_payload(stream)
-    if "burst_a" in plan:
-        first = bitlib.align_payload(stream, start=first + BURST_A_BITS + 4)
+    first = payload_start(stream, plan)
     payload = sent_b[8:]
     result = bitlib.compare(stream[first:first + len(payload)], payload)
 

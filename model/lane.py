@@ -95,9 +95,7 @@ def burst_b_errors(run):
     plan with burst A the aligner finds burst A first."""
     payload = run.plan["burst_b"][1][8:]
     try:
-        first_b = bitlib.align_payload(run.bits)
-        if "burst_a" in run.plan:
-            first_b = bitlib.align_payload(run.bits, start=first_b + lane_schedule.BURST_A_BITS + 4)
+        first_b = lane_schedule.payload_start(run.bits, run.plan)
     except bitlib.BitsError:
         return bitlib.Comparison(len(payload), 0)
     return bitlib.compare(run.bits[first_b:first_b + len(payload)], payload)

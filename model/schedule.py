@@ -10,6 +10,7 @@ times (stop, burst starts) are in seconds."""
 import numpy as np
 
 from model import prbs
+from model.bits import align_payload
 
 BIT_RATE = 14e9
 UI = 1.0 / BIT_RATE
@@ -27,19 +28,33 @@ def burst_a_payload():
     return prbs.prbs7(seed=0x35)[:BURST_A_BITS]
 
 
+def burst_b(phase, seed):
+    """Burst B's bits, preamble and the 127 bits of PRBS7 from seed, for an arrival phase in UI."""
+    if not 0 <= phase < 1:
+        raise ValueError(f"burst B phase {phase} UI is outside 0 to 1")
+    return prbs.burst(prbs.prbs7(seed=seed))
+
+
+def payload_start(bits, plan):
+    """Index of burst B's payload bit 0 in a decided bit stream, as the word aligner finds it: in
+    a plan with burst A the aligner finds burst A first and burst B after it."""
+    first = align_payload(bits)
+    if "burst_a" in plan:
+        first = align_payload(bits, start=first + BURST_A_BITS + 4)
+    return first
+
+
 def schedule(with_burst_b=True, phase=BURST_B_PHASE, seed=BURST_B_SEED):
     """Source bit boundaries and levels: idle, burst A, idle gap, burst B, tail.
 
     phase (UI, 0 to below 1) places burst B off burst A's bit grid, and seed is the PRBS7 state
     before burst B's first payload bit.
     """
-    if not 0 <= phase < 1:
-        raise ValueError(f"burst B phase {phase} UI is outside 0 to 1")
+    b = burst_b(phase, seed)
     pieces = [(0.0, [1] * SETTLE)]
     a = prbs.burst(burst_a_payload())
     pieces.append((SETTLE, list(a)))
     start_b = SETTLE + len(a) + GAP + phase
-    b = prbs.burst(prbs.prbs7(seed=seed))
     if with_burst_b:
         pieces.append((SETTLE + len(a), [1] * GAP))
         pieces.append((start_b, list(b)))
@@ -53,10 +68,8 @@ def schedule(with_burst_b=True, phase=BURST_B_PHASE, seed=BURST_B_SEED):
 
 def single_burst(phase=BURST_B_PHASE, seed=BURST_B_SEED):
     """Source bit boundaries and levels: idle, burst B phase UI off the record's bit grid, tail."""
-    if not 0 <= phase < 1:
-        raise ValueError(f"burst B phase {phase} UI is outside 0 to 1")
+    b = burst_b(phase, seed)
     start_b = SETTLE + phase
-    b = prbs.burst(prbs.prbs7(seed=seed))
     pieces = [(0.0, [1] * SETTLE), (start_b, list(b)), (start_b + len(b), [1] * TAIL)]
     return {"pieces": pieces, "stop": (start_b + len(b) + TAIL) * UI, "burst_b": (start_b * UI, b)}
 

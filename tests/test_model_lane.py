@@ -153,8 +153,7 @@ def test_burst_b_alone_is_read_from_its_own_preamble(trained):
     assert row["errors"] == 0 and row["bits_checked"] == 127 and row["first_good_bit"] <= 8
 
     # with the aligner looking for burst A first, burst B alone is lost
-    shifted = lane.Run({**run.plan, "burst_a": (0.0, [])}, *[getattr(run, name) for name in lane.Run.__dataclass_fields__
-                                                           if name != "plan"])
+    shifted = replace(run, plan={**run.plan, "burst_a": (0.0, [])})
     assert lane.burst_b_errors(shifted).errors > 10
 
 
