@@ -1354,7 +1354,7 @@ timing margin, although the model's timing_margin row reads 0.255 UI there.
      - Cause
    * - prbs7_errors, first_good_bit
      - 1 error and first good bit 101 at ss, burst B alone after idle at 0.87 UI (none at tt and ff)
-     - a 1.58 UI sampling interval that the next 0.48 UI interval takes back, as in gating_far_window; the first correction reaches the samplers about 4 UI after the first transition (design review P9)
+     - a 1.58 UI sampling interval that the next 0.48 UI interval takes back: at a bit of 0.75 UI the selection latch's complement output changes after the second start, so the first window's event holds its stage 0.24 UI longer (design review P9)
    * - phase_error
      - 0.132 UI at ss against 0.12 (0.096 at tt, 0.112 at ff)
      - burst B after burst A reads without an error at ss; the model that the logic trains on does not take in the ss two-edge deck's lost events

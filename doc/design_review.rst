@@ -783,10 +783,11 @@ the decks on the netlist of commit 932e470.
        out, and the function is held by gating_run_window.
      - Unit tests of busy_spans and busy_dips.
    * - P9
-     - A burst after idle meets the free-running ring; at ss its first correction reaches the
-       samplers about 4 UI after the first transition.
+     - A burst after idle meets the free-running ring; at ss a 0.75 UI bit holds the first
+       window's stage too long, the selection latch's complement output changing after the
+       second start.
      - prbs7_errors, first_good_bit at ss
-     - Open: one attempt (odd ring phases for phase_sel) dropped.
+     - Open: two attempts dropped.
      - The lane bench's single-burst decks. Pending.
 
 Review of the edge path's own Vref

@@ -441,6 +441,38 @@ Lane
      to 31 errors at trim 2, 6 and 10 with phase_sel high (single-burst deck at 0.37 UI, ss,
      static DAC code 815, Vref code 31). Dropped.
 
+   The cause, found in a hand run of the single-burst deck at 0.87 UI with the gated ring's
+   nodes saved (ss, the logic's codes above, commit 8ab999f): burst bits 95 and 96 make a bit of
+   0.75 UI at the slicer. The second capture set the selection latch's q (wa) 0.05 UI before the
+   second start, but its complement qb (wab), two gates further on, fell 0.10 UI after that
+   start, so the event gate of the first window saw the second start with its old window and
+   held its stage for 0.82 UI instead of 0.58. The ring's ph4 rose 0.5 UI late, and the sampling
+   clock that it makes decided burst bit 100 0.02 UI before the bit's end. The correction's
+   latency of about 4 UI does not set this error. A second attempt, on the selection latch, in
+   three forms (hand runs, schematic; the two-edge deck rerun from the blocks bench's own deck
+   with the latch swapped in):
+
+   * qb driven from the latch's stored node m by its own inverter (4 and 6 fins), so that q and
+     qb change together. At ss the single-burst deck reads no error at 0.12, 0.62 and 0.87 UI
+     (eye 0.532 to 0.536 UI, 0.29 UI left and 0.24 UI right of the decision instants, phase
+     error 0.087 to 0.089 UI) and burst B after burst A reads no error (eye 0.538 UI, phase error
+     0.087 UI); at tt and ff burst B after burst A has eyes of 0.697 and 0.600 UI (0.686 and
+     0.592 before) and phase errors of 0.093 and 0.104 UI (0.096 and 0.112 before). But the
+     blocks bench at tt, ss and ff (``signoff sim`` on the working tree) gave far-window
+     choices of 4, 9 and 5 of 27 pairs and missed events of 4, 9 and 4 (0, 9 and 4, and 0, 9
+     and 3 before): at tt the 0.6 UI pairs at lateness -0.3, -0.1, 0.1 and 0.3 UI fail.
+   * The same with qb's driver skewed to fall fast and rise slowly (pmos of 2 or 3 fins, q's
+     nmos of 6 or 8 fins): ss reads no error, but 2 of the 27 tt pairs still take the far window,
+     and 5 at ff with the 3-fin pmos (the only form run at ff).
+   * Two latches, one on the flop's q and one on its complement, each output two gates from its
+     own stored node (input gates of 3 or 4 fins): ss reads no error (eye 0.531 and 0.528 UI),
+     ff has 3 and 2 far-window choices, tt 4 and 3.
+
+   Dropped: each form makes tt's two-edge deck, which reads no far-window choice, read 2 to 4.
+   The faster qb that mends the 0.75 UI bit at ss makes some 0.6 UI pairs at tt take the far
+   window; why is not found yet (the deck's record holds the event lines and busy, not the
+   latch's outputs).
+
 Blocks
 ------
 
