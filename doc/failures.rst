@@ -460,7 +460,8 @@ Lane
      0.592 before) and phase errors of 0.093 and 0.104 UI (0.096 and 0.112 before). But the
      blocks bench at tt, ss and ff (``signoff sim`` on the working tree) gave far-window
      choices of 4, 9 and 5 of 27 pairs and missed events of 4, 9 and 4 (0, 9 and 4, and 0, 9
-     and 3 before): at tt the 0.6 UI pairs at lateness -0.3, -0.1, 0.1 and 0.3 UI fail.
+     and 3 before): at tt the 0.6 UI pairs at lateness -0.3, -0.1, 0.1 and 0.3 UI fail. The ss
+     far-window boundary moved from 0.627 to 0.432 UI; tt and ff kept 0.374 and 0.625 UI.
    * The same with qb's driver skewed to fall fast and rise slowly (pmos of 2 or 3 fins, q's
      nmos of 6 or 8 fins): ss reads no error, but 2 of the 27 tt pairs still take the far window,
      and 5 at ff with the 3-fin pmos (the only form run at ff).
@@ -469,9 +470,14 @@ Lane
      ff has 3 and 2 far-window choices, tt 4 and 3.
 
    Dropped: each form makes tt's two-edge deck, which reads no far-window choice, read 2 to 4.
-   The faster qb that mends the 0.75 UI bit at ss makes some 0.6 UI pairs at tt take the far
-   window; why is not found yet (the deck's record holds the event lines and busy, not the
-   latch's outputs).
+   For the first form the reason was found in a hand run of the tt two-edge deck with the
+   latch's nodes saved, at lateness 0.1 UI and spacing 0.6 UI: between the first start's fall
+   and the second late pulse's rise the latch is open for only 0.13 UI, and with qb's driver on
+   it the stored node m does not flip in that time, so the new window reached the event gates
+   0.75 UI later, at the next opening, and the second transition took the far window. With the
+   latch as built, m flips within the opening and qb follows after it closes. For the two-latch
+   form the reason was not traced. A mend has to give the latch a longer opening before a late
+   pulse 0.6 UI after the last, or a window path that does not wait for it.
 
 Blocks
 ------
