@@ -783,12 +783,11 @@ the decks on the netlist of commit 932e470.
        out, and the function is held by gating_run_window.
      - Unit tests of busy_spans and busy_dips.
    * - P9
-     - A burst after idle meets the free-running ring; at ss a 0.75 UI bit holds the first
-       window's stage too long, the selection latch's complement output changing after the
-       second start.
+     - A burst after idle meets the free-running ring; at ss the selection latch's late
+       complement output holds a stage too long after a 0.75 UI bit.
      - prbs7_errors, first_good_bit at ss
-     - Open: two attempts dropped.
-     - The lane bench's single-burst decks. Pending.
+     - Open: three attempts dropped.
+     - The lane bench's single-burst deck; pending.
 
 Review of the edge path's own Vref
 ----------------------------------

@@ -476,8 +476,40 @@ Lane
    it the stored node m does not flip in that time, so the new window reached the event gates
    0.75 UI later, at the next opening, and the second transition took the far window. With the
    latch as built, m flips within the opening and qb follows after it closes. For the two-latch
-   form the reason was not traced. A mend has to give the latch a longer opening before a late
-   pulse 0.6 UI after the last, or a window path that does not wait for it.
+   form the reason was not traced.
+
+   A third attempt, in two forms, each dropped. Both take qb from the stored node m as in the
+   first form above and open the latch as the late pulse falls instead of as start falls, two
+   gates earlier (its enable a nor of late and a grounded input, so that late keeps the load that
+   the edge detector's dummy gates on pulse copy). Hand runs of the blocks bench's decks and of
+   the single-burst deck at 0.87 UI (the logic's earlier codes, DAC code static) on the working
+   tree of commit 4c50318, schematic:
+
+   * That alone. At ss the single-burst deck reads no error (eye 0.531 UI, first good bit 6,
+     phase error 0.079 UI); the event gates' inputs settle 0.05 UI (wa) and 0.19 UI (wab) before
+     start at the worst transition, where wab came 0.11 UI after it before. Every 0.6 UI pair of
+     the tt two-edge deck keeps its window, with residuals of 0.05 UI or less where they reached
+     0.13, and the pairs take the far window 5 times at ss and once at ff (9 and 4 before),
+     missing 5 and 0 events (9 and 3). But the deck's single transition 0.4 UI late at tt, whose
+     ph2 crossing fell 0.007 UI earlier against its pulse, 0.03 UI past the tt boundary (0.374
+     UI), took the far window, and the three pairs of that lateness, measured against it, count
+     as far: 3 at tt, where the row now holds. Two-bit runs on the near window 2, 7 and 4; ff's
+     boundary 0.626 UI, and ss's 0.431 UI in a run with the enable an inverter on late.
+   * With the flops also reading ph0 and ph2 one inverter late, as the complements of ph4 and
+     ph6 (the same inverter and pass gate on ph0 and ph2), which moves the boundary a gate later.
+     The blocks bench (``signoff sim`` on the working tree, tt, ss and ff): far-window choices 0,
+     6 and 1, missed events 0, 6 and 0, far-window boundary 0.502, 0.499 and 0.682 UI (0.374,
+     0.627 and 0.625 before), shortest sampling clock 1.536, 1.547 and 1.647 UI, shortest
+     interval 0.993, 0.990 and 0.987 UI, dense residual 0.034, 0.045 and 0.042 UI, busy dips 33,
+     0 and 99 (31, 0 and 96); the single-burst deck reads no error at tt, ss and ff (eyes 0.724,
+     0.551 and 0.652 UI). But two-bit runs of 1.6 and 1.8 UI take the near window 4, 11 and 4
+     times (2, 8 and 4 before): with the boundary at 0.5 UI, the second edge of a 1.6 UI run
+     arrives 0.1 UI past it less the first correction's shortfall. Without the ph4 and ph6
+     dummy pass gates busy's load fell and tt's busy dips rose to 52.
+
+   Dropped: the first form breaks the tt far-window row, which holds, and the second worsens the
+   two-bit-run row by more than a tenth at tt and ss. A mend has to keep a transition 0.4 UI
+   late at tt in its near window without moving the boundary a whole gate.
 
 Blocks
 ------
