@@ -8,6 +8,8 @@ and lane in Icarus; bench/logic/reset_tb.sv holds every output of macgate_ctrl t
 under reset and after release. Figures go to stdout as name = value, the logs to SIGNOFF_DIR
 (build/logic when run by hand).
 """
+import ast
+import logging
 import os
 import re
 import shutil
@@ -15,6 +17,7 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +26,10 @@ sys.path.insert(0, str(ROOT))
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 LOGIC = ROOT / "bench" / "logic"
 CLOCKS = ROOT / "bench" / "fll_tb" / "bench_clocks.sv"
+
+# one Icarus run per case, four at a time: signoff runs this bench beside the flow, alone with the
+# flow and the demultiplexer while it checks the planted faults
+CASE_JOBS = 4
 
 # cases that fail on the present design, kept in with their reason
 LISTED_MISSES = {
@@ -83,22 +90,62 @@ def case_results(results_file):
     return outcomes
 
 
-def cocotb_cases(folder):
+def case_names(module=LOGIC / "cases.py"):
+    """The cocotb cases of the module, in file order."""
+    tree = ast.parse(module.read_text())
+    names = [node.name for node in tree.body if isinstance(node, ast.AsyncFunctionDef)
+             and any(ast.unparse(decorator).startswith("cocotb.test") for decorator in node.decorator_list)]
+    if not names:
+        raise LogicBenchError(f"{module} holds no cocotb case")
+    return names
+
+
+def built_runner(build_dir, log, always):
+    """An Icarus runner on the bench's build; with always false, an up-to-date build is kept."""
     from cocotb_tools.runner import get_runner
 
-    if not shutil.which("iverilog"):
-        raise LogicBenchError("iverilog is not on PATH")
     runner = get_runner("icarus")
-    build_dir = folder / "cases_build"
-    log = folder / "cases.log"
+    if not always:
+        # each case's runner finds the build up to date, and would say so once a case
+        runner.log.setLevel(logging.ERROR)
     try:
         runner.build(sources=[*RTL, CLOCKS, LOGIC / "macgate_tb.sv"], hdl_toplevel="macgate_tb", build_dir=build_dir,
-                     always=True, log_file=folder / "cases_build.log")
-        results = runner.test(test_module="bench.logic.cases", hdl_toplevel="macgate_tb", build_dir=build_dir,
-                              test_dir=folder, seed=1, log_file=log, extra_env={"PYTHONPATH": str(ROOT)})
+                     always=always, log_file=log)
     except (SystemExit, RuntimeError, OSError) as fault:
-        raise LogicBenchError(f"the cocotb cases did not run ({fault}), see {log}") from None
-    return case_results(Path(results))
+        raise LogicBenchError(f"the cocotb bench was not built ({fault}), see {log}") from None
+    return runner
+
+
+def cocotb_cases(folder):
+    """Build the bench once, then each case in its own Icarus run, CASE_JOBS at a time; a case's log
+    and results are in cases/NAME."""
+    if not shutil.which("iverilog"):
+        raise LogicBenchError("iverilog is not on PATH")
+    build_dir = folder / "cases_build"
+    built_runner(build_dir, folder / "cases_build.log", always=True)
+
+    def one(name):
+        case_dir = folder / "cases" / name
+        case_dir.mkdir(parents=True, exist_ok=True)
+        runner = built_runner(build_dir, case_dir / "build.log", always=False)
+        log = case_dir / "case.log"
+        try:
+            results = runner.test(test_module="bench.logic.cases", hdl_toplevel="macgate_tb", testcase=name,
+                                  build_dir=build_dir, test_dir=case_dir, results_xml=str(case_dir / "results.xml"),
+                                  seed=1, log_file=log, extra_env={"PYTHONPATH": str(ROOT)})
+        except (SystemExit, RuntimeError, OSError) as fault:
+            raise LogicBenchError(f"case {name} did not run ({fault}), see {log}") from None
+        found = case_results(Path(results))
+        if set(found) != {name}:
+            raise LogicBenchError(f"the run of case {name} reported {', '.join(sorted(found))}, see {log}")
+        return found
+
+    with ThreadPoolExecutor(CASE_JOBS) as pool:
+        runs = [pool.submit(one, name) for name in case_names()]
+    outcomes = {}
+    for run in runs:
+        outcomes.update(run.result())
+    return outcomes
 
 
 def figures_of(outcomes, reset):
@@ -124,7 +171,7 @@ def main():
         print(f"logic_bench: {fault}", file=sys.stderr)
         return 1
     for name in failed:
-        print(f"logic_bench: case {name} failed, see {folder / 'cases.log'}", file=sys.stderr)
+        print(f"logic_bench: case {name} failed, see {folder / 'cases' / name / 'case.log'}", file=sys.stderr)
     for name in missed:
         print(f"logic_bench: listed miss {name}: {LISTED_MISSES[name]}", file=sys.stderr)
     figures["logic_elapsed_s"] = round(time.time() - started, 1)

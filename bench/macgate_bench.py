@@ -63,10 +63,10 @@ TRIM_RAIL = re.compile(r"(?m)^\.param vtrim=.*$")
 # benches; two runs per block bench keep the block benches about as long as the lanes
 BLOCK_JOBS = 2
 
-# the lane bench runs the model's block decks three at a time beside its clock-path deck: the
-# gating deck, the two-edge deck, and the edge deck after the short decks take about equally long,
-# and the lane itself then runs alone
-MODEL_JOBS = 3
+# the lane bench runs the model's block decks four at a time beside its clock-path deck: the
+# gating deck, the two-edge deck, the edge deck, and the short decks with the trim deck; the edge
+# deck is the longest, and the lane itself then runs alone
+MODEL_JOBS = 4
 
 # the four mismatch seeds run side by side, one ngspice run each
 MISMATCH_JOBS = 4
@@ -371,16 +371,15 @@ def model_inputs(folder, code, found, vdd):
     vref_code = model_training({})[1].vref_code
     gating_law, pair_law, edge = clock_path_jobs(folder, code, found, vdd, vref_code)
 
-    def short_decks_then_edge():
+    def short_decks():
         results = {}
         for file_name in MODEL_DECKS:
             results.update(run_deck(deck_text(file_name), folder / file_name[:-3], file_name[:-3]))
         results.update(trim_deck(folder, found["ring_rail_v"]))
-        results.update(edge())
         return results
 
     with ThreadPoolExecutor(MODEL_JOBS) as pool:
-        jobs = [pool.submit(job) for job in (gating_law, pair_law, short_decks_then_edge)]
+        jobs = [pool.submit(job) for job in (gating_law, pair_law, short_decks, edge)]
         for job in jobs:
             figures.update(job.result())
     try:

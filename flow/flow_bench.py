@@ -13,7 +13,9 @@ CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "macgate_ctrl"
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
-CORES = 2
+# the detailed router takes most of the run and uses every thread that it is given; signoff
+# checks the planted faults with this flow beside two short benches
+CORES = 8
 
 # time units that OpenSTA's report_units may give, in ns
 TIME_UNITS = {"1ps": 1e-3, "1ns": 1.0}

@@ -73,3 +73,24 @@ endmodule
 def test_reset_test_of_the_design_is_clean(tmp_path):
     figures = logic_bench.reset_test(tmp_path)
     assert figures == {"reset_checks": 65, "reset_unknowns": 0}
+
+
+def test_case_names_are_the_decorated_coroutines(tmp_path):
+    module = tmp_path / "cases.py"
+    module.write_text("import cocotb\n\n\nasync def helper(dut):\n    pass\n\n\n@cocotb.test()\n"
+                      "async def first(dut):\n    pass\n\n\n@cocotb.test(timeout_time=1)\nasync def second(dut):\n"
+                      "    pass\n")
+    assert logic_bench.case_names(module) == ["first", "second"]
+
+
+def test_a_module_without_cases_fails(tmp_path):
+    module = tmp_path / "cases.py"
+    module.write_text("async def helper(dut):\n    pass\n")
+    with pytest.raises(logic_bench.LogicBenchError, match="no cocotb case"):
+        logic_bench.case_names(module)
+
+
+def test_the_bench_holds_its_cases():
+    names = logic_bench.case_names()
+    assert len(names) == len(set(names)) > 30
+    assert set(logic_bench.LISTED_MISSES) <= set(names)
