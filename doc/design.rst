@@ -126,8 +126,9 @@ lives in signoff's folder (or ``build/flow`` by hand) and nothing of it is commi
 stops at its final report, so no GDS is written. The flow's ``make lvs`` fails as installed and
 is not run, so the routed logic has no LVS and no DRC beyond the router's own.
 
-The flow bench's slack and routing figures are in the datasheet's results table. The clean-clone
-run of b4163c5 routed with no violation, in about 11 minutes on two cores. The one-corner OpenSTA
+The flow bench's slack and routing figures are in the datasheet's results table. The flow runs on eight
+threads. A signoff sim of the flow bench on the tree of eba30cf routed with no violation in
+12 minutes, 6 of them (37 CPU minutes) in the detailed router. The one-corner OpenSTA
 check below was made on the run of a35f919, before the retraining logic. The two-corner session
 warns that the XOR, XNOR and half-adder arcs of the fast libraries are not found in the slow ones
 (STA-1111); a one-corner OpenSTA run of the routed netlist and its SPEF with the slow libraries

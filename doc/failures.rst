@@ -234,6 +234,18 @@ Benches
    pulse rose after the deck's 2.35 ns stop at ss with the doubled load, and the blocks bench
    stopped there. Fix: the deck runs to 2.7 ns and reads its input slope up to 2.35 ns as before
    (commit 97a78ff); at tt 1x every figure it prints is unchanged.
+#. **CI past its 120-minute limit.** The CI run of commit 9927c6c did not finish: its ff lane
+   bench passed the bench's 90-minute time-out on the CI machine. In the clean-clone run of
+   97b54b0 on an idle machine the spec stage took 85 minutes and the flow, started beside the
+   three lane benches an hour in, had not routed after 30 minutes. The benches are bound by their
+   total CPU time on 8 cores, the flow's detailed router alone takes about 37 CPU minutes (a signoff sim of the flow bench
+   on the tree of eba30cf), and
+   the logic bench ran its 35 cases in one Icarus run for 14 minutes. Changes, none of which moves
+   a figure: the logic cases run four at a time, the flow routes on 8 threads, the lane bench
+   starts the edge deck beside the short decks, the DAC mismatch bench takes each seed's ring
+   deck at tt from the mismatch lane's run of the same die (commit eba30cf), and the lane bench's
+   time-out is now 110 minutes. The clean-clone run of eba30cf took 99 minutes (spec 83, faults 14, nearly all of it
+   the flow's planted fault), so not fixed: the rest lies in the CPU time of the transistor decks.
 
 Input stage
 -----------
